@@ -1,0 +1,106 @@
+==========================================
+Azote-Quad block interfaces
+==========================================
+
+1 Supplies and levels
+=====================
+
+The CMOS blocks run from vdd (1.2 V) and the HBT blocks from vcc (2.5 V), each within 5%, with vss
+at 0 V. Control bits from the logic are 1.2 V CMOS levels, high for 1, whatever the domain of the
+block that takes them.
+
+The table below gives the signal levels that each block must accept at its inputs and give at its
+outputs at every corner.
+
+================  ==========================  ========================================================
+Signal            Between                     Level
+================  ==========================  ========================================================
+tankp, tankn      vco, bank, div2_iq          dc at vcc through the coil centre tap, 0.6 to 1.2 V
+                                              peak-to-peak differential
+ip, in, qp, qn    div2_iq, div2, cml_buf      CML, common mode vcc - 0.1 V to vcc - 0.5 V, at least
+                                              0.25 V peak single-ended
+outp, outn        div2, cml2cmos              as ip and in
+buffer outputs    cml_buf, duty_det, lanes    CML into 150 fF a phase, common mode near vcc - 0.3 V,
+                                              at least 0.4 V peak-to-peak differential
+out               cml2cmos, tspc_div4         rail-to-rail 1.2 V CMOS
+ref               bench, pfd, tspc_div4       1.2 V CMOS through 50 ohm, 390.6 to 409.4 MHz
+fb                tspc_div4, pfd              rail-to-rail 1.2 V CMOS
+vctrl             cp, lpf, vtune, vco         0.3 V to 0.9 V in lock
+================  ==========================  ========================================================
+
+2 Bias currents
+===============
+
+The bias block sources every bias current from the vcc domain. Each consumer takes its current
+into its own ibias port and returns it to vss through its own diode-connected reference, so the
+port sits one diode drop or more above vss. The table gives the outputs.
+
+=========  ==========  ============================  ==================
+Output     Kind        Nominal at 27 C               Consumer
+=========  ==========  ============================  ==================
+iptat1     PTAT        100 uA                        vco
+iptat2     PTAT        100 uA                        div2_iq
+iptat3     PTAT        100 uA                        div2, second stage
+iptat4     PTAT        100 uA                        div2, third stage
+iptat5     PTAT        100 uA                        div2, dummy load
+iptat6     PTAT        100 uA                        cml2cmos
+iptat7     PTAT        100 uA                        cml_buf, I
+iptat8     PTAT        100 uA                        cml_buf, Q
+iconst     constant    100 uA (reference over rppd)  cp
+=========  ==========  ============================  ==================
+
+The pump current is Icp = iconst x (16 + code) / 16, so the rppd resistor that sets iconst tracks
+the filter's rppd resistor across the resistor corner.
+
+3 Control senses
+================
+
+The logic and the circuits use the senses below. The range, pump, buffer and logic benches check
+them on the transistors and in the logic's models.
+
+=============  ========  ================================================================
+Control        Block     Sense
+=============  ========  ================================================================
+band[4:0]      bank      binary, band0 the least significant bit; the oscillator
+                         frequency rises with the code (band 0 is the lowest band)
+icp[3:0]       cp        Icp = 6.25 uA x (16 + code) at 100 uA iconst
+rst            pfd       high holds both samplers in reset, so up and dn stay off
+en             vco       high turns the oscillator tail on
+en             bias      high turns every bias output on
+force          vtune     high drives vctrl to the voltage that sel[2:0] selects
+sel[2:0]       vtune     0, 1, 2, 3, 4 select 0.3, 0.45, 0.6, 0.75, 0.9 V
+high, low      vtune     high is 1 above 0.9 V, low is 1 below 0.3 V
+trim[5:0]      cml_buf   two's complement, -32 to +31; a positive code raises the share of
+                         the period in which outp is above outn
+chop           duty_det  high swaps the inputs and the decision together, so dout keeps
+                         its sense in both chopper states
+dout           duty_det  1 when inp is above inn for more than half the period, valid
+                         after the rising edge of clk
+=============  ========  ================================================================
+
+4 Cell ports
+============
+
+Every leaf block is one subcircuit in its own file under circuit/, with its ports in the order
+below. Ports carry the same names at every level.
+
+==========  ================================================================================
+Cell        Ports
+==========  ================================================================================
+pfd         ref fb rst up upb dn dnb vdd vss
+cp          up upb dn dnb vctrl icp0 icp1 icp2 icp3 ibias vcc vdd vss
+lpf         vctrl vss
+vtune       vctrl force sel0 sel1 sel2 high low vdd vss
+vco         tankp tankn vctrl en ibias vcc vdd vss
+bank        tankp tankn band0 band1 band2 band3 band4 vdd vss
+div2_iq     clkp clkn ip in qp qn ibias vcc vss
+div2        clkp clkn outp outn ibias vcc vss
+cml2cmos    inp inn out ibias vcc vdd vss
+tspc_div4   in out vdd vss
+bias        en iptat1 iptat2 iptat3 iptat4 iptat5 iptat6 iptat7 iptat8 iconst vcc vdd vss
+cml_buf     inp inn outp outn trim0 trim1 trim2 trim3 trim4 trim5 ibias vcc vdd vss
+duty_det    inp inn chop clk dout vcc vdd vss
+coil        tankp tankn ct
+==========  ================================================================================
+
+Where a block leaves a supply port unused, its file says so beside the port list.
