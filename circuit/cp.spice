@@ -1,0 +1,75 @@
+* ----------------------------------------------------------------------------
+* cp.spice  current-steering charge pump with replica amplifier
+* ----------------------------------------------------------------------------
+* Icp = ibias x (16 + code) / 16 from a binary mirror of ibias. The replica
+* amplifier sets vbp so that a quarter-scale copy of the output branch, its
+* switches held on, balances at vctrl. The idle switches steer into the same
+* replica node, so both switches of a pair see one voltage and no charge is
+* shared when they swap. The amplifier's sg13_hv PMOS pair on vcc covers vctrl
+* from 0.25 V to 0.95 V at vdd = 1.14 V. Junction areas are left at 0, so the
+* kit subcircuits compute as, ad, ps and pd from w.
+.subckt cp up upb dn dnb vctrl icp0 icp1 icp2 icp3 ibias vcc vdd vss
+
+* ---- reference and amplifier bias ------------------------------------------
+* Every ratioed leg uses 0.5 um fingers. A narrow finger carries less current
+* per width, so legs of unequal finger width would not scale.
+XMB0   ibias ibias vss   vss  sg13_lv_nmos w=32u   l=2u    ng=64 m=1  $ 100 uA diode, same as the fixed leg
+XMB1   bc    ibias vss   vss  sg13_lv_nmos w=4u    l=2u    ng=8 m=1  $ 12.5 uA
+XMB2   pb    vdd   bc    vss  sg13_hv_nmos w=4u    l=0.5u  ng=1 m=1  $ cascode keeps bc below 1.32 V
+XMB3   pb    pb    vcc   vcc  sg13_hv_pmos w=10u   l=1u    ng=1 m=1  $ tail reference on vcc
+
+* ---- sink, binary legs -----------------------------------------------------
+XMN0   n0    ibias vss   vss  sg13_lv_nmos w=32u   l=2u    ng=64 m=1  $ 100 uA, 64 um2 gate area
+XMN1   n1    ibias vss   vss  sg13_lv_nmos w=2u    l=2u    ng=4 m=1  $ 6.25 uA
+XMN2   n2    ibias vss   vss  sg13_lv_nmos w=4u    l=2u    ng=8 m=1  $ 12.5 uA
+XMN3   n3    ibias vss   vss  sg13_lv_nmos w=8u    l=2u    ng=16 m=1  $ 25 uA
+XMN4   n4    ibias vss   vss  sg13_lv_nmos w=16u   l=2u    ng=32 m=1  $ 50 uA
+XSN0   sn    vdd   n0    vss  sg13_lv_nmos w=8u    l=0.13u ng=2 m=1  $ always on, same drop as the bits
+XSN1   sn    icp0  n1    vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1  $ widths scale with leg current
+XSN2   sn    icp1  n2    vss  sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
+XSN3   sn    icp2  n3    vss  sg13_lv_nmos w=2u    l=0.13u ng=1 m=1
+XSN4   sn    icp3  n4    vss  sg13_lv_nmos w=4u    l=0.13u ng=1 m=1
+
+* ---- source ----------------------------------------------------------------
+XMP0   sp    vbp   vdd   vdd  sg13_lv_pmos w=96u   l=1u    ng=8 m=1  $ 96 um2, vsd near 0.15 V at 0.95 V out
+
+* ---- steering switches -----------------------------------------------------
+XSU1   vctrl upb   sp    vdd  sg13_lv_pmos w=6u    l=0.13u ng=2 m=1  $ up on when upb is low
+XSU2   rep   up    sp    vdd  sg13_lv_pmos w=6u    l=0.13u ng=2 m=1
+XSD1   vctrl dn    sn    vss  sg13_lv_nmos w=3u    l=0.13u ng=1 m=1  $ dn on when dn is high
+XSD2   rep   dnb   sn    vss  sg13_lv_nmos w=3u    l=0.13u ng=1 m=1
+
+* ---- replica branch, quarter scale -----------------------------------------
+XRP0   rp    vbp   vdd   vdd  sg13_lv_pmos w=24u   l=1u    ng=2 m=1  $ same 12 um fingers as the source
+XRSU   rep   vss   rp    vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1  $ held on
+XRSD   rep   vdd   rn    vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1  $ held on
+XRN0   r0    ibias vss   vss  sg13_lv_nmos w=8u    l=2u    ng=16 m=1
+XRN1   r1    ibias vss   vss  sg13_lv_nmos w=0.5u  l=2u    ng=1 m=1
+XRN2   r2    ibias vss   vss  sg13_lv_nmos w=1u    l=2u    ng=2 m=1
+XRN3   r3    ibias vss   vss  sg13_lv_nmos w=2u    l=2u    ng=4 m=1
+XRN4   r4    ibias vss   vss  sg13_lv_nmos w=4u    l=2u    ng=8 m=1
+XRS0   rn    vdd   r0    vss  sg13_lv_nmos w=2u    l=0.13u ng=1 m=1
+XRS1   rn    icp0  r1    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ smallest drawable width
+XRS2   rn    icp1  r2    vss  sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
+XRS3   rn    icp2  r3    vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
+XRS4   rn    icp3  r4    vss  sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
+
+* ---- replica amplifier -----------------------------------------------------
+* The source devices form the second stage, so the loop is compensated as a
+* two-stage amplifier: Miller capacitor from vbp to the replica node.
+XA1T   a1t   pb    vcc   vcc  sg13_hv_pmos w=10u   l=1u    ng=1 m=1  $ 12.5 uA tail
+XA1P   a1d   rep   a1t   vcc  sg13_hv_pmos w=20u   l=2u    ng=2 m=1  $ replica node on the diode side
+XA1N   vbp   vctrl a1t   vcc  sg13_hv_pmos w=20u   l=2u    ng=2 m=1
+XA1L   a1d   a1d   vss   vss  sg13_lv_nmos w=1u    l=3u    ng=1 m=1  $ vgs near vbp, so both drains match
+XA1M   vbp   a1d   vss   vss  sg13_lv_nmos w=1u    l=3u    ng=1 m=1
+XA1C   vbp   a1z   cap_cmim w=26u l=26u m=1                          $ 1 pF Miller capacitor
+XA1R   a1z   rep   vss   rppd w=1e-6 l=20e-6 b=0 m=1                  $ 5 kOhm, moves the zero into the left half
+XA1H   rep   vss   cap_cmim w=36u l=36u m=1                          $ 2 pF holds rep while one side is steered out
+
+* ---- wire loads ------------------------------------------------------------
+XWV    vctrl vss   cparasitic c=10f   $ output to the filter
+XWS    sp    vss   cparasitic c=3f
+XWN    sn    vss   cparasitic c=3f
+XWB    vbp   vss   cparasitic c=5f
+
+.ends cp
