@@ -346,6 +346,7 @@ def main():
     print("fmax_ghz = %.4f" % fmax)
     print("overlap_min_pct = %.1f" % min(overlap))
     print("kvco_mhz_per_v = %.1f" % kvco)
+    print("span_min_steps = %.2f" % min(span))
 
 
 if __name__ == "__main__":
