@@ -34,15 +34,16 @@ built yet is named as such, with the part that will carry it.
        of 1.5 steps 37.5% of references settled outside the watch window and relocked forever.
      - A last count on the neighbouring band keeps the nearer one. The varactor spans at least
        2.5 band steps at every corner.
-     - The range bench prints the varactor span. The logic bench sweep of the reference across two
-       bands is not built yet.
+     - The row varactor_span holds the range bench's smallest span to 2.5 band steps at every
+       corner (2.55 at slow). The logic bench sweep of the reference across two bands is not built
+       yet.
    * - R3
      - major
      - Coverage of 11.9 to 13.8 GHz at typical left the fast corner short at the bottom of the
        range, because cap_cmim moves 10% and the HBT capacitances 11 to 17%.
      - 5-bit bank covering 11.55 to 14.05 GHz at typical.
-     - The range bench prints fmin_ghz and fmax_ghz at every corner, and the cap_cmim share of the
-       tank in its log.
+     - The range bench prints fmin_ghz and fmax_ghz at every corner (12.09 GHz at fast and
+       13.50 GHz at slow are the tightest ends), and the cap_cmim share of the tank in its log.
    * - R4
      - major
      - A watch window narrower than the control window tripped loss of lock for a correct lock near
@@ -61,27 +62,31 @@ built yet is named as such, with the part that will carry it.
        residue, and the run passed 30 minutes a corner.
      - The start from at least 100 ps of phase error is the step, and the model starts from the
        same state.
-     - The loop bench prints start_skew_ps and lock_skew_ps from one run and logs the run and CPU
-       time. step_error_pct waits for the model.
+     - The loop bench prints start_skew_ps and lock_skew_ps from one run (120.6 ps and 6.55 ps at
+       typ, fb leading at the start, 170 ns after release) and logs the run and CPU time (about 26
+       minutes). step_error_pct waits for the model.
    * - R7
      - major
      - duty_det on 1.2 V alone could not take the buffers' 2.2 V common mode, and a divider ahead
        of the chopper left about 2% duty of unchopped mismatch.
      - duty_det has vcc, with the chopper and averager in the 2.5 V domain.
      - The buffer bench prints the detector's decision on 49%, 50% and 51% duty and
-       duty_error_pct. The mismatch run and the operating-point check of sg13_lv voltages are not
-       built yet.
+       duty_error_pct over 10 samples at every corner (unmet at slow, 1.36%). The operating-point
+       check of sg13_lv voltages is not built yet.
    * - R8
      - major
      - Unsplit HBTs give about 0.7 degrees of quadrature error at 1 sigma.
      - Every device of div2_iq and of the buffers' input pairs is split into at least four
        instances.
-     - The iqdiv bench prints quad_error_deg. Its mismatch samples at every corner are not run yet.
+     - The iqdiv bench prints quad_error_deg over 10 samples at every corner (1.52 degrees worst,
+       schematic). The extracted divider is not drawn yet.
    * - R9
      - major
      - The CPU budget summed to about 40 minutes on 8 cores.
      - Short sampled benches, a shorter loop run, faults aimed at short benches.
-     - Each bench logs its CPU time.
+     - Not met yet. The benches log their CPU time, and a whole sign-off run takes about an hour
+       on 8 cores, led by the buffer bench's trim search (about 4 minutes a sample) and the
+       transistor lock run (about 26 minutes a corner).
    * - R10
      - minor
      - The lock-time stretch row cannot be met with counted search windows.
@@ -91,7 +96,7 @@ built yet is named as such, with the part that will carry it.
      - minor
      - The static phase error budget summed to exactly 15 ps.
      - Designed to 10 ps.
-     - The pfdcp bench prints spe_ps at every corner.
+     - The pfdcp bench prints spe_ps over 10 samples at every corner (12.08 ps worst, at slow).
 
 2 Cases from the second review
 ==============================
@@ -119,8 +124,9 @@ was raised. The table gives the outcome of each.
      - The PFD had no reset input and the oscillator no enable, so the pump fought vtune during
        every open-loop step of the start sequence.
      - Fixed. pfd has rst, which holds both samplers in reset, and vco has en.
-     - The vtune bench forces each voltage with the pump connected at full current, and the loop
-       bench holds rst high through its pre-run.
+     - The row vtune_force_error holds the vtune bench's forced voltages, with the pump fighting
+       at 194 uA, to 20 mV (met at typ, listed pending at slow and fast because the ladder follows
+       vdd). The loop bench holds rst high through its pre-run.
    * - C3
      - No configuration checked the drawn I/Q divider for DRC and LVS.
      - Not built yet. div2_iq gets a configuration of kind analog of its own when it is drawn,
@@ -136,5 +142,6 @@ was raised. The table gives the outcome of each.
    * - C5
      - The senses of band, trim, chop and dout were not defined between the circuits and the logic.
      - Fixed. The block interface table defines every sense.
-     - The range bench checks that the frequency rises with the band code, and the buffer bench
-       checks the trim and detector senses. The logic's models are not built yet.
+     - The range bench stops with an error where a band does not rise above the one below it, and
+       the buffer bench's search assumes the trim and detector senses, so a reversed sense fails
+       its row. The logic's models are not built yet.
