@@ -23,18 +23,18 @@ XMN2   bn    an    vss   vss  sg13_lv_nmos w=0.6e-6 l=0.13e-6 ng=1 m=1
 XRF2   bn    an    vss   rppd w=0.5e-6 l=97.1e-6 b=0 m=1
 
 * second inverters, the one on bn is a dummy load
-XMP3   cp    bp    vdd   vdd  sg13_lv_pmos w=1.5e-6 l=0.13e-6 ng=1 m=1 $ as the first stage, for the same trip point
-XMN3   cp    bp    vss   vss  sg13_lv_nmos w=0.6e-6 l=0.13e-6 ng=1 m=1
-XMP4   cn    bn    vdd   vdd  sg13_lv_pmos w=1.5e-6 l=0.13e-6 ng=1 m=1
-XMN4   cn    bn    vss   vss  sg13_lv_nmos w=0.6e-6 l=0.13e-6 ng=1 m=1
+XMP3   midp    bp    vdd   vdd  sg13_lv_pmos w=1.5e-6 l=0.13e-6 ng=1 m=1 $ as the first stage, for the same trip point
+XMN3   midp    bp    vss   vss  sg13_lv_nmos w=0.6e-6 l=0.13e-6 ng=1 m=1
+XMP4   midn    bn    vdd   vdd  sg13_lv_pmos w=1.5e-6 l=0.13e-6 ng=1 m=1
+XMN4   midn    bn    vss   vss  sg13_lv_nmos w=0.6e-6 l=0.13e-6 ng=1 m=1
 
 * output driver, sized for the divider input and its wire
-XMP5   out   cp    vdd   vdd  sg13_lv_pmos w=3e-6 l=0.13e-6 ng=2 m=1 $ 20 ps edges into the divider and its route
-XMN5   out   cp    vss   vss  sg13_lv_nmos w=1.2e-6 l=0.13e-6 ng=1 m=1
+XMP5   out   midp    vdd   vdd  sg13_lv_pmos w=3e-6 l=0.13e-6 ng=2 m=1 $ 20 ps edges into the divider and its route
+XMN5   out   midp    vss   vss  sg13_lv_nmos w=1.2e-6 l=0.13e-6 ng=1 m=1
 
 * wire loads
 XWAP   ap    vss   cparasitic c=2f
 XWAN   an    vss   cparasitic c=2f
-XWCN   cn    vss   cparasitic c=2f
+XWCN   midn    vss   cparasitic c=2f
 XWO    out   vss   cparasitic c=4f
 .ends cml2cmos
