@@ -40,6 +40,7 @@ STEP = 1.5e-12
 EDGE = 40e-12
 LANE_LOAD = 150e-15
 LOCK_CYCLES = 16
+REFERENCE = (390.6e6, 409.4e6)
 
 
 # ----------------------------------------------------------------------------
@@ -246,6 +247,12 @@ def main():
     period, delay, first, release = reference_timing(pre, level, args.offset * 1e-12)
     print("fb period %.4f ns (oscillator %.4f GHz), release at %.4f ns"
           % (period * 1e9, 32e-9 / period, release * 1e9))
+    # A preset that puts fb outside the reference range would lock to a reference that the
+    # loop never sees, so such a corner gets no lock figure.
+    if not REFERENCE[0] <= 1 / period <= REFERENCE[1]:
+        raise spice.SimulationError(
+            "band %d at %.2f V gives fb at %.2f MHz, outside the %.1f to %.1f MHz reference range"
+            % (BAND, VCTRL, 1e-6 / period, REFERENCE[0] * 1e-6, REFERENCE[1] * 1e-6))
 
     # main run
     stop = release + args.stop

@@ -84,9 +84,9 @@ built yet is named as such, with the part that will carry it.
      - major
      - The CPU budget summed to about 40 minutes on 8 cores.
      - Short sampled benches, a shorter loop run, faults aimed at short benches.
-     - Not met yet. The benches log their CPU time, and a whole sign-off run takes about an hour
+     - Not met yet. The benches log their CPU time. A whole sign-off run takes about 45 minutes
        on 8 cores, led by the buffer bench's trim search (about 4 minutes a sample) and the
-       transistor lock run (about 26 minutes a corner).
+       transistor lock run (about 26 minutes at typ).
    * - R10
      - minor
      - The lock-time stretch row cannot be met with counted search windows.
