@@ -14,7 +14,7 @@ VEN    ensrc 0  dc {vdd} pwl(0 0 200n {vdd} 2u {vdd} 2.05u 0 3u 0 3.05u {vdd})
 REN    ensrc en 1k
 CEN    en    0  5f
 
-XBIAS  en p1 p2 p3 p4 p5 p6 p7 p8 pc vcc vdd 0 bias
+XBIAS  en p1 p2 p3 p4 p5 p6 p7 p8 pc pvt vcc vdd 0 bias
 
 * ============================================================================
 * Consumer references

@@ -58,7 +58,7 @@ RCLK   clksrc clk 200
 * ============================================================================
 * iptat7 feeds the buffer, the other outputs sink into a 1 V rail.
 RBEN   vdd    en  1k
-XBIAS  en spare spare spare spare spare spare ibias spare spare vcca vdd 0 bias
+XBIAS  en spare spare spare spare spare spare ibias spare spare spare vcca vdd 0 bias
 VSPARE spare  0  1.0
 
 * ============================================================================

@@ -72,8 +72,8 @@ IKICK  tankp tankn pulse(0 2m 10p 10p 10p 50p 1)
 # The bias block costs the sweep as much CPU time as the oscillator, so the
 # sweep takes its two currents from sources set to what the block gave in a
 # first operating-point run.
-REAL_BIAS = "XBIAS  en ibvco ibiq ibdiv4 ibdiv8 ibdummy ibcmos 0 0 0 vcc vdd 0 bias"
-PROBED_BIAS = """XBIAS  en biasvco biasiq ibdiv4 ibdiv8 ibdummy ibcmos 0 0 0 vcc vdd 0 bias
+REAL_BIAS = "XBIAS  en ibvco ibiq ibdiv4 ibdiv8 ibdummy ibcmos 0 0 0 0 vcc vdd 0 bias"
+PROBED_BIAS = """XBIAS  en biasvco biasiq ibdiv4 ibdiv8 ibdummy ibcmos 0 0 0 0 vcc vdd 0 bias
 VPVCO  biasvco ibvco 0
 VPIQ   biasiq  ibiq  0"""
 SOURCED_BIAS = """IBVCO  vcc ibvco %g

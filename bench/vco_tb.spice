@@ -20,7 +20,7 @@ REN    ensrc  en 1k
 VENB   enbias 0  {vdd}
 VCTRL  vctrl  0  0.6
 
-XBIAS  enbias ibvco ibiq 0 0 0 0 0 0 0 vcc vdd 0 bias
+XBIAS  enbias ibvco ibiq 0 0 0 0 0 0 0 0 vcc vdd 0 bias
 
 * band 18 (10010), the band nearest 12.8 GHz at 0.6 V
 VB0    band0  0  0

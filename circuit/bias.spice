@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * The MOS subcircuits of the kit compute junction areas (as, ad, ps, pd) from
 * w, l and ng when they are left at 0, so every device carries its own.
-.subckt bias en iptat1 iptat2 iptat3 iptat4 iptat5 iptat6 iptat7 iptat8 iconst
+.subckt bias en ivco iiq idiv4 idiv8 idummy icmos ibufi ibufq icp ivtune
 + vcc vdd vss
 
 * ============================================================================
@@ -77,32 +77,35 @@ XMD4   fold  offh  vss   vss   sg13_hv_nmos w=1u  l=0.45u ng=1 m=1
 * ============================================================================
 * Outputs
 * ============================================================================
-* Each PTAT output is four 25 uA units drawn as one eight-finger device. iconst
+* Each PTAT output is four 25 uA units drawn as one eight-finger device. icp
 * adds 35 uA of PTAT to 65 uA of Vbe over rppd, so its temperature slopes cancel
 * to first order and it scales as 1/rppd.
-XO1    iptat1 pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XO2    iptat2 pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XO3    iptat3 pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XO4    iptat4 pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XO5    iptat5 pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XO6    iptat6 pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XO7    iptat7 pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XO8    iptat8 pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XOCP   iconst pgate vcc  vcc   sg13_hv_pmos w=28u l=2u ng=4 m=1
-XOCV   iconst cgate vcc  vcc   sg13_hv_pmos w=40u l=2u ng=4 m=1
+XO1    ivco pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
+XO2    iiq pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
+XO3    idiv4 pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
+XO4    idiv8 pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
+XO5    idummy pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
+XO6    icmos pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
+XO7    ibufi pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
+XO8    ibufq pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
+XOCP   icp pgate vcc  vcc   sg13_hv_pmos w=28u l=2u ng=4 m=1
+XOCV   icp cgate vcc  vcc   sg13_hv_pmos w=40u l=2u ng=4 m=1
+XOTP   ivtune pgate vcc vcc  sg13_hv_pmos w=7u  l=2u ng=1 m=1       $ one finger of each: 25 uA for the ladder
+XOTV   ivtune cgate vcc vcc  sg13_hv_pmos w=10u l=2u ng=1 m=1
 
 * ============================================================================
 * Wire loads
 * ============================================================================
 * Bias lines run across the chip to their consumers, estimated at 50 fF each.
-XW1    iptat1 vss cparasitic c=50f
-XW2    iptat2 vss cparasitic c=50f
-XW3    iptat3 vss cparasitic c=50f
-XW4    iptat4 vss cparasitic c=50f
-XW5    iptat5 vss cparasitic c=50f
-XW6    iptat6 vss cparasitic c=50f
-XW7    iptat7 vss cparasitic c=50f
-XW8    iptat8 vss cparasitic c=50f
-XW9    iconst vss cparasitic c=50f
+XW1    ivco vss cparasitic c=50f
+XW2    iiq vss cparasitic c=50f
+XW3    idiv4 vss cparasitic c=50f
+XW4    idiv8 vss cparasitic c=50f
+XW5    idummy vss cparasitic c=50f
+XW6    icmos vss cparasitic c=50f
+XW7    ibufi vss cparasitic c=50f
+XW8    ibufq vss cparasitic c=50f
+XW9    icp vss cparasitic c=50f
+XW11   ivtune vss cparasitic c=50f
 XW10   pgate  vss cparasitic c=20f
 .ends bias

@@ -47,7 +47,7 @@ Xdetq   outqp outqn chop duty_clk duty_q vcc vdd vss  duty_det
 * ----------------------------------------------------------------------------
 * bias
 * ----------------------------------------------------------------------------
-Xbias   bias_en ib_vco ib_iq ib_div4 ib_div8 ib_dummy ib_cmos ib_bufi ib_bufq ib_cp
+Xbias   bias_en ib_vco ib_iq ib_div4 ib_div8 ib_dummy ib_cmos ib_bufi ib_bufq ib_cp ib_vt
 +       vcc vdd vss  bias
 
 * ----------------------------------------------------------------------------
