@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # spice.py  ngspice runs for the command benches
 # ----------------------------------------------------------------------------
+import math
 import os
 import re
 import subprocess
@@ -10,8 +11,11 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 ROOT = Path(__file__).resolve().parent.parent
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
-ERRORS = ("error", "simulation interrupted", "timestep too small", "doanalyses", "aborted")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:[0-9.eE+-]+|nan|inf))\s*$",
+                    re.I)
+ERRORS = ("error", "simulation interrupted", "timestep too small", "doanalyses", "aborted",
+          "no such command", "no such variable", "can't evaluate")
+FAILED_MEASURE = re.compile(r"^\s*meas\S*\s+\S+\s+(\S+)\b.*\bfailed!?\s*$", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -68,17 +72,39 @@ def run(deck, name, folder, timeout=3600):
     log.write_text(text)
     if done.returncode != 0:
         raise SimulationError("%s: ngspice exit %d, see %s" % (name, done.returncode, log))
-    for line in text.lower().splitlines():
-        if any(word in line for word in ERRORS) and "warning" not in line:
-            raise SimulationError("%s: %s (see %s)" % (name, line.strip(), log))
+    check_log(text, "%s (see %s)" % (name, log))
     return text
 
 
+def check_log(text, name="ngspice"):
+    """Raise on any line of an ngspice log that reports an error or a failed measure."""
+    for line in text.splitlines():
+        lower = line.lower()
+        if any(word in lower for word in ERRORS) and "warning" not in lower:
+            raise SimulationError("%s: %s" % (name, line.strip()))
+        match = FAILED_MEASURE.match(line)
+        if match:
+            raise SimulationError("%s: measure %s failed" % (name, match.group(1)))
+
+
 def figures(text):
-    """Every 'name = number' line that a run printed, the last value of a name kept."""
+    """Every 'name = number' line that a run printed, the last value of a name kept.
+
+    A figure printed as nan or inf raises, because a bench must never pass one on."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
-            found[match.group(1).lower()] = float(match.group(2))
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise SimulationError("figure %s is %s" % (match.group(1), match.group(2)))
+            found[match.group(1).lower()] = value
     return found
+
+
+def require(found, names):
+    """The named figures, in order; a missing one raises."""
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError("missing figures: %s" % ", ".join(missing))
+    return [found[name] for name in names]
