@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# buffer.py  cml_buf duty trim search on the duty_det decision
+# buffer.py  trim searches and trimmed duty of both output buffers
 # ----------------------------------------------------------------------------
+import math
+import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,93 +17,181 @@ sys.path.insert(0, str(ROOT))
 from azote import clock, rawfile, spice  # noqa: E402
 
 PERIOD = 156.25e-12
-DUTY_IN = 0.47
+DUTY_IN = {"i": 0.47, "q": 0.53}
 
-# div2_iq output: 0.26 V peak about vcc - 0.41 V behind its 550 ohm loads
-SOURCE_OHM = 550
-SOURCE_HIGH = 0.15
-SOURCE_LOW = 0.67
-EDGE = 25e-12
+# div2_iq drives both buffers, at the typical corner, from vcc + 25 mV down to
+# vcc - 284 mV with a 48 ps differential 20-80% rise, behind its 172 ohm loads.
+# These source levels and edges give the same at the buffer's input. The
+# divider's swing is a reference over rppd into rppd, so the levels stay fixed
+# to vcc at every corner.
+SOURCE_OHM = 172
+SOURCE_HIGH = 0.045
+SOURCE_LOW = -0.305
+EDGE = 95e-12
 LANE_LOAD = 150e-15
 
-# One trial starts from the operating point, where the averager sits at full
-# scale, so it takes the worst settling step of the detector. dout is read
-# after the clk edge at 19.95 ns.
-TRIAL = 21e-9
-READ = 20.5e-9
-STEPS = 6
+# ----------------------------------------------------------------------------
+# Search timing
+# ----------------------------------------------------------------------------
+# One continuous transient holds the sample's mismatch and the detectors'
+# state from trial to trial, as the chip does. The npn13G2 model heats with a
+# time constant near 5 ns, and the output duty creeps on with one near 10 ns,
+# by about 0.2% after the operating point and 0.06% after a one-code step, so
+# the first trial lasts 20 ns and every later one 10 ns. clk runs at 200 MHz, exactly 32 output cycles,
+# because a clock that beats with 6.4 GHz leaves a 400 MHz ripple of about
+# 3 codes on the detector's limiter. dout is read 0.25 ns after the last rising
+# edge of clk in a trial.
+PROBE = 2e-9            # code 0, then the predicted code
+START = 20e-9           # first trial after the operating point
+STEP = 10e-9            # every later trial
+CLOCK_PERIOD = 5e-9
+CLOCK_DELAY = 2 * PROBE + CLOCK_PERIOD - 0.3e-9
+READ = 0.05e-9          # before the end of a trial
+FINAL = 3e-9            # trimmed codes, duty read over the last 2 ns
+WINDOW = 6 * PERIOD     # averaging window of a probe, whole cycles
+STEP_MV = 0.9           # averaged output per code, for the predicted code
+TRIALS = 12             # search limit for each chopper state
 
-# Short runs for the output duty: the buffer settles within 1 ns of a code.
-FINAL = 4e-9
-SHORT = 3e-9
-WINDOW_START = 1e-9
+# ngspice reports every pause of a stopped transient with these lines.
+PAUSE = ("doanalyses: pause requested", "simulation interrupted")
+STALE = "doanalyses: too many iterations without convergence"
+ERRORS = spice.ERRORS + ("no such command", "no such variable", "can't evaluate",
+                         "failed!")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 # ----------------------------------------------------------------------------
-# Deck
+# Decks
 # ----------------------------------------------------------------------------
 
-CIRCUIT = """
+SOURCES = """
 * ============================================================================
 * Supplies
 * ============================================================================
-VCCB   vccb   0  {vcc}
-VCCD   vccd   0  {vcc}
-VCCA   vcca   0  {vcc}
+VCCBI  vccbi  0  {vcc}
+VCCBQ  vccbq  0  {vcc}
+VCCDI  vccdi  0  {vcc}
+VCCDQ  vccdq  0  {vcc}
 VDD    vdd    0  {vdd}
-VCHOP  chopsrc 0 dc 0
-RCHOP  chopsrc chop 1k
-VCLK   clksrc 0  pulse(0 {vdd} 9.95n 100p 100p 4.9n 10n)
-RCLK   clksrc clk 200
 
+* ============================================================================
+* Inputs from the I/Q divider
+* ============================================================================
+VIP    sip    0  pwl(%(rise_i)s) r=0
+VIN    sin    0  pwl(%(fall_i)s) r=0
+VQP    sqp    0  pwl(%(rise_q)s) r=0
+VQN    sqn    0  pwl(%(fall_q)s) r=0
+RIP    sip    ip  %(source)g
+RIN    sin    in  %(source)g
+RQP    sqp    qp  %(source)g
+RQN    sqn    qn  %(source)g
+"""
+
+BUFFERS = """
+* ============================================================================
+* Buffers and lane loads
+* ============================================================================
+XBUFI  ip in oip oin ti0 ti1 ti2 ti3 ti4 ti5 ibi vccbi vdd 0 cml_buf
+XBUFQ  qp qn oqp oqn tq0 tq1 tq2 tq3 tq4 tq5 ibq vccbq vdd 0 cml_buf
+CLIP   oip    0  %(load)g
+CLIN   oin    0  %(load)g
+CLQP   oqp    0  %(load)g
+CLQN   oqn    0  %(load)g
+"""
+
+PROBE_DECK = """
 * ============================================================================
 * Bias
 * ============================================================================
-* iptat7 feeds the buffer, the other outputs sink into a 1 V rail.
 RBEN   vdd    en  1k
-XBIAS  en spare spare spare spare spare spare ibias spare spare spare vcca vdd 0 bias
+XBIAS  en spare spare spare spare spare spare pbi pbq spare spare vccbi vdd 0 bias
 VSPARE spare  0  1.0
+VPBI   pbi    ibi  0
+VPBQ   pbq    ibq  0
+VTRIM  tlow   0  0
+"""
+
+SEARCH_DECK = """
+* ============================================================================
+* Bias
+* ============================================================================
+* The bias block costs the transient as much as a buffer, so its two outputs
+* are sources set to what the block gave in its own operating-point run.
+VCCS   vccs   0  {vcc}
+IBI    vccs   ibi  %(current_i)g
+IBQ    vccs   ibq  %(current_q)g
 
 * ============================================================================
-* Input from the I/Q divider
+* Chopper and clock at logic levels
 * ============================================================================
-* Levels, edges and source impedance of div2_iq, with the set duty error.
-VINP   sinp   0  pulse(%(low)g %(high)g 0 %(edge)g %(edge)g %(width)g %(period)g)
-VINN   sinn   0  pulse(%(high)g %(low)g 0 %(edge)g %(edge)g %(width)g %(period)g)
-RINP   sinp   inp  %(source)g
-RINN   sinn   inn  %(source)g
+VCHOP  chopsrc 0  dc 0
+RCHOP  chopsrc chop 1k
+VCLK   clksrc 0  pulse(0 {vdd} %(delay)g 100p 100p %(high)g %(period)g)
+RCLK   clksrc clk 200
 
 * ============================================================================
 * Trim bits
 * ============================================================================
-VT0    st0    0  dc 0
-VT1    st1    0  dc 0
-VT2    st2    0  dc 0
-VT3    st3    0  dc 0
-VT4    st4    0  dc 0
-VT5    st5    0  dc 0
-RT0    st0    trim0  1k
-RT1    st1    trim1  1k
-RT2    st2    trim2  1k
-RT3    st3    trim3  1k
-RT4    st4    trim4  1k
-RT5    st5    trim5  1k
+%(trims)s
 
 * ============================================================================
-* Buffer, lane loads and detector
+* Detectors
 * ============================================================================
-XBUF   inp inn outp outn trim0 trim1 trim2 trim3 trim4 trim5 ibias vccb vdd 0 cml_buf
-CLP    outp   0  %(load)g
-CLN    outn   0  %(load)g
-XDET   outp outn chop clk dout vccd vdd 0 duty_det
-
-.save v(dout) v(outp) v(outn) i(vccb) i(vccd)
+XDETI  oip oin chop clk douti vccdi vdd 0 duty_det
+XDETQ  oqp oqn chop clk doutq vccdq vdd 0 duty_det
 """
 
 
-def set_code(name, vdd):
-    """Control lines that drive the trim sources from an offset-binary vector (0 to 63)."""
-    lines = ["let rest = %s" % name,
+def cycle(first, second, middle, duty):
+    """One period that starts and ends half-way up its first edge, as pwl points."""
+    points = [(0, middle), (EDGE / 2, first), (duty * PERIOD - EDGE / 2, first),
+              (duty * PERIOD + EDGE / 2, second), (PERIOD - EDGE / 2, second), (PERIOD, middle)]
+    return " ".join("%.6g %.6g" % point for point in points)
+
+
+def source_values(corner, duty=None):
+    """Input levels and edges. Every cycle starts at the crossing, so the operating point
+    has each pair balanced and the devices start near the temperatures of a running clock."""
+    duty = duty or DUTY_IN
+    high, low = corner.vcc + SOURCE_HIGH, corner.vcc + SOURCE_LOW
+    middle = (high + low) / 2
+    values = {"source": SOURCE_OHM, "load": LANE_LOAD}
+    for side in "iq":
+        values["rise_" + side] = cycle(high, low, middle, duty[side])
+        values["fall_" + side] = cycle(low, high, middle, duty[side])
+    return values
+
+
+def trim_sources():
+    lines = []
+    for side in "iq":
+        for bit in range(6):
+            lines.append("VT%s%d   st%s%d   0  dc 0" % (side.upper(), bit, side, bit))
+            lines.append("RT%s%d   st%s%d   t%s%d  1k" % (side.upper(), bit, side, bit, side, bit))
+    return "\n".join(lines)
+
+
+def probe_deck(corner, duty=None):
+    """Operating point of the bias block with both buffers as its consumers."""
+    body = (SOURCES + BUFFERS).replace("ti0 ti1 ti2 ti3 ti4 ti5", "tlow tlow tlow tlow tlow tlow")
+    body = body.replace("tq0 tq1 tq2 tq3 tq4 tq5", "tlow tlow tlow tlow tlow tlow")
+    control = [".control", "op", "let current_i = i(vpbi)", "let current_q = i(vpbq)",
+               "print current_i current_q", ".endc", ".end"]
+    return ("* buffer bias probe\n" + corner.preamble() + body % source_values(corner, duty)
+            + PROBE_DECK + "\n".join(control) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Search control
+# ----------------------------------------------------------------------------
+
+def set_code(side, name, vdd):
+    """Drive one buffer's trim bits from a signed code held in a control vector."""
+    lines = ["let rest = %s + 32" % name,
              "let bit5 = 1 - floor(rest/32)",
              "let rest = rest - 32*floor(rest/32)"]
     for bit in (4, 3, 2, 1, 0):
@@ -108,80 +199,384 @@ def set_code(name, vdd):
                   "let rest = rest - %d*bit%d" % (2 ** bit, bit)]
     for bit in range(6):
         lines += ["let level = %g*bit%d" % (vdd, bit),
-                  "alter vt%d dc = $&level" % bit]
+                  "alter vt%s%d dc = $&level" % (side, bit)]
     return lines
+
+
+def advance(length):
+    """Run the paused transient on by length seconds."""
+    return ["let now = now + %g" % length, "stop when time = $&now", "resume"]
+
+
+def clamp(name):
+    return ["if %s gt 31" % name, "let %s = 31" % name, "end",
+            "if %s lt -32" % name, "let %s = -32" % name, "end"]
+
+
+def averaged(side, start, name):
+    return ["let diff_%s = v(o%sp) - v(o%sn)" % (side, side, side),
+            "let from = %s" % start, "let to = from + %g" % WINDOW,
+            "meas tran %s_%s avg diff_%s from=$&from to=$&to" % (name, side, side)]
 
 
 def search(chop, vdd):
+    """Walk each buffer's code, one code a trial, to its detector's flip.
+
+    The flip is the highest code at which dout reads low, where a binary search
+    on dout would also end. Every trial is a settled decision on dout, and both
+    buffers walk in the same trials."""
     lines = ["", "* search with chop %s" % ("high" if chop else "low"),
              "alter vchop dc = %g" % (vdd * chop),
-             "let found = 0",
-             "let weight = 32",
-             "repeat %d" % STEPS,
-             "let trial = found + weight"]
-    lines += set_code("trial", vdd)
-    lines += ["tran 1p %g 0 3p" % TRIAL,
-              "meas tran decision find v(dout) at=%g" % READ,
-              "if decision lt %g" % (vdd / 2),
-              "let found = trial",
-              "end",
-              "let weight = weight/2",
-              "end",
-              "let code_chop%d = found - 32" % chop,
-              "print code_chop%d" % chop]
+             "let trial = 0", "let length = %g" % (START if chop == 0 else STEP)]
+    for side in "iq":
+        lines += ["let low_%s = -33" % side, "let high_%s = 32" % side,
+                  "let done_%s = 0" % side]
+    lines += ["while trial lt %d" % TRIALS]
+    for side in "iq":
+        lines += set_code(side.upper(), "code_" + side, vdd)
+    lines += ["let now = now + length", "stop when time = $&now", "resume",
+              "let read = now - %g" % READ, "let trials = trials + 1"]
+    for side in "iq":
+        lines += ["meas tran decision_%s find v(dout%s) at=$&read" % (side, side),
+                  "if done_%s eq 0" % side,
+                  "if decision_%s lt %g" % (side, vdd / 2),
+                  "let low_%s = code_%s" % (side, side),
+                  "let code_%s = code_%s + 1" % (side, side),
+                  "else",
+                  "let high_%s = code_%s" % (side, side),
+                  "let code_%s = code_%s - 1" % (side, side),
+                  "end",
+                  "if (high_%s - low_%s) eq 1" % (side, side), "let done_%s = 1" % side, "end",
+                  "if low_%s ge 31" % side, "let done_%s = 1" % side, "end",
+                  "if high_%s le -32" % side, "let done_%s = 1" % side, "end",
+                  "end"]
+    lines += ["let length = %g" % STEP, "let trial = trial + 1",
+              "if (done_i eq 1) and (done_q eq 1)", "break", "end",
+              "end"]
+    for side in "iq":
+        lines += ["let flip%d_%s = low_%s" % (chop, side, side),
+                  "if flip%d_%s lt -32" % (chop, side), "let flip%d_%s = -32" % (chop, side), "end",
+                  "let found%d_%s = done_%s" % (chop, side, side)]
     return lines
 
 
-def short_run(name, offset_code, vdd, length):
-    lines = ["", "* output at %s" % name, "let trial = %s" % offset_code]
-    lines += set_code("trial", vdd)
-    lines += ["tran 1p %g 0 2p" % length,
-              "write %s.raw v(outp) v(outn) i(vccb) i(vccd)" % name]
+def sweep(codes, vdd):
+    """Hold both buffers at each code for one step after the search.
+
+    A code may be a number or a control expression such as 'flip0_i + 1'."""
+    lines = ["", "* code sweep"]
+    for index, code in enumerate(codes):
+        for side in "iq":
+            lines += ["let code_%s = %s" % (side, code)]
+            lines += clamp("code_" + side)
+            lines += set_code(side.upper(), "code_" + side, vdd)
+        lines += ["let sweep_code_%d = code_i" % index, "let sweep_start_%d = now" % index]
+        lines += advance(STEP)
+        lines += ['echo "sweep_code_%d = $&sweep_code_%d"' % (index, index),
+                  'echo "sweep_start_%d = $&sweep_start_%d"' % (index, index)]
     return lines
 
 
-def search_deck(corner):
-    values = {"high": corner.vcc - SOURCE_HIGH, "low": corner.vcc - SOURCE_LOW, "edge": EDGE,
-              "width": DUTY_IN * PERIOD - EDGE, "period": PERIOD, "source": SOURCE_OHM,
-              "load": LANE_LOAD}
-    control = [".control", "let code_chop0 = 0", "let code_chop1 = 0", "let found = 0",
-               "let weight = 0", "let trial = 0", "let rest = 0", "let level = 0",
-               "let code = 0", "let centre = 0", "let upper = 0", "let lower = 0"]
-    control += ["let bit%d = 0" % bit for bit in range(6)]
-    control += search(0, corner.vdd) + search(1, corner.vdd)
+def search_deck(corner, currents, duty=None, codes=()):
+    vdd = corner.vdd
+    names = ["now", "rest", "level", "from", "to", "trial", "trials", "read", "length"]
+    names += ["bit%d" % bit for bit in range(6)]
+    control = [".control", "save v(douti) v(doutq) v(oip) v(oin) v(oqp) v(oqn) "
+               "i(vccbi) i(vccbq) i(vccdi) i(vccdq) " + " ".join(stress_vectors())]
+    control += ["let %s = 0" % name for name in names]
+    for side in "iq":
+        control += ["let %s_%s = 0" % (name, side) for name in
+                    ("code", "slope_code", "centre", "low", "high", "done", "decision")]
 
-    # mean of the two searches, rounded up at a half
-    control += ["", "let code = floor((code_chop0 + code_chop1 + 1)/2)", "print code",
-                "let centre = code + 32"]
-    control += short_run("trimmed", "centre", corner.vdd, FINAL)
-    control += short_run("untrimmed", "32", corner.vdd, SHORT)
+    # code 0, from the operating point
+    control += set_code("I", "code_i", vdd) + set_code("Q", "code_q", vdd)
+    control += ["let now = %g" % PROBE, "stop when time = $&now",
+                "tran 1p %g 0 3p" % (2 * PROBE + START + (2 * TRIALS - 1) * STEP + FINAL
+                                     + len(codes) * STEP)]
+    for side in "iq":
+        control += averaged(side, PROBE - WINDOW - 0.05e-9, "zero")
 
-    # four codes either side of the result, kept inside the range
-    control += ["let upper = centre + 4", "if upper gt 63", "let upper = 63", "end",
-                "let lower = centre - 4", "if lower lt 0", "let lower = 0", "end",
-                "print upper lower"]
-    control += short_run("above", "upper", corner.vdd, SHORT)
-    control += short_run("below", "lower", corner.vdd, SHORT)
-    control += short_run("lowest", "0", corner.vdd, SHORT)
-    control += short_run("highest", "63", corner.vdd, SHORT)
-    control += [".endc", ".end"]
-    return ("* buffer trim search\n" + corner.preamble() + CIRCUIT % values
-            + "\n".join(control) + "\n")
+    # predicted code from the average at code 0; a second average there gives
+    # the slope for the centre, where the searches start
+    for side in "iq":
+        control += ["let slope_code_%s = floor(-1e3*zero_%s/%g + 0.5)" % (side, side, STEP_MV)]
+        control += clamp("slope_code_" + side)
+        control += ["if slope_code_%s eq 0" % side, "let slope_code_%s = 1" % side, "end",
+                    "let code_%s = slope_code_%s" % (side, side)]
+        control += set_code(side.upper(), "code_" + side, vdd)
+    control += advance(PROBE)
+    for side in "iq":
+        control += averaged(side, "now - %g" % (WINDOW + 0.05e-9), "slope")
+        control += ["let centre_%s = slope_code_%s*zero_%s/(zero_%s - slope_%s)"
+                    % (side, side, side, side, side),
+                    "let code_%s = floor(centre_%s + 0.5)" % (side, side)]
+        control += clamp("code_" + side)
+
+    # The detector's offset moves the two flips apart about the centre, so the
+    # second search starts as far on the other side of it.
+    control += search(0, vdd)
+    for side in "iq":
+        control += ["let code_%s = floor(2*centre_%s - flip0_%s + 0.5)" % (side, side, side)]
+        control += clamp("code_" + side)
+    control += search(1, vdd)
+
+    # mean of the two flips, rounded up at a half
+    control += ["", "* trimmed codes"]
+    for side in "iq":
+        control += ["let code_%s = floor((flip0_%s + flip1_%s + 1)/2)" % (side, side, side)]
+        control += set_code(side.upper(), "code_" + side, vdd)
+    control += ["let final_start = now"] + advance(FINAL)
+    control += ['echo "%s = $&%s"' % (name, name) for name in SEARCH_FIGURES]
+    control += sweep(codes, vdd)
+    control += ["write search.raw", ".endc", ".end"]
+
+    values = source_values(corner, duty)
+    values.update(current_i=currents[0], current_q=currents[1], trims=trim_sources())
+    clock_values = {"delay": CLOCK_DELAY, "high": CLOCK_PERIOD / 2 - 100e-12,
+                    "period": CLOCK_PERIOD}
+    body = (SOURCES + BUFFERS) % values + SEARCH_DECK % dict(values, **clock_values)
+    return "* buffer trim search\n" + corner.preamble() + body + "\n".join(control) + "\n"
 
 
-def detector_deck(corner):
-    body = (ROOT / "bench" / "dutydet_tb.spice").read_text().split("\n", 1)[1]
-    return "* buffer detector check\n" + corner.preamble() + body
+# ----------------------------------------------------------------------------
+# Device stress
+# ----------------------------------------------------------------------------
+# Every npn13G2 of cml_buf and duty_det, named by its collector, base and
+# emitter, read from the cell files so that a resized cell needs no edit here.
+
+BUFFER_PORTS = {"i": ("ip", "in", "oip", "oin", "ti0", "ti1", "ti2", "ti3", "ti4", "ti5", "ibi",
+                      "vccbi", "vdd", "0"),
+                "q": ("qp", "qn", "oqp", "oqn", "tq0", "tq1", "tq2", "tq3", "tq4", "tq5", "ibq",
+                      "vccbq", "vdd", "0")}
+DETECTOR_PORTS = {"i": ("oip", "oin", "chop", "clk", "douti", "vccdi", "vdd", "0"),
+                  "q": ("oqp", "oqn", "chop", "clk", "doutq", "vccdq", "vdd", "0")}
+
+
+def npn_terminals(text, cell):
+    """Ports of a subcircuit and the (collector, base, emitter) nets of its npn13G2."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    ports, devices, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and len(words) > 5 and words[5].lower() == "npn13g2":
+            devices.append((words[0], words[1], words[2], words[3]))
+    if ports is None or not devices:
+        raise BenchError("no npn13G2 found in subcircuit %s" % cell)
+    return ports, devices
+
+
+def instance_nets(ports, devices, instance, connections):
+    """The bench's vector names for each device's collector, base and emitter."""
+    mapping = dict(zip(ports, connections))
+
+    def net(name):
+        return mapping.get(name, "%s.%s" % (instance, name))
+
+    return [("%s.%s" % (instance, name), net(c), net(b), net(e)) for name, c, b, e in devices]
+
+
+def stress_devices(text):
+    found = {}
+    for cell, port_map, prefix in (("cml_buf", BUFFER_PORTS, "xbuf"),
+                                   ("duty_det", DETECTOR_PORTS, "xdet")):
+        ports, devices = npn_terminals(text, cell)
+        found[cell] = []
+        for side in "iq":
+            found[cell] += instance_nets(ports, devices, prefix + side, port_map[side])
+    return found
+
+
+def stress_vectors():
+    text = "\n".join((ROOT / "circuit" / name).read_text()
+                     for name in ("cml_buf.spice", "duty_det.spice"))
+    nets = set()
+    for devices in stress_devices(text).values():
+        for _, *terminals in devices:
+            nets.update(t for t in terminals if t != "0")
+    return ["v(%s)" % net for net in sorted(nets)]
+
+
+def npn_stress(raw, devices, start):
+    """Largest forward Vbc, smallest and largest Vce of any device from start on."""
+    keep = raw.time >= start
+    if np.count_nonzero(keep) < 2:
+        raise BenchError("no samples after %g s for the device stress" % start)
+
+    def wave(net):
+        if net == "0":
+            return np.zeros(np.count_nonzero(keep))
+        return np.asarray(raw["v(%s)" % net], dtype=float)[keep]
+
+    vbc, vce = [], []
+    for _, collector, base, emitter in devices:
+        c, b, e = wave(collector), wave(base), wave(emitter)
+        vbc.append(np.max(b - c))
+        vce += [np.min(c - e), np.max(c - e)]
+    values = np.array(vbc + vce)
+    if not np.all(np.isfinite(values)):
+        raise BenchError("device stress is not finite")
+    return float(max(vbc)), float(min(vce)), float(max(vce))
+
+
+def forward_bias(raw, devices, start, count=5):
+    """The devices of largest forward Vbc from start on, largest first, for the run's log."""
+    keep = raw.time >= start
+    found = []
+    for name, collector, base, _ in devices:
+        c = np.zeros(np.count_nonzero(keep)) if collector == "0" else raw["v(%s)" % collector][keep]
+        found.append((float(np.max(raw["v(%s)" % base][keep] - c)), name))
+    return sorted(found, reverse=True)[:count]
 
 
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
 
-def output_duty(folder, name):
-    raw = rawfile.read(folder / (name + ".raw"))
-    duties = clock.duty(raw.time, raw["v(outp)"], raw["v(outn)"], start=WINDOW_START)
-    return float(np.mean(duties)), duties, raw
+def duty_error(time, plus, minus, start, stop=None):
+    """Mean duty in % and the largest |duty - 50%| of any whole cycle in the window."""
+    duties = clock.duty(time, plus, minus, start=start, stop=stop)
+    if not np.all(np.isfinite(duties)):
+        raise BenchError("duty is not finite")
+    return float(np.mean(duties)), float(np.max(np.abs(duties - 50.0)))
+
+
+def trimmed_errors(time, outputs, start):
+    """Mean duty and largest duty error of each buffer's outputs from start on."""
+    return {side: duty_error(time, plus, minus, start) for side, (plus, minus) in outputs.items()}
+
+
+def worst(values):
+    """The entry of largest magnitude, with its key: the worse of the two buffers."""
+    if not values:
+        raise BenchError("no values to pick from")
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise BenchError("%s is not finite" % key)
+    key = max(values, key=lambda name: abs(values[name]))
+    return key, abs(values[key])
+
+
+def check_log(text, name):
+    """Raise on any ngspice error in a log, the pauses of a stopped transient aside.
+
+    At its first pause ngspice repeats the last message of the operating point's
+    gmin stepping in place of its pause notice, so that line is passed over when
+    it directly follows a met stop condition."""
+    previous = ""
+    for line in text.splitlines():
+        lower = line.lower().strip()
+        paused = "condition met: stop" in previous
+        previous = lower
+        if any(lower.endswith(pause) for pause in PAUSE):
+            continue
+        if paused and lower == STALE:
+            continue
+        if any(word in lower for word in ERRORS) and "warning" not in lower:
+            raise BenchError("%s: %s" % (name, line.strip()))
+
+
+def read_figures(text, names):
+    """The named 'name = number' figures of a log, the last of each kept.
+
+    A figure that is missing, not a number or not finite raises."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1).lower() in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError("figure %s reads %r" % (match.group(1), match.group(2)))
+            if not math.isfinite(value):
+                raise BenchError("figure %s is %s" % (match.group(1), match.group(2)))
+            found[match.group(1).lower()] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("missing figures: %s" % ", ".join(missing))
+    return found
+
+
+def run(deck, name, folder, timeout=1800):
+    """One ngspice run in batch mode; its log is checked and returned."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder)
+    (folder / (name + ".spice")).write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", name + ".spice"], cwd=folder,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise BenchError("%s: ngspice ran past %d s" % (name, timeout)) from exc
+    text = done.stdout + done.stderr
+    (folder / (name + ".log")).write_text(text)
+    if done.returncode != 0:
+        raise BenchError("%s: ngspice exit %d" % (name, done.returncode))
+    check_log(text, name)
+    return text
+
+
+SEARCH_FIGURES = ["code_i", "code_q", "flip0_i", "flip1_i", "flip0_q", "flip1_q", "centre_i",
+                  "centre_q", "slope_code_i", "slope_code_q", "found0_i", "found1_i",
+                  "found0_q", "found1_q", "trials", "final_start"]
+
+
+def measure(raw, found, corner):
+    """Figures of one sample from the search run's waveforms and printed codes, and the
+    devices of largest forward Vbc."""
+    for name in ("found0_i", "found1_i", "found0_q", "found1_q"):
+        if found[name] != 1:
+            raise BenchError("%s: no flip found in %d trials" % (name, TRIALS))
+    start = found["final_start"] + 1e-9
+    time = raw.time
+    outputs = {side: (raw["v(o%sp)" % side], raw["v(o%sn)" % side]) for side in "iq"}
+    trimmed = trimmed_errors(time, outputs, start)
+    figures, errors, swings, edges, lsbs = {}, {}, [], [], []
+    for side in "iq":
+        plus, minus = outputs[side]
+        duty, error = trimmed[side]
+        untrimmed = duty_error(time, plus, minus, PROBE - WINDOW - 0.05e-9, PROBE)[0]
+        sloped = duty_error(time, plus, minus, 2 * PROBE - WINDOW - 0.05e-9, 2 * PROBE)[0]
+        errors[side] = error
+        lsbs.append((sloped - untrimmed) / found["slope_code_" + side])
+        keep = time >= start
+        difference = (plus - minus)[keep]
+        swings.append(1e3 * float(np.max(difference) - np.min(difference)))
+        edges.append(edge_ps(time, plus - minus, start))
+        figures["duty_%s_pct" % side] = duty
+        figures["duty_error_%s_pct" % side] = error
+        figures["duty_untrimmed_%s_pct" % side] = untrimmed
+        for name in ("code", "flip0", "flip1"):
+            figures["%s_%s" % (name, side)] = found["%s_%s" % (name, side)]
+    figures["duty_error_pct"] = worst(errors)[1]
+    figures["trim_lsb_pct"] = min(lsbs)
+    figures["swing_mvpp"] = min(swings)
+    figures["edge_ps"] = max(edges)
+    figures["trials"] = found["trials"]
+
+    stop = time[-1]
+    figures["buffer_power_mw"] = 1e3 * sum(
+        clock.mean_power(time, raw["i(vccb%s)" % side], corner.vcc, start, stop) for side in "iq")
+    figures["detector_power_mw"] = 1e3 * sum(
+        clock.mean_power(time, raw["i(vccd%s)" % side], corner.vcc, start, stop) for side in "iq")
+
+    text = "\n".join((ROOT / "circuit" / name).read_text()
+                     for name in ("cml_buf.spice", "duty_det.spice"))
+    devices = stress_devices(text)
+    figures["vbc_max_v"], figures["vce_min_v"], figures["vce_max_v"] = npn_stress(
+        raw, devices["cml_buf"], start)
+    figures["detector_vbc_max_v"], _, figures["detector_vce_max_v"] = npn_stress(
+        raw, devices["duty_det"], start)
+    return figures, forward_bias(raw, devices["cml_buf"] + devices["duty_det"], start)
 
 
 def edge_ps(time, wave, start):
@@ -193,51 +588,36 @@ def edge_ps(time, wave, start):
     upper = clock.crossings(time, wave, low + 0.8 * (high - low))
     index = np.searchsorted(upper, lower)
     valid = index < upper.size
+    if not np.any(valid):
+        raise BenchError("no rising edge after %g s" % start)
     return 1e12 * float(np.mean(upper[index[valid]] - lower[valid]))
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def bias_currents(corner, folder, duty=None):
+    text = run(probe_deck(corner, duty), "bias", folder)
+    found = read_figures(text, ["current_i", "current_q"])
+    currents = (found["current_i"], found["current_q"])
+    if not all(20e-6 < current < 500e-6 for current in currents):
+        raise BenchError("bias block gave %g A and %g A" % currents)
+    return currents
 
 
 def main():
     corner = spice.Corner()
     folder = corner.dir
 
-    text = spice.run(search_deck(corner), "search", folder)
-    found = spice.figures(text)
-    duty, duties, raw = output_duty(folder, "trimmed")
-    untrimmed = output_duty(folder, "untrimmed")[0]
-    above = output_duty(folder, "above")[0]
-    below = output_duty(folder, "below")[0]
-    lowest = output_duty(folder, "lowest")[0]
-    highest = output_duty(folder, "highest")[0]
-
-    time = raw.time
-    plus, minus = raw["v(outp)"], raw["v(outn)"]
-    keep = time >= WINDOW_START
-    difference = (plus - minus)[keep]
-    buffer_power = clock.mean_power(time, raw["i(vccb)"], corner.vcc, WINDOW_START, time[-1])
-    detector_power = clock.mean_power(time, raw["i(vccd)"], corner.vcc, WINDOW_START, time[-1])
-
-    check = spice.figures(spice.run(detector_deck(corner), "detector", folder))
-
-    figures = {
-        "duty_error_pct": float(np.max(np.abs(duties - 50.0))),
-        "duty_pct": duty,
-        "duty_untrimmed_pct": untrimmed,
-        "code_chop0": found["code_chop0"],
-        "code_chop1": found["code_chop1"],
-        "code": found["code"],
-        "trim_lsb_pct": (above - below) / (found["upper"] - found["lower"]),
-        "trim_lowest_pct": lowest,
-        "trim_highest_pct": highest,
-        "swing_mvpp": 1e3 * float(np.max(difference) - np.min(difference)),
-        "common_mode_v": float(np.mean((plus + minus)[keep]) / 2),
-        "edge_ps": edge_ps(time, plus - minus, WINDOW_START),
-        "buffer_power_mw": 1e3 * buffer_power,
-        "detector_power_mw": 1e3 * detector_power,
-    }
-    for name in ("dec49_chop0", "dec50_chop0", "dec51_chop0", "dec49_chop1", "dec50_chop1",
-                 "dec51_chop1", "gain_mv_per_pct", "point_chop0_pct", "point_chop1_pct",
-                 "point_pct", "settle_ns"):
-        figures["detector_" + name] = check[name]
+    currents = bias_currents(corner, folder)
+    text = run(search_deck(corner, currents), "search", folder)
+    found = read_figures(text, SEARCH_FIGURES)
+    raw = rawfile.read(folder / "search.raw")
+    figures, worst = measure(raw, found, corner)
+    (folder / "stress.log").write_text(
+        "".join("%-24s forward Vbc %.3f V\n" % (name, vbc) for vbc, name in worst))
+    figures["bias_i_ua"], figures["bias_q_ua"] = 1e6 * currents[0], 1e6 * currents[1]
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     for name, value in figures.items():
@@ -247,6 +627,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, rawfile.RawFileError, KeyError, ValueError) as exc:
+    except (BenchError, spice.SimulationError, rawfile.RawFileError, KeyError,
+            ValueError) as exc:
         print("buffer: %s" % exc, file=sys.stderr)
         sys.exit(1)

@@ -5,8 +5,8 @@
 
 .param period = 156.25p
 .param edge   = 25p
-.param high   = {vcc - 0.18}
-.param low    = {vcc - 0.42}
+.param high   = {vcc - 0.01}
+.param low    = {vcc - 0.25}
 
 * ============================================================================
 * Supplies, chop and clock
@@ -27,7 +27,7 @@ RCLK   clksrc clk 200
 * ============================================================================
 * PW is the duty times the period less one edge, so the mid-level crossings
 * give exactly 49, 50 and 51%. One of the three is passed on at a time, from
-* buffer levels through the buffer's 110 ohm, into its 150 fF lane load.
+* buffer levels through the buffer's 120 ohm, into its 150 fF lane load.
 VP49   sp49 0 pulse({low} {high} 0 {edge} {edge} {0.49*period - edge} {period})
 VN49   sn49 0 pulse({high} {low} 0 {edge} {edge} {0.49*period - edge} {period})
 VP50   sp50 0 pulse({low} {high} 0 {edge} {edge} {0.50*period - edge} {period})
@@ -39,8 +39,8 @@ VS50   s50  0  dc 1
 VS51   s51  0  dc 0
 BP     sp   0  v = v(sp49)*v(s49) + v(sp50)*v(s50) + v(sp51)*v(s51)
 BN     sn   0  v = v(sn49)*v(s49) + v(sn50)*v(s50) + v(sn51)*v(s51)
-RP     sp   inp 110
-RN     sn   inn 110
+RP     sp   inp 120
+RN     sn   inn 120
 CP     inp  0  150f
 CN     inn  0  150f
 

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop.py  closed-loop lock run from a preset phase error
+# loop.py  closed-loop lock at one corner, from its own lock point
 # ----------------------------------------------------------------------------
 import argparse
+import json
+import math
 import re
 import resource
 import sys
@@ -13,38 +15,269 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from azote import clock, rawfile, spice  # noqa: E402
 
-CELLS = ["pfd", "cp", "lpf", "vtune", "vco", "bank", "div2_iq", "div2", "cml2cmos",
-         "tspc_div4", "bias", "cml_buf", "duty_det"]
-BEHAVIOURAL = spice.ROOT / "circuit" / "behavioural"
-TOP = spice.ROOT / "circuit" / "pll.spice"
+STAND_INS    = ["vco", "bank", "div2_iq", "div2", "cml2cmos", "tspc_div4"]
+OUTSIDE      = ["cml_buf", "duty_det"]
+BEHAVIOURAL  = spice.ROOT / "circuit" / "behavioural"
+TOP          = spice.ROOT / "circuit" / "pll.spice"
+PRESETS      = spice.ROOT / "bench" / "tables" / "presets.json"
+PACKAGE      = spice.ROOT / "rtl" / "azote_pkg.sv"
 
 # ----------------------------------------------------------------------------
-# Preset and timing
+# Corners
 # ----------------------------------------------------------------------------
-# The run starts with fb leading ref by 120 ps. From a reference that leads, the transistor
-# pump's slew-dependent charge error and its static offset add, and the undershoot reached
-# -31 ps, so the last cycles of a 170 ns run still read 18 ps against 7 ps this way.
-BAND = 18
-PUMP_CODE = 6                  # 137.5 uA, Icp x Kvco on target at 342 MHz/V
-VCTRL = 0.6
-KICK = 0.05
-
-SETTLE = 9e-9
-PRE_STOP = SETTLE + 4e-9
-PERIOD_FROM = SETTLE - 3e-9
-RELEASE_LEAD = 1e-9
-REF_LEAD_CYCLES = 2
-OFFSET = -120e-12
-RUN = 170e-9                   # settled by then, and it keeps the run near 25 min of CPU
-STEP = 1.5e-12
-EDGE = 40e-12
-LANE_LOAD = 150e-15
-LOCK_CYCLES = 16
-REFERENCE = (390.6e6, 409.4e6)
-
+# Start skew is fb minus ref at the first reference edge, positive when fb lags.
+# The vctrl offset takes the same sign, so that the start frequency error works
+# off part of the phase error instead of adding to it.
+REFERENCE_HZ = {"typ": 400e6,     "slow": 390.6e6,  "fast": 409.4e6}
+START_SKEW   = {"typ": -130e-12,  "slow": 130e-12,  "fast": -130e-12}
 
 # ----------------------------------------------------------------------------
-# Netlist
+# Loop settings
+# ----------------------------------------------------------------------------
+DIVIDE           = 32
+WINDOW           = (0.3, 0.9)
+GAIN_POINTS      = (0.45, 0.75)
+CLK_REF4         = 4
+PUMP_UNIT        = 6.25e-6
+PUMP_BASE        = 16
+PUMP_CODES       = 16
+VCTRL_OFFSET     = 0.065        # stays 50 mV clear of the lock point after the fit moves it
+OFFSET_FLOOR     = 0.05
+C1_TOLERANCE     = 0.005
+NEAR_POINT       = 0.005        # a lock point this close to the near run reuses that run
+CHECK_SKEW       = 40e-12       # above the 15 ps static error, so the sign is the loop's
+CHECK_CYCLES     = 10
+LOCK_CYCLES      = 16
+CORRECTION_FLOOR = 20e-6
+COUNT_AGREEMENT  = 0.025        # one tank cycle in 32 is 3.1%
+
+# ----------------------------------------------------------------------------
+# Timing
+# ----------------------------------------------------------------------------
+STEP             = 1.5e-12
+SETTLING_STEP    = 3e-12
+EDGE             = 40e-12
+GAIN_FROM        = 3e-9
+GAIN_STOP        = 7e-9
+MEASURE_FROM     = 4e-9
+SETTLE           = 7e-9
+PRE_STOP         = 11e-9
+RELEASE_LEAD     = 1e-9
+REF_LEAD_CYCLES  = 2
+SETTLING_RUN     = 240e-9
+WHOLE_RUN        = 230e-9
+LANE_LOAD        = 150e-15
+TANK_KICK        = 0.05
+
+SAVES_LOOP  = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "i(vdd)", "i(vcc)"]
+SAVES_CHAIN = ["v(xpll.tankp)", "v(xpll.tankn)", "v(xpll.ip)", "v(xpll.in)", "v(xpll.d4p)",
+               "v(xpll.d4n)", "v(xpll.d8p)", "v(xpll.d8n)", "v(xpll.div8)"]
+LOG_FAULTS  = ("no such command", "error", "unknown", "cannot", "not found", "aborted",
+               "timestep too small", "singular")
+
+
+class LockError(spice.SimulationError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def read_presets(path, corner):
+    """Band preset of one corner from the presets table, checked for range."""
+    path = Path(path)
+    if not path.is_file():
+        raise LockError("no presets table at %s" % path)
+    try:
+        table = json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise LockError("%s is not JSON: %s" % (path, exc)) from None
+    corners = table.get("corners") if isinstance(table, dict) else None
+    entry = corners.get(corner) if isinstance(corners, dict) else None
+    if not isinstance(entry, dict) or "band" not in entry:
+        raise LockError("%s has no band for corner %r" % (path, corner))
+    band = entry["band"]
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band <= 31:
+        raise LockError("%s gives band %r at %s, not 0 to 31" % (path, band, corner))
+    reference = entry.get("reference_hz", REFERENCE_HZ.get(corner))
+    if reference != REFERENCE_HZ.get(corner):
+        raise LockError("%s presets %s for a %r Hz reference, not %r Hz"
+                        % (path, corner, reference, REFERENCE_HZ.get(corner)))
+    return entry
+
+
+def read_package(path):
+    """GAIN_K and GAIN_WINDOW from the logic's SystemVerilog package."""
+    path = Path(path)
+    if not path.is_file():
+        raise LockError("no logic package at %s" % path)
+    text = re.sub(r"//[^\n]*", "", path.read_text())
+    values = {}
+    for name in ("GAIN_K", "GAIN_WINDOW"):
+        found = re.findall(r"\b%s\s*=\s*(?:\d+\s*'[sS]?[dD])?\s*([0-9_]+)\s*[;,)]" % name, text)
+        if len(found) != 1:
+            raise LockError("%s defines %s %d times" % (path, name, len(found)))
+        values[name] = int(found[0].replace("_", ""))
+    if min(values.values()) <= 0:
+        raise LockError("%s gives %s" % (path, values))
+    return values["GAIN_K"], values["GAIN_WINDOW"]
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def lock_point(points, target_hz, window=WINDOW):
+    """vctrl where the band reaches target_hz, and the gain there.
+
+    points holds (vctrl, frequency) pairs. Two give a line, three or more a quadratic (least
+    squares beyond three). A lock point outside the control window raises LockError, so a stale
+    band preset can't pass."""
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 2:
+        raise ValueError("need at least two (vctrl, frequency) points")
+    if not np.all(np.isfinite(points)) or not math.isfinite(target_hz):
+        raise ValueError("lock-point inputs hold a NaN or infinity")
+    if np.unique(points[:, 0]).size != points.shape[0]:
+        raise ValueError("two lock-point runs share a vctrl")
+
+    degree = 2 if points.shape[0] >= 3 else 1
+    centre = float(np.mean(points[:, 0]))
+    poly = np.polynomial.Polynomial.fit(points[:, 0] - centre, points[:, 1], degree,
+                                        domain=[-1, 1], window=[-1, 1])
+    roots = [r.real + centre for r in (poly - target_hz).roots() if abs(r.imag) < 1e-9]
+    slopes = [poly.deriv()(r - centre) for r in roots]
+    rising = [(r, s) for r, s in zip(roots, slopes) if s > 0]
+    if not rising:
+        raise LockError("band never reaches %.4f GHz at a rising part of its curve"
+                        % (target_hz * 1e-9))
+    vctrl, kvco = min(rising, key=lambda item: abs(item[0] - centre))
+    if not window[0] <= vctrl <= window[1]:
+        raise LockError("lock point %.3f V lies outside the %g to %g V control window"
+                        % (vctrl, window[0], window[1]))
+    return float(vctrl), float(kvco)
+
+
+def pump_code(f_low, f_high, reference_hz, gain_k, gain_window):
+    """fb count difference across the gain points and the code that calibration takes from it."""
+    counts = (f_high - f_low) / DIVIDE * CLK_REF4 * gain_window / reference_hz
+    if not math.isfinite(counts):
+        raise ValueError("gain count from a NaN frequency")
+    delta = int(round(counts))
+    if delta <= 0:
+        raise LockError("fb count difference %d between %g and %g V" % ((delta,) + GAIN_POINTS))
+    code = min(max(int(round(gain_k / delta)) - PUMP_BASE, 0), PUMP_CODES - 1)
+    return delta, code
+
+
+def tank_frequency(time, plus, minus, start, stop):
+    """Mean tank frequency from rising differential zero crossings in the window."""
+    edges = clock.crossings(time, np.asarray(plus) - np.asarray(minus), 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 10:
+        raise spice.SimulationError("tank shows %d cycles from %g to %g s"
+                                    % (edges.size, start, stop))
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def worst_skew(skews, cycles=LOCK_CYCLES):
+    """Largest |skew| over the last cycles reference edges."""
+    skews = np.asarray(skews, dtype=float)
+    if skews.size < cycles:
+        raise ValueError("%d skews, fewer than the %d cycles judged" % (skews.size, cycles))
+    tail = skews[-cycles:]
+    if not np.all(np.isfinite(tail)):
+        raise ValueError("skew holds a NaN")
+    return float(np.max(np.abs(tail)))
+
+
+def cycle_mean(time, wave, start, period):
+    """Mean of wave over one period from start."""
+    stop = start + period
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if start < time[0] or stop > time[-1]:
+        raise ValueError("cycle %g..%g s lies outside the data" % (start, stop))
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, wave)], wave[inside],
+                             [np.interp(stop, time, wave)]))
+    return float(np.trapezoid(values, grid) / period)
+
+
+def drift(time, wave, first, last, period):
+    """Change of a node's cycle mean from the cycle at first to the cycle at last."""
+    return cycle_mean(time, wave, last, period) - cycle_mean(time, wave, first, period)
+
+
+def count_error(ref_edges, fb_edges, start, stop):
+    """fb edges minus ref edges in [start, stop)."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0:
+        raise ValueError("no reference edge to count against")
+    inside = lambda edges: int(np.count_nonzero((edges >= start) & (edges < stop)))
+    return inside(fb_edges) - inside(ref_edges)
+
+
+def correction_sign(skew, kvco, vctrl_change, floor=CORRECTION_FLOOR):
+    """1 when vctrl moved the way that removes the skew, else 0.
+
+    fb lagging (skew > 0) must speed the oscillator up, so vctrl must move the way of the gain's
+    sign. A move smaller than floor is no correction."""
+    values = (skew, kvco, vctrl_change)
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("correction sign from a NaN")
+    if skew == 0 or kvco == 0:
+        raise ValueError("a correction sign needs a skew and a gain")
+    if abs(vctrl_change) < floor:
+        return 0
+    return int(np.sign(vctrl_change) == np.sign(skew) * np.sign(kvco))
+
+
+def run_figures(text, names):
+    """The named 'name = number' figures of an ngspice log, checked.
+
+    A fault line in the log, a garbled or non-finite value and a missing name all raise."""
+    for line in text.splitlines():
+        low = line.lower()
+        if any(fault in low for fault in LOG_FAULTS) and "warning" not in low:
+            raise spice.SimulationError("ngspice reported: %s" % line.strip())
+    found = {}
+    for line in text.splitlines():
+        key, equal, value = line.partition("=")
+        key = key.strip().lower()
+        if not equal or key not in names:
+            continue
+        try:
+            number = float(value.split()[0]) if value.split() else float("nan")
+        except ValueError:
+            raise spice.SimulationError("garbled figure line %r" % line.strip()) from None
+        if not math.isfinite(number):
+            raise spice.SimulationError("%s is %s" % (key, value.strip()))
+        found[key] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spice.SimulationError("the log lacks %s" % ", ".join(missing))
+    return found
+
+
+def figure_lines(figures, names):
+    """'name = value' lines of the named figures, refusing a missing or non-finite one."""
+    lines = []
+    for name in names:
+        if name not in figures:
+            raise ValueError("no figure %s" % name)
+        value = float(figures[name])
+        if not math.isfinite(value):
+            raise ValueError("figure %s is %r" % (name, figures[name]))
+        lines.append("%s = %.6g" % (name, value))
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Netlists
 # ----------------------------------------------------------------------------
 
 def subcircuits(text):
@@ -71,51 +304,82 @@ def subcircuits(text):
     return blocks
 
 
+def with_params(text, values):
+    """A behavioural cell with the named .param values replaced."""
+    left = dict(values)
+
+    def replace(match):
+        key = match.group(1)
+        if key in left:
+            return "%s=%.9g" % (key, left.pop(key))
+        return match.group(0)
+
+    lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            line = re.sub(r"(\w+)\s*=\s*(\S+)", replace, line)
+        lines.append(line)
+    if left:
+        raise LockError("no .param %s to fit" % ", ".join(sorted(left)))
+    return "\n".join(lines)
+
+
 def cell_netlist(corner, behavioural):
-    """The corner's netlist with every behavioural cell's transistor definition taken out."""
+    """The corner's netlist with the given cells' transistor definitions replaced."""
     text = corner.netlist.read_text()
     kept = [block for name, block in subcircuits(text) if name not in behavioural]
-    parts = ["\n".join(kept)]
-    for cell in behavioural:
-        parts.append((BEHAVIOURAL / (cell + ".spice")).read_text())
-    return "\n".join(parts) + "\n"
+    return "\n".join(kept + [behavioural[cell] for cell in behavioural]) + "\n"
 
 
-def internal_nodes(text, cell, ports):
-    """Nodes of a cell's own subcircuit that are not its ports."""
-    for name, block in subcircuits(text):
-        if name != cell:
+def device_nodes(block, ports):
+    """Inner nodes of a subcircuit and, for each, the models of the devices on it."""
+    nodes = {}
+    for line in block.replace("\n+", " ").splitlines()[1:]:
+        line = re.split(r"\s[$;]", line)[0]
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0][0] in "*." or words[0][0].lower() not in "rcxlm":
             continue
-        nodes = []
-        for line in block.replace("\n+", " ").splitlines()[1:]:
-            line = re.split(r"\s[$;]", line)[0]
-            words = [word for word in line.split() if "=" not in word]
-            if not words or words[0][0] in "*." or words[0][0].lower() not in "rcxlm":
-                continue
-            for node in words[1:-1] if words[0][0].lower() in "xm" else words[1:3]:
-                if node.lower() not in ports and node.lower() not in nodes:
-                    nodes.append(node.lower())
-        return nodes
-    raise spice.SimulationError("no subcircuit %s in the netlist" % cell)
+        kind = words[0][0].lower()
+        model = words[-1].lower() if kind in "xm" else kind
+        for node in words[1:-1] if kind in "xm" else words[1:3]:
+            if node.lower() not in ports:
+                nodes.setdefault(node.lower(), set()).add(model)
+    return nodes
+
+
+def c1_node(text):
+    """The filter's series capacitor node: its one inner node that carries a capacitor."""
+    for name, block in subcircuits(text):
+        if name == "lpf":
+            nodes = device_nodes(block, ("vctrl", "vss"))
+            capacitors = [node for node, models in nodes.items()
+                          if models & {"cap_cmim", "c"}]
+            if len(capacitors) != 1:
+                raise LockError("lpf has %d inner nodes with a capacitor: %s"
+                                % (len(capacitors), ", ".join(capacitors) or "none"))
+            return capacitors[0], sorted(nodes)
+    raise LockError("no subcircuit lpf in the netlist")
 
 
 # ----------------------------------------------------------------------------
-# Deck
+# Decks
 # ----------------------------------------------------------------------------
 
 def bits(prefix, value, count):
     return {"%s%d" % (prefix, index): (value >> index) & 1 for index in range(count)}
 
 
-def deck(corner, cells_file, ics, ref, release, stop, title):
+def deck(setup, cells_file, ics, reference, release, stop, saves, title, step=STEP):
+    """Loop deck. reference is (period, delay); the reference stays low before delay."""
+    corner = setup["corner"]
     controls = {"bias_en": 1, "vco_en": 1, "force": 0, "chop": 0, "duty_clk": 0}
-    controls.update(bits("band", BAND, 5))
-    controls.update(bits("icp", PUMP_CODE, 4))
+    controls.update(bits("band", setup["band"], 5))
+    controls.update(bits("icp", setup["code"], 4))
     controls.update(bits("sel", 2, 3))
     controls.update(bits("trimi", 0, 6))
     controls.update(bits("trimq", 0, 6))
 
-    period, delay = ref
+    period, delay = reference
     ports = ("ref rst bias_en vco_en band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 "
              "force sel0 sel1 sel2 high low "
              "trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 "
@@ -132,12 +396,12 @@ def deck(corner, cells_file, ics, ref, release, stop, title):
         "Vhigh   logic1 0  %g" % corner.vdd,
         "",
         "* reference, 50 ohm source",
-        "Vref    refsrc 0  PULSE(0 %g %.6g %g %g %.6g %.9g)"
+        "Vref    refsrc 0  PULSE(0 %g %.9g %g %g %.9g %.12g)"
         % (corner.vdd, delay, EDGE, EDGE, period / 2 - EDGE, period),
         "Rref    refsrc ref 50",
         "",
         "* detector reset",
-        "Vrst    rst    0  PWL(0 %g %.6g %g %.6g 0)" % (corner.vdd, release, corner.vdd,
+        "Vrst    rst    0  PWL(0 %g %.9g %g %.9g 0)" % (corner.vdd, release, corner.vdd,
                                                       release + EDGE),
         "",
         "* lane loads",
@@ -151,146 +415,470 @@ def deck(corner, cells_file, ics, ref, release, stop, title):
         "",
         "Xpll %s pll" % ports,
         "",
-        ".ic %s" % " ".join("v(%s)=%.4g" % item for item in ics.items()),
-        ".save v(ref) v(fb) v(xpll.vctrl) i(vdd) i(vcc)",
+        ".ic %s" % " ".join("v(%s)=%.6g" % item for item in ics.items()),
+        ".save %s" % " ".join(saves),
         ".options method=trap klu",
-        ".tran %g %.6g 0 %g" % (STEP, stop, STEP),
+        ".tran %g %.9g 0 %g" % (step, stop, step),
         ".control",
         "run",
-        "write loop.raw v(ref) v(fb) v(xpll.vctrl) i(vdd) i(vcc)",
+        "let points = length(time)",
+        "let stop = time[points - 1]",
+        "print points stop",
+        "write loop.raw %s" % " ".join(saves),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-# ----------------------------------------------------------------------------
-# Runs
-# ----------------------------------------------------------------------------
-
-def simulate(text, name, folder, log):
+def simulate(setup, text, name):
+    """Run a deck, check its log, and return its raw file."""
+    folder = setup["folder"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(text, name, folder, timeout=7200)
+    output = spice.run(text, name, folder, timeout=7200)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log.append((name, seconds))
-    print("run %s: ngspice CPU time %.1f s" % (name, seconds), flush=True)
-    raw = folder / "loop.raw"
+    setup["cpu"][name] = seconds
+    setup["log"]("run %s: ngspice CPU time %.1f s" % (name, seconds))
+
+    found = run_figures(output, ("points", "stop"))
     target = folder / (name + ".raw")
-    raw.replace(target)
-    return rawfile.read(target)
+    (folder / "loop.raw").replace(target)
+    raw = rawfile.read(target)
+    if len(raw) != int(found["points"]) or abs(raw.time[-1] - found["stop"]) > STEP:
+        raise spice.SimulationError("%s: raw file holds %d points to %g s, the run %d to %g s"
+                                    % (name, len(raw), raw.time[-1], found["points"],
+                                       found["stop"]))
+    return raw
 
 
-def reference_timing(raw, level, offset):
-    """Period, delay, first edge and release of a reference that leads fb by offset.
+def initial_state(setup, vctrl, c1, kick):
+    ics = {"xpll.vctrl": vctrl}
+    for node in setup["filter_nodes"]:
+        ics["xpll.xlpf.%s" % node] = c1
+    if kick:
+        ics["xpll.tankp"] = setup["corner"].vcc + TANK_KICK
+        ics["xpll.tankn"] = setup["corner"].vcc - TANK_KICK
+    return ics
 
-    The release falls before both edges of the first pair, so that a negative offset (fb
-    leading) is seen as such and not as a reference nearly a whole period ahead."""
-    edges = clock.crossings(raw.time, raw["v(fb)"], level)
-    edges = edges[edges > PERIOD_FROM]
-    if edges.size < 2:
-        raise spice.SimulationError("fb shows %d rising edges in the pre-run" % edges.size)
-    period = float(np.mean(np.diff(edges)))
-    target = edges[edges > SETTLE + RELEASE_LEAD + max(offset, 0)][0]
-    first = target - offset
+
+# ----------------------------------------------------------------------------
+# Oscillator runs
+# ----------------------------------------------------------------------------
+
+def free_run(setup, vctrl, name, span=(MEASURE_FROM, PRE_STOP)):
+    """Transistor loop with the detector held in reset, vctrl and C1 preset to vctrl.
+
+    The deck equals the check run's up to its release, so its fb edges place that run's
+    reference. The tank is counted over span."""
+    start, stop = span
+    ics = initial_state(setup, vctrl, vctrl, kick=True)
+    held = (setup["period"], 2 * PRE_STOP)
+    text = deck(setup, setup["transistors"], ics, held, 2 * PRE_STOP, stop,
+                SAVES_LOOP + SAVES_CHAIN + [setup["c1_probe"]],
+                "loop oscillator run, band %d, vctrl preset %.4f V" % (setup["band"], vctrl))
+    raw = simulate(setup, text, name)
+    time = raw.time
+
+    frequency = tank_frequency(time, raw["v(xpll.tankp)"], raw["v(xpll.tankn)"], start, stop)
+    inside = time >= start
+    measured = float(np.trapezoid(raw["v(xpll.vctrl)"][inside], time[inside])
+                     / (time[inside][-1] - time[inside][0]))
+    level = setup["corner"].vdd / 2
+    fb = clock.crossings(time, raw["v(fb)"], level)
+    # The converter's delay settles over several nanoseconds at slow, which spreads the first
+    # fb periods by up to 1.5%. The check only has to tell a wrong division ratio, at least one
+    # tank cycle in 32, and a short run with one fb edge leaves it to the near run.
+    counted = fb[fb >= start]
+    if counted.size < (2 if stop - start > 2 * setup["period"] else 1):
+        raise spice.SimulationError("%s: fb shows %d edges after %g s"
+                                    % (name, counted.size, start))
+    fb_text = "one fb edge"
+    if counted.size > 1:
+        fb_hz = (counted.size - 1) / (counted[-1] - counted[0])
+        if abs(DIVIDE * fb_hz / frequency - 1) > COUNT_AGREEMENT:
+            raise spice.SimulationError("%s: fb at %.5g Hz is not the tank's %.6g Hz over %d"
+                                        % (name, fb_hz, frequency, DIVIDE))
+        fb_text = "fb %.4f MHz" % (fb_hz * 1e-6)
+    setup["log"]("%s: vctrl %.4f V (mean from %g ns), tank %.5f GHz, %s"
+                 % (name, measured, start * 1e9, frequency * 1e-9, fb_text))
+    return {"preset": vctrl, "vctrl": measured, "frequency": frequency, "fb": fb, "raw": raw}
+
+
+def chain_fit(setup, run):
+    """Behavioural oscillator and divider parameters from a transistor oscillator run."""
+    raw, corner = run["raw"], setup["corner"]
+    inside = raw.time >= MEASURE_FROM
+
+    def levels(plus, minus):
+        wave_p, wave_n = raw[plus][inside], raw[minus][inside]
+        swing = (np.max(wave_p - wave_n) - np.min(wave_p - wave_n)) / 4
+        middle = corner.vcc - float(np.mean(wave_p + wave_n) / 2)
+        return float(swing), float(middle)
+
+    amplitude, _ = levels("v(xpll.tankp)", "v(xpll.tankn)")
+    iq_swing, iq_drop = levels("v(xpll.ip)", "v(xpll.in)")
+    d4_swing, d4_drop = levels("v(xpll.d4p)", "v(xpll.d4n)")
+    d8_swing, d8_drop = levels("v(xpll.d8p)", "v(xpll.d8n)")
+    setup["log"]("transistor levels: tank %.3f V a side, div2_iq %.3f V swing %.3f V below vcc, "
+                 "div2 %.3f and %.3f V swing %.3f and %.3f V below vcc"
+                 % (amplitude, iq_swing, iq_drop, d4_swing, d8_swing, d4_drop, d8_drop))
+    setup["log"]("transistor chain delays: %s" % chain_delays(setup, raw))
+    return {
+        "vco": {"amplitude": amplitude},
+        "div2_iq": {"swing": iq_swing, "drop": iq_drop},
+        "div2": {"swing": (d4_swing + d8_swing) / 2, "drop": (d4_drop + d8_drop) / 2},
+    }
+
+
+def chain_delays(setup, raw):
+    """Delay of each divider stage, output crossing after the input crossing that caused it."""
+    level = setup["corner"].vdd / 2
+    stages = [
+        ("div2_iq", raw["v(xpll.tankp)"] - raw["v(xpll.tankn)"], 0.0,
+         raw["v(xpll.ip)"] - raw["v(xpll.in)"], 0.0),
+        ("div2", raw["v(xpll.ip)"] - raw["v(xpll.in)"], 0.0,
+         raw["v(xpll.d4p)"] - raw["v(xpll.d4n)"], 0.0),
+        ("div2", raw["v(xpll.d4p)"] - raw["v(xpll.d4n)"], 0.0,
+         raw["v(xpll.d8p)"] - raw["v(xpll.d8n)"], 0.0),
+        ("cml2cmos", raw["v(xpll.d8p)"] - raw["v(xpll.d8n)"], 0.0, raw["v(xpll.div8)"], level),
+        ("tspc_div4", raw["v(xpll.div8)"], level, raw["v(fb)"], level),
+    ]
+    words = []
+    for cell, source, source_level, output, output_level in stages:
+        inputs = clock.crossings(raw.time, source, source_level, "both")
+        outputs = clock.crossings(raw.time, output, output_level, "rise")
+        outputs = outputs[outputs >= MEASURE_FROM]
+        index = np.searchsorted(inputs, outputs) - 1
+        delays = outputs[index >= 0] - inputs[index[index >= 0]]
+        words.append("%s %.1f ps" % (cell, 1e12 * np.median(delays)) if delays.size
+                     else "%s none" % cell)
+    return ", ".join(words)
+
+
+def stand_ins(setup, fit, lock_v, kvco, curve):
+    """Behavioural oscillator and divider texts, fitted to the transistor runs."""
+    values = {
+        "vco": dict(fit["vco"], f0=DIVIDE * setup["reference_hz"], kvco=kvco, v0=lock_v,
+                    curve=curve),
+        "div2_iq": fit["div2_iq"],
+        "div2": fit["div2"],
+    }
+    texts = {}
+    for cell in STAND_INS + OUTSIDE:
+        text = (BEHAVIOURAL / (cell + ".spice")).read_text()
+        texts[cell] = with_params(text, values.get(cell, {}))
+    return texts
+
+
+# ----------------------------------------------------------------------------
+# Closed-loop runs
+# ----------------------------------------------------------------------------
+
+def reference_timing(setup, fb_edges, skew):
+    """Delay of the reference source, first edge and release for a start skew (fb - ref)."""
+    period = setup["period"]
+    edges = fb_edges[fb_edges > SETTLE + RELEASE_LEAD + max(skew, 0)]
+    if edges.size == 0:
+        raise spice.SimulationError("the free run shows no fb edge after %g s" % SETTLE)
+    target = edges[0]
+    first = target - skew
     release = min(first, target) - RELEASE_LEAD
-    return period, first - EDGE / 2 - REF_LEAD_CYCLES * period, first, release
+    return first - EDGE / 2 - REF_LEAD_CYCLES * period, first, release
+
+
+def closed_run(setup, cells_file, ics, fb_edges, skew, length, name, title, step=STEP):
+    """Release the detector into a reference placed at skew from the free run's fb."""
+    delay, first, release = reference_timing(setup, fb_edges, skew)
+    saves = SAVES_LOOP + [setup["c1_probe"]]
+    text = deck(setup, cells_file, ics, (setup["period"], delay), release, first + length,
+                saves, title, step)
+    raw = simulate(setup, text, name)
+    return raw, first, release
+
+
+def skews_of(setup, raw, release):
+    level = setup["corner"].vdd / 2
+    time = raw.time
+    return clock.skew(time, raw["v(ref)"], raw["v(fb)"], level, start=release,
+                      stop=time[-1] - setup["period"] / 2)
+
+
+def power(setup, raw, start, stop):
+    corner = setup["corner"]
+    return (clock.mean_power(raw.time, raw["i(vdd)"], corner.vdd, start, stop)
+            + clock.mean_power(raw.time, raw["i(vcc)"], corner.vcc, start, stop))
+
+
+def settling_figures(setup, raw, release, name):
+    """Start skew, worst skew and C1 change of a lock run.
+
+    The last LOCK_CYCLES reference cycles end at the last reference edge. C1 is read as its
+    mean over one period centred on the edges at both ends of them."""
+    period = setup["period"]
+    ref_times, skews = skews_of(setup, raw, release)
+    if ref_times.size < LOCK_CYCLES + 2:
+        raise spice.SimulationError("%s: only %d reference edges after release"
+                                    % (name, ref_times.size))
+    first, last = ref_times[-LOCK_CYCLES - 1], ref_times[-1]
+    change = drift(raw.time, raw[setup["c1_probe"]], first - period / 2, last - period / 2,
+                   period)
+    figures = {
+        "start_skew_ps": abs(skews[0]) * 1e12,
+        "lock_skew_ps": worst_skew(skews) * 1e12,
+        "c1_change_mv": abs(change) * 1e3,
+    }
+    return figures, ref_times, skews, (first, last)
+
+
+def write_traces(setup, raw, ref_times, skews, header):
+    """Cycle means of vctrl and C1, and the skew, as CSV for the lock plot."""
+    folder, period, time = setup["folder"], setup["period"], raw.time
+    bounds = np.arange(time[0], time[-1] - period, period)
+    vctrl = [cycle_mean(time, raw["v(xpll.vctrl)"], start, period) for start in bounds]
+    c1 = [cycle_mean(time, raw[setup["c1_probe"]], start, period) for start in bounds]
+    middle = bounds + period / 2
+    np.savetxt(folder / "lock_vctrl.csv", np.column_stack([middle * 1e9, vctrl, c1]),
+               delimiter=",", fmt="%.7g", header=header + "\ntime_ns,vctrl_v,c1_v")
+    np.savetxt(folder / "lock_skew.csv", np.column_stack([ref_times * 1e9, skews * 1e12]),
+               delimiter=",", fmt="%.6g", header=header + "\ntime_ns,skew_ps")
+
+
+# ----------------------------------------------------------------------------
+# Lock
+# ----------------------------------------------------------------------------
+
+def lock(corner, log=print, whole=False, presets=PRESETS, package=PACKAGE):
+    """Lock the loop at one corner from its own lock point, and measure it.
+
+    corner is an azote.spice.Corner; its name must be typ, slow or fast, which fixes the
+    reference at 400, 390.6 or 409.4 MHz. The band comes from the presets table. Transistor
+    oscillator runs with the detector held in reset find f(vctrl) of that band at 0.45 V, 0.75 V
+    and near the lock point; the pump code follows from the fb count difference across the two
+    gain points, as the logic's gain calibration takes it. A lock point outside 0.3 to 0.9 V
+    raises LockError. C1 starts at the lock point and vctrl 65 mV from it, with a start skew of
+    130 ps whose sign depends on the corner.
+
+    With whole=False (the bench in CI) the two-run substitute stands in. The settling run has
+    behavioural oscillator and dividers fitted to the transistor runs, behavioural output
+    buffers and duty detectors (outside the loop), and the detector, pump, filter, vtune and bias
+    in transistors. It gives start_skew_ps, lock_skew_ps and c1_change_mv. The check run is ten
+    reference cycles on transistors alone from the lock point with a 40 ps skew, and gives
+    count_error, correction_sign and power_mw. With whole=True one transistor run gives
+    start_skew_ps, lock_skew_ps, c1_change_mv and power_mw.
+
+    Returns a dict:
+      figures         name -> value of every figure printed
+      figure_runs     name -> the run that made the figure
+      run             a sentence naming the runs
+      substitute      True when the two-run substitute stood in
+      ref_period_s    reference period
+      ref_times_s     reference rising edges after release of the settling or whole run
+      skew_s          fb rising edge minus reference rising edge at each, positive when fb lags
+      vctrl_start_v   vctrl at the start of that run
+      c1_start_v      C1 at the start of that run
+      lock_point_v    vctrl at which the band reaches 32 times the reference
+      band            band code
+      pump_code       pump code, Icp = 6.25 uA x (16 + code)
+      icp_a           nominal pump current of that code
+      kvco_hz_per_v   oscillator gain at the lock point, from the transistor runs
+      vctrl_cap_f     None (not measured here)
+      cpu_s           run name -> ngspice CPU seconds
+      oscillator_runs list of (vctrl, tank frequency) of the transistor runs
+
+    Raises spice.SimulationError (LockError among them), rawfile.RawFileError or ValueError
+    when a run fails or a figure can't be made."""
+    name = corner.name
+    if name not in REFERENCE_HZ:
+        raise LockError("no reference frequency for corner %r" % name)
+    preset = read_presets(presets, name)
+    gain_k, gain_window = read_package(package)
+    reference_hz = REFERENCE_HZ[name]
+    skew = START_SKEW[name]
+
+    # Setup
+    netlist = corner.netlist.read_text()
+    filter_node, filter_nodes = c1_node(netlist)
+    transistors = corner.dir / "loop_transistors.spice"
+    transistors.write_text(cell_netlist(corner, {}))
+    setup = {
+        "corner": corner, "folder": corner.dir, "log": log, "cpu": {},
+        "reference_hz": reference_hz, "period": 1 / reference_hz,
+        "band": preset["band"], "code": 0, "transistors": transistors,
+        "filter_nodes": filter_nodes, "c1_probe": "v(xpll.xlpf.%s)" % filter_node,
+    }
+    log("loop at %s: reference %.1f MHz, band %d from %s (lock point %s V, Kvco %s Hz/V, "
+        "run: %s)" % (name, reference_hz * 1e-6, preset["band"], Path(presets).name,
+                      preset.get("vctrl_v", "not given"), preset.get("kvco_hz_per_v", "not given"),
+                      preset.get("run", "not named")))
+
+    # Gain points and pump code
+    target = DIVIDE * reference_hz
+    runs = [free_run(setup, vctrl, "osc_%03d" % round(vctrl * 1000), (GAIN_FROM, GAIN_STOP))
+            for vctrl in GAIN_POINTS]
+    delta, code = pump_code(runs[0]["frequency"], runs[1]["frequency"], reference_hz,
+                            gain_k, gain_window)
+    setup["code"] = code
+    icp = PUMP_UNIT * (PUMP_BASE + code)
+    log("gain count: %d fb counts between %g and %g V over %d clk_ref4 cycles, "
+        "GAIN_K %d, pump code %d (%.2f uA)"
+        % (delta, GAIN_POINTS[0], GAIN_POINTS[1], gain_window, gain_k, code, icp * 1e6))
+
+    # Lock point
+    # vctrl rises about 1 mV above its preset in a free run, so the near run is preset below the
+    # estimate by the rise that the gain runs showed.
+    estimate, _ = lock_point([(run["vctrl"], run["frequency"]) for run in runs], target)
+    rise = float(np.mean([run["vctrl"] - run["preset"] for run in runs]))
+    near = free_run(setup, estimate - rise, "osc_near")
+    runs.append(near)
+    lock_v, kvco = lock_point([(run["vctrl"], run["frequency"]) for run in runs], target)
+    if abs(lock_v - near["preset"]) > NEAR_POINT:
+        near = free_run(setup, lock_v - rise, "osc_lock")
+        runs.append(near)
+        lock_v, kvco = lock_point([(run["vctrl"], run["frequency"]) for run in runs], target)
+    fitted = np.polynomial.Polynomial.fit([run["vctrl"] for run in runs],
+                                          [run["frequency"] for run in runs], 2).convert()
+    curve = float(fitted.coef[2]) if fitted.coef.size > 2 else 0.0
+    log("lock point %.4f V for %.5f GHz, Kvco %.1f MHz/V there (transistor oscillator runs)"
+        % (lock_v, target * 1e-9, kvco * 1e-6))
+
+    # Start state
+    sign = 1 if skew > 0 else -1
+    vctrl_start = lock_v + sign * VCTRL_OFFSET
+    c1_start = lock_v
+    if abs(vctrl_start - lock_v) < OFFSET_FLOOR or abs(c1_start - lock_v) > C1_TOLERANCE:
+        raise LockError("start state vctrl %.4f V, C1 %.4f V against the lock point %.4f V"
+                        % (vctrl_start, c1_start, lock_v))
+    result = {
+        "ref_period_s": setup["period"], "vctrl_start_v": vctrl_start, "c1_start_v": c1_start,
+        "lock_point_v": lock_v, "band": preset["band"], "pump_code": code, "icp_a": icp,
+        "kvco_hz_per_v": kvco, "vctrl_cap_f": None, "cpu_s": setup["cpu"],
+        "oscillator_runs": [(run["vctrl"], run["frequency"]) for run in runs],
+    }
+    if whole:
+        result.update(whole_run(setup, vctrl_start, c1_start, skew))
+    else:
+        fit = chain_fit(setup, near)
+        result.update(substitute(setup, fit, lock_v, kvco, curve, vctrl_start, c1_start, skew,
+                                 near))
+    return result
+
+
+def whole_run(setup, vctrl_start, c1_start, skew):
+    """One transistor run from the start state to lock."""
+    title = "whole transistor loop, %s corner, schematic" % setup["corner"].name
+    ics = initial_state(setup, vctrl_start, c1_start, kick=True)
+    held = (setup["period"], 2 * PRE_STOP)
+    pre_text = deck(setup, setup["transistors"], ics, held, 2 * PRE_STOP, PRE_STOP,
+                    SAVES_LOOP, "whole loop free run")
+    pre = simulate(setup, pre_text, "whole_free")
+    fb = clock.crossings(pre.time, pre["v(fb)"], setup["corner"].vdd / 2)
+
+    raw, first, release = closed_run(setup, setup["transistors"], ics, fb, skew, WHOLE_RUN,
+                                     "whole", title)
+    figures, ref_times, skews, window = settling_figures(setup, raw, release, "whole")
+    figures["power_mw"] = power(setup, raw, *window) * 1e3
+    write_traces(setup, raw, ref_times, skews, "%s; release at %.4f ns" % (title, release * 1e9))
+    return {
+        "figures": figures,
+        "figure_runs": {key: title for key in figures},
+        "run": "The %s ran %.0f ns from the first reference edge." % (title, WHOLE_RUN * 1e9),
+        "substitute": False, "ref_times_s": ref_times, "skew_s": skews,
+    }
+
+
+def substitute(setup, fit, lock_v, kvco, curve, vctrl_start, c1_start, skew, near):
+    """Settling run on behavioural oscillator and dividers, and the ten-cycle check."""
+    corner, log = setup["corner"], setup["log"]
+
+    # Settling run
+    # The output buffers and duty detectors sit outside the loop and only load the I and Q
+    # outputs, which the behavioural divider does not model. They are behavioural here too,
+    # because on transistors they took 55% of the run's CPU time.
+    settling = ("settling run, behavioural oscillator, dividers, output buffers and duty "
+                "detectors, other blocks transistors, %s corner, schematic and model"
+                % corner.name)
+    cells_file = corner.dir / "loop_settling.spice"
+    cells_file.write_text(cell_netlist(corner, stand_ins(setup, fit, lock_v, kvco, curve)))
+    ics = initial_state(setup, vctrl_start, c1_start, kick=False)
+    held = (setup["period"], 2 * PRE_STOP)
+    pre = simulate(setup, deck(setup, cells_file, ics, held, 2 * PRE_STOP, PRE_STOP,
+                               SAVES_LOOP + SAVES_CHAIN, "settling free run", SETTLING_STEP),
+                   "settling_free")
+    log("behavioural chain delays: %s" % chain_delays(setup, pre))
+    fb = clock.crossings(pre.time, pre["v(fb)"], corner.vdd / 2)
+    raw, first, release = closed_run(setup, cells_file, ics, fb, skew, SETTLING_RUN,
+                                     "settling", settling, SETTLING_STEP)
+    figures, ref_times, skews, _ = settling_figures(setup, raw, release, "settling")
+    write_traces(setup, raw, ref_times, skews,
+                 "%s; release at %.4f ns" % (settling, release * 1e9))
+
+    # Check run
+    check = ("check run, ten reference cycles on transistors from the lock point, "
+             "%s corner, schematic" % corner.name)
+    ics = initial_state(setup, near["preset"], near["preset"], kick=True)
+    check_skew = np.sign(skew) * CHECK_SKEW
+    raw, first, release = closed_run(setup, setup["transistors"], ics, near["fb"], check_skew,
+                                     (CHECK_CYCLES - 0.5) * setup["period"], "check", check)
+    period, level = setup["period"], corner.vdd / 2
+    ref_edges = clock.crossings(raw.time, raw["v(ref)"], level)
+    fb_edges = clock.crossings(raw.time, raw["v(fb)"], level)
+    window = (first - period / 2, first + (CHECK_CYCLES - 0.5) * period)
+    counted = int(np.count_nonzero((ref_edges >= window[0]) & (ref_edges < window[1])))
+    if counted != CHECK_CYCLES:
+        raise spice.SimulationError("check run holds %d reference edges, not %d"
+                                    % (counted, CHECK_CYCLES))
+    errors = count_error(ref_edges, fb_edges, *window)
+    before = cycle_mean(raw.time, raw["v(xpll.vctrl)"], release - period, period)
+    after = cycle_mean(raw.time, raw["v(xpll.vctrl)"], first + (CHECK_CYCLES - 2) * period,
+                       period)
+    log("check run: vctrl and C1 preset %.4f V (lock point %.4f V), %d fb edges against %d "
+        "reference edges, cycle-mean vctrl moved %+.3f mV"
+        % (near["preset"], lock_v, CHECK_CYCLES + errors, CHECK_CYCLES, (after - before) * 1e3))
+    if errors == 0:
+        _, check_skews = clock.skew(raw.time, raw["v(ref)"], raw["v(fb)"], level,
+                                    start=release, stop=window[1])
+        log("check run: skew %.1f ps at the first reference edge, %.1f ps at the last"
+            % (check_skews[0] * 1e12, check_skews[-1] * 1e12))
+    figures["count_error"] = abs(errors)
+    figures["correction_sign"] = correction_sign(check_skew, kvco, after - before)
+    figures["power_mw"] = power(setup, raw, first, window[1]) * 1e3
+
+    runs = {key: settling for key in ("start_skew_ps", "lock_skew_ps", "c1_change_mv")}
+    runs.update({key: check for key in ("count_error", "correction_sign", "power_mw")})
+    return {
+        "figures": figures,
+        "figure_runs": runs,
+        "run": "The two-run substitute: a %s for %.0f ns, and a %s."
+               % (settling, SETTLING_RUN * 1e9, check),
+        "substitute": True, "ref_times_s": ref_times, "skew_s": skews,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+SUBSTITUTE_FIGURES = ["start_skew_ps", "lock_skew_ps", "c1_change_mv", "count_error",
+                      "correction_sign", "power_mw"]
+WHOLE_FIGURES      = ["start_skew_ps", "lock_skew_ps", "c1_change_mv", "power_mw"]
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", default="",
-                        help="comma-separated cells to run behavioural, or 'all'")
-    parser.add_argument("--stop", type=float, default=RUN, help="main run length after release, s")
-    parser.add_argument("--offset", type=float, default=OFFSET * 1e12,
-                        help="lead of the first reference edge over fb, ps")
+    parser.add_argument("--whole", action="store_true",
+                        help="one transistor run to lock instead of the two-run substitute")
+    parser.add_argument("--presets", default=str(PRESETS), help="presets table (JSON)")
     args = parser.parse_args()
 
-    corner = spice.Corner()
-    behavioural = CELLS if args.behavioural == "all" else [
-        cell for cell in args.behavioural.split(",") if cell]
-    unknown = set(behavioural) - set(CELLS)
-    if unknown:
-        raise SystemExit("unknown cells: %s" % ", ".join(sorted(unknown)))
-    if not behavioural:
-        kind, source = "transistor loop", "schematic"
-    elif len(behavioural) == len(CELLS):
-        kind, source = "behavioural loop", "model"
-    else:
-        kind, source = "loop with behavioural %s" % " ".join(behavioural), "schematic and model"
-    description = "%s, %s corner, %s" % (kind, corner.name or "unnamed", source)
-    print("loop: %s" % description)
-
-    folder = corner.dir
-    cells_text = cell_netlist(corner, behavioural)
-    cells_file = folder / "loop_cells.spice"
-    cells_file.write_text(cells_text)
-
-    # initial state
-    level = corner.vdd / 2
-    ics = {"xpll.vctrl": VCTRL}
-    for node in internal_nodes(cells_text, "lpf", ("vctrl", "vss")):
-        ics["xpll.xlpf.%s" % node] = VCTRL
-    if "vco" not in behavioural:
-        ics["xpll.tankp"] = corner.vcc + KICK
-        ics["xpll.tankn"] = corner.vcc - KICK
-
-    # The reference stays low until shortly before release in both runs, so that the two
-    # decks are identical while the dividers start. Their start phase is set by the first
-    # time steps, and any change there can move fb by whole oscillator cycles.
-
-    # pre-run with the detector held in reset
-    runs = []
-    nominal = 1 / 400e6
-    pre = simulate(deck(corner, cells_file, ics, (nominal, PRE_STOP * 2), PRE_STOP * 2, PRE_STOP,
-                        "loop pre-run, detector in reset"), "loop_pre", folder, runs)
-    period, delay, first, release = reference_timing(pre, level, args.offset * 1e-12)
-    print("fb period %.4f ns (oscillator %.4f GHz), release at %.4f ns"
-          % (period * 1e9, 32e-9 / period, release * 1e9))
-    # A preset that puts fb outside the reference range would lock to a reference that the
-    # loop never sees, so such a corner gets no lock figure.
-    if not REFERENCE[0] <= 1 / period <= REFERENCE[1]:
-        raise spice.SimulationError(
-            "band %d at %.2f V gives fb at %.2f MHz, outside the %.1f to %.1f MHz reference range"
-            % (BAND, VCTRL, 1e-6 / period, REFERENCE[0] * 1e-6, REFERENCE[1] * 1e-6))
-
-    # main run
-    stop = release + args.stop
-    main_raw = simulate(deck(corner, cells_file, ics, (period, delay), release, stop,
-                             "loop lock run"), "loop_main", folder, runs)
-
-    # skew
-    time = main_raw.time
-    ref_times, skews = clock.skew(time, main_raw["v(ref)"], main_raw["v(fb)"], level,
-                                  start=release, stop=time[-1] - period / 2)
-    if ref_times.size < LOCK_CYCLES + 2:
-        raise spice.SimulationError("only %d reference edges after release" % ref_times.size)
-    start_skew = abs(skews[0])
-    lock_skew = np.max(np.abs(skews[-LOCK_CYCLES:]))
-
-    # power over the locked part
-    window = (ref_times[-LOCK_CYCLES], ref_times[-1])
-    power = (clock.mean_power(time, main_raw["i(vdd)"], corner.vdd, *window)
-             + clock.mean_power(time, main_raw["i(vcc)"], corner.vcc, *window))
-
-    # traces for the plot, vctrl averaged over each reference period
-    wave = main_raw["v(xpll.vctrl)"]
-    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (wave[1:] + wave[:-1]) / 2)))
-    bounds = np.arange(time[0], time[-1], period)
-    vctrl = np.diff(np.interp(bounds, time, area)) / period
-    middle = bounds[:-1] + period / 2
-    header = "%s; release at %.4f ns" % (description, release * 1e9)
-    np.savetxt(folder / "lock_vctrl.csv", np.column_stack([middle * 1e9, vctrl]),
-               delimiter=",", fmt="%.6g", header=header + "\ntime_ns,vctrl_v")
-    np.savetxt(folder / "lock_skew.csv", np.column_stack([ref_times * 1e9, skews * 1e12]),
-               delimiter=",", fmt="%.6g", header=header + "\ntime_ns,skew_ps")
-
-    for name, seconds in runs:
+    result = lock(spice.Corner(), whole=args.whole, presets=args.presets)
+    for name, seconds in result["cpu_s"].items():
         print("cpu %s %.1f s" % (name, seconds))
-    print("figures from the %s" % description)
-    print("start_skew_ps = %.3f" % (start_skew * 1e12))
-    print("lock_skew_ps = %.3f" % (lock_skew * 1e12))
-    print("power_mw = %.3f" % (power * 1e3))
+    print("cpu in all %.1f s" % sum(result["cpu_s"].values()))
+    print(result["run"])
+    names = SUBSTITUTE_FIGURES if result["substitute"] else WHOLE_FIGURES
+    for name, line in zip(names, figure_lines(result["figures"], names)):
+        print("from the %s" % result["figure_runs"][name])
+        print(line)
 
 
 if __name__ == "__main__":

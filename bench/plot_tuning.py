@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# plot_tuning.py  tuning curves of the 32 bands from range.csv
+# plot_tuning.py  tuning curves of the 32 bands
 # ----------------------------------------------------------------------------
 import argparse
-import csv
+import json
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 import matplotlib
@@ -14,38 +13,40 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build/signoff/azote.sim.range/spec/range/typ"
+TABLE = ROOT / "bench/tables/osc_typ.json"
 TARGETS_GHZ = (12.4992, 13.1008)
+BANDS = 32
 
 
 def read(path):
-    curves = defaultdict(list)
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            curves[int(row["band"])].append((float(row["vctrl_v"]), float(row["f_ghz"])))
-    if len(curves) != 32 or any(len(points) < 2 for points in curves.values()):
-        raise ValueError("%s does not hold two points for each of 32 bands" % path)
-    return {band: sorted(points) for band, points in curves.items()}
+    data = json.loads(Path(path).read_text())
+    volts, curves = data["vctrl_v"], data["freq_hz"]
+    if len(curves) != BANDS or any(len(curve) != len(volts) for curve in curves):
+        raise ValueError("%s does not hold %d bands at every vctrl" % (path, BANDS))
+    if len(volts) < 7:
+        raise ValueError("%s has %d points a band, fewer than 7" % (path, len(volts)))
+    return data
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--csv", type=Path, default=RUN / "range.csv")
-    parser.add_argument("--run", default="signoff sim signoff/azote.toml range --corner typ")
+    parser.add_argument("--table", type=Path, default=TABLE)
     parser.add_argument("--out", type=Path, default=ROOT / "doc/tuning_curves.png")
     args = parser.parse_args()
 
     try:
-        curves = read(args.csv)
+        data = read(args.table)
     except (OSError, ValueError, KeyError) as error:
         print("plot_tuning: %s" % error, file=sys.stderr)
         return 1
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 4.6), dpi=100)
     colours = plt.get_cmap("viridis")
-    for band, points in curves.items():
-        volts, ghz = zip(*points)
-        axes.plot(volts, ghz, color=colours(band / 31), linewidth=1)
+    volts = data["vctrl_v"]
+    for band, curve in enumerate(data["freq_hz"]):
+        ghz = [hz / 1e9 for hz in curve]
+        axes.plot(volts, ghz, color=colours(band / (BANDS - 1)), linewidth=0.9, marker="o",
+                  markersize=1.6)
         axes.annotate(str(band), (volts[-1], ghz[-1]), fontsize=5, xytext=(2, -2),
                       textcoords="offset points")
     for target in TARGETS_GHZ:
@@ -55,9 +56,10 @@ def main():
     axes.set_ylabel("oscillator frequency (GHz)")
     axes.set_xlim(0.28, 0.95)
     axes.grid(linewidth=0.3)
-    axes.set_title("Tuning curves, bands 0 to 31, schematic, typical corner", fontsize=9)
-    figure.text(0.01, 0.01, "run: %s (straight lines between the window ends; dashed: "
-                "12.4992 and 13.1008 GHz)" % args.run, fontsize=5.5)
+    axes.set_title("Tuning curves, bands 0 to 31, %s, %s corner"
+                   % (data["source"], data["corner"]), fontsize=9)
+    figure.text(0.01, 0.01, "run: %s (%d tank counts a band; dashed: 12.4992 and 13.1008 GHz)"
+                % (data["run"]["command"], len(volts)), fontsize=5.5)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     args.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out)

@@ -1,108 +1,105 @@
-vtune_tb
 * ----------------------------------------------------------------------------
 * vtune_tb.spice  forced vctrl against the pump, comparator thresholds
 * ----------------------------------------------------------------------------
-* Each target (sel 0 to 4) has three copies: pump idle, pump sinking 194 uA
-* (dn held on at code 15), and 194 uA sourced into vctrl. The up current is a
-* bench source because the replica loop of the pump only defines its source
-* current while both sides switch, so up can't be held on alone.
+* Every copy has its own bias block, which feeds both the ladder (ivtune) and
+* the pump (icp). The PTAT outputs of the bias blocks return to vdd.
 
 * ---- supplies --------------------------------------------------------------
 VDD    vdd    0      {vdd}
 VCC    vcc    0      {vcc}
-
-* ---- pump inputs -----------------------------------------------------------
 VON    on     0      {vdd}
 VOFF   off    0      0
 
-* sel 0 idle
-IB0id  vcc    ib0id  100u
-XVT0id v0id on 0 0 0 h0id l0id vdd 0 vtune
-XCP0id off on off on v0id on on on on ib0id vcc vdd 0 cp
+* ---- 0.3 V target -----------------------------------------------------------
+* idle
+XB0id   on vdd vdd vdd vdd vdd vdd vdd vdd ic0id ir0id vcc vdd 0 bias
+XVT0id  v0id on 0 0 0 h0id l0id ir0id vdd 0 vtune
+XCP0id  off on off on v0id on on on on ic0id vcc vdd 0 cp
 XLPF0id v0id 0 lpf
-* sel 0 sink
-IB0si  vcc    ib0si  100u
-XVT0si v0si on 0 0 0 h0si l0si vdd 0 vtune
-XCP0si off on on off v0si on on on on ib0si vcc vdd 0 cp
+* sink
+XB0si   on vdd vdd vdd vdd vdd vdd vdd vdd ic0si ir0si vcc vdd 0 bias
+XVT0si  v0si on 0 0 0 h0si l0si ir0si vdd 0 vtune
+XCP0si  off on on off v0si on on on on ic0si vcc vdd 0 cp
 XLPF0si v0si 0 lpf
-* sel 0 source
-IB0so  vcc    ib0so  100u
-XVT0so v0so on 0 0 0 h0so l0so vdd 0 vtune
-XCP0so off on off on v0so on on on on ib0so vcc vdd 0 cp
+* source
+XB0so   on vdd vdd vdd vdd vdd vdd vdd vdd ic0so ir0so vcc vdd 0 bias
+XVT0so  v0so on 0 0 0 h0so l0so ir0so vdd 0 vtune
+XCP0so  on off off on v0so on on on on ic0so vcc vdd 0 cp
 XLPF0so v0so 0 lpf
-IUP0so 0 v0so 194u
 
-* sel 1 idle
-IB1id  vcc    ib1id  100u
-XVT1id v1id on vdd 0 0 h1id l1id vdd 0 vtune
-XCP1id off on off on v1id on on on on ib1id vcc vdd 0 cp
+* ---- 0.45 V target ----------------------------------------------------------
+* idle
+XB1id   on vdd vdd vdd vdd vdd vdd vdd vdd ic1id ir1id vcc vdd 0 bias
+XVT1id  v1id on vdd 0 0 h1id l1id ir1id vdd 0 vtune
+XCP1id  off on off on v1id on on on on ic1id vcc vdd 0 cp
 XLPF1id v1id 0 lpf
-* sel 1 sink
-IB1si  vcc    ib1si  100u
-XVT1si v1si on vdd 0 0 h1si l1si vdd 0 vtune
-XCP1si off on on off v1si on on on on ib1si vcc vdd 0 cp
+* sink
+XB1si   on vdd vdd vdd vdd vdd vdd vdd vdd ic1si ir1si vcc vdd 0 bias
+XVT1si  v1si on vdd 0 0 h1si l1si ir1si vdd 0 vtune
+XCP1si  off on on off v1si on on on on ic1si vcc vdd 0 cp
 XLPF1si v1si 0 lpf
-* sel 1 source
-IB1so  vcc    ib1so  100u
-XVT1so v1so on vdd 0 0 h1so l1so vdd 0 vtune
-XCP1so off on off on v1so on on on on ib1so vcc vdd 0 cp
+* source
+XB1so   on vdd vdd vdd vdd vdd vdd vdd vdd ic1so ir1so vcc vdd 0 bias
+XVT1so  v1so on vdd 0 0 h1so l1so ir1so vdd 0 vtune
+XCP1so  on off off on v1so on on on on ic1so vcc vdd 0 cp
 XLPF1so v1so 0 lpf
-IUP1so 0 v1so 194u
 
-* sel 2 idle
-IB2id  vcc    ib2id  100u
-XVT2id v2id on 0 vdd 0 h2id l2id vdd 0 vtune
-XCP2id off on off on v2id on on on on ib2id vcc vdd 0 cp
+* ---- 0.6 V target -----------------------------------------------------------
+* idle
+XB2id   on vdd vdd vdd vdd vdd vdd vdd vdd ic2id ir2id vcc vdd 0 bias
+XVT2id  v2id on 0 vdd 0 h2id l2id ir2id vdd 0 vtune
+XCP2id  off on off on v2id on on on on ic2id vcc vdd 0 cp
 XLPF2id v2id 0 lpf
-* sel 2 sink
-IB2si  vcc    ib2si  100u
-XVT2si v2si on 0 vdd 0 h2si l2si vdd 0 vtune
-XCP2si off on on off v2si on on on on ib2si vcc vdd 0 cp
+* sink
+XB2si   on vdd vdd vdd vdd vdd vdd vdd vdd ic2si ir2si vcc vdd 0 bias
+XVT2si  v2si on 0 vdd 0 h2si l2si ir2si vdd 0 vtune
+XCP2si  off on on off v2si on on on on ic2si vcc vdd 0 cp
 XLPF2si v2si 0 lpf
-* sel 2 source
-IB2so  vcc    ib2so  100u
-XVT2so v2so on 0 vdd 0 h2so l2so vdd 0 vtune
-XCP2so off on off on v2so on on on on ib2so vcc vdd 0 cp
+* source
+XB2so   on vdd vdd vdd vdd vdd vdd vdd vdd ic2so ir2so vcc vdd 0 bias
+XVT2so  v2so on 0 vdd 0 h2so l2so ir2so vdd 0 vtune
+XCP2so  on off off on v2so on on on on ic2so vcc vdd 0 cp
 XLPF2so v2so 0 lpf
-IUP2so 0 v2so 194u
 
-* sel 3 idle
-IB3id  vcc    ib3id  100u
-XVT3id v3id on vdd vdd 0 h3id l3id vdd 0 vtune
-XCP3id off on off on v3id on on on on ib3id vcc vdd 0 cp
+* ---- 0.75 V target ----------------------------------------------------------
+* idle
+XB3id   on vdd vdd vdd vdd vdd vdd vdd vdd ic3id ir3id vcc vdd 0 bias
+XVT3id  v3id on vdd vdd 0 h3id l3id ir3id vdd 0 vtune
+XCP3id  off on off on v3id on on on on ic3id vcc vdd 0 cp
 XLPF3id v3id 0 lpf
-* sel 3 sink
-IB3si  vcc    ib3si  100u
-XVT3si v3si on vdd vdd 0 h3si l3si vdd 0 vtune
-XCP3si off on on off v3si on on on on ib3si vcc vdd 0 cp
+* sink
+XB3si   on vdd vdd vdd vdd vdd vdd vdd vdd ic3si ir3si vcc vdd 0 bias
+XVT3si  v3si on vdd vdd 0 h3si l3si ir3si vdd 0 vtune
+XCP3si  off on on off v3si on on on on ic3si vcc vdd 0 cp
 XLPF3si v3si 0 lpf
-* sel 3 source
-IB3so  vcc    ib3so  100u
-XVT3so v3so on vdd vdd 0 h3so l3so vdd 0 vtune
-XCP3so off on off on v3so on on on on ib3so vcc vdd 0 cp
+* source
+XB3so   on vdd vdd vdd vdd vdd vdd vdd vdd ic3so ir3so vcc vdd 0 bias
+XVT3so  v3so on vdd vdd 0 h3so l3so ir3so vdd 0 vtune
+XCP3so  on off off on v3so on on on on ic3so vcc vdd 0 cp
 XLPF3so v3so 0 lpf
-IUP3so 0 v3so 194u
 
-* sel 4 idle
-IB4id  vcc    ib4id  100u
-XVT4id v4id on 0 0 vdd h4id l4id vdd 0 vtune
-XCP4id off on off on v4id on on on on ib4id vcc vdd 0 cp
+* ---- 0.9 V target -----------------------------------------------------------
+* idle
+XB4id   on vdd vdd vdd vdd vdd vdd vdd vdd ic4id ir4id vcc vdd 0 bias
+XVT4id  v4id on 0 0 vdd h4id l4id ir4id vdd 0 vtune
+XCP4id  off on off on v4id on on on on ic4id vcc vdd 0 cp
 XLPF4id v4id 0 lpf
-* sel 4 sink
-IB4si  vcc    ib4si  100u
-XVT4si v4si on 0 0 vdd h4si l4si vdd 0 vtune
-XCP4si off on on off v4si on on on on ib4si vcc vdd 0 cp
+* sink
+XB4si   on vdd vdd vdd vdd vdd vdd vdd vdd ic4si ir4si vcc vdd 0 bias
+XVT4si  v4si on 0 0 vdd h4si l4si ir4si vdd 0 vtune
+XCP4si  off on on off v4si on on on on ic4si vcc vdd 0 cp
 XLPF4si v4si 0 lpf
-* sel 4 source
-IB4so  vcc    ib4so  100u
-XVT4so v4so on 0 0 vdd h4so l4so vdd 0 vtune
-XCP4so off on off on v4so on on on on ib4so vcc vdd 0 cp
+* source
+XB4so   on vdd vdd vdd vdd vdd vdd vdd vdd ic4so ir4so vcc vdd 0 bias
+XVT4so  v4so on 0 0 vdd h4so l4so ir4so vdd 0 vtune
+XCP4so  on off off on v4so on on on on ic4so vcc vdd 0 cp
 XLPF4so v4so 0 lpf
-IUP4so 0 v4so 194u
 
-* ---- released copy, vctrl from a source ------------------------------------
+* ---- released copy, vctrl from a source -------------------------------------
 VW     window 0      0.6
-XVW    window off off off off whigh wlow vdd 0 vtune
+XBW    on vdd vdd vdd vdd vdd vdd vdd vdd icw irw vcc vdd 0 bias
+XVW    window off off off off whigh wlow irw vdd 0 vtune
+VICW   icw    0      0.6
 
 .control
 op
@@ -136,7 +133,11 @@ let force4_sink = v(v4si)
 print force4_sink
 let force4_source = v(v4so)
 print force4_source
-let worst = abs(v(v0id) - 0.3)
+let worst = 0
+let next = abs(v(v0id) - 0.3)
+if next > worst
+  let worst = next
+end
 let next = abs(v(v0si) - 0.3)
 if next > worst
   let worst = next
@@ -195,11 +196,20 @@ if next > worst
 end
 let force_error_mv = 1000 * worst
 print force_error_mv
+let ladder_top_v = v(irw)
+print ladder_top_v
 let leak_na = 1e9 * abs(i(VW))
 print leak_na
 dc VW 0.2 1.0 0.5m
 meas dc high_threshold when v(whigh)=0.6 rise=1
 meas dc low_threshold when v(wlow)=0.6 fall=1
+let high_error = abs(high_threshold - 0.9)
+let low_error = abs(low_threshold - 0.3)
+let threshold_error_mv = 1000 * high_error
+if low_error > high_error
+  let threshold_error_mv = 1000 * low_error
+end
+print threshold_error_mv
 let leak_window_na = 1e9 * vecmax(abs(i(VW)))
 print leak_window_na
 .endc

@@ -77,21 +77,37 @@ XMD4   fold  offh  vss   vss   sg13_hv_nmos w=1u  l=0.45u ng=1 m=1
 * ============================================================================
 * Outputs
 * ============================================================================
-* Each PTAT output is four 25 uA units drawn as one eight-finger device. icp
-* adds 35 uA of PTAT to 65 uA of Vbe over rppd, so its temperature slopes cancel
-* to first order and it scales as 1/rppd.
-XO1    ivco pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XO2    iiq pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XO3    idiv4 pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XO4    idiv8 pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XO5    idummy pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XO6    icmos pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XO7    ibufi pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XO8    ibufq pgate vcc  vcc   sg13_hv_pmos w=80u l=2u ng=8 m=1
-XOCP   icp pgate vcc  vcc   sg13_hv_pmos w=28u l=2u ng=4 m=1
-XOCV   icp cgate vcc  vcc   sg13_hv_pmos w=40u l=2u ng=4 m=1
-XOTP   ivtune pgate vcc vcc  sg13_hv_pmos w=7u  l=2u ng=1 m=1       $ one finger of each: 25 uA for the ladder
-XOTV   ivtune cgate vcc vcc  sg13_hv_pmos w=10u l=2u ng=1 m=1
+* ivco stays PTAT, four 25 uA units in one eight-finger device, because the
+* oscillator's swing follows its tail. Every other output adds PTAT to Vbe over
+* rppd, so it scales as 1/rppd and an rppd load turns it into a voltage that
+* holds over the resistor corner. icp cancels the current's own temperature
+* slope. The CML outputs use a little less PTAT, so that their product with an
+* rppd load is the flat quantity.
+XO1    ivco   pgate vcc vcc sg13_hv_pmos w=80u l=2u ng=8 m=1
+
+* CML tails, 32.5 uA PTAT and 66.5 uA Vbe over rppd
+XO2P   iiq    pgate vcc vcc sg13_hv_pmos w=26u l=2u ng=4 m=1
+XO2V   iiq    cgate vcc vcc sg13_hv_pmos w=41u l=2u ng=4 m=1
+XO3P   idiv4  pgate vcc vcc sg13_hv_pmos w=26u l=2u ng=4 m=1
+XO3V   idiv4  cgate vcc vcc sg13_hv_pmos w=41u l=2u ng=4 m=1
+XO4P   idiv8  pgate vcc vcc sg13_hv_pmos w=26u l=2u ng=4 m=1
+XO4V   idiv8  cgate vcc vcc sg13_hv_pmos w=41u l=2u ng=4 m=1
+XO5P   idummy pgate vcc vcc sg13_hv_pmos w=26u l=2u ng=4 m=1
+XO5V   idummy cgate vcc vcc sg13_hv_pmos w=41u l=2u ng=4 m=1
+XO6P   icmos  pgate vcc vcc sg13_hv_pmos w=26u l=2u ng=4 m=1
+XO6V   icmos  cgate vcc vcc sg13_hv_pmos w=41u l=2u ng=4 m=1
+XO7P   ibufi  pgate vcc vcc sg13_hv_pmos w=26u l=2u ng=4 m=1
+XO7V   ibufi  cgate vcc vcc sg13_hv_pmos w=41u l=2u ng=4 m=1
+XO8P   ibufq  pgate vcc vcc sg13_hv_pmos w=26u l=2u ng=4 m=1
+XO8V   ibufq  cgate vcc vcc sg13_hv_pmos w=41u l=2u ng=4 m=1
+
+* pump, 35 uA PTAT and 65 uA Vbe over rppd
+XOCP   icp    pgate vcc vcc sg13_hv_pmos w=28u l=2u ng=4 m=1
+XOCV   icp    cgate vcc vcc sg13_hv_pmos w=40u l=2u ng=4 m=1
+
+* ladder, one finger of each for 25 uA
+XOTP   ivtune pgate vcc vcc sg13_hv_pmos w=7u  l=2u ng=1 m=1
+XOTV   ivtune cgate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=1
 
 * ============================================================================
 * Wire loads

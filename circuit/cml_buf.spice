@@ -9,12 +9,14 @@
 * ============================================================================
 * Input stage
 * ============================================================================
-* The trim offsets this stage, ahead of the limiting output pair. The output
-* then switches with the trimmed duty and its two half-cycles are mirror
-* images, which is what the averaging detector needs to read 50% correctly.
-XRM    vcc   mtop  vss  rppd w=2e-6 l=1.15e-6 b=0 m=1   $ 170 ohm, keeps both pairs out of saturation
-XRMP   mtop  midp  vss  rppd w=1e-6 l=1.65e-6 b=0 m=1   $ 500 ohm, 0.3 V swing at 0.6 mA
-XRMN   mtop  midn  vss  rppd w=1e-6 l=1.65e-6 b=0 m=1
+* The trim offsets this stage, ahead of the limiting output pair, so the
+* output switches with the trimmed duty.
+* The divider drives the input bases up to vcc, so the first stage's whole drop
+* (common resistor, load and the largest trim share) is the input pair's forward
+* base-collector bias, 0.25 V at most.
+XRM    vcc   mtop  vss  rppd w=4e-6 l=0.5e-6  b=0 m=1   $ 50 ohm, lowers the output pair's bases
+XRMP   mtop  midp  vss  rppd w=1e-6 l=0.89e-6 b=0 m=1   $ 300 ohm, 0.18 V swing at 0.6 mA
+XRMN   mtop  midn  vss  rppd w=1e-6 l=0.89e-6 b=0 m=1
 
 * Four instances a side, so the kit's 10% area spread averages to 5%.
 XQA1   midn  inp   mide vss  npn13G2 Nx=1
@@ -29,17 +31,17 @@ XQB4   midp  inn   mide vss  npn13G2 Nx=1
 * ============================================================================
 * Output stage
 * ============================================================================
-XRC1   vcc   top   vss  rppd w=4e-6 l=2.0e-6  b=0 m=1   $ 2 x 150 ohm, output common mode near vcc - 0.3 V
-XRC2   vcc   top   vss  rppd w=4e-6 l=2.0e-6  b=0 m=1
-XRP1   top   outp  vss  rppd w=2e-6 l=3.1e-6  b=0 m=1   $ 4 x 440 ohm, 110 ohm against 190 fF
-XRP2   top   outp  vss  rppd w=2e-6 l=3.1e-6  b=0 m=1
-XRP3   top   outp  vss  rppd w=2e-6 l=3.1e-6  b=0 m=1
-XRP4   top   outp  vss  rppd w=2e-6 l=3.1e-6  b=0 m=1
-XRN1   top   outn  vss  rppd w=2e-6 l=3.1e-6  b=0 m=1
-XRN2   top   outn  vss  rppd w=2e-6 l=3.1e-6  b=0 m=1
-XRN3   top   outn  vss  rppd w=2e-6 l=3.1e-6  b=0 m=1
-XRN4   top   outn  vss  rppd w=2e-6 l=3.1e-6  b=0 m=1
-XQP1   outn  midp  emit vss  npn13G2 Nx=1               $ 0.55 mA an instance, near peak fT
+* The loads hang from vcc with no common drop, so the output pair's forward
+* base-collector bias is its 0.26 V swing less the 35 mV drop of XRM.
+XRP1   vcc   outp  vss  rppd w=2e-6 l=3.74e-6 b=0 m=1   $ 4 x 520 ohm, 130 ohm against 220 fF
+XRP2   vcc   outp  vss  rppd w=2e-6 l=3.74e-6 b=0 m=1
+XRP3   vcc   outp  vss  rppd w=2e-6 l=3.74e-6 b=0 m=1
+XRP4   vcc   outp  vss  rppd w=2e-6 l=3.74e-6 b=0 m=1
+XRN1   vcc   outn  vss  rppd w=2e-6 l=3.74e-6 b=0 m=1
+XRN2   vcc   outn  vss  rppd w=2e-6 l=3.74e-6 b=0 m=1
+XRN3   vcc   outn  vss  rppd w=2e-6 l=3.74e-6 b=0 m=1
+XRN4   vcc   outn  vss  rppd w=2e-6 l=3.74e-6 b=0 m=1
+XQP1   outn  midp  emit vss  npn13G2 Nx=1               $ 0.5 mA an instance, near peak fT
 XQP2   outn  midp  emit vss  npn13G2 Nx=1
 XQP3   outn  midp  emit vss  npn13G2 Nx=1
 XQP4   outn  midp  emit vss  npn13G2 Nx=1
@@ -51,28 +53,31 @@ XQN4   outp  midn  emit vss  npn13G2 Nx=1
 * ============================================================================
 * Tails and reference
 * ============================================================================
-XQR    ibias ibias eref vss  npn13G2 Nx=1               $ consumer diode for iptat, about 1.0 V
+XQR    ibias ibias eref vss  npn13G2 Nx=1               $ consumer diode for ibufi or ibufq, about 1.0 V
 XRR    eref  vss   vss  rppd w=1e-6 l=7.5e-6  b=0 m=1   $ 2 kohm, 0.2 V of degeneration
 XRMC   mide  mtail vss  rppd w=1e-6 l=1.65e-6 b=0 m=1   $ 500 ohm keeps XQM under 1.6 V with the input at vcc
 XQM    mtail ibias em   vss  npn13G2 Nx=6               $ 6 x reference
 XRME   em    vss   vss  rppd w=2e-6 l=2.4e-6  b=0 m=1   $ 330 ohm
-XQT1   emit  ibias et1  vss  npn13G2 Nx=6               $ 22 x reference in four
+XQT1   emit  ibias et1  vss  npn13G2 Nx=6               $ 20 x reference in four
 XQT2   emit  ibias et2  vss  npn13G2 Nx=6
 XQT3   emit  ibias et3  vss  npn13G2 Nx=6
 XQT4   emit  ibias et4  vss  npn13G2 Nx=6
-XRT1   et1   vss   vss  rppd w=2e-6 l=2.52e-6 b=0 m=1   $ 360 ohm
-XRT2   et2   vss   vss  rppd w=2e-6 l=2.52e-6 b=0 m=1
-XRT3   et3   vss   vss  rppd w=2e-6 l=2.52e-6 b=0 m=1
-XRT4   et4   vss   vss  rppd w=2e-6 l=2.52e-6 b=0 m=1
+XRT1   et1   vss   vss  rppd w=2e-6 l=2.82e-6 b=0 m=1   $ 400 ohm
+XRT2   et2   vss   vss  rppd w=2e-6 l=2.82e-6 b=0 m=1
+XRT3   et3   vss   vss  rppd w=2e-6 l=2.82e-6 b=0 m=1
+XRT4   et4   vss   vss  rppd w=2e-6 l=2.82e-6 b=0 m=1
 
 * ============================================================================
 * Trim reference
 * ============================================================================
-XQD    dref  ibias ed   vss  npn13G2 Nx=1               $ 3.2 uA for two trim units
-XRD    ed    vss   vss  rppd w=0.5e-6 l=173e-6 b=0 m=1  $ 90 kohm
-XMD1   dref  dref  vcc  vcc  sg13_hv_pmos w=2u l=2u ng=1 m=1
-XMD2   nref  dref  vcc  vcc  sg13_hv_pmos w=2u l=2u ng=1 m=1
-XMD3   nref  nref  vss  vss  sg13_lv_nmos w=1u l=4u ng=2 m=1
+* Every code change kicks nref through the sources' gate overlap. At 3.2 uA
+* the diode took about 30 ns to recover and the output duty crept by a code
+* after each trial, so the reference runs at 25.6 uA.
+XQD    dref  ibias ed   vss  npn13G2 Nx=1               $ 25.6 uA, 16 trim units
+XRD    ed    vss   vss  rppd w=0.5e-6 l=17.6e-6 b=0 m=1 $ 9.2 kohm
+XMD1   dref  dref  vcc  vcc  sg13_hv_pmos w=16u l=2u ng=2 m=1
+XMD2   nref  dref  vcc  vcc  sg13_hv_pmos w=16u l=2u ng=2 m=1
+XMD3   nref  nref  vss  vss  sg13_lv_nmos w=8u l=4u ng=16 m=1
 
 * ============================================================================
 * Trim sources

@@ -3,11 +3,11 @@
 * ----------------------------------------------------------------------------
 * Icp = ibias x (16 + code) / 16 from a binary mirror of ibias. The replica
 * amplifier sets vbp so that a quarter-scale copy of the output branch, its
-* switches held on, balances at vctrl. The idle switches steer into the same
-* replica node, so both switches of a pair see one voltage and no charge is
-* shared when they swap. The amplifier's sg13_hv PMOS pair on vcc covers vctrl
-* from 0.25 V to 0.95 V at vdd = 1.14 V. Junction areas are left at 0, so the
-* kit subcircuits compute as, ad, ps and pd from w.
+* switches held on, balances at vctrl. The idle switches steer into idle, a
+* node held at vctrl by its own two-stage buffer, so the replica node carries
+* no pump current. The replica's hold capacitor returns to idle, so it moves
+* with vctrl and draws nothing from the replica while vctrl slews. Junction
+* areas are left at 0, so the kit subcircuits compute as, ad, ps and pd from w.
 .subckt cp up upb dn dnb vctrl icp0 icp1 icp2 icp3 ibias vcc vdd vss
 
 * ---- reference and amplifier bias ------------------------------------------
@@ -35,9 +35,9 @@ XMP0   sp    vbp   vdd   vdd  sg13_lv_pmos w=96u   l=1u    ng=8 m=1  $ 96 um2, v
 
 * ---- steering switches -----------------------------------------------------
 XSU1   vctrl upb   sp    vdd  sg13_lv_pmos w=6u    l=0.13u ng=2 m=1  $ up on when upb is low
-XSU2   rep   up    sp    vdd  sg13_lv_pmos w=6u    l=0.13u ng=2 m=1
+XSU2   idle  up    sp    vdd  sg13_lv_pmos w=6u    l=0.13u ng=2 m=1
 XSD1   vctrl dn    sn    vss  sg13_lv_nmos w=3u    l=0.13u ng=1 m=1  $ dn on when dn is high
-XSD2   rep   dnb   sn    vss  sg13_lv_nmos w=3u    l=0.13u ng=1 m=1
+XSD2   idle  dnb   sn    vss  sg13_lv_nmos w=3u    l=0.13u ng=1 m=1
 
 * ---- replica branch, quarter scale -----------------------------------------
 XRP0   rp    vbp   vdd   vdd  sg13_lv_pmos w=24u   l=1u    ng=2 m=1  $ same 12 um fingers as the source
@@ -55,21 +55,39 @@ XRS3   rn    icp2  r3    vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
 XRS4   rn    icp3  r4    vss  sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
 
 * ---- replica amplifier -----------------------------------------------------
-* The source devices form the second stage, so the loop is compensated as a
-* two-stage amplifier: Miller capacitor from vbp to the replica node.
-XA1T   a1t   pb    vcc   vcc  sg13_hv_pmos w=10u   l=1u    ng=1 m=1  $ 12.5 uA tail
-XA1P   a1d   rep   a1t   vcc  sg13_hv_pmos w=20u   l=2u    ng=2 m=1  $ replica node on the diode side
-XA1N   vbp   vctrl a1t   vcc  sg13_hv_pmos w=20u   l=2u    ng=2 m=1
-XA1L   a1d   a1d   vss   vss  sg13_lv_nmos w=1u    l=3u    ng=1 m=1  $ vgs near vbp, so both drains match
-XA1M   vbp   a1d   vss   vss  sg13_lv_nmos w=1u    l=3u    ng=1 m=1
-XA1C   vbp   a1z   cap_cmim w=26u l=26u m=1                          $ 1 pF Miller capacitor
-XA1R   a1z   rep   vss   rppd w=1e-6 l=20e-6 b=0 m=1                  $ 5 kOhm, moves the zero into the left half
-XA1H   rep   vss   cap_cmim w=36u l=36u m=1                          $ 2 pF holds rep while one side is steered out
+* vbp is the dominant pole. The loop through the source devices sees the hold
+* capacitor with its 5 kOhm zero, returned to idle rather than to vss.
+XA1T   a1t   pb    vcc   vcc  sg13_hv_pmos w=40u   l=1u    ng=4 m=1  $ 50 uA tail
+XA1P   a1d   rep   a1t   vcc  sg13_hv_pmos w=20u   l=1u    ng=2 m=1  $ replica node on the diode side
+XA1N   vbp   vctrl a1t   vcc  sg13_hv_pmos w=20u   l=1u    ng=2 m=1
+XA1L   a1d   a1d   vss   vss  sg13_lv_nmos w=2u    l=1.5u  ng=1 m=1  $ vgs near vbp, so both drains match
+XA1M   vbp   a1d   vss   vss  sg13_lv_nmos w=2u    l=1.5u  ng=1 m=1
+XA1B   vbp   vdd   cap_cmim w=12u l=12u m=1                          $ 0.2 pF with the source gates
+XA1R   rep   a1z   vss   rppd w=1e-6 l=20e-6 b=0 m=1                  $ 5 kOhm zero
+XA1H   a1z   idle  cap_cmim w=26u l=26u m=1                          $ 1 pF, bottom plate on idle
+
+* ---- idle buffer -----------------------------------------------------------
+* Two stages, so the idle node stays within a few millivolts of vctrl with the
+* mismatch of the steered-off currents flowing into it. The output source
+* carries more than the largest Icp, because one idle switch stays on alone
+* for the length of a skew pulse.
+XMB4   bl    ibias vss   vss  sg13_lv_nmos w=8u    l=2u    ng=16 m=1 $ 25 uA
+XMB5   bl    bl    vdd   vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2 m=1
+XMB6   b1t   pb    vcc   vcc  sg13_hv_pmos w=80u   l=1u    ng=8 m=1  $ 100 uA tail
+XB1P   b1d   idle  b1t   vcc  sg13_hv_pmos w=40u   l=0.5u  ng=8 m=1  $ short, the buffer must be fast
+XB1N   b1o   vctrl b1t   vcc  sg13_hv_pmos w=40u   l=0.5u  ng=8 m=1
+XB1L   b1d   b1d   vss   vss  sg13_lv_nmos w=4u    l=0.5u  ng=2 m=1
+XB1M   b1o   b1d   vss   vss  sg13_lv_nmos w=4u    l=0.5u  ng=2 m=1
+XB2N   idle  b1o   vss   vss  sg13_lv_nmos w=20u   l=0.5u  ng=10 m=1 $ five times the load, so both first-stage drains match
+XB2P   idle  bl    vdd   vdd  sg13_lv_pmos w=80u   l=0.5u  ng=20 m=1 $ 250 uA
+XB2C   b1o   b2z   cap_cmim w=6u l=6u m=1                            $ 60 fF Miller capacitor
+XB2R   b2z   idle  vss   rppd w=1e-6 l=2e-6 b=0 m=1                   $ zero resistor
 
 * ---- wire loads ------------------------------------------------------------
 XWV    vctrl vss   cparasitic c=10f   $ output to the filter
 XWS    sp    vss   cparasitic c=3f
 XWN    sn    vss   cparasitic c=3f
 XWB    vbp   vss   cparasitic c=5f
+XWI    idle  vss   cparasitic c=5f
 
 .ends cp

@@ -1,17 +1,20 @@
 * ----------------------------------------------------------------------------
 * div2.spice  HBT CML divide-by-two
 * ----------------------------------------------------------------------------
-* The kit's npn13G2 carries its own junction capacitances, and the cell has
-* no MOS devices whose junction areas would need giving.
+* The MOS junction areas are left at 0, so the kit's subcircuits compute them
+* from w and ng. The npn13G2 carries its own junction capacitances.
 
 * ----------------------------------------------------------------------------
 * latch, 0.5 mA tail
 * ----------------------------------------------------------------------------
 .subckt div2_latch dp dn ckp ckn qp qn bias vcc vss
 
+* The swing is the tail current, five times a reference voltage over rppd, into
+* rppd loads. It is kept at 0.22 V because the hold pair sees the whole
+* single-ended swing as forward base-collector bias.
 * loads
-XRLP   vcc   qp    vss  rppd w=1e-6 l=4.01e-6 b=0 m=1      $ 1.1k, 0.55 V swing at 0.5 mA
-XRLN   vcc   qn    vss  rppd w=1e-6 l=4.01e-6 b=0 m=1
+XRLP   vcc   qp    vss  rppd w=1e-6 l=1.47e-6 b=0 m=1      $ 440 ohm
+XRLN   vcc   qn    vss  rppd w=1e-6 l=1.47e-6 b=0 m=1
 
 * data, hold and clock pairs
 XQD1   qn    dp    sense vss  npn13G2 Nx=1                 $ 0.5 mA, near 250 GHz fT at Nx=1
@@ -21,9 +24,9 @@ XQH2   qp    qn    hold  vss  npn13G2 Nx=1
 XQC1   sense ckp   tail  vss  npn13G2 Nx=1
 XQC2   hold  ckn   tail  vss  npn13G2 Nx=1
 
-* tail
-XQT    tail  bias  te    vss  npn13G2 Nx=1                 $ 0.5 mA, 5 x the reference
-XRT    te    vss   vss  rppd w=1e-6 l=0.89e-6 b=0 m=1      $ 300 ohm, 150 mV of degeneration
+* NMOS tail, which leaves the two HBT levels the headroom that a third
+* base-emitter drop would take at the fast corner
+XMT    tail  bias  vss   vss  sg13_hv_nmos w=80e-6 l=1e-6 ng=40 m=1 $ 40 fingers of the reference's 2 um
 
 * wire loads
 XWQP   qp    vss   cparasitic c=3f
@@ -37,14 +40,16 @@ XWT    tail  vss   cparasitic c=1f
 .subckt div2 clkp clkn outp outn ibias vcc vss
 
 * bias reference
-XQR    ibias ibias re    vss  npn13G2 Nx=1                 $ diode reference for ibias
-XRR    re    vss   vss  rppd w=0.5e-6 l=3.85e-6 b=0 m=1    $ 2.06k, 150 mV plus the density step
+XMR    ibias ibias vss   vss  sg13_hv_nmos w=16e-6 l=1e-6 ng=8 m=1 $ 12.5 uA a finger
+XCB    ibias vss   cap_cmim w=14e-6 l=14e-6 m=1            $ 290 fF
 
-* clock common mode at 0.6 vcc
-XRD1   vcc   vd1   vss  rppd w=0.5e-6 l=30.98e-6 b=0 m=1   $ 16k, 80k in the string
-XRD2   vd1   vclk  vss  rppd w=0.5e-6 l=30.98e-6 b=0 m=1
-XRD3   vclk  vd3   vss  rppd w=0.5e-6 l=46.54e-6 b=0 m=1   $ 24k
-XRD4   vd3   vss   vss  rppd w=0.5e-6 l=46.54e-6 b=0 m=1
+* Clock common mode, a replica of the data level: vcc less a fixed drop of
+* the reference current in rppd, less one base-emitter drop. It then tracks
+* the sense node, so the clock pair stays out of saturation at every corner.
+XRR    vcc   vrep  vss  rppd w=0.5e-6 l=41.5e-6 b=0 m=1    $ 21.6k, 0.27 V at 12.5 uA
+XMS    vrep  ibias vss   vss  sg13_hv_nmos w=2e-6 l=1e-6 ng=1 m=1
+XQV    vcc   vrep  vclk  vss  npn13G2 Nx=1
+XMF    vclk  ibias vss   vss  sg13_hv_nmos w=4e-6 l=1e-6 ng=2 m=1
 XCD    vclk  vss   cap_cmim w=14e-6 l=14e-6 m=1            $ 290 fF
 
 * clock coupling and bias

@@ -18,51 +18,71 @@ XCL4   straightg crossg    vcc vcc sg13_hv_pmos w=0.5u l=1u    ng=1 m=1
 * ============================================================================
 * Input chopper
 * ============================================================================
-* PMOS switches with their gates at 0 V see 2 V of drive at the 2.2 V common
-* mode. The chopper comes ahead of everything else, so offsets after it cancel.
-XSA1   ap    straightg inp vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1  $ 1 kohm against the 6 kohm averager
-XSA2   an    straightg inn vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XSB1   an    crossg    inp vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XSB2   ap    crossg    inn vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* PMOS switches with their gates at 0 V see 2.4 V of drive at the buffer's
+* common mode. The chopper comes ahead of everything else, so offsets after it
+* cancel.
+XSA1   ap    straightg inp vcc sg13_hv_pmos w=8u l=0.45u ng=2 m=1  $ 250 ohm, the limiter input must not filter the edges
+XSA2   an    straightg inn vcc sg13_hv_pmos w=8u l=0.45u ng=2 m=1
+XSB1   an    crossg    inp vcc sg13_hv_pmos w=8u l=0.45u ng=2 m=1
+XSB2   ap    crossg    inn vcc sg13_hv_pmos w=8u l=0.45u ng=2 m=1
+
+* ============================================================================
+* Limiter
+* ============================================================================
+* The buffer's outputs settle only partly in a 6.4 GHz half-cycle, so their
+* mean departs from their crossing duty as the trim moves them. This pair
+* squares them up into a light load before they are averaged. It sits behind
+* the chopper, so its offset and edge asymmetry cancel with the rest.
+XLA    ln    ap    le    vss  npn13G2 Nx=1               $ 0.3 mA tail
+XLB    lp    an    le    vss  npn13G2 Nx=1
+XRLP   vcc   lp    vss   rppd w=1e-6 l=2.32e-6 b=0 m=1     $ 670 ohm, 0.2 V swing
+XRLN   vcc   ln    vss   rppd w=1e-6 l=2.32e-6 b=0 m=1
+XRLT   le    vss   vss   rppd w=0.5e-6 l=10e-6 b=0 m=1     $ 5.3 kohm, 0.3 mA from 1.6 V
 
 * ============================================================================
 * Averager
 * ============================================================================
-* The averager takes the chopped buffer output itself. Being linear, it reads
-* zero at 50% duty, where the two half-cycles of the output are mirror images,
-* and no DC flows in it, so its resistors add no offset. Two poles near 1.2 ns
-* keep 6.4 GHz ripple near 0.1 mV and settle a full-scale step to 1 mV in
-* 15 ns. The second pole counts 35 fF of comparator input.
-XRA1   ap    avp1  vss   rppd w=0.5e-6 l=11.3e-6 b=0 m=1   $ 6 kohm
-XRA2   an    avn1  vss   rppd w=0.5e-6 l=11.3e-6 b=0 m=1
+* Being linear, the averager reads zero at 50% duty, where the two half-cycles
+* of the squared signal are mirror images, and no DC flows in it, so its
+* resistors add no offset. Two poles near 0.6 ns keep 6.4 GHz ripple under
+* 1 mV. The second pole counts 35 fF of comparator input.
+XRA1   lp    avp1  vss   rppd w=0.5e-6 l=5.57e-6 b=0 m=1   $ 3 kohm
+XRA2   ln    avn1  vss   rppd w=0.5e-6 l=5.57e-6 b=0 m=1
 XCA1   avp1  vss   cap_cmim w=11.5e-6 l=11.5e-6 m=1          $ 0.2 pF
 XCA2   avn1  vss   cap_cmim w=11.5e-6 l=11.5e-6 m=1
-XRA3   avp1  avp   vss   rppd w=0.5e-6 l=22.8e-6 b=0 m=1   $ 12 kohm
-XRA4   avn1  avn   vss   rppd w=0.5e-6 l=22.8e-6 b=0 m=1
+XRA3   avp1  avp   vss   rppd w=0.5e-6 l=11.3e-6 b=0 m=1   $ 6 kohm
+XRA4   avn1  avn   vss   rppd w=0.5e-6 l=11.3e-6 b=0 m=1
 XCA3   avp   vss   cap_cmim w=6.6e-6 l=6.6e-6 m=1            $ 65 fF
 XCA4   avn   vss   cap_cmim w=6.6e-6 l=6.6e-6 m=1
 
 * ============================================================================
 * Comparator gain
 * ============================================================================
-* Three resistor-loaded pairs at 20 uA with gains of 8, 7 and 7. The later
-* drops are 0.35 V, so a stage driven hard by the one before it keeps its
-* base-collector junction below 0.4 V.
-XQ1A   g1n   avp   g1e   vss  npn13G2 Nx=1
-XQ1B   g1p   avn   g1e   vss  npn13G2 Nx=1
-XR1A   vcc   g1p   vss   rppd w=0.5e-6 l=38e-6 b=0 m=1     $ 20 kohm
-XR1B   vcc   g1n   vss   rppd w=0.5e-6 l=38e-6 b=0 m=1
-XR1T   g1e   vss   vss   rppd w=0.5e-6 l=150e-6 b=0 m=1    $ 78 kohm
+* Three resistor-loaded pairs at 40 uA with gains of 8, 4.6 and 4.6. A stage
+* driven hard by the one before it sees its full 0.24 V load drop as forward
+* base-collector bias, so the later loads are 6 kohm. The first pair is split
+* four ways a side to keep the offset that each search has to walk small.
+XQ1A1  g1n   avp   g1e   vss  npn13G2 Nx=1
+XQ1A2  g1n   avp   g1e   vss  npn13G2 Nx=1
+XQ1A3  g1n   avp   g1e   vss  npn13G2 Nx=1
+XQ1A4  g1n   avp   g1e   vss  npn13G2 Nx=1
+XQ1B1  g1p   avn   g1e   vss  npn13G2 Nx=1
+XQ1B2  g1p   avn   g1e   vss  npn13G2 Nx=1
+XQ1B3  g1p   avn   g1e   vss  npn13G2 Nx=1
+XQ1B4  g1p   avn   g1e   vss  npn13G2 Nx=1
+XR1A   vcc   g1p   vss   rppd w=0.5e-6 l=19.2e-6 b=0 m=1   $ 10 kohm
+XR1B   vcc   g1n   vss   rppd w=0.5e-6 l=19.2e-6 b=0 m=1
+XR1T   g1e   vss   vss   rppd w=0.5e-6 l=75.6e-6 b=0 m=1   $ 39 kohm
 XQ2A   g2n   g1p   g2e   vss  npn13G2 Nx=1
 XQ2B   g2p   g1n   g2e   vss  npn13G2 Nx=1
-XR2A   vcc   g2p   vss   rppd w=0.5e-6 l=33e-6 b=0 m=1     $ 17 kohm
-XR2B   vcc   g2n   vss   rppd w=0.5e-6 l=33e-6 b=0 m=1
-XR2T   g2e   vss   vss   rppd w=0.5e-6 l=140e-6 b=0 m=1
+XR2A   vcc   g2p   vss   rppd w=0.5e-6 l=11.4e-6 b=0 m=1   $ 6 kohm
+XR2B   vcc   g2n   vss   rppd w=0.5e-6 l=11.4e-6 b=0 m=1
+XR2T   g2e   vss   vss   rppd w=0.5e-6 l=69.8e-6 b=0 m=1   $ 36 kohm
 XQ3A   g3n   g2p   g3e   vss  npn13G2 Nx=1
 XQ3B   g3p   g2n   g3e   vss  npn13G2 Nx=1
-XR3A   vcc   g3p   vss   rppd w=0.5e-6 l=33e-6 b=0 m=1
-XR3B   vcc   g3n   vss   rppd w=0.5e-6 l=33e-6 b=0 m=1
-XR3T   g3e   vss   vss   rppd w=0.5e-6 l=140e-6 b=0 m=1
+XR3A   vcc   g3p   vss   rppd w=0.5e-6 l=11.4e-6 b=0 m=1
+XR3B   vcc   g3n   vss   rppd w=0.5e-6 l=11.4e-6 b=0 m=1
+XR3T   g3e   vss   vss   rppd w=0.5e-6 l=69.8e-6 b=0 m=1
 
 * ============================================================================
 * Output chopper
@@ -116,5 +136,7 @@ XFON   dout  qb    vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * ============================================================================
 XWA    ap    vss   cparasitic c=5f
 XWB    an    vss   cparasitic c=5f
+XWLP   lp    vss   cparasitic c=5f
+XWLN   ln    vss   cparasitic c=5f
 XWD    dout  vss   cparasitic c=10f
 .ends duty_det

@@ -14,7 +14,7 @@
 Xpfd    ref fb rst up upb dn dnb vdd vss  pfd
 Xcp     up upb dn dnb vctrl icp0 icp1 icp2 icp3 ib_cp vcc vdd vss  cp
 Xlpf    vctrl vss  lpf
-Xvtune  vctrl force sel0 sel1 sel2 high low vdd vss  vtune
+Xvtune  vctrl force sel0 sel1 sel2 high low ib_vt vdd vss  vtune
 Xrefdiv ref clk_ref4 vdd vss  tspc_div4
 
 * ----------------------------------------------------------------------------

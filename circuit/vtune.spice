@@ -1,12 +1,11 @@
 * ----------------------------------------------------------------------------
 * vtune.spice  vctrl force buffer and window comparators
 * ----------------------------------------------------------------------------
-* The buffer compares vctrl / 3 with a tap of an rppd ladder across vdd, so
-* its PMOS input pair sits at 0.1 V to 0.3 V and works on vdd alone. The
-* ladder and the vctrl divider are each built of equal units, so the forced
-* voltage is a ratio of vdd. Junction areas are left at 0, so the kit
-* subcircuits compute as, ad, ps and pd from w.
-.subckt vtune vctrl force sel0 sel1 sel2 high low vdd vss
+* The ladder carries the bias block's constant current (iref, 25 uA), so its
+* taps are fixed voltages. The buffer compares vctrl / 3 with a tap at 0.1 V
+* to 0.3 V, which keeps its PMOS input pair on vdd alone. Junction areas are
+* left at 0, so the kit subcircuits compute as, ad, ps and pd from w.
+.subckt vtune vctrl force sel0 sel1 sel2 high low iref vdd vss
 
 * ---- bias ------------------------------------------------------------------
 XRB    vdd   nb    vss   rppd w=0.5e-6 l=150e-6 b=0 m=1   $ about 10 uA, always on for the comparators
@@ -28,31 +27,25 @@ XMI6   sel1b sel1  vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
 XMI7   sel2b sel2  vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
 XMI8   sel2b sel2  vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
 
-* ---- ladder, 24 units of 0.05 V --------------------------------------------
-XRL1   t1    vss   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1   $ 10 kOhm unit, 5 uA through the ladder
-XRL2   t2    t1    vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL3   t3    t2    vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL4   t4    t3    vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL5   t5    t4    vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL6   t6    t5    vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL7   t7    t6    vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL8   t8    t7    vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL9   t9    t8    vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL10  t10   t9    vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL11  t11   t10   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL12  t12   t11   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL13  t13   t12   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL14  t14   t13   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL15  t15   t14   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL16  t16   t15   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL17  t17   t16   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL18  t18   t17   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL19  t19   t18   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL20  t20   t19   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL21  t21   t20   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL22  t22   t21   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL23  t23   t22   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
-XRL24  vdd   t23   vss   rppd w=0.5e-6 l=19e-6 b=0 m=1
+* ---- ladder, 18 units of 0.05 V -------------------------------------------
+XRL1   t1    vss   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1   $ 2 kOhm unit, 25 uA from iref
+XRL2   t2    t1    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL3   t3    t2    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL4   t4    t3    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL5   t5    t4    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL6   t6    t5    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL7   t7    t6    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL8   t8    t7    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL9   t9    t8    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL10  t10   t9    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL11  t11   t10   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL12  t12   t11   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL13  t13   t12   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL14  t14   t13   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL15  t15   t14   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL16  t16   t15   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL17  t17   t16   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL18  iref  t17   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
 
 * ---- target select ---------------------------------------------------------
 * sel 0 to 4 pick t2 to t6 (0.1 V to 0.3 V), which is vctrl / 3 at the target.
@@ -90,8 +83,10 @@ XMO1   vctrl pf    so1   vdd  sg13_lv_pmos w=80u   l=0.5u  ng=8 m=1  $ 400 uA, t
 XMO2   vctrl ao    so2   vss  sg13_lv_nmos w=48u   l=0.5u  ng=6 m=1  $ sinks 600 uA at 0.3 V against the pump
 XMO3   so1   forceb vdd  vdd  sg13_lv_pmos w=80u   l=0.13u ng=8 m=1  $ off when released: the stack cuts leakage into vctrl
 XMO4   so2   force vss   vss  sg13_lv_nmos w=48u   l=0.13u ng=6 m=1
-XCC    ao    cz    cap_cmim w=12u l=12u m=1                          $ 0.22 pF Miller capacitor, it loads vctrl when released
-XRZ    cz    vctrl vss   rppd w=1e-6 l=8e-6 b=0 m=1                   $ 2 kOhm zero
+XCC    ao    cz    cap_cmim w=12u l=12u m=1                          $ 0.22 pF Miller capacitor
+XRZ    cz    cw    vss   rppd w=1e-6 l=6e-6 b=0 m=1                   $ 1.5 kOhm, with the switch a 2 kOhm zero
+XCWN   cw    force vctrl vss  sg13_lv_nmos w=2u    l=0.13u ng=1 m=1  $ takes the capacitor off vctrl when released
+XCWP   cw    forceb vctrl vdd sg13_lv_pmos w=4u    l=0.13u ng=1 m=1
 
 * ---- window comparators ----------------------------------------------------
 XCL1   lt    pc    vdd   vdd  sg13_lv_pmos w=2u    l=1u    ng=1 m=1  $ low: PMOS pair at 0.3 V
@@ -99,17 +94,17 @@ XCL2   ld    t6    lt    vdd  sg13_lv_pmos w=4u    l=1u    ng=1 m=1
 XCL3   lo    vctrl lt    vdd  sg13_lv_pmos w=4u    l=1u    ng=1 m=1
 XCL4   ld    ld    vss   vss  sg13_lv_nmos w=1u    l=1u    ng=1 m=1
 XCL5   lo    ld    vss   vss  sg13_lv_nmos w=1u    l=1u    ng=1 m=1
-XCL6   lb    lo    vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
-XCL7   lb    lo    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
+XCL6   lb    lo    vss   vss  sg13_lv_nmos w=2u    l=1u    ng=2 m=1  $ twice the load diode, trips where lo meets ld
+XCL7   lb    pc    vdd   vdd  sg13_lv_pmos w=2u    l=1u    ng=1 m=1
 XCL8   low   lb    vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
 XCL9   low   lb    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
 XCH1   ht    nb    vss   vss  sg13_lv_nmos w=2u    l=2u    ng=1 m=1  $ high: NMOS pair at 0.9 V
 XCH2   hd    vctrl ht    vss  sg13_lv_nmos w=4u    l=1u    ng=1 m=1
-XCH3   ho    t18   ht    vss  sg13_lv_nmos w=4u    l=1u    ng=1 m=1
+XCH3   ho    iref  ht    vss  sg13_lv_nmos w=4u    l=1u    ng=1 m=1
 XCH4   hd    hd    vdd   vdd  sg13_lv_pmos w=2u    l=1u    ng=1 m=1
 XCH5   ho    hd    vdd   vdd  sg13_lv_pmos w=2u    l=1u    ng=1 m=1
-XCH6   hb    ho    vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
-XCH7   hb    ho    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
+XCH6   hb    ho    vdd   vdd  sg13_lv_pmos w=4u    l=1u    ng=2 m=1  $ an inverter here tripped 68 mV late at slow
+XCH7   hb    nb    vss   vss  sg13_lv_nmos w=2u    l=2u    ng=1 m=1
 XCH8   high  hb    vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
 XCH9   high  hb    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
 

@@ -20,7 +20,7 @@ tankp, tankn      vco, bank, div2_iq          dc at vcc through the coil centre 
 ip, in, qp, qn    div2_iq, div2, cml_buf      CML, common mode vcc - 0.1 V to vcc - 0.5 V, at least
                                               0.25 V peak single-ended
 outp, outn        div2, cml2cmos              as ip and in
-buffer outputs    cml_buf, duty_det, lanes    CML into 150 fF a phase, common mode near vcc - 0.3 V,
+buffer outputs    cml_buf, duty_det, lanes    CML into 150 fF a phase, common mode near vcc - 0.12 V,
                                               at least 0.4 V peak-to-peak differential
 out               cml2cmos, tspc_div4         rail-to-rail 1.2 V CMOS
 ref               bench, pfd, tspc_div4       1.2 V CMOS through 50 ohm, 390.6 to 409.4 MHz
@@ -75,7 +75,9 @@ trim[5:0]      cml_buf   two's complement, -32 to +31; a positive code raises th
 chop           duty_det  high swaps the inputs and the decision together, so dout keeps
                          its sense in both chopper states
 dout           duty_det  1 when inp is above inn for more than half the period, valid
-                         after the rising edge of clk
+                         after the first rising edge of clk that comes 10 ns or more
+                         after a change of trim or chop, and 20 ns or more after the
+                         buffers start
 =============  ========  ================================================================
 
 4 Cell ports

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * vtune.spice  behavioural control-voltage preset and window flags
 * ----------------------------------------------------------------------------
-.subckt vtune vctrl force sel0 sel1 sel2 high low vdd vss
+.subckt vtune vctrl force sel0 sel1 sel2 high low iref vdd vss
 .param width=0.05
 
 * forced level
@@ -17,4 +17,7 @@ Bhigh   highd vss V = v(vdd,vss)*0.5*(1 + tanh((v(vctrl,vss) - 0.9)/0.01))
 Blow    lowd  vss V = v(vdd,vss)*0.5*(1 + tanh((0.3 - v(vctrl,vss))/0.01))
 Rhigh   highd high 1k
 Rlow    lowd  low  1k
+
+* ladder current
+Riref   iref  vss  36k
 .ends vtune

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# logic.py  logic bench: cocotb cases and the reset test
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+# no byte-code caches in the project's tree
+sys.dont_write_bytecode = True
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "bench" / "logic"
+RTL = ["azote_pkg.sv", "sync2.sv", "fb_counter.sv", "fb_window.sv", "azote_sequencer.sv",
+       "azote_registers.sv", "azote_logic.sv"]
+CORNERS = ("typ", "slow", "fast")
+CASES = (["start_%s_%s" % (corner, ref) for corner in CORNERS
+          for ref in ("390.6", "400.0", "409.4")]
+         + ["sweep_%d" % i for i in range(11)]
+         + ["beyond_low", "beyond_high", "drift", "relock", "hold", "lost_reference",
+            "duty_offset_plus", "duty_offset_minus", "fb_highest", "overrides"])
+UNKNOWN = re.compile(r"^unknown_outputs = (\d+)\s*$", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reset test
+# ----------------------------------------------------------------------------
+
+def reset_test(folder, log):
+    sources = [str(ROOT / "rtl" / name) for name in RTL] + [str(BENCH / "reset_tb.sv")]
+    image = folder / "reset.vvp"
+    for command in (["iverilog", "-g2012", "-o", str(image)] + sources,
+                    ["vvp", "-n", str(image)]):
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
+        log.write("$ %s\n%s%s" % (" ".join(command), done.stdout, done.stderr))
+        if done.returncode != 0:
+            raise BenchError("%s exited %d" % (command[0], done.returncode))
+    found = UNKNOWN.findall(done.stdout)
+    if len(found) != 1:
+        raise BenchError("the reset test printed no unknown_outputs line")
+    return int(found[0])
+
+
+# ----------------------------------------------------------------------------
+# cocotb cases
+# ----------------------------------------------------------------------------
+
+def read_tables(tables):
+    """Load every table once, so that a missing or garbled one stops the bench first."""
+    sys.path.insert(0, str(ROOT))
+    from azote.plant import DutyTable, OscTable, TableError
+
+    try:
+        for corner in CORNERS:
+            OscTable.read(tables / ("osc_%s.json" % corner))
+            DutyTable.read(tables / ("duty_%s.json" % corner))
+    except TableError as exc:
+        raise BenchError(str(exc)) from exc
+
+
+def cocotb_cases(folder, tables):
+    from cocotb_tools.runner import get_runner
+
+    results = folder / "results.json"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    build = folder / "sim_build"
+    runner.build(sources=[ROOT / "rtl" / name for name in RTL] + [BENCH / "logic_tb.sv"],
+                 hdl_toplevel="logic_tb", build_dir=build, always=True,
+                 timescale=("1ns", "1ps"), build_args=["-g2012"],
+                 log_file=folder / "build.log")
+    # the runner hands its own sys.path to the simulator's Python
+    sys.path[:0] = [str(BENCH)]
+    runner.test(test_module="test_logic", hdl_toplevel="logic_tb", build_dir=build,
+                test_dir=folder, timescale=("1ns", "1ps"), seed=1,
+                extra_env={"LOGIC_TABLES": str(tables), "LOGIC_RESULTS": str(results),
+                           "PYTHONDONTWRITEBYTECODE": "1"},
+                log_file=folder / "sim.log")
+    if not results.is_file():
+        return {}
+    return json.loads(results.read_text())
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="logic bench")
+    parser.add_argument("--tables", type=Path, default=ROOT / "bench" / "tables",
+                        help="folder of osc_<corner>.json and duty_<corner>.json")
+    args = parser.parse_args()
+    args.tables = args.tables.resolve()
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise BenchError("SIGNOFF_DIR is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    read_tables(args.tables)
+    with open(folder / "logic.log", "w") as log:
+        unknown = reset_test(folder, log)
+    results = cocotb_cases(folder, args.tables)
+
+    failures = 0
+    with open(folder / "logic.log", "a") as log:
+        for name in CASES:
+            result = results.get(name)
+            if result is None:
+                continue
+            failures += len(result["failures"])
+            log.write("%-20s %3d checks, %d failed\n" % (name, result["checks"],
+                                                         len(result["failures"])))
+            for what in result["failures"]:
+                log.write("    %s\n" % what)
+    missing = [name for name in CASES if name not in results]
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("cases run: %d of %d, see %s" % (len(CASES) - len(missing), len(CASES),
+                                          folder / "logic.log"))
+    print("cpu time: %.0f s" % (usage.ru_utime + usage.ru_stime))
+    print("failures = %d" % failures)
+    print("unknown_outputs = %d" % unknown)
+    if missing:
+        raise BenchError("cases that did not run: %s" % ", ".join(missing))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, subprocess.SubprocessError) as exc:
+        print("logic bench failed: %s" % exc, file=sys.stderr)
+        sys.exit(1)

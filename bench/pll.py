@@ -1,0 +1,1265 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# pll.py  model and loop command benches
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from azote import clock, model, rawfile, spice  # noqa: E402
+
+TABLES = spice.ROOT / "bench" / "tables"
+
+# ----------------------------------------------------------------------------
+# Operating ranges
+# ----------------------------------------------------------------------------
+REFERENCE     = (390.6e6, 409.4e6)
+NOMINAL_REF   = 400e6
+LEVELS        = (0.3, 0.45, 0.6, 0.75, 0.9)
+GAIN_LEVELS   = (0.45, 0.75)
+RELEASE_LEVEL = 0.6
+WINDOW        = (LEVELS[0], LEVELS[-1])
+BANDS         = 32
+STEP_GUESS    = 0.005
+LOCK_POINTS   = 9
+
+# ----------------------------------------------------------------------------
+# Tank runs
+# ----------------------------------------------------------------------------
+TANK_STEP     = 1.5e-12
+FIRST_SETTLE  = 1.4e-9
+LEVEL_SETTLE  = 0.3e-9
+COUNT         = 0.5e-9
+LEVEL_EDGE    = 20e-12
+MIN_SWING     = 0.3
+
+# ----------------------------------------------------------------------------
+# ISF run
+# ----------------------------------------------------------------------------
+KICKS         = 16
+KICK_CHARGE   = 2e-15
+KICK_WIDTH    = 4e-12
+KICK_SPACING  = 4
+ISF_SETTLE    = 1.6e-9
+ISF_STEP      = 1e-12
+BIAS_POINTS   = 12
+
+# ----------------------------------------------------------------------------
+# Node, pump and noise runs
+# ----------------------------------------------------------------------------
+NODE_HZ       = np.logspace(5, 7.3, 24)
+NODE_FIT      = 0.08
+NOISE_HZ      = np.logspace(3, 9, 61)
+JITTER_BAND   = (1e4, 1e8)
+PUMP_SEEDS    = (1, 2, 3)
+PUMP_LEVELS   = (0.3, 0.6, 0.9)
+SEED_LEVELS   = (0.6,)
+EDGE          = 40e-12
+PFD_CYCLES    = 4
+PFD_STEP      = 2e-12
+NODE_LINE     = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+# ============================================================================
+# Netlist helpers
+# ============================================================================
+def subckt_ports(text, cell):
+    """Port names of a subcircuit in a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^\.subckt\s+%s\s+(.*)$" % re.escape(cell), joined, re.I | re.M)
+    if not match:
+        raise spice.SimulationError("no subcircuit %s in the netlist" % cell)
+    return [word.lower() for word in match.group(1).split() if "=" not in word]
+
+
+def place(name, cell, nets, ports):
+    """An instance line with its nets in the subcircuit's own port order."""
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise spice.SimulationError("%s: no net for port %s of %s"
+                                    % (name, ", ".join(missing), cell))
+    return "%-7s %s  %s" % (name, " ".join(nets[port] for port in ports), cell)
+
+
+class Cells:
+    """The corner's netlist, and instance lines built from its port lists."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.text = corner.netlist.read_text()
+
+    def place(self, name, cell, **nets):
+        return place(name, cell, {k.lower(): v for k, v in nets.items()},
+                     subckt_ports(self.text, cell))
+
+    def bias(self, name="XBIAS", **used):
+        # Unused outputs return to vdd, near the level of a CML tail. Tied to
+        # vss they left the bias block without an operating point at slow.
+        nets = dict(en="bias_en", ivco="vdd", iiq="vdd", idiv4="vdd", idiv8="vdd", idummy="vdd",
+                    icmos="vdd", ibufi="vdd", ibufq="vdd", icp="vdd", ivtune="vdd", vcc="vcc",
+                    vdd="vdd", vss="0")
+        nets.update(used)
+        return self.place(name, "bias", **nets)
+
+
+def band_bits(band, vdd):
+    return ["VB%d    band%d  0  %g" % (bit, bit, vdd * ((band >> bit) & 1)) for bit in range(5)]
+
+
+def code_bits(code, vdd):
+    return ["VI%d    icp%d   0  %g" % (bit, bit, vdd * ((code >> bit) & 1)) for bit in range(4)]
+
+
+def supplies(corner):
+    return ["VCC    vcc    0  %g" % corner.vcc,
+            "VDD    vdd    0  %g" % corner.vdd,
+            "VEN    bias_en 0  %g" % corner.vdd]
+
+
+def deck(title, corner, lines, control):
+    # The default dynamic gmin stepping meets a NaN in the self-heating node of
+    # a bias block bipolar at the slow corner, so the steps are set by count.
+    lines = [".option gminsteps=30"] + list(lines)
+    return "* %s\n%s%s\n.control\n%s\n.endc\n.end\n" % (
+        title, corner.preamble(), "\n".join(lines), "\n".join(control))
+
+
+def tank(cells, copy="", en="vco_en", vctrl="vctrl", kick=None):
+    """Oscillator, bank, coil and the I/Q divider with its next stages' load."""
+    suffix = copy
+    node = lambda name: name + suffix  # noqa: E731
+    lines = [
+        cells.bias("XBIAS" + suffix, ivco=node("ibvco"), iiq=node("ibiq")),
+        cells.place("XVCO" + suffix, "vco", tankp=node("tankp"), tankn=node("tankn"), vctrl=vctrl,
+                    en=en, ibias=node("ibvco"), vcc="vcc", vdd="vdd", vss="0"),
+        cells.place("XBANK" + suffix, "bank", tankp=node("tankp"), tankn=node("tankn"),
+                    band0="band0", band1="band1", band2="band2", band3="band3", band4="band4",
+                    vdd="vdd", vss="0"),
+        "XCOIL%s  %s %s vcc  coil" % (suffix, node("tankp"), node("tankn")),
+        cells.place("XIQ" + suffix, "div2_iq", clkp=node("tankp"), clkn=node("tankn"),
+                    ip=node("ip"), **{"in": node("in")}, qp=node("qp"), qn=node("qn"),
+                    ibias=node("ibiq"), vcc="vcc", vss="0"),
+    ]
+    # The next stages of div2_iq are the 20 fF estimate of the range bench and
+    # its tables, so that a committed table and these runs see one tank.
+    for net in ("ip", "in", "qp", "qn"):
+        lines.append("CL%s%s  %s  0  20f" % (net, suffix, node(net)))
+    for net in ("tankp", "tankn"):
+        lines.append("XW%s%s  %s  0  cparasitic c=10f" % (net, suffix, node(net)))
+    if kick:
+        lines.append(kick % {"p": node("tankp"), "n": node("tankn")})
+    return lines
+
+
+# ============================================================================
+# Oscillator tuning curves
+# ============================================================================
+def level_schedule():
+    """Start, count window and stop times of each control level in one run."""
+    windows = []
+    start = 0.0
+    for index in range(len(LEVELS)):
+        settle = FIRST_SETTLE if index == 0 else LEVEL_SETTLE
+        windows.append((start, start + settle, start + settle + COUNT))
+        start += settle + COUNT
+    return windows
+
+
+def tank_deck(cells, band):
+    corner = cells.corner
+    points = ["0 %g" % LEVELS[0]]
+    for (start, _, _), level, previous in zip(level_schedule()[1:], LEVELS[1:], LEVELS):
+        points += ["%.4gn %g" % (start * 1e9, previous),
+                   "%.4gn %g" % ((start + LEVEL_EDGE) * 1e9, level)]
+    stop = level_schedule()[-1][2]
+    lines = supplies(corner) + band_bits(band, corner.vdd) + [
+        "VENO   vco_en 0  %g" % corner.vdd,
+        "VCTRL  vctrl  0  pwl(%s)" % " ".join(points),
+        ".option klu",
+        "* 0.1 pC kick, so the tank starts near its final swing",
+    ] + tank(cells, kick="IKICK  %(p)s %(n)s pulse(0 2m 10p 10p 10p 50p 1)")
+    control = ["tran %g %g" % (TANK_STEP, stop),
+               "write tank_%02d.raw v(tankp) v(tankn)" % band]
+    return deck("pll model tank band %d" % band, corner, lines, control)
+
+
+def level_frequencies(time, diff):
+    """Tank frequency and swing at each control level of one run."""
+    found = []
+    for _, begin, end in level_schedule():
+        edges = clock.crossings(time, diff, 0.0)
+        edges = edges[(edges >= begin) & (edges <= end)]
+        if edges.size < 3:
+            raise spice.SimulationError("tank gave %d edges in %.2f to %.2f ns"
+                                        % (edges.size, begin * 1e9, end * 1e9))
+        inside = (time >= begin) & (time <= end)
+        swing = np.ptp(diff[inside])
+        if swing < MIN_SWING:
+            raise spice.SimulationError("tank swing %.3f V, so it did not oscillate" % swing)
+        found.append(((edges.size - 1) / (edges[-1] - edges[0]), swing))
+    return found
+
+
+class Curve:
+    """Tuning curve of one band, f(vctrl), through the measured levels."""
+
+    def __init__(self, band, levels, frequencies):
+        levels = np.asarray(levels, dtype=float)
+        frequencies = np.asarray(frequencies, dtype=float)
+        if not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies) <= 0):
+            raise spice.SimulationError("band %d: frequency does not rise with vctrl: %s"
+                                        % (band, ", ".join("%.4f" % (f / 1e9) for f in frequencies)))
+        self.band = band
+        self.levels = levels
+        self.frequencies = frequencies
+        self.spline = CubicSpline(levels, frequencies)
+
+    def __call__(self, vctrl):
+        return self.spline(vctrl)
+
+    def kvco(self, vctrl):
+        return self.spline(vctrl, 1)
+
+    def control_for(self, frequency):
+        """vctrl that gives frequency, or None outside the window."""
+        if not self.frequencies[0] <= frequency <= self.frequencies[-1]:
+            return None
+        low, high = self.levels[0], self.levels[-1]
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self(middle) < frequency:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+
+def lock_points(curve, reference=REFERENCE, count=LOCK_POINTS):
+    """(f_ref, vctrl) over the part of the reference range that the band reaches."""
+    low = max(reference[0], curve.frequencies[0] / model.N)
+    high = min(reference[1], curve.frequencies[-1] / model.N)
+    if low > high:
+        return []
+    return [(f_ref, curve.control_for(model.N * f_ref)) for f_ref in np.linspace(low, high, count)]
+
+
+def usable(curve, reference=REFERENCE):
+    low, high = model.N * reference[0], model.N * reference[1]
+    return curve.frequencies[0] <= high and curve.frequencies[-1] >= low
+
+
+def read_columns(path, count):
+    """Rows of a wrdata file with count numbers each; a short or garbled file raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError("%s: no such file" % path)
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise spice.SimulationError("%s: unreadable line %r" % (path.name, line)) from None
+        if len(values) != count or not all(math.isfinite(v) for v in values):
+            raise spice.SimulationError("%s: line %r is not %d finite numbers"
+                                        % (path.name, line, count))
+        rows.append(values)
+    if len(rows) < 2:
+        raise spice.SimulationError("%s: %d rows" % (path.name, len(rows)))
+    return np.array(rows)
+
+
+# ============================================================================
+# vctrl node
+# ============================================================================
+def node_lines(cells, up, down, vctrl_source="VNODE", node="vctrl"):
+    """Pump, filter, released vtune and the oscillator's varactors on one node."""
+    corner = cells.corner
+    vtune_ports = subckt_ports(cells.text, "vtune")
+    lines = supplies(corner) + code_bits(0, corner.vdd) + band_bits(0, corner.vdd) + [
+        "VUP    up     0  %g" % (corner.vdd * up),
+        "VUPB   upb    0  %g" % (corner.vdd * (1 - up)),
+        "VDN    dn     0  %g" % (corner.vdd * down),
+        "VDNB   dnb    0  %g" % (corner.vdd * (1 - down)),
+        "VENO   vco_en 0  %g" % corner.vdd,
+        "VFORCE force  0  0",
+        "VSEL0  sel0   0  0",
+        "VSEL1  sel1   0  %g" % corner.vdd,
+        "VSEL2  sel2   0  0",
+        "%s  %s  0  dc 0.6 ac 1" % (vctrl_source, node),
+        cells.bias(ivco="ibvco", icp="ibcp", ivtune="ibvt" if "iref" in vtune_ports else "vdd"),
+        cells.place("XCP", "cp", up="up", upb="upb", dn="dn", dnb="dnb", vctrl=node,
+                    icp0="icp0", icp1="icp1", icp2="icp2", icp3="icp3", ibias="ibcp",
+                    vcc="vcc", vdd="vdd", vss="0"),
+        cells.place("XLPF", "lpf", vctrl=node, vss="0"),
+        cells.place("XVT", "vtune", vctrl=node, force="force", sel0="sel0", sel1="sel1",
+                    sel2="sel2", high="high", low="low", iref="ibvt", vdd="vdd", vss="0"),
+        cells.place("XVCO", "vco", tankp="tankp", tankn="tankn", vctrl=node, en="vco_en",
+                    ibias="ibvco", vcc="vcc", vdd="vdd", vss="0"),
+        cells.place("XBANK", "bank", tankp="tankp", tankn="tankn", band0="band0", band1="band1",
+                    band2="band2", band3="band3", band4="band4", vdd="vdd", vss="0"),
+        "XCOIL  tankp tankn vcc  coil",
+    ]
+    return lines
+
+
+def node_deck(cells, code):
+    corner = cells.corner
+    lines = node_lines(cells, 0, 0)
+    lines = [line for line in lines if not line.startswith("VI")] + code_bits(code, corner.vdd)
+    control = []
+    for level in WINDOW:
+        name = "%03d" % round(level * 1000)
+        control += ["alter VNODE dc = %g" % level,
+                    "op",
+                    "let leak_%s = i(VNODE)" % name,
+                    "print leak_%s" % name,
+                    "ac dec 10 %g %g" % (NODE_HZ[0], NODE_HZ[-1]),
+                    "wrdata node_%s.txt -i(VNODE)" % name]
+    return deck("pll model vctrl node", corner, lines, control)
+
+
+def fit_node(f, admittance):
+    """R1, C1, C2 and a shunt conductance that give the node's admittance."""
+    f = np.asarray(f, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if len(f) < 8 or not np.all(np.isfinite(admittance)):
+        raise spice.SimulationError("node admittance has too few or non-finite points")
+    w = 2 * math.pi * f
+    scale = np.abs(admittance)
+
+    def residual(x):
+        r1, c1, c2, g = x[0] * 1e3, x[1] * 1e-12, x[2] * 1e-12, x[3] * 1e-9
+        y = g + 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r1 * c1)
+        error = (y - admittance) / scale
+        return np.concatenate([error.real, error.imag])
+
+    start = [model.FILTER["r1"] / 1e3, model.FILTER["c1"] / 1e-12, model.FILTER["c2"] / 1e-12, 1]
+    result = least_squares(residual, start, bounds=([1, 1, 0.01, -1e3], [1e3, 1e3, 100, 1e3]),
+                           x_scale=[10, 10, 1, 1], xtol=1e-12, ftol=1e-12)
+    worst = np.max(np.abs(residual(result.x)))
+    if worst > NODE_FIT:
+        raise spice.SimulationError("node admittance departs %.1f%% from R1, C1, C2" % (100 * worst))
+    r1, c1, c2, g = result.x
+    return dict(r1=r1 * 1e3, c1=c1 * 1e-12, c2=c2 * 1e-12), g * 1e-9
+
+
+def filter_at(fits, vctrl):
+    """Filter values at vctrl, linear between the window ends."""
+    (low, high) = WINDOW
+    share = (vctrl - low) / (high - low)
+    return {key: fits[low][key] + share * (fits[high][key] - fits[low][key]) for key in fits[low]}
+
+
+# ============================================================================
+# Pump currents
+# ============================================================================
+def mismatch_header(corner, seed, folder):
+    """The corner's header with the kit's mismatch sections and a seed of its own."""
+    text = corner.header.read_text()
+    text = re.sub(r"^(\.lib\s+\S+corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(_mismatch)?\s*$",
+                  lambda m: "%s%s_mismatch" % (m.group(1), m.group(2)), text, flags=re.I | re.M)
+    if "_mismatch" not in text:
+        raise spice.SimulationError("no kit section to turn into mismatch in %s" % corner.header)
+    text = re.sub(r"^\.option\s+seed=\S+.*$", "", text, flags=re.I | re.M)
+    text += "\n.option seed=%d\n" % seed
+    path = Path(folder) / ("header_seed%d.spice" % seed)
+    path.write_text(text)
+    return path
+
+
+def pump_deck(cells, header=None, title="nominal", nodeset=None, levels=PUMP_LEVELS):
+    """Up and down currents at every code and pump level, in the sweep's instance order.
+
+    The code and the up state are swept in one dc analysis a level, so each
+    point starts from its neighbour's solution.
+    """
+    corner = cells.corner
+    vdd = corner.vdd
+    vtune_ports = subckt_ports(cells.text, "vtune")
+    bits = ["BI%d    icp%d   0  v = %g * (floor((v(code) + 0.5) / %d) - 2 * floor((v(code) + 0.5) / %d))"
+            % (bit, bit, vdd, 2 ** bit, 2 ** (bit + 1)) for bit in range(4)]
+    lines = supplies(corner) + bits + [
+        "VCODE  code   0  0",
+        "VSTATE state  0  0",
+        "BUP    up     0  v = %g * v(state)" % vdd,
+        "BUPB   upb    0  v = %g * (1 - v(state))" % vdd,
+        "VDN    dn     0  %g" % vdd,
+        "VDNB   dnb    0  0",
+        "VREF   ref    0  0",
+        "VFB    fb     0  0",
+        "VRST   rst    0  %g" % vdd,
+        "VFORCE force  0  0",
+        "VSEL0  sel0   0  0",
+        "VSEL1  sel1   0  %g" % vdd,
+        "VSEL2  sel2   0  0",
+        "VHOLD  hold   0  0.6",
+        "VM     hold   vctrl  0",
+        cells.bias(icp="ibcp", ivtune="ibvt" if "iref" in vtune_ports else "vdd"),
+        cells.place("XPFD", "pfd", ref="ref", fb="fb", rst="rst", up="pfd_up", upb="pfd_upb",
+                    dn="pfd_dn", dnb="pfd_dnb", vdd="vdd", vss="0"),
+        cells.place("XCP", "cp", up="up", upb="upb", dn="dn", dnb="dnb", vctrl="vctrl",
+                    icp0="icp0", icp1="icp1", icp2="icp2", icp3="icp3", ibias="ibcp",
+                    vcc="vcc", vdd="vdd", vss="0"),
+        cells.place("XLPF", "lpf", vctrl="vctrl", vss="0"),
+        cells.place("XVT", "vtune", vctrl="vctrl", force="force", sel0="sel0", sel1="sel1",
+                    sel2="sel2", high="high", low="low", iref="ibvt", vdd="vdd", vss="0"),
+    ]
+    if nodeset:
+        lines += [".nodeset v(%s)=%.9g" % item for item in sorted(nodeset.items())]
+
+    # Up can't be held on alone, since the idle sink would drain the replica
+    # node, so the up current is taken from the net with both sides on.
+    control = ["op", "print all > pump_nodes.txt"]
+    for level in levels:
+        control += ["alter VHOLD dc = %g" % level,
+                    "dc VCODE 0 %d 1 VSTATE 0 1 1" % (model.CODES - 1),
+                    "wrdata %s i(VM)" % pump_file(level)]
+    text = deck("pll model pump currents, %s" % title, corner, lines, control)
+    if header is not None:
+        text = text.replace(".include %s\n" % corner.header, ".include %s\n" % header, 1)
+    return text
+
+
+def pump_file(level):
+    return "pump_%03d.txt" % round(level * 1000)
+
+
+def node_voltages(path):
+    """Node voltages of an operating point from 'print all', for .nodeset lines.
+
+    The PFD's dynamic nodes leave many operating points without a solution, so
+    the pump decks start from one found with every input at rest.
+    """
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = NODE_LINE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    if not found:
+        raise spice.SimulationError("%s: no node voltages" % path)
+    return found
+
+
+def pump_table(sweeps):
+    """{(level, code): (up, down)} in A from each level's dc sweep of i(VM).
+
+    A sweep holds every code with down alone, then every code with both on.
+    """
+    table = {}
+    for level, current in sweeps.items():
+        current = np.asarray(current, dtype=float)
+        if current.shape != (2 * model.CODES,) or not np.all(np.isfinite(current)):
+            raise spice.SimulationError("pump sweep at %g V holds %d points, not %d"
+                                        % (level, current.size, 2 * model.CODES))
+        for code in range(model.CODES):
+            down, both = current[code], current[model.CODES + code]
+            up = down - both
+            if up <= 0 or down <= 0:
+                raise spice.SimulationError("pump code %d at %g V gave up %.3g A, down %.3g A"
+                                            % (code, level, up, down))
+            table[(level, code)] = (up, down)
+    return table
+
+
+def read_pump(folder, levels):
+    return {level: read_columns(Path(folder) / pump_file(level), 2)[:, 1] for level in levels}
+
+
+def pump_at(table, code, vctrl):
+    """Up and down current of a code at vctrl, linear between the measured levels."""
+    levels = sorted({level for level, _ in table})
+    ups = [table[(level, code)][0] for level in levels]
+    downs = [table[(level, code)][1] for level in levels]
+    return float(np.interp(vctrl, levels, ups)), float(np.interp(vctrl, levels, downs))
+
+
+# ============================================================================
+# Detector pulses
+# ============================================================================
+def pfd_deck(cells, code, nodeset=None):
+    corner = cells.corner
+    period = 1 / NOMINAL_REF
+    start = 1e-9
+    stop = start + PFD_CYCLES * period
+    vtune_ports = subckt_ports(cells.text, "vtune")
+    pulse = "pulse(0 %g %g %g %g %g %g)" % (corner.vdd, start, EDGE, EDGE, period / 2 - EDGE,
+                                           period)
+    lines = supplies(corner) + code_bits(code, corner.vdd) + [
+        "VREF   refs   0  %s" % pulse,
+        "RREF   refs   ref  50",
+        "VFB    fbs    0  %s" % pulse,
+        "RFB    fbs    fb   50",
+        "VRST   rst    0  pwl(0 %g 0.5n %g 0.55n 0)" % (corner.vdd, corner.vdd),
+        "VFORCE force  0  0",
+        "VSEL0  sel0   0  0",
+        "VSEL1  sel1   0  %g" % corner.vdd,
+        "VSEL2  sel2   0  0",
+        "VHOLD  hold   0  0.6",
+        "VM     hold   vctrl  0",
+        cells.bias(icp="ibcp", ivtune="ibvt" if "iref" in vtune_ports else "vdd"),
+        cells.place("XPFD", "pfd", ref="ref", fb="fb", rst="rst", up="up", upb="upb",
+                    dn="dn", dnb="dnb", vdd="vdd", vss="0"),
+        cells.place("XCP", "cp", up="up", upb="upb", dn="dn", dnb="dnb", vctrl="vctrl",
+                    icp0="icp0", icp1="icp1", icp2="icp2", icp3="icp3", ibias="ibcp",
+                    vcc="vcc", vdd="vdd", vss="0"),
+        cells.place("XLPF", "lpf", vctrl="vctrl", vss="0"),
+        cells.place("XVT", "vtune", vctrl="vctrl", force="force", sel0="sel0", sel1="sel1",
+                    sel2="sel2", high="high", low="low", iref="ibvt", vdd="vdd", vss="0"),
+    ]
+    if nodeset:
+        lines += [".nodeset v(%s)=%.9g" % item for item in sorted(nodeset.items())
+                  if item[0] not in ("up", "upb", "dn", "dnb")]
+    control = ["tran %g %g" % (PFD_STEP, stop),
+               "meas tran charge integ i(VM) from=%g to=%g" % (stop - period, stop),
+               "print charge",
+               "write pfd.raw v(up) v(dn) v(ref) v(fb)"]
+    return deck("pll model detector pulses", corner, lines, control)
+
+
+def pulse_widths(time, wave, level, start):
+    """High times of a wave after start, rise to fall."""
+    rises = clock.crossings(time, wave, level, "rise")
+    falls = clock.crossings(time, wave, level, "fall")
+    widths = []
+    for rise in rises[rises >= start]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise spice.SimulationError("no complete pulse after %.2f ns" % (start * 1e9))
+    return np.array(widths)
+
+
+def lock_fundamental(up, down, overlap, charge, leak, period):
+    """Reference-rate current at vctrl in lock, peak amplitude.
+
+    charge is the net charge of a cycle with the edges aligned. In lock the
+    loop moves the edges apart until one side, running alone ahead of the
+    overlap, returns that charge and the leakage of the cycle.
+    """
+    values = (up, down, overlap, charge, leak, period)
+    if not all(math.isfinite(v) for v in values) or min(up, down, period) <= 0 or overlap < 0:
+        raise ValueError("lock_fundamental given %r" % (values,))
+    excess = charge + leak * period
+    alone, width = (-down, excess / down) if excess > 0 else (up, -excess / up)
+    if width + overlap >= period:
+        raise ValueError("pump pulses fill the reference period")
+    w = 2 * math.pi / period
+
+    def segment(current, begin, end):
+        return current * (np.exp(-1j * w * begin) - np.exp(-1j * w * end)) / (1j * w)
+
+    total = segment(alone, 0, width) + segment(up - down, width, width + overlap)
+    return 2 * abs(total) / period
+
+
+# ============================================================================
+# Oscillator noise
+# ============================================================================
+def kick_times(period):
+    """Kick instants, each a little further round the cycle than the last."""
+    step = (KICK_SPACING + 1.0 / KICKS) * period
+    return [ISF_SETTLE + k * step for k in range(KICKS)]
+
+
+def isf_deck(cells, band, vctrl, period):
+    """Two equal tanks, one kicked, so that their edge times differ by the kicks alone."""
+    corner = cells.corner
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for t in kick_times(period):
+        points += ["%.6gn 0" % (t * 1e9), "%.6gn %g" % ((t + KICK_WIDTH / 2) * 1e9, peak),
+                   "%.6gn 0" % ((t + KICK_WIDTH) * 1e9)]
+    stop = kick_times(period)[-1] + KICK_SPACING * period
+    lines = supplies(corner) + band_bits(band, corner.vdd) + [
+        "VENO   vco_en 0  %g" % corner.vdd,
+        "VCTRL  vctrl  0  %g" % vctrl,
+        ".option klu",
+    ]
+    start = "IKICK%(n)s  %(n)s %(p)s pulse(0 2m 10p 10p 10p 50p 1)"
+    lines += tank(cells, "a", kick=start)
+    lines += tank(cells, "b", kick=start)
+    lines.append("IISF   tanknb tankpb pwl(%s)" % " ".join(points))
+    control = ["tran %g %g" % (ISF_STEP, stop),
+               "write isf.raw v(tankpa) v(tankna) v(tankpb) v(tanknb)"]
+    return deck("pll model impulse sensitivity, band %d at %.3f V" % (band, vctrl), corner,
+                lines, control)
+
+
+def sensitivity(time, clean, kicked, period, charge=KICK_CHARGE):
+    """Kick phases (rad) and phase steps per charge (rad/C) from the two tanks.
+
+    Each kick's step is the change of the edge offset between the tanks over
+    the last two cycles before it and before the next kick.
+    """
+    clean_edges = clock.crossings(time, clean, 0.0)
+    kicked_edges = clock.crossings(time, kicked, 0.0)
+    times = kick_times(period) + [kick_times(period)[-1] + KICK_SPACING * period]
+
+    def offset(before):
+        chosen = clean_edges[(clean_edges < before) & (clean_edges > before - 2.2 * period)]
+        if chosen.size < 2:
+            raise spice.SimulationError("too few tank edges before %.3f ns" % (before * 1e9))
+        pairs = [kicked_edges[np.argmin(np.abs(kicked_edges - edge))] - edge for edge in chosen]
+        return float(np.mean(pairs))
+
+    phases, steps = [], []
+    f0 = 1 / period
+    for k, t in enumerate(times[:-1]):
+        previous = clean_edges[clean_edges <= t + KICK_WIDTH / 2]
+        if previous.size == 0:
+            raise spice.SimulationError("no tank edge before kick %d" % k)
+        phases.append(2 * math.pi * (((t + KICK_WIDTH / 2 - previous[-1]) * f0) % 1.0))
+        shift = offset(times[k + 1]) - offset(t)
+        steps.append(-2 * math.pi * f0 * shift / charge)
+    return np.array(phases), np.array(steps)
+
+
+def bias_points(time, diff, period, count=BIAS_POINTS):
+    """Differential tank voltage at equally spaced phases of the last whole cycle."""
+    edges = clock.crossings(time, diff, 0.0)
+    if edges.size < 2:
+        raise spice.SimulationError("no whole tank cycle for the bias points")
+    start = edges[-2]
+    phases = 2 * math.pi * np.arange(count) / count
+    return phases, np.interp(start + phases / (2 * math.pi) * (edges[-1] - edges[-2]), time, diff)
+
+
+def noise_run(analysis, path, index):
+    """A noise analysis and its spectrum written out; the index-th of its deck.
+
+    Each analysis leaves two plots, the spectrum first, so the spectrum of the
+    index-th is plot noise(2 index + 1).
+    """
+    return ["noise " + analysis, "setplot noise%d" % (2 * index + 1),
+            "wrdata %s onoise_spectrum" % path]
+
+
+def tank_noise_deck(cells, band, vctrl, differential, f0):
+    """Short-circuit noise current of the tank at each bias point of the cycle."""
+    corner = cells.corner
+    lines = supplies(corner) + band_bits(band, corner.vdd) + [
+        "VENO   vco_en 0  %g" % corner.vdd,
+        "VCTRL  vctrl  0  %g" % vctrl,
+        cells.bias(ivco="ibvco"),
+        cells.place("XVCO", "vco", tankp="tankp", tankn="tankn", vctrl="vctrl", en="vco_en",
+                    ibias="ibvco", vcc="vcc", vdd="vdd", vss="0"),
+        cells.place("XBANK", "bank", tankp="tankp", tankn="tankn", band0="band0", band1="band1",
+                    band2="band2", band3="band3", band4="band4", vdd="vdd", vss="0"),
+        "XCOIL  tankp tankn vcc  coil",
+        "XWP    tankp  0  cparasitic c=10f",
+        "XWN    tankn  0  cparasitic c=10f",
+        "VTANK  tankp tankn dc 0 ac 0",
+        "HSENSE sense 0 VTANK 1",
+    ]
+    control = []
+    for index, value in enumerate(differential):
+        control += ["alter VTANK dc = %g" % value]
+        control += noise_run("v(sense) VTANK dec 10 %g %g" % (NOISE_HZ[0], NOISE_HZ[-1]),
+                             "tank_low_%02d.txt" % index, 2 * index)
+        control += noise_run("v(sense) VTANK lin 2 %g %g" % (f0, f0 * 1.001),
+                             "tank_white_%02d.txt" % index, 2 * index + 1)
+    return deck("pll model tank noise at %d bias points" % len(differential), corner, lines,
+                control)
+
+
+def node_noise_deck(cells, code, vctrl):
+    """Short-circuit noise current into vctrl with the pump idle and with both sides on."""
+    corner = cells.corner
+    base = [line for line in node_lines(cells, 0, 0) if not line.startswith("VI")]
+    base += code_bits(code, corner.vdd)
+    base = [line.replace("dc 0.6 ac 1", "dc %g ac 0" % vctrl) for line in base]
+    lines = base + [
+        "HSENSE sense 0 VNODE 1",
+        "VRONLY rnode 0 dc %g ac 0" % vctrl,
+        cells.place("XLPFR", "lpf", vctrl="rnode", vss="0"),
+        "HRONLY rsense 0 VRONLY 1",
+    ]
+    sweep = "dec 10 %g %g" % (NOISE_HZ[0], NOISE_HZ[-1])
+    control = noise_run("v(rsense) VRONLY " + sweep, "node_filter.txt", 0)
+    control += noise_run("v(sense) VNODE " + sweep, "node_idle.txt", 1)
+    control += ["alter VUP dc = %g" % corner.vdd, "alter VUPB dc = 0",
+                "alter VDN dc = %g" % corner.vdd, "alter VDNB dc = 0"]
+    control += noise_run("v(sense) VNODE " + sweep, "node_on.txt", 2)
+    return deck("pll model vctrl noise", corner, lines, control)
+
+
+def spectrum(path):
+    """Noise density in units^2/Hz on NOISE_HZ from a wrdata file of onoise_spectrum."""
+    rows = read_columns(path, 2)
+    if len(rows) != len(NOISE_HZ) or not np.allclose(rows[:, 0], NOISE_HZ, rtol=1e-4):
+        raise spice.SimulationError("%s: frequencies are not the noise grid" % Path(path).name)
+    if np.any(rows[:, 1] < 0):
+        raise spice.SimulationError("%s: negative noise density" % Path(path).name)
+    return rows[:, 1] ** 2
+
+
+# ============================================================================
+# Oscillator table check
+# ============================================================================
+def table_gap(table, curves):
+    """Largest distance of a committed table from the measured curves, in band steps."""
+    levels = np.asarray(table["vctrl_v"], dtype=float)
+    rows = table["freq_hz"]
+    steps = table["band_step_hz"]
+    if len(rows) != BANDS or any(len(row) != len(levels) for row in rows):
+        raise spice.SimulationError("oscillator table is not %d bands on its vctrl points" % BANDS)
+    worst = None
+    for band, curve in curves.items():
+        step = steps[band] if isinstance(steps, list) else steps
+        if not step > 0:
+            raise spice.SimulationError("oscillator table band step %r" % step)
+        table_f = np.interp(curve.levels, levels, np.asarray(rows[band], dtype=float))
+        gap = float(np.max(np.abs(table_f - curve.frequencies)) / step)
+        if not math.isfinite(gap):
+            raise spice.SimulationError("oscillator table gap of band %d is not finite" % band)
+        if worst is None or gap > worst[0]:
+            worst = (gap, band)
+    if worst is None:
+        raise spice.SimulationError("no measured band to compare with the table")
+    return worst
+
+
+# ============================================================================
+# Worst cases
+# ============================================================================
+def worst(records, key, pick=max):
+    """The record whose key is worst by pick (max or min)."""
+    if not records:
+        raise spice.SimulationError("no lock point to judge")
+    values = [record[key] for record in records]
+    if not all(math.isfinite(v) for v in values):
+        raise spice.SimulationError("%s is not finite at every lock point" % key)
+    return records[values.index(pick(values))]
+
+
+def search_band(curves, f_ref):
+    """Band whose lock point lies nearest the middle of the window, as the search picks."""
+    middle = LEVELS[len(LEVELS) // 2]
+    best = None
+    for band, curve in curves.items():
+        vctrl = curve.control_for(model.N * f_ref)
+        if vctrl is not None and (best is None or abs(vctrl - middle) < abs(best[1] - middle)):
+            best = (band, vctrl)
+    if best is None:
+        raise spice.SimulationError("no band reaches %.4f GHz within the window"
+                                    % (model.N * f_ref / 1e9))
+    return best
+
+
+# ============================================================================
+# Model bench
+# ============================================================================
+class Bench:
+    """One corner's block runs, kept in order, with the CPU time of each."""
+
+    def __init__(self, corner, log=print):
+        self.corner = corner
+        self.cells = Cells(corner)
+        self.log = log
+        self.cpu = {}
+
+    def run(self, text, name, folder):
+        before = os.times()
+        try:
+            return spice.run(text, name, self.corner.dir / folder)
+        finally:
+            after = os.times()
+            spent = (after.children_user + after.children_system
+                     - before.children_user - before.children_system)
+            self.cpu[folder] = self.cpu.get(folder, 0.0) + spent
+
+    # ---- oscillator --------------------------------------------------------
+    def curve(self, band):
+        self.run(tank_deck(self.cells, band), "tank_%02d" % band, "tank")
+        raw = rawfile.read(self.corner.dir / "tank" / ("tank_%02d.raw" % band))
+        measured = level_frequencies(raw.time, raw["v(tankp)"] - raw["v(tankn)"])
+        return Curve(band, LEVELS, [f for f, _ in measured]), min(s for _, s in measured)
+
+    def curves(self, start):
+        """Every band whose window meets the reference range, and one beyond each side."""
+        found, swings = {}, []
+
+        def measure(band):
+            if band not in found:
+                found[band], swing = self.curve(band)
+                swings.append(swing)
+            return found[band]
+
+        band = start
+        low, high = model.N * REFERENCE[0], model.N * REFERENCE[1]
+        for attempt in range(BANDS):
+            curve = measure(band)
+            if usable(curve):
+                break
+            if attempt == 0:
+                # first miss: jump by the plan's band step toward mid range
+                middle = float(curve(LEVELS[len(LEVELS) // 2]))
+                jump = round((model.N * NOMINAL_REF - middle) / (STEP_GUESS * middle))
+                band = min(max(band + jump, 0), BANDS - 1)
+                if band != curve.band:
+                    continue
+            band += 1 if curve.frequencies[-1] < low else -1
+            if not 0 <= band < BANDS:
+                raise spice.SimulationError("no band reaches the reference range")
+        for direction in (-1, 1):
+            step = band
+            while 0 <= step + direction < BANDS and usable(measure(step)):
+                step += direction
+                measure(step)
+        chosen = {b: c for b, c in found.items() if usable(c)}
+        if min(found) > 0 and usable(found[min(found)]) or \
+                max(found) < BANDS - 1 and usable(found[max(found)]):
+            raise spice.SimulationError("band walk stopped inside the reference range")
+        return chosen, found, min(swings)
+
+    # ---- pump --------------------------------------------------------------
+    def pumps(self):
+        """Nominal currents, then those of each seeded mismatch draw."""
+        folder = self.corner.dir / "pump"
+        self.run(pump_deck(self.cells, levels=()), "pump_start", "pump")
+        nodes = node_voltages(folder / "pump_nodes.txt")
+        self.run(pump_deck(self.cells, nodeset=nodes), "pump_nominal", "pump")
+        tables = {"nominal": pump_table(read_pump(folder, PUMP_LEVELS))}
+        # A draw is measured at mid window and carried to the other levels as
+        # a ratio to the nominal currents.
+        nominal = tables["nominal"]
+        middle = SEED_LEVELS[0]
+        for seed in PUMP_SEEDS:
+            header = mismatch_header(self.corner, seed, folder)
+            self.run(pump_deck(self.cells, header, "seed %d" % seed, nodes, SEED_LEVELS),
+                     "pump_seed%d" % seed, "pump")
+            drawn = pump_table(read_pump(folder, SEED_LEVELS))
+            tables["seed %d" % seed] = {
+                (level, code): tuple(nominal[(level, code)][side] * drawn[(middle, code)][side]
+                                     / nominal[(middle, code)][side] for side in (0, 1))
+                for level in PUMP_LEVELS for code in range(model.CODES)}
+        return tables
+
+    # ---- node --------------------------------------------------------------
+    def node(self, code):
+        text = self.run(node_deck(self.cells, code), "node", "node")
+        found = spice.figures(text)
+        fits, leaks = {}, {}
+        for level in WINDOW:
+            name = "%03d" % round(level * 1000)
+            rows = read_columns(self.corner.dir / "node" / ("node_%s.txt" % name), 3)
+            fits[level], conductance = fit_node(rows[:, 0], rows[:, 1] + 1j * rows[:, 2])
+            fits[level]["g"] = conductance
+            leaks[level] = spice.require(found, ["leak_" + name])[0]
+        return fits, leaks
+
+    def pulses(self, code):
+        """Up and down widths and the net charge into vctrl of a cycle, edges aligned.
+
+        The run starts from the pump decks' operating point, since its own
+        transient operating point finds none at slow.
+        """
+        nodes = node_voltages(self.corner.dir / "pump" / "pump_nodes.txt")
+        text = self.run(pfd_deck(self.cells, code, nodes), "pfd", "pfd")
+        raw = rawfile.read(self.corner.dir / "pfd" / "pfd.raw")
+        start = 1e-9 + 1 / NOMINAL_REF
+        up = pulse_widths(raw.time, raw["v(up)"], self.corner.vdd / 2, start)
+        down = pulse_widths(raw.time, raw["v(dn)"], self.corner.vdd / 2, start)
+        charge = -spice.require(spice.figures(text), ["charge"])[0]
+        return float(np.mean(up)), float(np.mean(down)), charge
+
+    # ---- noise -------------------------------------------------------------
+    def oscillator_noise(self, band, vctrl, f0):
+        self.run(isf_deck(self.cells, band, vctrl, 1 / f0), "isf", "isf")
+        raw = rawfile.read(self.corner.dir / "isf" / "isf.raw")
+        clean = raw["v(tankpa)"] - raw["v(tankna)"]
+        kicked = raw["v(tankpb)"] - raw["v(tanknb)"]
+        phases, steps = sensitivity(raw.time, clean, kicked, 1 / f0)
+        points, differential = bias_points(raw.time, clean, 1 / f0)
+
+        self.run(tank_noise_deck(self.cells, band, vctrl, differential, f0), "tank_noise",
+                 "tank_noise")
+        folder = self.corner.dir / "tank_noise"
+        white = np.array([spectrum_point(folder / ("tank_white_%02d.txt" % k))
+                          for k in range(len(points))])
+        low = np.array([spectrum(folder / ("tank_low_%02d.txt" % k)) for k in range(len(points))])
+        wrap = np.append(points, 2 * math.pi)
+        at = lambda values: np.interp(phases, wrap, np.append(values, values[0]))  # noqa: E731
+        white_k = at(white)
+        low_k = np.array([at(low[:, j]) for j in range(len(NOISE_HZ))])
+        density = model.oscillator_phase_noise(NOISE_HZ, steps, white_k, low_k)
+        return density, dict(phases=phases, steps=steps, points=points, differential=differential,
+                             white=white)
+
+    def node_noise(self, code, vctrl):
+        self.run(node_noise_deck(self.cells, code, vctrl), "node_noise", "node_noise")
+        folder = self.corner.dir / "node_noise"
+        return {name: spectrum(folder / ("node_%s.txt" % name)) for name in ("filter", "idle", "on")}
+
+
+def spectrum_point(path):
+    """Noise density in A^2/Hz at the first point of a short noise run."""
+    rows = read_columns(path, 2)
+    if rows[0, 1] < 0:
+        raise spice.SimulationError("%s: negative noise density" % Path(path).name)
+    return rows[0, 1] ** 2
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+TARGET_GAIN = 150e-6 * 310e6
+DIVIDER_BUDGET = 0.15e-12
+
+
+def read_table(corner_name):
+    path = TABLES / ("osc_%s.json" % corner_name)
+    if not path.is_file():
+        return None, path
+    return json.loads(path.read_text()), path
+
+
+def start_band(table):
+    """Band of the committed table nearest 12.8 GHz at mid window, else the middle band."""
+    if table is None:
+        return BANDS // 2
+    levels = np.asarray(table["vctrl_v"], dtype=float)
+    middle = [float(np.interp(LEVELS[len(LEVELS) // 2], levels, row)) for row in table["freq_hz"]]
+    return int(np.argmin(np.abs(np.array(middle) - model.N * NOMINAL_REF)))
+
+
+def lock_records(curves, tables, fits, constants):
+    """Loop at every lock point of every usable band, for every pump draw."""
+    records = []
+    for band, curve in sorted(curves.items()):
+        for f_ref, vctrl in lock_points(curve):
+            code = model.calibrated_code(float(curve(GAIN_LEVELS[0])),
+                                         float(curve(GAIN_LEVELS[1])), f_ref, constants)
+            kvco = float(curve.kvco(vctrl))
+            loop_filter = filter_at(fits, vctrl)
+            for draw, table in tables.items():
+                up, down = pump_at(table, code, vctrl)
+                icp = (up + down) / 2
+                filter_rc = {key: loop_filter[key] for key in ("r1", "c1", "c2")}
+                bandwidth, peaking = model.loop_figures(icp, kvco, filter_rc)
+                records.append(dict(band=band, f_ref=f_ref, vctrl=vctrl, code=code, draw=draw,
+                                    up=up, down=down, icp=icp, kvco=kvco, filter=loop_filter,
+                                    bandwidth=bandwidth, peaking=peaking,
+                                    gain=icp * kvco / TARGET_GAIN))
+    return records
+
+
+def node_impedance(loop_filter, f):
+    w = 2 * math.pi * f
+    r1, c1, c2, g = (loop_filter[key] for key in ("r1", "c1", "c2", "g"))
+    return 1 / (g + 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r1 * c1))
+
+
+def spur_figure(record, overlap, charge, leaks):
+    """Worst spur of a lock point over the leakage at both window ends."""
+    worst_dbc = None
+    for leak in leaks.values():
+        current = lock_fundamental(record["up"], record["down"], overlap, charge, leak,
+                                   1 / record["f_ref"])
+        ripple = current * abs(node_impedance(record["filter"], record["f_ref"]))
+        dbc = model.spur_dbc(ripple, record["kvco"], record["f_ref"])
+        worst_dbc = dbc if worst_dbc is None else max(worst_dbc, dbc)
+    return worst_dbc
+
+
+def output_noise(record, oscillator, node, duty):
+    """Closed-loop phase noise of the oscillator by source, rad^2/Hz."""
+    loop_filter = {key: record["filter"][key] for key in ("r1", "c1", "c2")}
+    gains = model.noise_gains(NOISE_HZ, record["icp"], record["kvco"], loop_filter)
+    pump = duty * np.maximum(node["on"] - node["idle"], 0)
+    return {
+        "oscillator": gains["oscillator"] * oscillator,
+        "pump": gains["pump"] * pump,
+        "filter resistor": gains["pump"] * node["filter"],
+        "vtune, varactors, idle pump": gains["pump"] * np.maximum(node["idle"] - node["filter"], 0),
+    }
+
+
+def run_model(corner, log=print):
+    """Every model figure of one corner, with the runs that made them named in the log."""
+    constants = model.read_constants()
+    bench = Bench(corner, log)
+    table, table_path = read_table(corner.name)
+    log("model: corner %s, divide by %d, windows from %s: %s"
+        % (corner.name, model.N, model.PACKAGE.relative_to(spice.ROOT),
+           ", ".join("%s %d" % item for item in sorted(constants.items()))))
+
+    # tuning curves
+    curves, measured, swing = bench.curves(start_band(table))
+    log("tank runs (schematic: bias, vco, bank, coil, div2_iq) at %s V, bands %s"
+        % (", ".join("%g" % v for v in LEVELS), ", ".join(str(b) for b in sorted(measured))))
+    for band, curve in sorted(measured.items()):
+        log("  band %2d: %s GHz%s" % (band, " ".join("%.4f" % (f / 1e9) for f in curve.frequencies),
+                                      "" if band in curves else "  (outside the reference range)"))
+    log("  smallest differential swing %.3f Vpp" % swing)
+
+    # node, pump and detector
+    middle_band, middle_vctrl = search_band(curves, NOMINAL_REF)
+    middle_curve = curves[middle_band]
+    middle_code = model.calibrated_code(float(middle_curve(GAIN_LEVELS[0])),
+                                        float(middle_curve(GAIN_LEVELS[1])), NOMINAL_REF, constants)
+    fits, leaks = bench.node(middle_code)
+    for level in WINDOW:
+        fit = fits[level]
+        log("vctrl node .ac (schematic: cp, lpf, vtune released, vco varactors) at %g V: "
+            "R1 %.2f kOhm, C1 %.2f pF, C2 %.3f pF, leakage %.3g A"
+            % (level, fit["r1"] / 1e3, fit["c1"] * 1e12, fit["c2"] * 1e12, leaks[level]))
+    tables = bench.pumps()
+    for draw, currents in tables.items():
+        up, down = pump_at(currents, middle_code, middle_vctrl)
+        source = ("pump dc run (schematic: bias, pfd, cp, lpf, vtune) at %s V"
+                  % ", ".join("%g" % v for v in PUMP_LEVELS) if draw == "nominal" else
+                  "pump dc run (schematic, kit mismatch) at %g V, scaled by the nominal run"
+                  % SEED_LEVELS[0])
+        log("%s, %s, code %d at %.3f V: up %.2f uA, down %.2f uA"
+            % (source, draw, middle_code, middle_vctrl, up * 1e6, down * 1e6))
+    *widths, charge = bench.pulses(middle_code)
+    overlap = min(widths)
+    log("detector run (schematic: bias, pfd, cp, lpf, vtune), edges aligned at %.0f MHz: "
+        "up %.1f ps, down %.1f ps, net charge %.2f fC a cycle"
+        % (NOMINAL_REF / 1e6, widths[0] * 1e12, widths[1] * 1e12, charge * 1e15))
+
+    # loop over every lock point
+    records = lock_records(curves, tables, fits, constants)
+    low = worst(records, "bandwidth", min)
+    high = worst(records, "bandwidth", max)
+    peak = worst(records, "peaking", max)
+    gains = [record["gain"] for record in records]
+    log("model loop over %d lock points of bands %s, pump draws %s: loop gain %.2f to %.2f "
+        "of 150 uA x 310 MHz/V" % (len(records), ", ".join(str(b) for b in sorted(curves)),
+                                   ", ".join(tables), min(gains), max(gains)))
+    for name, record in (("lowest bandwidth", low), ("highest bandwidth", high),
+                         ("highest peaking", peak)):
+        log("  %s: band %d, ref %.2f MHz, vctrl %.3f V, code %d, %s, Icp %.1f uA, "
+            "Kvco %.0f MHz/V, C2 %.3f pF: %.2f MHz, %.2f dB"
+            % (name, record["band"], record["f_ref"] / 1e6, record["vctrl"], record["code"],
+               record["draw"], record["icp"] * 1e6, record["kvco"] / 1e6,
+               record["filter"]["c2"] * 1e12, record["bandwidth"] / 1e6, record["peaking"]))
+
+    # noise
+    f0 = float(middle_curve(middle_vctrl))
+    oscillator, isf = bench.oscillator_noise(middle_band, middle_vctrl, f0)
+    node = bench.node_noise(middle_code, middle_vctrl)
+    duty = overlap * NOMINAL_REF
+    log("ISF run (schematic: two equal tanks, %d kicks of %.1f fC) and tank .noise at %d bias "
+        "points, band %d at %.3f V, %.4f GHz: peak sensitivity %.3g rad/pC, white noise "
+        "%.3g A^2/Hz" % (KICKS, KICK_CHARGE * 1e15, BIAS_POINTS, middle_band, middle_vctrl,
+                         f0 / 1e9, np.max(np.abs(isf["steps"])) * 1e-12, np.mean(isf["white"])))
+    log("vctrl .noise (schematic: cp idle and on, lpf, vtune, vco varactors), pump on for %.1f%% "
+        "of the cycle" % (100 * duty))
+    jitters = []
+    for record in records:
+        parts = output_noise(record, oscillator, node, duty)
+        total = sum(parts.values())
+        simulated = model.jitter_s(NOISE_HZ, total, model.N * record["f_ref"], JITTER_BAND)
+        record["jitter"] = math.hypot(simulated, DIVIDER_BUDGET)
+        record["parts"] = parts
+        jitters.append(record["jitter"])
+    noisy = worst(records, "jitter", max)
+    log("  jitter %.3f ps at band %d, ref %.2f MHz, vctrl %.3f V: %.3f ps from the runs, with "
+        "%.2f ps for dividers and detector added in quadrature (their allocation, not simulated)"
+        % (noisy["jitter"] * 1e12, noisy["band"], noisy["f_ref"] / 1e6, noisy["vctrl"],
+           math.sqrt(noisy["jitter"] ** 2 - DIVIDER_BUDGET ** 2) * 1e12, DIVIDER_BUDGET * 1e12))
+    for name, part in noisy["parts"].items():
+        log("    %-28s %.3f ps" % (name, model.jitter_s(NOISE_HZ, part + 1e-300,
+                                                         model.N * noisy["f_ref"],
+                                                         JITTER_BAND) * 1e12))
+
+    # spur
+    for record in records:
+        record["spur"] = spur_figure(record, overlap, charge, leaks)
+    spur = worst(records, "spur", max)
+    log("  spur %.1f dBc at band %d, ref %.2f MHz: %s, overlap %.1f ps, net charge %.2f fC, "
+        "leakage up to %.3g A" % (spur["spur"], spur["band"], spur["f_ref"] / 1e6, spur["draw"],
+                                  overlap * 1e12, charge * 1e15,
+                                  max(abs(v) for v in leaks.values())))
+
+    # lock time
+    lock_times = []
+    for f_ref in (REFERENCE[0], NOMINAL_REF, REFERENCE[1]):
+        band, vctrl = search_band(curves, f_ref)
+        curve = curves[band]
+        code = model.calibrated_code(float(curve(GAIN_LEVELS[0])), float(curve(GAIN_LEVELS[1])),
+                                     f_ref, constants)
+        up, down = pump_at(tables["nominal"], code, vctrl)
+        loop_filter = {key: filter_at(fits, vctrl)[key] for key in ("r1", "c1", "c2")}
+        acquire = model.acquisition_cycles((up + down) / 2, float(curve.kvco(vctrl)), 1 / f_ref,
+                                           RELEASE_LEVEL, vctrl, constants, loop_filter)
+        sequence = model.sequence_cycles(constants) * model.LOGIC_DIVIDE
+        lock_times.append((sequence + acquire) / f_ref)
+        log("  lock from reset at %.2f MHz (band %d, %.3f V, code %d): %.1f us of sequence, "
+            "%.1f us to lock" % (f_ref / 1e6, band, vctrl, code, sequence / f_ref * 1e6,
+                                 acquire / f_ref * 1e6))
+
+    # committed table
+    gap = None
+    if table is None:
+        log("no oscillator table %s, so table_gap_steps is not printed"
+            % table_path.relative_to(spice.ROOT))
+    else:
+        gap = table_gap(table, curves)
+        log("table %s against the tank runs: %.3f band steps at band %d"
+            % (table_path.relative_to(spice.ROOT), gap[0], gap[1]))
+
+    log("ngspice cpu time: %s" % ", ".join("%s %.0f s" % item for item in bench.cpu.items()))
+    figures = dict(bw_min_mhz=low["bandwidth"] / 1e6, bw_max_mhz=high["bandwidth"] / 1e6,
+                   peaking_db=peak["peaking"], jitter_ps=noisy["jitter"] * 1e12,
+                   spur_dbc=spur["spur"], lock_time_us=max(lock_times) * 1e6)
+    if gap is not None:
+        figures["table_gap_steps"] = gap[0]
+    return dict(figures=figures, records=records, curves=curves, oscillator=oscillator,
+                node=node, noisy=noisy, bench=bench)
+
+
+# ============================================================================
+# Command
+# ============================================================================
+def write_phase_noise(corner, result):
+    """Phase noise by source at the loop's own operating point, for the plot."""
+    band, vctrl = search_band(result["curves"], NOMINAL_REF)
+    record = next(r for r in result["records"] if r["band"] == band and r["draw"] == "nominal"
+                  and abs(r["f_ref"] - NOMINAL_REF) == min(abs(q["f_ref"] - NOMINAL_REF)
+                                                          for q in result["records"]
+                                                          if q["band"] == band))
+    parts = record["parts"]
+    data = dict(
+        run="model bench, corner %s, band %d at %.3f V, reference %.2f MHz, code %d"
+            % (corner.name, band, record["vctrl"], record["f_ref"] / 1e6, record["code"]),
+        source="phase-domain model from schematic .noise and ISF runs",
+        frequency_hz=list(NOISE_HZ),
+        free_running_oscillator=list(result["oscillator"]),
+        parts={name: list(values) for name, values in parts.items()},
+        jitter_ps=record["jitter"] * 1e12)
+    (corner.dir / "phase_noise.json").write_text(json.dumps(data, indent=1))
+
+
+def model_main():
+    corner = spice.Corner()
+    result = run_model(corner)
+    write_phase_noise(corner, result)
+    print("model figures below: phase-domain model at corner %s from this corner's schematic "
+          "block runs named above" % corner.name)
+    for name, value in result["figures"].items():
+        print("%s = %.4g" % (name, value))
+
+
+def start_state(vctrl, vc1, first_edge, skew, icp, loop_filter):
+    """Filter state at the first reference edge after release.
+
+    The detector is in reset from the start of the run, so the filter only
+    shares charge until then, except that a leading fb edge has already
+    turned down on.
+    """
+    network = model.LoopFilter(loop_filter["r1"], loop_filter["c1"], loop_filter["c2"])
+    mean, diff = network.split(vctrl, vc1)
+    quiet = first_edge + min(skew, 0.0)
+    if quiet < 0:
+        raise ValueError("first reference edge at %.3g s comes before the run starts" % first_edge)
+    mean, diff = network.advance(mean, diff, 0.0, quiet)
+    if skew < 0:
+        mean, diff = network.advance(mean, diff, -icp, -skew)
+    return network.join(mean, diff)
+
+
+def model_skews(vctrl, vc1, skew, cycles, icp, kvco, period, lock_v, loop_filter,
+                icp_down=None):
+    """Skew at each reference edge of the cycle model, the start included."""
+    skews = [skew]
+    for _ in range(cycles - 1):
+        cycle = model.pump_cycle(vctrl, vc1, skew, icp, kvco, period, lock_v,
+                                 icp_down=icp_down, filter=loop_filter)
+        if cycle.periods != 1:
+            raise ValueError("the model slipped a reference edge")
+        vctrl, vc1, skew = cycle.vctrl, cycle.vc1, cycle.skew
+        skews.append(skew)
+    return np.array(skews)
+
+
+def step_error(model_skew, transistor_skew):
+    """Largest gap between the two skew records, in % of the start skew."""
+    model_skew = np.asarray(model_skew, dtype=float)
+    transistor_skew = np.asarray(transistor_skew, dtype=float)
+    if model_skew.shape != transistor_skew.shape or model_skew.size < 2:
+        raise ValueError("skew records of %d and %d edges" % (model_skew.size, transistor_skew.size))
+    if not (np.all(np.isfinite(model_skew)) and np.all(np.isfinite(transistor_skew))):
+        raise ValueError("a skew record holds a NaN")
+    if transistor_skew[0] == 0:
+        raise ValueError("the run starts with no skew")
+    return 100 * float(np.max(np.abs(model_skew - transistor_skew)) / abs(transistor_skew[0]))
+
+
+def loop_main():
+    import loop
+
+    corner = spice.Corner()
+    result = loop.lock(corner, log=print)
+    runs = result.get("figure_runs", {})
+    for name, value in result["figures"].items():
+        print("%s (transistor loop): %s" % (name, runs.get(name, result["run"])))
+        print("%s = %.6g" % (name, value))
+
+    # Filter and pump at the lock point
+    bench = Bench(corner)
+    lock_v = result["lock_point_v"]
+    code = result["pump_code"]
+    fits, _ = bench.node(code)
+    loop_filter = {key: filter_at(fits, lock_v)[key] for key in ("r1", "c1", "c2")}
+    if result.get("vctrl_cap_f"):
+        loop_filter["c2"] = result["vctrl_cap_f"]
+    bench.run(pump_deck(bench.cells, levels=()), "pump_start", "pump")
+    nodes = node_voltages(corner.dir / "pump" / "pump_nodes.txt")
+    bench.run(pump_deck(bench.cells, nodeset=nodes, levels=SEED_LEVELS), "pump_nominal", "pump")
+    up, down = pump_at(pump_table(read_pump(corner.dir / "pump", SEED_LEVELS)), code, lock_v)
+
+    # Cycle model over the same reference edges
+    ref_times = np.asarray(result["ref_times_s"], dtype=float)
+    skews = np.asarray(result["skew_s"], dtype=float)
+    period = result["ref_period_s"]
+    vctrl, vc1 = start_state(result["vctrl_start_v"], result["c1_start_v"], ref_times[0],
+                             skews[0], down, loop_filter)
+    predicted = model_skews(vctrl, vc1, skews[0], len(skews), up, result["kvco_hz_per_v"],
+                            period, lock_v, loop_filter, icp_down=down)
+    print("model comparison: cycle model from the run's start state (vctrl %.4f V, C1 %.4f V, "
+          "skew %.1f ps) over its %d reference edges, band %d, code %d, up %.2f uA and down "
+          "%.2f uA (pump dc run), Kvco %.1f MHz/V (loop oscillator runs), R1 %.2f kOhm, "
+          "C1 %.2f pF, C2 %.3f pF (vctrl node .ac run)"
+          % (result["vctrl_start_v"], result["c1_start_v"], skews[0] * 1e12, len(skews),
+             result["band"], code, up * 1e6, down * 1e6, result["kvco_hz_per_v"] / 1e6,
+             loop_filter["r1"] / 1e3, loop_filter["c1"] * 1e12, loop_filter["c2"] * 1e12))
+    worst_edge = int(np.argmax(np.abs(predicted - skews)))
+    print("  largest gap at edge %d: model %.2f ps, transistors %.2f ps; ngspice cpu time %s"
+          % (worst_edge, predicted[worst_edge] * 1e12, skews[worst_edge] * 1e12,
+             ", ".join("%s %.0f s" % item for item in list(result["cpu_s"].items())
+                       + list(bench.cpu.items()))))
+    print("step error below: cycle model against %s" % result["run"])
+    print("step_error_pct = %.4g" % step_error(predicted, skews))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model and loop benches")
+    parser.add_argument("mode", choices=("model", "loop"))
+    arguments = parser.parse_args()
+    try:
+        if arguments.mode == "model":
+            model_main()
+        else:
+            loop_main()
+    except (spice.SimulationError, rawfile.RawFileError, ValueError, KeyError) as error:
+        print("pll %s failed: %s" % (arguments.mode, error), file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

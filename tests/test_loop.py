@@ -1,0 +1,250 @@
+# ----------------------------------------------------------------------------
+# test_loop.py  lock bench measurements on known answers
+# ----------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import waves
+from azote import spice
+from azote.rawfile import Raw
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import loop  # noqa: E402
+
+PS = 1e-12
+PERIOD = 2.5e-9
+LEVEL = 0.6
+
+
+# ----------------------------------------------------------------------------
+# Lock run on synthetic clocks
+# ----------------------------------------------------------------------------
+
+def lock_raw(start_skew, tail_skew, c1_slope, cycles=40):
+    """ref and fb trains whose skew decays from start_skew to tail_skew, and a C1 ramp."""
+    time = waves.jittered_time((cycles + 2) * PERIOD, 2 * PS)
+    rises = PERIOD * np.arange(1, cycles + 1)
+    decay = tail_skew + (start_skew - tail_skew) * np.exp(-np.arange(cycles) / 4.0)
+    ref = waves.train(time, rises, np.full(cycles, PERIOD / 2))
+    fb = waves.train(time, rises + decay, np.full(cycles, PERIOD / 2))
+    c1 = 0.6 + c1_slope * time
+    names = ["time", "v(ref)", "v(fb)", "v(xpll.xlpf.nz)"]
+    return Raw("synthetic.raw", "transient", names, np.column_stack([time, ref, fb, c1])), decay
+
+
+class Corner:
+    vdd = 2 * LEVEL
+    vcc = 2.5
+
+
+SETUP = {"corner": Corner(), "period": PERIOD, "c1_probe": "v(xpll.xlpf.nz)"}
+
+
+@pytest.mark.parametrize("start, tail", [(130 * PS, 6 * PS), (-130 * PS, -6 * PS)])
+def test_settling_figures_both_signs(start, tail):
+    raw, decay = lock_raw(start, tail, 0.0)
+    figures, ref_times, skews, _ = loop.settling_figures(SETUP, raw, 0.5 * PERIOD, "synthetic")
+
+    assert np.sign(skews[0]) == np.sign(start)
+    assert figures["start_skew_ps"] == pytest.approx(130, abs=0.5)
+    expected = np.max(np.abs(decay[:ref_times.size][-loop.LOCK_CYCLES:])) / PS
+    assert figures["lock_skew_ps"] == pytest.approx(expected, abs=0.5)
+    assert figures["c1_change_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_c1_change_spans_sixteen_cycles():
+    slope = 2e-3 / (100 * PERIOD)
+    raw, _ = lock_raw(130 * PS, 5 * PS, slope)
+    figures, _, _, _ = loop.settling_figures(SETUP, raw, 0.5 * PERIOD, "synthetic")
+    assert figures["c1_change_mv"] == pytest.approx(1e3 * slope * 16 * PERIOD, rel=1e-3)
+
+    raw, _ = lock_raw(130 * PS, 5 * PS, -slope)
+    figures, _, _, _ = loop.settling_figures(SETUP, raw, 0.5 * PERIOD, "synthetic")
+    assert figures["c1_change_mv"] == pytest.approx(1e3 * slope * 16 * PERIOD, rel=1e-3)
+
+
+def test_settling_figures_refuse_a_short_run():
+    raw, _ = lock_raw(130 * PS, 5 * PS, 0.0, cycles=12)
+    with pytest.raises(spice.SimulationError, match="reference edges"):
+        loop.settling_figures(SETUP, raw, 0.5 * PERIOD, "synthetic")
+
+
+# ----------------------------------------------------------------------------
+# Worst skew
+# ----------------------------------------------------------------------------
+
+def test_worst_skew_picks_the_largest_magnitude_in_both_orders():
+    head = [200 * PS] * 4
+    body = [3 * PS] * 14
+    assert loop.worst_skew(head + body + [12 * PS, -17 * PS]) == pytest.approx(17 * PS)
+    assert loop.worst_skew(head + body + [-17 * PS, 12 * PS]) == pytest.approx(17 * PS)
+    assert loop.worst_skew(head + body + [17 * PS, -12 * PS]) == pytest.approx(17 * PS)
+
+
+def test_worst_skew_reads_only_the_last_cycles():
+    skews = [90 * PS] + [4 * PS] * 16
+    assert loop.worst_skew(skews) == pytest.approx(4 * PS)
+    assert loop.worst_skew(skews, cycles=17) == pytest.approx(90 * PS)
+
+
+@pytest.mark.parametrize("skews", [[1 * PS] * 15, [1 * PS] * 15 + [math.nan]])
+def test_worst_skew_refuses_short_or_nan(skews):
+    with pytest.raises(ValueError):
+        loop.worst_skew(skews)
+
+
+# ----------------------------------------------------------------------------
+# Lock point and pump code
+# ----------------------------------------------------------------------------
+
+def curve(vctrl, f0=12.8e9, kvco=340e6, bend=-150e6, v0=0.62):
+    return f0 + kvco * (vctrl - v0) + bend * (vctrl - v0) ** 2
+
+
+def test_lock_point_of_a_known_curve():
+    points = [(v, curve(v)) for v in (0.45, 0.75, 0.64)]
+    vctrl, kvco = loop.lock_point(points, 12.8e9)
+    assert vctrl == pytest.approx(0.62, abs=1e-6)
+    assert kvco == pytest.approx(340e6, rel=1e-6)
+
+    vctrl, _ = loop.lock_point(points[::-1], 12.8e9)
+    assert vctrl == pytest.approx(0.62, abs=1e-6)
+
+
+def test_lock_point_from_two_points_is_a_line():
+    vctrl, kvco = loop.lock_point([(0.45, 12.7e9), (0.75, 12.82e9)], 12.8e9)
+    assert vctrl == pytest.approx(0.70)
+    assert kvco == pytest.approx(400e6)
+
+
+@pytest.mark.parametrize("target", [12.70e9, 12.90e9])
+def test_lock_point_outside_the_window_fails(target):
+    points = [(v, 12.8e9 + 300e6 * (v - 0.6)) for v in (0.45, 0.75, 0.6)]
+    with pytest.raises(loop.LockError, match="outside"):
+        loop.lock_point(points, target)
+
+
+def test_lock_point_refuses_nan():
+    with pytest.raises(ValueError):
+        loop.lock_point([(0.45, 12.7e9), (0.75, math.nan)], 12.8e9)
+
+
+def test_pump_code_follows_the_gain_count():
+    # 340 MHz/V over 0.3 V at 400 MHz: 32.64 counts, 714 / 33 = 21.6, code 6
+    delta, code = loop.pump_code(12.7e9, 12.7e9 + 102e6, 400e6, 714, 1024)
+    assert (delta, code) == (33, 6)
+
+    # half the gain doubles the loop current, up to the top code
+    assert loop.pump_code(12.7e9, 12.7e9 + 51e6, 400e6, 714, 1024) == (16, 15)
+    assert loop.pump_code(12.7e9, 12.7e9 + 204e6, 400e6, 714, 1024) == (65, 0)
+
+
+def test_pump_code_refuses_a_falling_band():
+    with pytest.raises(loop.LockError):
+        loop.pump_code(12.8e9, 12.7e9, 400e6, 714, 1024)
+
+
+# ----------------------------------------------------------------------------
+# Check run
+# ----------------------------------------------------------------------------
+
+def test_count_error_counts_extra_and_missing_edges():
+    ref = PERIOD * np.arange(10)
+    assert loop.count_error(ref, ref + 30 * PS, -PERIOD / 2, 9.5 * PERIOD) == 0
+    fast = np.sort(np.append(ref + 30 * PS, 4.6 * PERIOD))
+    assert loop.count_error(ref, fast, -PERIOD / 2, 9.5 * PERIOD) == 1
+    assert loop.count_error(ref, (ref + 30 * PS)[:-1], -PERIOD / 2, 9.5 * PERIOD) == -1
+
+
+@pytest.mark.parametrize("skew, kvco, change, expected", [
+    (40 * PS, 340e6, 1e-3, 1),
+    (40 * PS, 340e6, -1e-3, 0),
+    (-40 * PS, 340e6, -1e-3, 1),
+    (-40 * PS, 340e6, 1e-3, 0),
+    (40 * PS, -340e6, -1e-3, 1),
+    (40 * PS, 340e6, 1e-6, 0),
+])
+def test_correction_sign(skew, kvco, change, expected):
+    assert loop.correction_sign(skew, kvco, change) == expected
+
+
+def test_correction_sign_refuses_nan():
+    with pytest.raises(ValueError):
+        loop.correction_sign(40 * PS, 340e6, math.nan)
+
+
+# ----------------------------------------------------------------------------
+# Logs and figures
+# ----------------------------------------------------------------------------
+GOOD_LOG = "Circuit: loop\n\nWarning: singular matrix: check node x\npoints = 8.708000e+03\nstop = 1.300000e-08\n"
+
+
+def test_run_figures_read_a_good_log():
+    found = loop.run_figures(GOOD_LOG, ("points", "stop"))
+    assert found == {"points": 8708.0, "stop": 1.3e-8}
+
+
+@pytest.mark.parametrize("text, match", [
+    (GOOD_LOG + "wrtie: no such command available in ngspice\n", "no such command"),
+    (GOOD_LOG.replace("stop = 1.300000e-08", "stop = 1.3e-0.8x"), "garbled"),
+    (GOOD_LOG.replace("stop = 1.300000e-08", "stop = nan"), "stop"),
+    (GOOD_LOG.replace("stop = 1.300000e-08\n", ""), "lacks stop"),
+    (GOOD_LOG + "Error: no such vector v(fb)\n", "ngspice reported"),
+])
+def test_run_figures_refuse_a_bad_log(text, match):
+    with pytest.raises(spice.SimulationError, match=match):
+        loop.run_figures(text, ("points", "stop"))
+
+
+def test_figure_lines_refuse_nan_and_missing():
+    figures = {"lock_skew_ps": 6.5, "power_mw": math.nan}
+    assert loop.figure_lines(figures, ["lock_skew_ps"]) == ["lock_skew_ps = 6.5"]
+    with pytest.raises(ValueError, match="power_mw"):
+        loop.figure_lines(figures, ["lock_skew_ps", "power_mw"])
+    with pytest.raises(ValueError, match="no figure"):
+        loop.figure_lines(figures, ["start_skew_ps"])
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def test_presets_are_checked(tmp_path):
+    path = tmp_path / "presets.json"
+    path.write_text('{"corners": {"typ": {"band": 18, "reference_hz": 400e6}, '
+                    '"slow": {"band": 40}, "fast": {"vctrl_v": 0.6}}}')
+    assert loop.read_presets(path, "typ")["band"] == 18
+    for corner in ("slow", "fast", "nokit"):
+        with pytest.raises(loop.LockError):
+            loop.read_presets(path, corner)
+    path.write_text('{"corners": {"typ": {"band": 18, "reference_hz": 409.4e6}}}')
+    with pytest.raises(loop.LockError, match="reference"):
+        loop.read_presets(path, "typ")
+    path.write_text('{"corners": {"typ": {"band": 18')
+    with pytest.raises(loop.LockError, match="not JSON"):
+        loop.read_presets(path, "typ")
+    with pytest.raises(loop.LockError, match="no presets"):
+        loop.read_presets(tmp_path / "none.json", "typ")
+
+
+def test_package_constants(tmp_path):
+    path = tmp_path / "azote_pkg.sv"
+    path.write_text("package azote_pkg;\n  localparam int GAIN_WINDOW = 1024;  // cycles\n"
+                    "  localparam int unsigned GAIN_K = 10'd714;\nendpackage\n")
+    assert loop.read_package(path) == (714, 1024)
+    path.write_text("package azote_pkg;\n  localparam int GAIN_WINDOW = 1024;\nendpackage\n")
+    with pytest.raises(loop.LockError, match="GAIN_K"):
+        loop.read_package(path)
+
+
+def test_c1_node_is_the_capacitor_node():
+    text = (".subckt lpf vctrl vss\nXR1 vctrl nz vss rppd w=2e-6 l=178e-6 b=0 m=1\n"
+            "XC1A nz vss cap_cmim w=63e-6 l=63e-6 m=1\nXC2 vctrl vss cap_cmim w=9e-6 l=9e-6 m=1\n"
+            ".ends lpf\n")
+    assert loop.c1_node(text) == ("nz", ["nz"])
+    with pytest.raises(loop.LockError):
+        loop.c1_node(text.replace("XC1A nz", "XC1A vctrl"))

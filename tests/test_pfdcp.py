@@ -1,0 +1,230 @@
+# ----------------------------------------------------------------------------
+# test_pfdcp.py  detector and pump measurements
+# ----------------------------------------------------------------------------
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from azote.pump import (balance, charges, currents_deck, least_step, read_currents, read_load,
+                        slew_error, slope_ratio, static_error, worst)
+from azote.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+SKEWS = [-200, -100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100, 200]
+
+
+def line(skews, gain, offset):
+    return [gain * (s - offset) for s in skews]
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("pfdcp", ROOT / "bench" / "pfdcp.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class FakeCorner:
+    vdd = 1.2
+
+    def preamble(self):
+        return ".include header.spice\n.include cells.spice\n"
+
+
+# ---- balance ---------------------------------------------------------------
+def test_balance_finds_the_crossing():
+    assert balance(SKEWS, line(SKEWS, 0.15, 3.7)) == pytest.approx(3.7, abs=1e-9)
+    assert balance(SKEWS, line(SKEWS, 0.15, -2.2)) == pytest.approx(-2.2, abs=1e-9)
+
+
+def test_balance_extrapolates_from_two_points():
+    assert balance([-10, 10], [0.15 * -22, 0.15 * -2]) == pytest.approx(12.0)
+
+
+def test_balance_refuses_a_falling_charge():
+    with pytest.raises(SimulationError):
+        balance(SKEWS, line(SKEWS, -0.15, 0))
+
+
+def test_balance_refuses_nan():
+    charge = line(SKEWS, 0.15, 1)
+    charge[6] = math.nan
+    with pytest.raises(SimulationError):
+        balance(SKEWS, charge)
+
+
+def test_static_error_from_the_zero_skew_charge():
+    # 1.375 fC at 137.5 uA is 10 ps of extra up charge, balanced with ref 10 ps late.
+    assert static_error([1.3, 1.45], 137.5) == pytest.approx(-10.0)
+    assert static_error([-0.5], 100.0) == pytest.approx(5.0)
+
+
+def test_static_error_refuses_nan_nothing_and_no_current():
+    with pytest.raises(SimulationError):
+        static_error([math.nan], 100.0)
+    with pytest.raises(SimulationError):
+        static_error([], 100.0)
+    with pytest.raises(SimulationError):
+        static_error([1.0], 0.0)
+
+
+# ---- dead zone -------------------------------------------------------------
+def sides(negative, positive, near):
+    """Charge with slope near within 20 ps of zero and the given slopes outside."""
+    charge = []
+    for s in SKEWS:
+        if s < -20:
+            charge.append(-20 * near + negative * (s + 20))
+        elif s > 20:
+            charge.append(20 * near + positive * (s - 20))
+        else:
+            charge.append(near * s)
+    return charge
+
+
+def test_slope_ratio_keeps_the_steeper_side_in_both_orders():
+    # The mean of the two far slopes would give 71.9%.
+    assert slope_ratio(SKEWS, sides(0.18, 0.14, 0.115), 0) == pytest.approx(63.89, abs=0.01)
+    assert slope_ratio(SKEWS, sides(0.14, 0.18, 0.115), 0) == pytest.approx(63.89, abs=0.01)
+
+
+def test_slope_ratio_of_a_straight_line_is_whole():
+    assert slope_ratio(SKEWS, line(SKEWS, 0.15, 0), 0) == pytest.approx(100)
+
+
+def test_least_step_in_both_orders():
+    assert least_step([1.0, 3.0, 2.5, 4.0, 7.0]) == pytest.approx(-0.5)
+    assert least_step([1.0, 1.2, 4.0, 5.5, 7.0]) == pytest.approx(0.2)
+    assert least_step([1.0, 2.5, 4.0, 4.2, 7.0]) == pytest.approx(0.2)
+
+
+def test_least_step_refuses_nan():
+    with pytest.raises(SimulationError):
+        least_step([1.0, math.nan, 3.0])
+
+
+# ---- worst and slew --------------------------------------------------------
+def test_worst_keeps_the_largest_magnitude_in_both_orders():
+    assert worst([1.0, -2.0]) == -2.0
+    assert worst([-2.0, 1.0]) == -2.0
+    assert worst([2.0, -1.0]) == 2.0
+    assert worst([-1.0, 2.0]) == 2.0
+
+
+def test_worst_refuses_nan_and_nothing():
+    with pytest.raises(SimulationError):
+        worst([1.0, math.nan])
+    with pytest.raises(SimulationError):
+        worst([])
+
+
+def test_slew_error_removes_the_load_and_the_still_charge():
+    assert slew_error([-1.2, -1.4], -1.9, 0.5) == pytest.approx(0.1)
+    assert slew_error([2.4, 2.2], 1.9, 0.5) == pytest.approx(-0.1)
+
+
+def test_slew_error_sign_follows_the_running_pump():
+    assert slew_error([0.0, 0.0], -2.0, 0.5) == pytest.approx(1.5)
+    assert slew_error([-3.0, -3.0], -2.0, 0.5) == pytest.approx(-1.5)
+
+
+def test_slew_error_refuses_no_cycles_and_nan():
+    with pytest.raises(SimulationError):
+        slew_error([], 1.0, 0.0)
+    with pytest.raises(SimulationError):
+        slew_error([1.0], math.nan, 0.0)
+
+
+# ---- logs ------------------------------------------------------------------
+def test_charges_read_in_fc():
+    assert charges("q0 = 1.5e-15\nq1 = -2.25e-15\n", ["q0", "q1"]) == pytest.approx([1.5, -2.25])
+
+
+def test_charges_refuse_a_missing_figure():
+    with pytest.raises(SimulationError):
+        charges("q0 = 1.5e-15\n", ["q0", "q1"])
+
+
+def test_charges_refuse_a_garbled_line():
+    with pytest.raises(SimulationError):
+        charges("q0 = 1.5e-15\nq1 = 2.5e-1 5\n", ["q0", "q1"])
+
+
+def test_charges_refuse_nan():
+    with pytest.raises(SimulationError):
+        charges("q0 = 1.5e-15\nq1 = nan\n", ["q0", "q1"])
+
+
+def test_charges_refuse_an_ngspice_error():
+    with pytest.raises(SimulationError):
+        charges("q0 = 1.5e-15\nlet: no such command\nq1 = 1e-15\n", ["q0", "q1"])
+
+
+def currents_log(skip=None, down_sign=1):
+    lines = []
+    for code in range(16):
+        if code != skip:
+            lines.append("up%02d = %g" % (code, 6.25e-6 * (16 + code)))
+        lines.append("dn%02d = %g" % (code, down_sign * 6.2e-6 * (16 + code)))
+    return "\n".join(lines) + "\n"
+
+
+def test_currents_read_every_code():
+    found = read_currents(currents_log())
+    assert found[0] == pytest.approx((100.0, 99.2))
+    assert found[15] == pytest.approx((193.75, 192.2))
+
+
+def test_currents_refuse_a_missing_code_or_a_wrong_sign():
+    with pytest.raises(SimulationError):
+        read_currents(currents_log(skip=7))
+    with pytest.raises(SimulationError):
+        read_currents(currents_log(down_sign=-1))
+
+
+def test_load_read_in_ff_and_refused_when_missing():
+    assert read_load("load_ff = 76.4\n") == pytest.approx(76.4)
+    with pytest.raises(SimulationError):
+        read_load("up00 = 1e-4\n")
+    with pytest.raises(SimulationError):
+        read_load("load_ff = -3\n")
+
+
+# ---- decks -----------------------------------------------------------------
+def instances(text):
+    return [row.split()[0] for row in text.splitlines() if row.startswith("X")]
+
+
+def test_every_deck_keeps_the_sweep_instance_order():
+    bench = load_bench()
+    sweep = bench.deck(FakeCorner(), bench.schedule(), bench.LOOP_CODE)
+    assert instances(sweep) == ["XBIAS", "XPFD", "XCP", "XLPF", "XVT", "XOSC"]
+    assert instances(bench.deck(FakeCorner(), bench.point(0.3), 15)) == instances(sweep)
+    assert instances(currents_deck(FakeCorner(), 0.6)) == instances(sweep)
+
+
+def test_schedule_tags_are_unique_and_the_sweep_sits_at_its_level():
+    bench = load_bench()
+    cycles = bench.schedule()
+    tags = [cycle.tag for cycle in cycles if cycle.tag]
+    assert len(tags) == len(set(tags))
+    assert {c.level for c in cycles if c.tag and c.tag.startswith("s")} == {bench.START_V}
+    assert [c.tag for c in bench.point(0.9)][-bench.MEASURE:] == ["z0", "z1"]
+    assert {code for code, _ in bench.POINTS} == {0, bench.LOOP_CODE, 15}
+
+
+def test_ramps_move_at_the_slew_rate_both_ways():
+    bench = load_bench()
+    for tag, sign in (("ru", 1), ("rd", -1)):
+        ramp = [c for c in bench.schedule() if c.tag and c.tag.startswith(tag)]
+        for cycle in ramp:
+            assert (cycle.end - cycle.level) / bench.PERIOD == pytest.approx(sign * bench.SLEW)
+
+
+def test_currents_deck_holds_each_side_at_each_code():
+    text = currents_deck(FakeCorner(), 0.6, [0, 6, 15])
+    for name in ("up00", "up06", "up15", "dn00", "dn06", "dn15"):
+        assert "print %s" % name in text
+    assert "print up01" not in text

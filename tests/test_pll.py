@@ -1,0 +1,344 @@
+# ----------------------------------------------------------------------------
+# test_pll.py  model bench measurements on known signals
+# ----------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+import pll  # noqa: E402
+from azote import model, spice  # noqa: E402
+
+NETLIST = """\
+.subckt vtune vctrl force sel0 sel1 sel2 high low
++ iref vdd vss
+R1 vctrl vss 1k
+.ends vtune
+"""
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+def test_ports_follow_the_subcircuit():
+    ports = pll.subckt_ports(NETLIST, "vtune")
+    assert ports == ["vctrl", "force", "sel0", "sel1", "sel2", "high", "low", "iref", "vdd", "vss"]
+    nets = {port: port.upper() for port in ports}
+    assert pll.place("XVT", "vtune", nets, ports).split()[1:3] == ["VCTRL", "FORCE"]
+    del nets["iref"]
+    with pytest.raises(spice.SimulationError):
+        pll.place("XVT", "vtune", nets, ports)
+    with pytest.raises(spice.SimulationError):
+        pll.subckt_ports(NETLIST, "vco")
+
+
+# ----------------------------------------------------------------------------
+# Tank counts and curves
+# ----------------------------------------------------------------------------
+def tank_wave(frequencies, amplitude=0.45, step=1e-12):
+    stop = pll.level_schedule()[-1][2]
+    time = np.arange(0, stop, step)
+    rate = np.full_like(time, frequencies[0])
+    for (start, _, _), f in zip(pll.level_schedule(), frequencies):
+        rate[time >= start] = f
+    phase = 2 * math.pi * np.cumsum(rate) * step
+    return time, amplitude * np.sin(phase)
+
+
+def test_level_frequencies_known_tones():
+    tones = [12.5e9, 12.55e9, 12.6e9, 12.65e9, 12.7e9]
+    time, wave = tank_wave(tones)
+    found = pll.level_frequencies(time, wave)
+    assert [f for f, _ in found] == pytest.approx(tones, rel=2e-4)
+    assert found[0][1] == pytest.approx(0.9, rel=0.01)
+
+
+def test_level_frequencies_reject_dead_tank():
+    time, wave = tank_wave([12.5e9] * 5, amplitude=0.1)
+    with pytest.raises(spice.SimulationError):
+        pll.level_frequencies(time, wave)
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(spice.SimulationError):
+        pll.level_frequencies(time, np.sin(2 * math.pi * 12.5e9 * time))
+
+
+def test_curve_gain_and_control():
+    levels = pll.LEVELS
+    frequencies = [12.6e9 + 350e6 * (v - 0.6) + 100e6 * (v - 0.6) ** 2 for v in levels]
+    curve = pll.Curve(7, levels, frequencies)
+    assert curve.kvco(0.6) == pytest.approx(350e6, rel=1e-6)
+    assert curve.kvco(0.9) == pytest.approx(410e6, rel=1e-6)
+    assert curve.control_for(12.6e9) == pytest.approx(0.6, abs=1e-6)
+    assert curve.control_for(11e9) is None
+    with pytest.raises(spice.SimulationError):
+        pll.Curve(7, levels, frequencies[::-1])
+
+
+def test_lock_points_cover_the_overlap():
+    curve = pll.Curve(3, pll.LEVELS, [12.45e9, 12.5e9, 12.55e9, 12.6e9, 12.65e9])
+    points = pll.lock_points(curve)
+    assert points[0][0] == pytest.approx(390.6e6)
+    assert points[-1][0] == pytest.approx(12.65e9 / 32)
+    assert points[-1][1] == pytest.approx(0.9, abs=1e-6)
+    assert pll.usable(curve)
+    high = pll.Curve(4, pll.LEVELS, [13.2e9, 13.25e9, 13.3e9, 13.35e9, 13.4e9])
+    assert not pll.usable(high)
+    assert pll.lock_points(high) == []
+
+
+def test_search_band_picks_nearest_middle_either_order():
+    low = pll.Curve(1, pll.LEVELS, [12.70e9, 12.75e9, 12.80e9, 12.85e9, 12.90e9])
+    high = pll.Curve(2, pll.LEVELS, [12.62e9, 12.67e9, 12.72e9, 12.77e9, 12.82e9])
+    assert pll.search_band({1: low, 2: high}, 400e6)[0] == 1
+    assert pll.search_band({2: high, 1: low}, 400e6)[0] == 1
+    with pytest.raises(spice.SimulationError):
+        pll.search_band({1: low}, 420e6)
+
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+def test_read_columns(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 1e5 2e-6 3e-6\n 2e5 4e-6 5e-6\n")
+    assert pll.read_columns(good, 3).shape == (2, 3)
+    for name, text in (("nan", " 1e5 nan 3e-6\n 2e5 4e-6 5e-6\n"),
+                       ("garbled", " 1e5 2e-6 x\n 2e5 4e-6 5e-6\n"),
+                       ("short", " 1e5 2e-6\n 2e5 4e-6 5e-6\n"),
+                       ("one", " 1e5 2e-6 3e-6\n")):
+        path = tmp_path / (name + ".txt")
+        path.write_text(text)
+        with pytest.raises(spice.SimulationError):
+            pll.read_columns(path, 3)
+    with pytest.raises(spice.SimulationError):
+        pll.read_columns(tmp_path / "missing.txt", 3)
+
+
+def test_spectrum_grid(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("".join(" %g %g\n" % (f, 2e-11) for f in pll.NOISE_HZ))
+    assert pll.spectrum(path) == pytest.approx(np.full(len(pll.NOISE_HZ), 4e-22))
+    path.write_text("".join(" %g %g\n" % (2 * f, 2e-11) for f in pll.NOISE_HZ))
+    with pytest.raises(spice.SimulationError):
+        pll.spectrum(path)
+
+
+def test_node_voltages(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text("vctrl = 6.0e-01\nxcp.sp = 1.1e+00\nvm#branch = 1e-4\n")
+    assert pll.node_voltages(path) == {"vctrl": 0.6, "xcp.sp": 1.1}
+    path.write_text("no operating point\n")
+    with pytest.raises(spice.SimulationError):
+        pll.node_voltages(path)
+
+
+def test_mismatch_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n.lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n"
+                      ".lib /kit/cornerDIO.lib dio_tt\n.option seed=1 \n.temp 27\n")
+
+    class Corner:
+        pass
+
+    corner = Corner()
+    corner.header = header
+    text = pll.mismatch_header(corner, 3, tmp_path).read_text()
+    assert "mos_tt_mismatch" in text and "res_typ_mismatch" in text
+    assert "dio_tt_mismatch" not in text
+    assert "seed=3" in text and "seed=1" not in text
+    header.write_text("* typ\n.temp 27\n")
+    with pytest.raises(spice.SimulationError):
+        pll.mismatch_header(corner, 3, tmp_path)
+
+
+def test_pump_table_from_sweeps():
+    sweep = np.concatenate([np.full(16, 1e-4), np.full(16, -2e-6)])
+    sweep[5], sweep[21] = 1.1e-4, 1e-6
+    table = pll.pump_table({0.6: sweep, 0.3: sweep * 0.9})
+    assert table[(0.6, 5)] == pytest.approx((109e-6, 110e-6))
+    assert table[(0.6, 4)] == pytest.approx((102e-6, 100e-6))
+    assert pll.pump_at(table, 4, 0.45) == pytest.approx((0.95 * 102e-6, 0.95 * 100e-6))
+    assert pll.pump_at({(0.6, 4): (1e-4, 2e-4)}, 4, 0.3) == pytest.approx((1e-4, 2e-4))
+    broken = sweep.copy()
+    broken[20] = 2e-4
+    with pytest.raises(spice.SimulationError):
+        pll.pump_table({0.6: broken})
+    with pytest.raises(spice.SimulationError):
+        pll.pump_table({0.6: sweep[:31]})
+    broken = sweep.copy()
+    broken[3] = np.nan
+    with pytest.raises(spice.SimulationError):
+        pll.pump_table({0.6: broken})
+
+
+# ----------------------------------------------------------------------------
+# Node, pulses and spur
+# ----------------------------------------------------------------------------
+def test_fit_node_known_filter():
+    f = pll.NODE_HZ
+    w = 2 * math.pi * f
+    y = 3e-7 + 1j * w * 0.9e-12 + 1j * w * 25e-12 / (1 + 1j * w * 20e3 * 25e-12)
+    fit, conductance = pll.fit_node(f, y)
+    assert fit["r1"] == pytest.approx(20e3, rel=1e-3)
+    assert fit["c1"] == pytest.approx(25e-12, rel=1e-3)
+    assert fit["c2"] == pytest.approx(0.9e-12, rel=1e-3)
+    assert conductance == pytest.approx(3e-7, rel=0.05)
+    with pytest.raises(spice.SimulationError):
+        pll.fit_node(f, y + 1j * w * 5e-12 * (f > 3e6))
+    with pytest.raises(spice.SimulationError):
+        pll.fit_node(f, np.where(f > 1e6, np.nan, y))
+
+
+def test_filter_at_interpolates():
+    fits = {0.3: dict(r1=22e3, c1=24e-12, c2=0.9e-12), 0.9: dict(r1=22e3, c1=24e-12, c2=0.7e-12)}
+    assert pll.filter_at(fits, 0.6)["c2"] == pytest.approx(0.8e-12)
+    assert pll.filter_at(fits, 0.3)["c2"] == pytest.approx(0.9e-12)
+
+
+def test_pulse_widths():
+    time = np.linspace(0, 10e-9, 100001)
+    wave = np.where((time % 2.5e-9) < 180e-12, 1.2, 0.0)
+    assert pll.pulse_widths(time, wave, 0.6, 1e-9) == pytest.approx(180e-12, abs=0.2e-12)
+    with pytest.raises(spice.SimulationError):
+        pll.pulse_widths(time, np.zeros_like(time), 0.6, 1e-9)
+
+
+def test_lock_fundamental():
+    period = 2.5e-9
+    assert pll.lock_fundamental(150e-6, 150e-6, 150e-12, 0.0, 0.0, period) == pytest.approx(0)
+
+    # leakage alone is returned by a short up pulse: twice the leakage at the reference
+    current = pll.lock_fundamental(150e-6, 150e-6, 150e-12, 0.0, -1e-9, period)
+    assert current == pytest.approx(2e-9, rel=0.01)
+    assert pll.lock_fundamental(150e-6, 150e-6, 150e-12, 0.0, 2e-9, period) == \
+        pytest.approx(4e-9, rel=0.01)
+
+    # a mismatch with no net charge still leaves its overlap pulse
+    current = pll.lock_fundamental(151e-6, 149e-6, 100e-12, 0.0, 0.0, period)
+    assert current == pytest.approx(2 * 2e-6 * 100e-12 / period, rel=0.05)
+    with pytest.raises(ValueError):
+        pll.lock_fundamental(150e-6, 150e-6, 150e-12, float("nan"), 0.0, period)
+
+
+def test_worst_picks_in_either_order():
+    records = [dict(bandwidth=5.2e6), dict(bandwidth=9.1e6), dict(bandwidth=7.0e6)]
+    assert pll.worst(records, "bandwidth", min)["bandwidth"] == 5.2e6
+    assert pll.worst(records[::-1], "bandwidth", min)["bandwidth"] == 5.2e6
+    assert pll.worst(records, "bandwidth", max)["bandwidth"] == 9.1e6
+    assert pll.worst(records[::-1], "bandwidth", max)["bandwidth"] == 9.1e6
+    with pytest.raises(spice.SimulationError):
+        pll.worst(records + [dict(bandwidth=float("nan"))], "bandwidth")
+    with pytest.raises(spice.SimulationError):
+        pll.worst([], "bandwidth")
+
+
+# ----------------------------------------------------------------------------
+# Oscillator noise
+# ----------------------------------------------------------------------------
+def test_sensitivity_recovers_known_isf():
+    f0 = 12.8e9
+    period = 1 / f0
+    step = 0.2e-12
+    time = np.arange(0, pll.kick_times(period)[-1] + pll.KICK_SPACING * period + step, step)
+    clean = np.sin(2 * math.pi * f0 * time)
+    kicks = pll.kick_times(period)
+    isf = lambda theta: 3e12 * np.cos(theta) + 0.5e12  # noqa: E731
+    shift = np.zeros_like(time)
+    for t in kicks:
+        theta = 2 * math.pi * ((t + pll.KICK_WIDTH / 2) * f0 % 1.0)
+        shift[time >= t + pll.KICK_WIDTH / 2] += isf(theta) * pll.KICK_CHARGE
+    kicked = np.sin(2 * math.pi * f0 * time + shift)
+    phases, steps = pll.sensitivity(time, clean, kicked, period)
+    assert steps == pytest.approx(isf(phases), rel=0.02, abs=0.02e12)
+    assert len(phases) == pll.KICKS
+
+
+def test_bias_points_follow_the_wave():
+    f0 = 12.8e9
+    time = np.linspace(0, 5 / f0, 5001)
+    phases, values = pll.bias_points(time, 0.45 * np.sin(2 * math.pi * f0 * time), 1 / f0)
+    assert values == pytest.approx(0.45 * np.sin(phases), abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Oscillator table
+# ----------------------------------------------------------------------------
+def test_table_gap_in_steps_either_order():
+    levels = list(pll.LEVELS)
+    rows = [[12e9 + 80e6 * band + 300e6 * (v - 0.6) for v in levels] for band in range(32)]
+    table = {"vctrl_v": levels, "freq_hz": rows, "band_step_hz": 80e6}
+    near = pll.Curve(10, levels, np.array(rows[10]) + 8e6)
+    far = pll.Curve(11, levels, np.array(rows[11]) - 24e6)
+    assert pll.table_gap(table, {10: near, 11: far}) == pytest.approx((0.3, 11))
+    assert pll.table_gap(table, {11: far, 10: near}) == pytest.approx((0.3, 11))
+    table["freq_hz"] = rows[:31]
+    with pytest.raises(spice.SimulationError):
+        pll.table_gap(table, {10: near})
+
+
+# ----------------------------------------------------------------------------
+# Loop comparison
+# ----------------------------------------------------------------------------
+def test_step_error_against_start_skew():
+    transistors = np.array([120e-12, 80e-12, 40e-12, 10e-12])
+    assert pll.step_error(transistors + [0, 6e-12, -12e-12, 3e-12], transistors) == \
+        pytest.approx(10.0)
+    assert pll.step_error(transistors[::-1] * -1 + [0, 0, 0, 0], transistors[::-1] * -1) == 0
+    with pytest.raises(ValueError):
+        pll.step_error(transistors[:3], transistors)
+    with pytest.raises(ValueError):
+        pll.step_error(np.array([120e-12, np.nan, 0, 0]), transistors)
+    with pytest.raises(ValueError):
+        pll.step_error(transistors, np.array([0, 1e-12, 0, 0]))
+
+
+def test_start_state_shares_charge_then_pulses():
+    loop_filter = dict(model.FILTER)
+    tau = 22e3 * 24e-12 * 0.8e-12 / 24.8e-12
+    vctrl, vc1 = pll.start_state(0.65, 0.60, 50 * tau, 100e-12, 150e-6, loop_filter)
+    mean = (24 * 0.60 + 0.8 * 0.65) / 24.8
+    assert vctrl == pytest.approx(mean, abs=1e-9)
+    assert vc1 == pytest.approx(mean, abs=1e-9)
+    late, _ = pll.start_state(0.6, 0.6, 10e-9, 100e-12, 150e-6, loop_filter)
+    early, _ = pll.start_state(0.6, 0.6, 10e-9, -100e-12, 150e-6, loop_filter)
+    assert late == pytest.approx(0.6)
+    assert early < 0.6 - 0.01
+    with pytest.raises(ValueError):
+        pll.start_state(0.6, 0.6, 50e-12, -100e-12, 150e-6, loop_filter)
+
+
+def test_model_skews_settle():
+    skews = pll.model_skews(0.6, 0.6, 120e-12, 40, 150e-6, 310e6, 2.5e-9, 0.6, model.FILTER)
+    assert skews[0] == 120e-12
+    assert len(skews) == 40
+    assert abs(skews[-1]) < 20e-12
+
+
+class FakeBench(pll.Bench):
+    """Band walk on synthetic curves: 64 MHz a band, 100 MHz across the window."""
+
+    def __init__(self, offset):
+        self.offset = offset
+        self.runs = []
+
+    def curve(self, band):
+        self.runs.append(band)
+        base = 11.6e9 + self.offset + 64e6 * band
+        levels = np.array(pll.LEVELS)
+        return pll.Curve(band, levels, base + 100e6 / 0.6 * (levels - 0.3)), 0.9
+
+
+@pytest.mark.parametrize("offset, start", [(0, 16), (0, 0), (0, 31), (-600e6, 16),
+                                           (500e6, 16)])
+def test_band_walk_finds_every_usable_band(offset, start):
+    bench = FakeBench(offset)
+    chosen, measured, _ = bench.curves(start)
+    expected = [band for band in range(32) if pll.usable(bench.curve(band)[0])]
+    assert sorted(chosen) == expected
+    assert len(set(bench.runs[:len(measured)])) == len(measured)
+    assert len(measured) <= len(expected) + 4
