@@ -16,9 +16,6 @@ UNIT_UA = 6.25
 # XOSC stands for the oscillator's varactors on vctrl (0.14 to 0.26 pF over
 # the window in an .ac run of the oscillator), because the oscillator itself
 # does not reach an operating point beside the bias block with its tail off.
-# Decks with the bias block run its operating point with gminsteps=30: the
-# default dynamic gmin stepping meets a NaN in a bipolar's self-heating node
-# at some pump codes and gives up.
 INSTANCES = """\
 XBIAS  vdd vdd vdd vdd vdd vdd vdd vdd vdd ibias iref vcc vdd 0 bias
 XPFD   ref fb rst {pfd_outputs} vdd 0 pfd
@@ -27,6 +24,24 @@ XLPF   vctrl {lpf_return} lpf
 XVT    vctrl 0 0 0 0 high low iref vdd 0 vtune
 XOSC   vctrl 0 cap_cmim w=11.6e-6 l=11.6e-6 m=1
 """
+
+
+# The detector's state with rst high and both clocks low. A few of its nodes
+# have no dc path in reset, and without this guess the operating point fails
+# beside the bias block (a NaN in a bipolar's self-heating node).
+RESET_STATE = {"refb": 1, "clkr": 0, "fbb": 1, "clkf": 0, "xu": 0, "ua": 0, "yu": 1, "ub": 0,
+               "ui": 0, "xd": 0, "da": 0, "yd": 1, "db": 0, "di": 0, "u1": 1, "u2": 0, "un": 1,
+               "um": 0, "d1": 1, "dm": 0, "both": 1, "na": 0, "t1": 0, "t2": 1, "rstb": 0,
+               "reset": 1, "nr": 0.6}
+OUTPUT_STATE = (0, 1, 0, 1)
+
+
+def reset_nodeset(vdd, outputs):
+    """A .nodeset line for the detector in reset; outputs are the nets of its
+    up, upb, dn and dnb ports."""
+    pairs = ["v(xpfd.%s)=%g" % (node, level * vdd) for node, level in RESET_STATE.items()]
+    pairs += ["v(%s)=%g" % (net, level * vdd) for net, level in zip(outputs, OUTPUT_STATE)]
+    return ".nodeset " + " ".join(pairs)
 
 
 def pump_current_ua(code):
@@ -146,7 +161,7 @@ VHOLD  vctrl  0      {vctrl} ac 1
 VM     out    vctrl  0
 {sources}
 {instances}
-.option gminsteps=30
+{nodeset}
 .tran 0.1n {stop}n 0 0.2n
 .control
 run
@@ -208,9 +223,11 @@ def currents_deck(corner, vctrl, codes=CODES):
         measures += ["meas tran %s_avg avg i(VM) from=%gn to=%gn" % (label, end - AVERAGE_NS, end),
                      "let %s = %s%s_avg" % (label, "-" if side == "dn" else "", label),
                      "print %s" % label]
-    instances = INSTANCES.format(pfd_outputs="pfd_up pfd_upb pfd_dn pfd_dnb", lpf_return="0")
+    outputs = ["pfd_up", "pfd_upb", "pfd_dn", "pfd_dnb"]
+    instances = INSTANCES.format(pfd_outputs=" ".join(outputs), lpf_return="0")
     body = CURRENTS.format(vctrl=vctrl, sources="\n".join(sources), instances=instances,
-                           stop=states[-1][2], measures="\n".join(measures))
+                           nodeset=reset_nodeset(vdd, outputs), stop=states[-1][2],
+                           measures="\n".join(measures))
     return "* pump currents at %g V\n%s%s" % (vctrl, corner.preamble(), body)
 
 

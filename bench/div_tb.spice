@@ -32,7 +32,7 @@ VSPARE spare 0     1.0
 XCOIL  tankp tankn vct coil
 CTP    tankp 0     955f
 CTN    tankn 0     955f
-ITANK  tankp tankn sin(0 1.9m 12.8e9 0 0 0)
+ITANK  tankp tankn sin(0 1.804m 12.8e9 0 0 0)
 
 * tank to divider wire, doubled because it runs across the oscillator
 XWTP   tankp 0     cparasitic c=10f
@@ -122,14 +122,14 @@ set buf_e = ( xbufi.mide xbufi.mide xbufi.emit xbufi.emit xbufi.em xbufi.et1 xbu
 * 12.8 GHz at the smallest and largest tank swing, 15 ns each
 * ============================================================================
 * The drive currents give the smallest and largest differential swing that
-* the vco bench reads over the three corners (0.862 and 0.919 Vpp), with the
+* the vco bench reads over the three corners (0.869 and 0.929 Vpp), with the
 * coil's 239 ohm of differential loss at 12.8 GHz.
 set ratio = ( )
 set tank = ( )
 set iq_stress = ( )
 set d2_stress = ( )
 set buf_stress = ( )
-foreach drive 1.790e-3 1.910e-3
+foreach drive 1.804e-3 1.929e-3
   alter @itank[sin] = [ 0 $drive 12.8e9 0 0 0 ]
   tran 1p 15n 0 1.5p
 

@@ -22,13 +22,13 @@ VSPARE spare 0     1.0
 * ----------------------------------------------------------------------------
 * The oscillator is replaced by its tank driven with a sine current, which is
 * how a current-limited pair drives it. The divider then sees the tank's own
-* source impedance: the coil's loss at the fundamental and the tank
+* source impedance, which is the coil's loss at the fundamental and the tank
 * capacitance at the harmonics. The capacitors stand for the bank, varactors
-* and pair, and with the divider's 45 fF they tune the coil to 12.8 GHz.
+* and pair, and with the divider's 46 fF they tune the coil to 12.8 GHz.
 XCOIL  tankp tankn vct coil
 CTP    tankp 0     955f
 CTN    tankn 0     955f
-ITANK  tankp tankn sin(0 1.9m 12.8e9 0 0 0)
+ITANK  tankp tankn sin(0 1.804m 12.8e9 0 0 0)
 
 * tank to divider wire, doubled because it runs across the oscillator
 XWTP   tankp 0     cparasitic c=10f
@@ -107,7 +107,7 @@ set buf_e = ( xbufi.mide xbufi.mide xbufi.emit xbufi.emit xbufi.em xbufi.et1 xbu
 * 12.8 GHz at the smallest and largest tank swing
 * ============================================================================
 * The drive currents give the smallest and largest differential swing that
-* the vco bench reads over the three corners (0.862 and 0.919 Vpp), with the
+* the vco bench reads over the three corners (0.869 and 0.929 Vpp), with the
 * coil's 239 ohm of differential loss at 12.8 GHz.
 set quad = ( )
 set phase = ( )
@@ -115,7 +115,7 @@ set tank = ( )
 set iq_stress = ( )
 set d2_stress = ( )
 set buf_stress = ( )
-foreach drive 1.790e-3 1.910e-3
+foreach drive 1.804e-3 1.929e-3
   alter @itank[sin] = [ 0 $drive 12.8e9 0 0 0 ]
   tran 0.5p 2.6n 0 0.5p
 

@@ -57,14 +57,14 @@ COUNT_AGREEMENT  = 0.025        # one tank cycle in 32 is 3.1%
 STEP             = 1.5e-12
 SETTLING_STEP    = 3e-12
 EDGE             = 40e-12
-GAIN_FROM        = 3e-9
-GAIN_STOP        = 7e-9
+GAIN_FROM        = 2.5e-9
+GAIN_STOP        = 6e-9
 MEASURE_FROM     = 4e-9
 SETTLE           = 7e-9
 PRE_STOP         = 11e-9
 RELEASE_LEAD     = 1e-9
 REF_LEAD_CYCLES  = 2
-SETTLING_RUN     = 240e-9
+SETTLING_RUN     = 220e-9
 WHOLE_RUN        = 230e-9
 LANE_LOAD        = 150e-15
 TANK_KICK        = 0.05
@@ -819,7 +819,7 @@ def substitute(setup, fit, lock_v, kvco, curve, vctrl_start, c1_start, skew, nea
     ics = initial_state(setup, near["preset"], near["preset"], kick=True)
     check_skew = np.sign(skew) * CHECK_SKEW
     raw, first, release = closed_run(setup, setup["transistors"], ics, near["fb"], check_skew,
-                                     (CHECK_CYCLES - 0.5) * setup["period"], "check", check)
+                                     CHECK_CYCLES * setup["period"], "check", check)
     period, level = setup["period"], corner.vdd / 2
     ref_edges = clock.crossings(raw.time, raw["v(ref)"], level)
     fb_edges = clock.crossings(raw.time, raw["v(fb)"], level)
@@ -842,7 +842,7 @@ def substitute(setup, fit, lock_v, kvco, curve, vctrl_start, c1_start, skew, nea
             % (check_skews[0] * 1e12, check_skews[-1] * 1e12))
     figures["count_error"] = abs(errors)
     figures["correction_sign"] = correction_sign(check_skew, kvco, after - before)
-    figures["power_mw"] = power(setup, raw, first, window[1]) * 1e3
+    figures["power_mw"] = power(setup, raw, *window) * 1e3
 
     runs = {key: settling for key in ("start_skew_ps", "lock_skew_ps", "c1_change_mv")}
     runs.update({key: check for key in ("count_error", "correction_sign", "power_mw")})

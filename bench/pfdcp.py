@@ -9,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from azote.pump import (EDGE, INSTANCES, PERIOD, balance, charges, code_bits,  # noqa: E402
-                        least_step, pump_run, slew_error, slope, slope_ratio, static_error,
-                        worst)
+                        least_step, pump_run, reset_nodeset, slew_error, slope, slope_ratio,
+                        static_error, worst)
 from azote.spice import Corner, SimulationError, run  # noqa: E402
 
 LOOP_CODE = 6
@@ -88,7 +88,7 @@ VRET   ret    0      pwl({ret})
 VM     out    vctrl  0
 {instances}
 .ic v(vctrl)={v0} v(xlpf.nz)={v0}
-.option gminsteps=30
+{nodeset}
 .tran 1p {stop} 0 20p
 .control
 run
@@ -124,7 +124,8 @@ def deck(corner, cycles, code):
     bits = "\n".join("VI%d    icp%d   0      %g" % (bit, bit, level * vdd)
                       for bit, level in enumerate(code_bits(code)))
     instances = INSTANCES.format(pfd_outputs="up upb dn dnb", lpf_return="ret")
-    text = BODY.format(rst=" ".join(rst), bits=bits, start=ns(start), edge=ns(EDGE),
+    text = BODY.format(nodeset=reset_nodeset(vdd, ["up", "upb", "dn", "dnb"]),
+                       rst=" ".join(rst), bits=bits, start=ns(start), edge=ns(EDGE),
                        width=ns(PERIOD / 2 - EDGE), period=ns(PERIOD), fb=" ".join(fb),
                        ret=" ".join(ret), instances=instances, v0=cycles[0].level,
                        stop=ns(start + len(cycles) * PERIOD), measures="\n".join(measures))

@@ -66,6 +66,9 @@ SEED_LEVELS   = (0.6,)
 EDGE          = 40e-12
 PFD_CYCLES    = 4
 PFD_STEP      = 2e-12
+SETTLE_STEP   = 2e-9
+SETTLE_STOP   = 1e-6
+SETTLE_RAMP   = 200e-9
 NODE_LINE     = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -732,6 +735,67 @@ def table_gap(table, curves):
 
 
 # ============================================================================
+# Start from rest
+# ============================================================================
+def settle_deck(text):
+    """The deck's circuit run from 0 V with a damped integration, its end state written.
+
+    The oscillator is held off and its kicks are left out, because a tank
+    running for the whole settling time would cost minutes.
+    """
+    head = text[:text.index(".control")]
+    kept = []
+    for line in head.splitlines():
+        words = line.split()
+        if words and words[0].upper() == "VENO":
+            line = "VENO   vco_en 0  0"
+        elif words and (words[0].upper().startswith("IKICK") or words[0].upper() == "IISF"):
+            continue
+        elif words and words[0].upper() in ("VCC", "VDD", "VEN") and len(words) == 4:
+            line = "%-6s %s 0  pwl(0 0 %g %s)" % (words[0], words[1], SETTLE_RAMP, words[3])
+        elif words and words[0].lower() == ".option" and "klu" in line.lower():
+            continue
+        kept.append(line)
+    return ("\n".join(kept) + "\n.option method=gear\n.control\ntran %g %g uic\n"
+            "write settle.raw\n.endc\n.end\n" % (SETTLE_STEP, SETTLE_STOP))
+
+
+def raw_nodes(raw):
+    """Node voltages at the last point of a transient."""
+    nodes = {}
+    for name in raw.names:
+        match = re.match(r"^v\((.+)\)$", name)
+        if match:
+            nodes[match.group(1)] = float(raw[name][-1])
+    if not nodes:
+        raise spice.SimulationError("%s holds no node voltage" % raw.path.name)
+    return nodes
+
+
+TANK_NETS = ("tankp", "tankn", "ibvco", "ibiq", "ip", "in", "qp", "qn")
+
+
+def copy_nodes(nodes, suffix):
+    """A tank run's node voltages renamed for a copy made by tank(cells, suffix)."""
+    renamed = {}
+    for name, value in nodes.items():
+        head, dot, rest = name.partition(".")
+        if dot:
+            renamed[head + suffix + dot + rest] = value
+        elif name in TANK_NETS:
+            renamed[name + suffix] = value
+        else:
+            renamed[name] = value
+    return renamed
+
+
+def with_nodeset(text, nodes):
+    at = text.index(".control")
+    lines = "".join(".nodeset v(%s)=%.9g\n" % item for item in sorted(nodes.items()))
+    return text[:at] + lines + text[at:]
+
+
+# ============================================================================
 # Worst cases
 # ============================================================================
 def worst(records, key, pick=max):
@@ -769,8 +833,26 @@ class Bench:
         self.cells = Cells(corner)
         self.log = log
         self.cpu = {}
+        self.start = {}
 
     def run(self, text, name, folder):
+        """One deck; if it fails, once more from the state that a start from rest reaches.
+
+        The bias block finds no operating point at some corners, so a failed
+        deck gets a damped transient from 0 V and starts again from its end.
+        """
+        if folder in self.start:
+            return self.simulate(with_nodeset(text, self.start[folder]), name, folder)
+        try:
+            return self.simulate(text, name, folder)
+        except spice.SimulationError as error:
+            self.log("%s failed (%s), so it and the later decks of %s start from a %.0f ns "
+                     "run from rest" % (name, error, folder, SETTLE_STOP * 1e9))
+            self.simulate(settle_deck(text), name + "_settle", folder)
+            self.start[folder] = raw_nodes(rawfile.read(self.corner.dir / folder / "settle.raw"))
+            return self.simulate(with_nodeset(text, self.start[folder]), name, folder)
+
+    def simulate(self, text, name, folder):
         before = os.times()
         try:
             return spice.run(text, name, self.corner.dir / folder)
@@ -877,6 +959,11 @@ class Bench:
 
     # ---- noise -------------------------------------------------------------
     def oscillator_noise(self, band, vctrl, f0):
+        if "tank" in self.start:
+            self.start["isf"] = {}
+            for copy in ("a", "b"):
+                self.start["isf"].update(copy_nodes(self.start["tank"], copy))
+            self.start["tank_noise"] = self.start["tank"]
         self.run(isf_deck(self.cells, band, vctrl, 1 / f0), "isf", "isf")
         raw = rawfile.read(self.corner.dir / "isf" / "isf.raw")
         clean = raw["v(tankpa)"] - raw["v(tankna)"]

@@ -20,15 +20,19 @@ MIDDLE_BAND  = 16
 TARGETS_GHZ  = (12.4992, 13.1008)
 CMIM_STEP    = 0.1
 
+# tank count
 STEP         = 1.35e-12
 STOP         = 1.75e-9
 FIRST_CROSS  = 10
 LAST_CROSS   = 36
 SPARE_CYCLES = 1.5
-FLOOR_HZ     = 10.5e9
 SWING_TIME   = 0.4e-9
 SWING_FLOOR  = 0.3
 
+# The first count of a sweep runs long enough for this frequency.
+FLOOR_HZ     = 10.5e9
+
+# divided count, third divider output
 DIVIDE       = 8
 DIVIDED_FROM = 1.5e-9
 FIRST_EDGE   = 1
@@ -128,47 +132,40 @@ def point_name(band, vctrl):
     return "b%02dv%03d" % (band, round(vctrl * 1000))
 
 
-def tank_count(name, crossings=(FIRST_CROSS, LAST_CROSS), stop=STOP):
-    """Tank frequency from its zero crossings, and the differential swing."""
-    cycles = (crossings[1] - crossings[0]) / 2
-    return [
-        "tran %g %g" % (STEP, stop),
+def tank_count(name, crossings=(FIRST_CROSS, LAST_CROSS), stop=None):
+    """Tank frequency from its zero crossings, and the differential swing.
+
+    Without a stop time the run ends a few cycles after its last crossing at
+    the frequency $fref."""
+    if stop is None:
+        lines = ["let tstop = %g/$fref" % (crossings[1] / 2 + SPARE_CYCLES),
+                 "let tfrom = tstop-%g" % SWING_TIME,
+                 'set tstop = "$&tstop"',
+                 'set tfrom = "$&tfrom"']
+    else:
+        lines = ["set tstop = %g" % stop, "set tfrom = %g" % (stop - SWING_TIME)]
+    return lines + [
+        "tran %g $tstop" % STEP,
         "meas tran ta when v(tankp)=v(tankn) cross=%d" % crossings[0],
         "meas tran tb when v(tankp)=v(tankn) cross=%d" % crossings[1],
         "let vd = v(tankp)-v(tankn)",
-        "meas tran vpp pp vd from=%g to=%g" % (stop - SWING_TIME, stop),
-        "let f_%s = %g/(tb-ta)" % (name, cycles),
+        "meas tran vpp pp vd from=$tfrom to=$tstop",
+        "let f_%s = %g/(tb-ta)" % (name, (crossings[1] - crossings[0]) / 2),
         "let s_%s = vpp" % name,
         "print f_%s s_%s" % (name, name),
-        "destroy all",
     ]
 
 
 def band_counts(points, vdd, crossings=(FIRST_CROSS, LAST_CROSS)):
     """Tank counts of bands in rising order, each from its lowest vctrl up.
 
-    Each run stops a few cycles after its last crossing at the frequency of the
-    lowest point counted so far, which no later point of a rising bank undercuts.
-    A run cut short fails its measure."""
-    cycles = crossings[1] / 2 + SPARE_CYCLES
+    $fref follows the lowest frequency counted so far, which no later point of
+    a rising bank undercuts. A run cut short fails its measure."""
     control = ["set fref = %g" % FLOOR_HZ]
     for band, vctrl in points:
         name = point_name(band, vctrl)
         control += settings(band, vctrl, vdd)
-        control += [
-            "let tstop = %g/$fref" % cycles,
-            "let tfrom = tstop-%g" % SWING_TIME,
-            'set tstop = "$&tstop"',
-            'set tfrom = "$&tfrom"',
-            "tran %g $tstop" % STEP,
-            "meas tran ta when v(tankp)=v(tankn) cross=%d" % crossings[0],
-            "meas tran tb when v(tankp)=v(tankn) cross=%d" % crossings[1],
-            "let vd = v(tankp)-v(tankn)",
-            "meas tran vpp pp vd from=$tfrom to=$tstop",
-            "let f_%s = %g/(tb-ta)" % (name, (crossings[1] - crossings[0]) / 2),
-            "let s_%s = vpp" % name,
-            "print f_%s s_%s" % (name, name),
-        ]
+        control += tank_count(name, crossings)
         if vctrl == min(volts for other, volts in points if other == band):
             control.append('set fref = "$&f_%s"' % name)
         control.append("destroy all")
@@ -203,7 +200,7 @@ def sweep_deck(corner, cmim_area, currents):
     # cap_cmim share of the tank, against band 16 at the bottom of the window
     control += ["alterparam cap_carea = %g" % (cmim_area * (1 + CMIM_STEP)), "reset"]
     control += settings(MIDDLE_BAND, WINDOW[0], corner.vdd)
-    control += tank_count("cmim")
+    control += tank_count("cmim", stop=STOP)
     return tank_deck(corner, "range sweep", SOURCED_BIAS % currents, control)
 
 

@@ -90,7 +90,7 @@ def corner_table(corner, table):
             "bench":     BENCH,
             "command":   command_of(corner.name),
             "corner":    corner.name,
-            "netlist":   "cells of the run (%s) and the coil, sha256 %s"
+            "netlist":   "schematic netlist of %s from signoff, sha256 %s"
                          % (", ".join(CELLS), digest(corner.netlist)),
             "schematic": schematic,
         },
@@ -184,6 +184,8 @@ def write_json(path, data):
         if key == "freq_hz":
             rows = ",\n  ".join(json.dumps(row) for row in value)
             lines.append(' "freq_hz": [\n  %s\n ]%s' % (rows, comma))
+        elif isinstance(value, list):
+            lines.append(" %s: %s%s" % (json.dumps(key), json.dumps(value), comma))
         else:
             text = json.dumps(value, indent=1).replace("\n", "\n ")
             lines.append(" %s: %s%s" % (json.dumps(key), text, comma))

@@ -43,10 +43,10 @@ XWT    tail  vss   cparasitic c=1f
 XMR    ibias ibias vss   vss  sg13_hv_nmos w=16e-6 l=1e-6 ng=8 m=1 $ 12.5 uA a finger
 XCB    ibias vss   cap_cmim w=14e-6 l=14e-6 m=1            $ 290 fF
 
-* Clock common mode, a replica of the data level: vcc less a fixed drop of
-* the reference current in rppd, less one base-emitter drop. It then tracks
+* The clock common mode is a replica of the data level, vcc less a fixed drop
+* of the reference current in rppd and less one base-emitter drop. It tracks
 * the sense node, so the clock pair stays out of saturation at every corner.
-XRR    vcc   vrep  vss  rppd w=0.5e-6 l=41.5e-6 b=0 m=1    $ 21.6k, 0.27 V at 12.5 uA
+XRR    vcc   vrep  vss  rppd w=0.5e-6 l=41.5e-6 b=0 m=1    $ 21.6k, 0.28 V at 12.5 uA
 XMS    vrep  ibias vss   vss  sg13_hv_nmos w=2e-6 l=1e-6 ng=1 m=1
 XQV    vcc   vrep  vclk  vss  npn13G2 Nx=1
 XMF    vclk  ibias vss   vss  sg13_hv_nmos w=4e-6 l=1e-6 ng=2 m=1

@@ -24,7 +24,7 @@ XRLN3  vcc   qn    vss  rppd w=1e-6 l=2.42e-6 b=0 m=1
 XRLN4  vcc   qn    vss  rppd w=1e-6 l=2.42e-6 b=0 m=1
 
 * data pair
-XQD1   qn    dp    sense vss  npn13G2 Nx=1                 $ 0.35 mA an instance, near 200 GHz fT
+XQD1   qn    dp    sense vss  npn13G2 Nx=1                 $ 0.35 mA an instance
 XQD2   qn    dp    sense vss  npn13G2 Nx=1
 XQD3   qn    dp    sense vss  npn13G2 Nx=1
 XQD4   qn    dp    sense vss  npn13G2 Nx=1
@@ -86,10 +86,10 @@ XCB2   ibias vss   cap_cmim w=10e-6 l=10e-6 m=1
 XCB3   ibias vss   cap_cmim w=10e-6 l=10e-6 m=1
 XCB4   ibias vss   cap_cmim w=10e-6 l=10e-6 m=1
 
-* Clock common mode, a replica of the data level: vcc less a fixed drop of
-* the reference current in rppd, less one base-emitter drop. It then tracks
+* The clock common mode is a replica of the data level, vcc less a fixed drop
+* of the reference current in rppd and less one base-emitter drop. It tracks
 * the sense node, so the clock pair stays out of saturation at every corner.
-XRR1   vcc   vrep  vss  rppd w=0.5e-6 l=41.5e-6 b=0 m=1   $ 21.6k, 5.4k in four, 0.27 V at 50 uA
+XRR1   vcc   vrep  vss  rppd w=0.5e-6 l=41.5e-6 b=0 m=1   $ 21.6k, 5.4k in four, 0.28 V at 50 uA
 XRR2   vcc   vrep  vss  rppd w=0.5e-6 l=41.5e-6 b=0 m=1
 XRR3   vcc   vrep  vss  rppd w=0.5e-6 l=41.5e-6 b=0 m=1
 XRR4   vcc   vrep  vss  rppd w=0.5e-6 l=41.5e-6 b=0 m=1

@@ -31,13 +31,28 @@ XSB2   ap    crossg    inn vcc sg13_hv_pmos w=8u l=0.45u ng=2 m=1
 * ============================================================================
 * The buffer's outputs settle only partly in a 6.4 GHz half-cycle, so their
 * mean departs from their crossing duty as the trim moves them. This pair
-* squares them up into a light load before they are averaged. It sits behind
-* the chopper, so its offset and edge asymmetry cancel with the rest.
-XLA    ln    ap    le    vss  npn13G2 Nx=1               $ 0.3 mA tail
-XLB    lp    an    le    vss  npn13G2 Nx=1
-XRLP   vcc   lp    vss   rppd w=1e-6 l=2.32e-6 b=0 m=1     $ 670 ohm, 0.2 V swing
-XRLN   vcc   ln    vss   rppd w=1e-6 l=2.32e-6 b=0 m=1
+* squares them up in two stages before they are averaged. It sits behind the
+* chopper, so its offset and edge asymmetry cancel with the rest. At the slow
+* corner one stage did not switch fully, and its offset then shifted the mean
+* by several trim codes each way, so the first stage is split and wide.
+XLA1   ln    ap    le    vss  npn13G2 Nx=1               $ 0.3 mA tail, four a side
+XLA2   ln    ap    le    vss  npn13G2 Nx=1
+XLA3   ln    ap    le    vss  npn13G2 Nx=1
+XLA4   ln    ap    le    vss  npn13G2 Nx=1
+XLB1   lp    an    le    vss  npn13G2 Nx=1
+XLB2   lp    an    le    vss  npn13G2 Nx=1
+XLB3   lp    an    le    vss  npn13G2 Nx=1
+XLB4   lp    an    le    vss  npn13G2 Nx=1
+XRLP   vcc   lp    vss   rppd w=2e-6 l=4.9e-6 b=0 m=1      $ 670 ohm, 0.2 V swing
+XRLN   vcc   ln    vss   rppd w=2e-6 l=4.9e-6 b=0 m=1
 XRLT   le    vss   vss   rppd w=0.5e-6 l=10e-6 b=0 m=1     $ 5.3 kohm, 0.3 mA from 1.6 V
+
+* Second stage, which the first switches fully at every corner
+XLC    mn    lp    me    vss  npn13G2 Nx=1               $ one a side keeps lp and ln light
+XLD    mp    ln    me    vss  npn13G2 Nx=1
+XRMP   vcc   mp    vss   rppd w=2e-6 l=4.9e-6 b=0 m=1      $ 670 ohm, 0.2 V swing
+XRMN   vcc   mn    vss   rppd w=2e-6 l=4.9e-6 b=0 m=1
+XRMT   me    vss   vss   rppd w=0.5e-6 l=10e-6 b=0 m=1     $ 5.3 kohm
 
 * ============================================================================
 * Averager
@@ -46,8 +61,8 @@ XRLT   le    vss   vss   rppd w=0.5e-6 l=10e-6 b=0 m=1     $ 5.3 kohm, 0.3 mA fr
 * of the squared signal are mirror images, and no DC flows in it, so its
 * resistors add no offset. Two poles near 0.6 ns keep 6.4 GHz ripple under
 * 1 mV. The second pole counts 35 fF of comparator input.
-XRA1   lp    avp1  vss   rppd w=0.5e-6 l=5.57e-6 b=0 m=1   $ 3 kohm
-XRA2   ln    avn1  vss   rppd w=0.5e-6 l=5.57e-6 b=0 m=1
+XRA1   mp    avp1  vss   rppd w=0.5e-6 l=5.57e-6 b=0 m=1   $ 3 kohm
+XRA2   mn    avn1  vss   rppd w=0.5e-6 l=5.57e-6 b=0 m=1
 XCA1   avp1  vss   cap_cmim w=11.5e-6 l=11.5e-6 m=1          $ 0.2 pF
 XCA2   avn1  vss   cap_cmim w=11.5e-6 l=11.5e-6 m=1
 XRA3   avp1  avp   vss   rppd w=0.5e-6 l=11.3e-6 b=0 m=1   $ 6 kohm
@@ -95,19 +110,21 @@ XSD2   sp    crossg    g3n vcc sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 * ============================================================================
 * Level shift to 1.2 V
 * ============================================================================
-* Followers drop the pair below the PMOS mirror, which needs 1.1 V of its own.
-* The mirrored current into 40 kohm can't lift level above 0.9 V, so the
-* sg13_lv inverter that reads it stays within its rating.
+* Followers drop the pair below the PMOS mirror, which needs about 1 V of its
+* own. When hot, the followers' small Vbe and the mirror's drop left the pair
+* 0.35 V of forward base-collector bias, so the followers run at 40 uA and the
+* mirror is wide. The mirrored current into 40 kohm can't lift level above
+* 0.9 V, so the sg13_lv inverter that reads it stays within its rating.
 XQFP   vcc   sp    fp    vss  npn13G2 Nx=1
 XQFN   vcc   sn    fn    vss  npn13G2 Nx=1
-XRFP   fp    vss   vss   rppd w=0.5e-6 l=280e-6 b=0 m=1    $ 150 kohm, 10 uA
-XRFN   fn    vss   vss   rppd w=0.5e-6 l=280e-6 b=0 m=1
+XRFP   fp    vss   vss   rppd w=0.5e-6 l=72.7e-6 b=0 m=1   $ 37.5 kohm, 40 uA
+XRFN   fn    vss   vss   rppd w=0.5e-6 l=72.7e-6 b=0 m=1
 XQ4A   mir   fp    g4e   vss  npn13G2 Nx=1
 XQ4B   dummy fn    g4e   vss  npn13G2 Nx=1
 XR4T   g4e   vss   vss   rppd w=0.5e-6 l=70e-6 b=0 m=1     $ 37 kohm, 20 uA
-XM4A   mir   mir   vcc   vcc  sg13_hv_pmos w=16u l=1u ng=2 m=1  $ wide for a 1 V drop
-XM4B   level mir   vcc   vcc  sg13_hv_pmos w=16u l=1u ng=2 m=1
-XM4C   dummy dummy vcc   vcc  sg13_hv_pmos w=16u l=1u ng=2 m=1  $ keeps XQ4B under 1.6 V
+XM4A   mir   mir   vcc   vcc  sg13_hv_pmos w=48u l=1u ng=6 m=1
+XM4B   level mir   vcc   vcc  sg13_hv_pmos w=48u l=1u ng=6 m=1
+XM4C   dummy dummy vcc   vcc  sg13_hv_pmos w=48u l=1u ng=6 m=1  $ keeps XQ4B under 1.6 V
 XR4L   level vss   vss   rppd w=0.5e-6 l=76e-6 b=0 m=1     $ 40 kohm
 
 * ============================================================================
@@ -136,7 +153,9 @@ XFON   dout  qb    vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * ============================================================================
 XWA    ap    vss   cparasitic c=5f
 XWB    an    vss   cparasitic c=5f
-XWLP   lp    vss   cparasitic c=5f
-XWLN   ln    vss   cparasitic c=5f
+XWLP   lp    vss   cparasitic c=3f
+XWLN   ln    vss   cparasitic c=3f
+XWMP   mp    vss   cparasitic c=5f
+XWMN   mn    vss   cparasitic c=5f
 XWD    dout  vss   cparasitic c=10f
 .ends duty_det

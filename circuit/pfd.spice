@@ -50,7 +50,7 @@ XMUA1  u1    ui    vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1  $ up delay 
 XMUA2  u1    ui    vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1
 XMUA3  u2    u1    vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
 XMUA4  u2    u1    vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1
-XMUA5  upb   u2    vdd   vdd  sg13_lv_pmos w=4.0u  l=0.13u ng=1 m=1  $ output switch, pull-up sized for zero net charge
+XMUA5  upb   u2    vdd   vdd  sg13_lv_pmos w=5.0u  l=0.13u ng=1 m=1  $ output switch, pull-up sized for zero net charge
 XMUA6  upb   u2    vss   vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1 m=1
 XMUA7  un    ui    vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1  $ nand of ui and u2
 XMUA8  un    u2    vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1

@@ -28,24 +28,24 @@ XMI7   sel2b sel2  vdd   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
 XMI8   sel2b sel2  vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
 
 * ---- ladder, 18 units of 0.05 V -------------------------------------------
-XRL1   t1    vss   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1   $ 2 kOhm unit, 25 uA from iref
-XRL2   t2    t1    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL3   t3    t2    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL4   t4    t3    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL5   t5    t4    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL6   t6    t5    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL7   t7    t6    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL8   t8    t7    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL9   t9    t8    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL10  t10   t9    vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL11  t11   t10   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL12  t12   t11   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL13  t13   t12   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL14  t14   t13   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL15  t15   t14   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL16  t16   t15   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL17  t17   t16   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
-XRL18  iref  t17   vss   rppd w=2e-6 l=15.15e-6 b=0 m=1
+XRL1   t1    vss   vss   rppd w=2e-6 l=15.09e-6 b=0 m=1   $ 0.3% under 2 kOhm, centres the spread of iref x rppd
+XRL2   t2    t1    vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL3   t3    t2    vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL4   t4    t3    vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL5   t5    t4    vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL6   t6    t5    vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL7   t7    t6    vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL8   t8    t7    vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL9   t9    t8    vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL10  t10   t9    vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL11  t11   t10   vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL12  t12   t11   vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL13  t13   t12   vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL14  t14   t13   vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL15  t15   t14   vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL16  t16   t15   vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL17  t17   t16   vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
+XRL18  iref  t17   vss   rppd w=2e-6 l=15.09e-6 b=0 m=1
 
 * ---- target select ---------------------------------------------------------
 * sel 0 to 4 pick t2 to t6 (0.1 V to 0.3 V), which is vctrl / 3 at the target.
@@ -79,10 +79,10 @@ XMA5   ao    ad    vss   vss  sg13_lv_nmos w=4u    l=2u    ng=1 m=1
 XMA6   ao    forceb vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1 m=1  $ holds the output stage off when released
 XMA7   at    forceb vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1 m=1  $ grounds the idle amplifier, no floating node
 XMA8   ad    forceb vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
-XMO1   vctrl pf    so1   vdd  sg13_lv_pmos w=80u   l=0.5u  ng=8 m=1  $ 400 uA, twice the pump, keeps the sink swing small
-XMO2   vctrl ao    so2   vss  sg13_lv_nmos w=48u   l=0.5u  ng=6 m=1  $ sinks 600 uA at 0.3 V against the pump
-XMO3   so1   forceb vdd  vdd  sg13_lv_pmos w=80u   l=0.13u ng=8 m=1  $ off when released: the stack cuts leakage into vctrl
-XMO4   so2   force vss   vss  sg13_lv_nmos w=48u   l=0.13u ng=6 m=1
+XMO1   vctrl pf    so1   vdd  sg13_lv_pmos w=160u  l=0.5u  ng=16 m=1 $ 800 uA, still 600 uA in triode at 0.9 V and slow
+XMO2   vctrl ao    so2   vss  sg13_lv_nmos w=96u   l=0.5u  ng=12 m=1 $ sinks 1 mA at 0.3 V against the pump
+XMO3   so1   forceb vdd  vdd  sg13_lv_pmos w=160u  l=0.13u ng=16 m=1  $ off when released: the stack cuts leakage into vctrl
+XMO4   so2   force vss   vss  sg13_lv_nmos w=96u   l=0.13u ng=12 m=1
 XCC    ao    cz    cap_cmim w=12u l=12u m=1                          $ 0.22 pF Miller capacitor
 XRZ    cz    cw    vss   rppd w=1e-6 l=6e-6 b=0 m=1                   $ 1.5 kOhm, with the switch a 2 kOhm zero
 XCWN   cw    force vctrl vss  sg13_lv_nmos w=2u    l=0.13u ng=1 m=1  $ takes the capacitor off vctrl when released

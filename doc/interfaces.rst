@@ -92,7 +92,7 @@ Cell        Ports
 pfd         ref fb rst up upb dn dnb vdd vss
 cp          up upb dn dnb vctrl icp0 icp1 icp2 icp3 ibias vcc vdd vss
 lpf         vctrl vss
-vtune       vctrl force sel0 sel1 sel2 high low vdd vss
+vtune       vctrl force sel0 sel1 sel2 high low iref vdd vss
 vco         tankp tankn vctrl en ibias vcc vdd vss
 bank        tankp tankn band0 band1 band2 band3 band4 vdd vss
 div2_iq     clkp clkn ip in qp qn ibias vcc vss

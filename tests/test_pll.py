@@ -342,3 +342,35 @@ def test_band_walk_finds_every_usable_band(offset, start):
     assert sorted(chosen) == expected
     assert len(set(bench.runs[:len(measured)])) == len(measured)
     assert len(measured) <= len(expected) + 4
+
+
+def test_start_from_rest_decks():
+    text = "* t\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
+    settle = pll.settle_deck(text)
+    assert "uic" in settle and "write settle.raw" in settle and "\nop\n" not in settle
+    tank = "* t\nVENO   vco_en 0  1.2\nIKICKa tankna tankpa pulse(0 2m)\n.control\ntran 1p 1n\n.endc\n"
+    settle = pll.settle_deck(tank)
+    assert "VENO   vco_en 0  0" in settle and "IKICK" not in settle
+    again = pll.with_nodeset(text, {"a": 0.5, "x1.b": 1.0})
+    assert again.index(".nodeset v(a)=0.5") < again.index(".control")
+    assert ".nodeset v(x1.b)=1" in again
+
+
+def test_raw_nodes_last_point():
+    class Raw:
+        path = Path("settle.raw")
+        names = ["time", "v(a)", "v(x1.b)", "i(v1)"]
+
+        def __getitem__(self, name):
+            return {"time": [0, 1], "v(a)": [0, 0.5], "v(x1.b)": [0, 1.1], "i(v1)": [0, 1]}[name]
+
+    assert pll.raw_nodes(Raw()) == {"a": 0.5, "x1.b": 1.1}
+    Raw.names = ["time", "i(v1)"]
+    with pytest.raises(spice.SimulationError):
+        pll.raw_nodes(Raw())
+
+
+def test_copy_nodes_follow_the_suffix():
+    nodes = {"tankp": 2.4, "vctrl": 0.6, "xvco.tail": 0.8, "xbias.base": 0.7}
+    assert pll.copy_nodes(nodes, "b") == {"tankpb": 2.4, "vctrl": 0.6, "xvcob.tail": 0.8,
+                                          "xbiasb.base": 0.7}

@@ -11,10 +11,10 @@ replaced by its own tank, the coil model with 955 fF a side for the bank,
 varactors and pair, driven by a 12.8 GHz sine current as a current-limited
 pair drives it. The divider then sees the coil's loss at the fundamental and
 the tank capacitance at the harmonics. Each bench runs at the smallest and
-the largest swing that the vco bench reads over the three corners, 0.862 Vpp
-(fast) and 0.919 Vpp (typ), band 18 at 0.6 V. The tank reads 0.853 to
-0.925 Vpp across the corners in these benches, because the divider's own
-loss moves with the corner.
+the largest swing that the vco bench reads over the three corners, 0.869 Vpp
+at fast and 0.929 Vpp at typ (vco bench, schematic, band 18 at 0.6 V). The drive is set at the
+typical corner, and the tank reads up to 2% less at the other two because
+the divider's own loss moves with the corner.
 
 The iqdiv bench keeps the worse quadrature of the two swings, and both
 benches print the largest forward base-collector voltage and the smallest

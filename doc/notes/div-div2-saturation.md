@@ -10,7 +10,7 @@ whole single-ended swing of its latch as forward bias.
 The tail is now an sg13_hv_nmos that copies five times the bias block's
 PTAT plus Vbe over rppd current, into 440 ohm rppd loads, so the swing is
 0.22 V at every corner. The clock common mode is a replica of the data level
-(vcc less 0.27 V across rppd, less a follower's drop) in place of a 0.6 vcc
+(vcc less 0.28 V across rppd, less a follower's drop) in place of a 0.6 vcc
 divider.
 
 The swing was set twice before. At 520 ohm the iqdiv bench read 0.299 V of
@@ -24,4 +24,4 @@ swing (divchain bench, schematic).
 |---|---|---|---|---|
 | typ | 0.253 V | 0.460 V | 1.140 V | 2.52 mW |
 | slow | 0.240 V | 0.411 V | 1.043 V | 2.16 mW |
-| fast | 0.258 V | 0.513 V | 1.215 V | 2.96 mW |
+| fast | 0.259 V | 0.513 V | 1.215 V | 2.96 mW |

@@ -21,8 +21,9 @@ The divider was changed in four ways:
   sg13_hv_nmos mirror copies it 14 times into each latch, so the swing is a
   fixed 1.4 mA into 172 ohm (0.24 V) at every corner.
 - The NMOS tail frees the third base-emitter drop.
-- The clock common mode is a replica of the data level: vcc less 0.27 V across
-  rppd, less the drop of a follower, so the clock pair tracks its sense node.
+- The clock common mode is a replica of the data level, vcc less 0.28 V across
+  rppd and less the drop of a follower, so the clock pair tracks its sense
+  node.
 - The coupling capacitors went from 200 fF to 320 fF a side. This restores
   most of the tank load that the smaller clock currents took away.
 
@@ -33,9 +34,21 @@ schematic).
 
 | Corner | Largest forward Vbc | Smallest Vce | Largest Vce | I swing, peak | Power |
 |---|---|---|---|---|---|
-| typ | 0.238 V | 0.540 V | 1.105 V | 0.148 V | 7.27 mW |
-| slow | 0.189 V | 0.454 V | 1.007 V | 0.127 V | 6.25 mW |
-| fast | 0.265 V | 0.592 V | 1.183 V | 0.157 V | 8.51 mW |
+| typ | 0.238 V | 0.539 V | 1.106 V | 0.148 V | 7.27 mW |
+| slow | 0.189 V | 0.453 V | 1.008 V | 0.127 V | 6.25 mW |
+| fast | 0.266 V | 0.592 V | 1.183 V | 0.158 V | 8.52 mW |
 
-The power at the typical corner is now within the 8 mW of the budget, down
-from 9.9 mW.
+The I and Q outputs now swing about 0.15 V peak single-ended (0.3 V peak
+differential), since a hold pair cannot see more within the 0.3 V rule. The
+power at the typical corner is now within the 8 mW of the budget, down from
+9.9 mW.
+
+The load on each tank side stays within 1.4 fF of the first cut. The table
+compares the two dividers in the same bench at its smallest tank swing
+(iqdiv bench, schematic, no mismatch).
+
+| Corner | Input capacitance, first cut | Input capacitance, now | Parallel resistance, now |
+|---|---|---|---|
+| typ | 47.8 fF | 46.3 fF | 7.8 kOhm |
+| slow | 54.3 fF | 54.1 fF | 3.9 kOhm |
+| fast | 41.1 fF | 40.0 fF | 7.5 kOhm |

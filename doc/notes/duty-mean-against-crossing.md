@@ -11,6 +11,6 @@ their crossings, so the mean reached zero at a crossing duty that followed the
 trim code. Buffer-only runs put the gap near 0.03% a code, in the direction of
 the untrimmed duty.
 
-A pair behind the input chopper now squares the chopped signal into 670 ohm
-before the averager. Its offset and edge asymmetry are chopped away with the
-rest. With it the same run stopped at 49.68% and 50.75%.
+A limiter behind the input chopper now squares the chopped signal before the
+averager. Its offset and edge asymmetry are chopped away with the rest. With a
+single pair into 670 ohm the same run stopped at 49.68% and 50.75%.

@@ -16,9 +16,11 @@ The bench now starts one ngspice process at a time, and each part costs less:
   block itself.
 - A tank count covers 13 cycles from the tenth zero crossing, after a 0.2 pC
   kick, and stops 1.5 cycles after its last crossing at the lowest frequency
-  counted so far. It reads 7 to 13 MHz below the settled frequency, where the
+  counted so far. It reads 7 to 15 MHz below the settled frequency, where the
   former 16 cycles from the sixteenth crossing read 3 MHz below (bands 0 and
-  31, typical corner).
+  31 at the typical corner, every band at the slow corner). Band 31 reads
+  about 4 MHz closer than the others, so the least span comes out about 5%
+  low at band 30 (2.76 against 2.91 steps from the tuning table at slow).
 - The cap_cmim share is taken against band 16 at 0.3 V from the sweep itself,
   and the Kvco pair at band 16 is gone. Kvco now comes from the tuning tables.
 - The divided count covers two periods of the third divider output and stops
