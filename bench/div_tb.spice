@@ -32,9 +32,9 @@ VSPARE spare 0     1.0
 XCOIL  tankp tankn vct coil
 CTP    tankp 0     955f
 CTN    tankn 0     955f
-ITANK  tankp tankn sin(0 1.804m 12.8e9 0 0 0)
+ITANK  tankp tankn sin(0 1.611m 12.8e9 0 0 0)
 
-* tank to divider wire, doubled because it runs across the oscillator
+* tank wiring, which vco and bank carry in the loop
 XWTP   tankp 0     cparasitic c=10f
 XWTN   tankn 0     cparasitic c=10f
 
@@ -119,23 +119,25 @@ set buf_e = ( xbufi.mide xbufi.mide xbufi.emit xbufi.emit xbufi.em xbufi.et1 xbu
 + xbufq.et1 xbufq.et2 xbufq.et3 xbufq.et4 xbufq.ed )
 
 * ============================================================================
-* 12.8 GHz at the smallest and largest tank swing, 15 ns each
+* 12.8 GHz at the smallest and largest tank swing, 16 ns each
 * ============================================================================
 * The drive currents give the smallest and largest differential swing that
-* the vco bench reads over the three corners (0.869 and 0.929 Vpp), with the
-* coil's 239 ohm of differential loss at 12.8 GHz.
+* the range bench reads over every band and corner (0.777 Vpp at band 0 and
+* 1.080 Vpp at band 31, both at slow), with the coil's 239 ohm of differential
+* loss at 12.8 GHz. Band 18 alone spans only 0.869 to 0.929 Vpp.
 set ratio = ( )
 set tank = ( )
 set iq_stress = ( )
 set d2_stress = ( )
 set buf_stress = ( )
-foreach drive 1.804e-3 1.929e-3
+foreach drive 1.611e-3 2.244e-3
   alter @itank[sin] = [ 0 $drive 12.8e9 0 0 0 ]
-  tran 1p 15n 0 1.5p
+  tran 1p 16n 0 1.5p
 
   * Division ratio over two fb cycles. The converter's self-biased inputs
   * settle for about 8 ns at the slow corner, so the first two fb edges are
-  * skipped.
+  * skipped. At slow and the largest swing the third edge comes at 10.2 ns,
+  * so the run lasts 16 ns to hold the fifth.
   meas tran tf3 when v(fb)=0.6 rise=3
   meas tran tf5 when v(fb)=0.6 rise=5
   let fb_mhz = 2e-6/(tf5 - tf3)

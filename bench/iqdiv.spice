@@ -30,7 +30,7 @@ CTP    tankp 0     955f
 CTN    tankn 0     955f
 ITANK  tankp tankn sin(0 1.804m 12.8e9 0 0 0)
 
-* tank to divider wire, doubled because it runs across the oscillator
+* tank wiring, which vco and bank carry in the loop
 XWTP   tankp 0     cparasitic c=10f
 XWTN   tankn 0     cparasitic c=10f
 VMP    tankp clkp  0

@@ -66,9 +66,8 @@ XBANK  tankp tankn band0 band1 band2 band3 band4 vdd 0 bank
 XCOIL  tankp tankn vct coil
 XIQ    tankp tankn ip in qp qn ibiq vcc 0 div2_iq
 
-* top-level tank wiring, as placed in the loop
-XWTP   tankp  0  cparasitic c=10f
-XWTN   tankn  0  cparasitic c=10f
+* The tank nets carry no top-level load here, as in the loop, because vco and
+* bank each hold the doubled wiring of both nets.
 
 * 0.2 pC kick, so the tank starts near its final swing
 IKICK  tankp tankn pulse(0 4m 10p 10p 10p 50p 1)
