@@ -41,7 +41,7 @@ CLK_REF4         = 4
 PUMP_UNIT        = 6.25e-6
 PUMP_BASE        = 16
 PUMP_CODES       = 16
-VCTRL_OFFSET     = 0.065        # stays 50 mV clear of the lock point after the fit moves it
+VCTRL_OFFSET     = 0.1          # about 65 mV of it is left at release, see release_state
 OFFSET_FLOOR     = 0.05
 C1_TOLERANCE     = 0.005
 NEAR_POINT       = 0.005        # a lock point this close to the near run reuses that run
@@ -49,7 +49,7 @@ CHECK_SKEW       = 40e-12       # above the 15 ps static error, so the sign is t
 CHECK_CYCLES     = 10
 LOCK_CYCLES      = 16
 CORRECTION_FLOOR = 20e-6
-COUNT_AGREEMENT  = 0.025        # one tank cycle in 32 is 3.1%
+CYCLE_TOLERANCE  = 0.25         # tank cycles; a miscount moves a period by a whole one
 
 # ----------------------------------------------------------------------------
 # Timing
@@ -179,6 +179,24 @@ def tank_frequency(time, plus, minus, start, stop):
         raise spice.SimulationError("tank shows %d cycles from %g to %g s"
                                     % (edges.size, start, stop))
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def cycles_per_period(tank_edges, fb_edges):
+    """Tank cycles in each fb period, from the tank edges' fractional index at each fb edge."""
+    tank_edges = np.asarray(tank_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if tank_edges.size < 2 or fb_edges.size < 2:
+        raise ValueError("%d tank and %d fb edges, two of each needed"
+                         % (tank_edges.size, fb_edges.size))
+    if not (np.all(np.isfinite(tank_edges)) and np.all(np.isfinite(fb_edges))):
+        raise ValueError("an edge time is a NaN")
+    if np.any(np.diff(tank_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise ValueError("edge times must rise")
+    if fb_edges[0] < tank_edges[0] or fb_edges[-1] > tank_edges[-1]:
+        raise ValueError("fb edges %g to %g s run outside the tank's %g to %g s"
+                         % (fb_edges[0], fb_edges[-1], tank_edges[0], tank_edges[-1]))
+    index = np.interp(fb_edges, tank_edges, np.arange(tank_edges.size, dtype=float))
+    return np.diff(index)
 
 
 def worst_skew(skews, cycles=LOCK_CYCLES):
@@ -486,22 +504,25 @@ def free_run(setup, vctrl, name, span=(MEASURE_FROM, PRE_STOP)):
                      / (time[inside][-1] - time[inside][0]))
     level = setup["corner"].vdd / 2
     fb = clock.crossings(time, raw["v(fb)"], level)
-    # The converter's delay settles over several nanoseconds at slow, which spreads the first
-    # fb periods by up to 1.5%. The check only has to tell a wrong division ratio, at least one
-    # tank cycle in 32, and a short run with one fb edge leaves it to the near run.
-    counted = fb[fb >= start]
-    if counted.size < (2 if stop - start > 2 * setup["period"] else 1):
-        raise spice.SimulationError("%s: fb shows %d edges after %g s"
-                                    % (name, counted.size, start))
-    fb_text = "one fb edge"
-    if counted.size > 1:
-        fb_hz = (counted.size - 1) / (counted[-1] - counted[0])
-        if abs(DIVIDE * fb_hz / frequency - 1) > COUNT_AGREEMENT:
-            raise spice.SimulationError("%s: fb at %.5g Hz is not the tank's %.6g Hz over %d"
-                                        % (name, fb_hz, frequency, DIVIDE))
-        fb_text = "fb %.4f MHz" % (fb_hz * 1e-6)
-    setup["log"]("%s: vctrl %.4f V (mean from %g ns), tank %.5f GHz, %s"
-                 % (name, measured, start * 1e9, frequency * 1e-9, fb_text))
+
+    # Division ratio
+    # Read the ratio as tank cycles between fb edges, so that both counts share one window.
+    # Periods that begin before MEASURE_FROM carry the chain's start-up (0.13 tank cycle short
+    # at typ, 0.47 long at slow) and are logged only. The short gain runs have none after it.
+    if fb.size < 2:
+        raise spice.SimulationError("%s: fb shows %d edges" % (name, fb.size))
+    tank_edges = clock.crossings(time, raw["v(xpll.tankp)"] - raw["v(xpll.tankn)"], 0.0)
+    cycles = cycles_per_period(tank_edges, fb)
+    judged = cycles[fb[:-1] >= MEASURE_FROM]
+    if judged.size == 0 and stop - MEASURE_FROM > 2 * setup["period"]:
+        raise spice.SimulationError("%s: no fb period after %g s" % (name, MEASURE_FROM))
+    if np.any(np.abs(judged - DIVIDE) > CYCLE_TOLERANCE):
+        raise spice.SimulationError("%s: fb periods hold %s tank cycles, not %d"
+                                    % (name, ", ".join("%.2f" % c for c in judged), DIVIDE))
+    setup["log"]("%s: vctrl %.4f V (mean from %g ns), tank %.5f GHz, fb periods of %s tank "
+                 "cycles, %d of them after %g ns and judged"
+                 % (name, measured, start * 1e9, frequency * 1e-9,
+                    ", ".join("%.3f" % c for c in cycles), judged.size, MEASURE_FROM * 1e9))
     return {"preset": vctrl, "vctrl": measured, "frequency": frequency, "fb": fb, "raw": raw}
 
 
@@ -604,6 +625,23 @@ def skews_of(setup, raw, release):
                       stop=time[-1] - setup["period"] / 2)
 
 
+def release_state(setup, raw, fb_edges, skew, lock_v):
+    """vctrl and C1 at the detector's release, from a run held in reset past it."""
+    _, _, release = reference_timing(setup, fb_edges, skew)
+    if release > raw.time[-1]:
+        raise spice.SimulationError("the free run ends at %g s, before release at %g s"
+                                    % (raw.time[-1], release))
+    vctrl = float(np.interp(release, raw.time, raw["v(xpll.vctrl)"]))
+    c1 = float(np.interp(release, raw.time, raw[setup["c1_probe"]]))
+    setup["log"]("at release (%.3f ns): vctrl %.4f V and C1 %.4f V, %+.1f and %+.1f mV from "
+                 "the lock point" % (release * 1e9, vctrl, c1, (vctrl - lock_v) * 1e3,
+                                     (c1 - lock_v) * 1e3))
+    if abs(vctrl - lock_v) < OFFSET_FLOOR or abs(c1 - lock_v) > C1_TOLERANCE:
+        raise LockError("at release vctrl is %.1f mV and C1 %.1f mV from the lock point"
+                        % ((vctrl - lock_v) * 1e3, (c1 - lock_v) * 1e3))
+    return vctrl, c1
+
+
 def power(setup, raw, start, stop):
     corner = setup["corner"]
     return (clock.mean_power(raw.time, raw["i(vdd)"], corner.vdd, start, stop)
@@ -656,8 +694,9 @@ def lock(corner, log=print, whole=False, presets=PRESETS, package=PACKAGE):
     oscillator runs with the detector held in reset find f(vctrl) of that band at 0.45 V, 0.75 V
     and near the lock point; the pump code follows from the fb count difference across the two
     gain points, as the logic's gain calibration takes it. A lock point outside 0.3 to 0.9 V
-    raises LockError. C1 starts at the lock point and vctrl 65 mV from it, with a start skew of
-    130 ps whose sign depends on the corner.
+    raises LockError. C1 starts at the lock point and vctrl 100 mV from it, and at least 50 mV
+    of that must remain when the detector is released. The start skew is 130 ps, its sign set
+    by the corner.
 
     With whole=False (the bench in CI) the two-run substitute stands in. The settling run has
     behavioural oscillator and dividers fitted to the transistor runs, behavioural output
@@ -756,7 +795,7 @@ def lock(corner, log=print, whole=False, presets=PRESETS, package=PACKAGE):
         "oscillator_runs": [(run["vctrl"], run["frequency"]) for run in runs],
     }
     if whole:
-        result.update(whole_run(setup, vctrl_start, c1_start, skew))
+        result.update(whole_run(setup, lock_v, vctrl_start, c1_start, skew))
     else:
         fit = chain_fit(setup, near)
         result.update(substitute(setup, fit, lock_v, kvco, curve, vctrl_start, c1_start, skew,
@@ -764,15 +803,16 @@ def lock(corner, log=print, whole=False, presets=PRESETS, package=PACKAGE):
     return result
 
 
-def whole_run(setup, vctrl_start, c1_start, skew):
+def whole_run(setup, lock_v, vctrl_start, c1_start, skew):
     """One transistor run from the start state to lock."""
     title = "whole transistor loop, %s corner, schematic" % setup["corner"].name
     ics = initial_state(setup, vctrl_start, c1_start, kick=True)
     held = (setup["period"], 2 * PRE_STOP)
     pre_text = deck(setup, setup["transistors"], ics, held, 2 * PRE_STOP, PRE_STOP,
-                    SAVES_LOOP, "whole loop free run")
+                    SAVES_LOOP + [setup["c1_probe"]], "whole loop free run")
     pre = simulate(setup, pre_text, "whole_free")
     fb = clock.crossings(pre.time, pre["v(fb)"], setup["corner"].vdd / 2)
+    release_state(setup, pre, fb, skew, lock_v)
 
     raw, first, release = closed_run(setup, setup["transistors"], ics, fb, skew, WHOLE_RUN,
                                      "whole", title)
@@ -803,10 +843,12 @@ def substitute(setup, fit, lock_v, kvco, curve, vctrl_start, c1_start, skew, nea
     ics = initial_state(setup, vctrl_start, c1_start, kick=False)
     held = (setup["period"], 2 * PRE_STOP)
     pre = simulate(setup, deck(setup, cells_file, ics, held, 2 * PRE_STOP, PRE_STOP,
-                               SAVES_LOOP + SAVES_CHAIN, "settling free run", SETTLING_STEP),
+                               SAVES_LOOP + SAVES_CHAIN + [setup["c1_probe"]],
+                               "settling free run", SETTLING_STEP),
                    "settling_free")
     log("behavioural chain delays: %s" % chain_delays(setup, pre))
     fb = clock.crossings(pre.time, pre["v(fb)"], corner.vdd / 2)
+    release_state(setup, pre, fb, skew, lock_v)
     raw, first, release = closed_run(setup, cells_file, ics, fb, skew, SETTLING_RUN,
                                      "settling", settling, SETTLING_STEP)
     figures, ref_times, skews, _ = settling_figures(setup, raw, release, "settling")

@@ -73,6 +73,47 @@ def test_settling_figures_refuse_a_short_run():
         loop.settling_figures(SETUP, raw, 0.5 * PERIOD, "synthetic")
 
 
+def held_raw(offset, c1_error, lock_v=0.6):
+    """A run held in reset: vctrl 2 x offset from lock_v at t = 0, decaying over 20 ns."""
+    time = np.linspace(0, 12e-9, 1201)
+    vctrl = lock_v + 2 * offset * np.exp(-time / 20e-9)
+    c1 = np.full(time.size, lock_v + c1_error)
+    names = ["time", "v(xpll.vctrl)", "v(xpll.xlpf.nz)"]
+    return Raw("held.raw", "transient", names, np.column_stack([time, vctrl, c1]))
+
+
+FB_EDGES = np.array([2.6, 5.1, 7.6, 10.1]) * 1e-9
+
+
+@pytest.mark.parametrize("skew", [-130 * PS, 130 * PS])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_release_state_reads_the_release_time(skew, sign):
+    setup = dict(SETUP, log=lambda text: None)
+    raw = held_raw(sign * 0.06, 0.002)
+    _, _, release = loop.reference_timing(setup, FB_EDGES, skew)
+    vctrl, c1 = loop.release_state(setup, raw, FB_EDGES, skew, 0.6)
+
+    assert release == pytest.approx(9.1e-9 if skew < 0 else 9.1e-9 - 130 * PS)
+    assert vctrl == pytest.approx(0.6 + sign * 0.12 * math.exp(-release / 20e-9), abs=1e-5)
+    assert c1 == pytest.approx(0.602)
+
+
+@pytest.mark.parametrize("offset, c1_error", [(0.03, 0.0), (-0.03, 0.0), (0.06, 0.008),
+                                              (0.06, -0.008)])
+def test_release_state_refuses_a_start_out_of_bounds(offset, c1_error):
+    setup = dict(SETUP, log=lambda text: None)
+    raw = held_raw(offset, c1_error)
+    with pytest.raises(loop.LockError):
+        loop.release_state(setup, raw, FB_EDGES, -130 * PS, 0.6)
+
+
+def test_release_state_refuses_a_short_run():
+    setup = dict(SETUP, log=lambda text: None)
+    raw = held_raw(0.06, 0.0)
+    with pytest.raises(spice.SimulationError, match="before release"):
+        loop.release_state(setup, raw, np.array([2.6, 5.1, 7.6, 13.6]) * 1e-9, -130 * PS, 0.6)
+
+
 # ----------------------------------------------------------------------------
 # Worst skew
 # ----------------------------------------------------------------------------
@@ -146,6 +187,42 @@ def test_pump_code_follows_the_gain_count():
 def test_pump_code_refuses_a_falling_band():
     with pytest.raises(loop.LockError):
         loop.pump_code(12.8e9, 12.7e9, 400e6, 714, 1024)
+
+
+# ----------------------------------------------------------------------------
+# Division ratio
+# ----------------------------------------------------------------------------
+TANK_PERIOD = 78.125 * PS
+
+
+@pytest.mark.parametrize("ratio", [32, 31, 16, 64])
+def test_cycles_per_period_reads_the_ratio(ratio):
+    tank = TANK_PERIOD * np.arange(300) + 3 * PS
+    fb = tank[5::ratio][:4] + 20 * PS
+    cycles = loop.cycles_per_period(tank, fb)
+
+    assert cycles == pytest.approx(np.full(cycles.size, ratio), abs=1e-9)
+
+
+def test_cycles_per_period_shows_a_late_first_edge():
+    tank = TANK_PERIOD * np.arange(200)
+    fb = tank[[10, 42, 74]] + np.array([10, 0, 0]) * PS
+    cycles = loop.cycles_per_period(tank, fb)
+
+    assert cycles[0] == pytest.approx(32 - 10 / 78.125, abs=1e-9)
+    assert cycles[1] == pytest.approx(32, abs=1e-9)
+
+
+@pytest.mark.parametrize("tank, fb", [
+    (TANK_PERIOD * np.arange(100), [1e-9]),
+    (TANK_PERIOD * np.arange(100), [1e-9, 20e-9]),
+    (TANK_PERIOD * np.arange(100), [3e-9, 1e-9]),
+    (TANK_PERIOD * np.arange(100), [1e-9, float("nan")]),
+    ([], [1e-9, 2e-9]),
+])
+def test_cycles_per_period_refuses_bad_edges(tank, fb):
+    with pytest.raises(ValueError):
+        loop.cycles_per_period(tank, fb)
 
 
 # ----------------------------------------------------------------------------
