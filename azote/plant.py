@@ -16,6 +16,9 @@ WINDOW_LOW = 0.3
 WINDOW_HIGH = 0.9
 SEARCH_LEVEL = 0.6
 
+# duty_det decides correctly only this long after a change of trim or chop
+DOUT_SETTLE = 10e-9
+
 
 class TableError(ValueError):
     pass
@@ -246,6 +249,8 @@ class Plant:
         self.skew = self.start_skew
         self.closed = False
         self.dout = (0, 0)
+        self.detector_inputs = None
+        self.detector_age = 0.0
 
     # ---- detectors ---------------------------------------------------------
     def threshold(self, chop):
@@ -263,9 +268,26 @@ class Plant:
         middle = 0.5 * sum(self.duty.threshold)
         return (self.duty.code_for(middle), self.duty.code_for(middle - self.duty_q_shift))
 
+    def hold_detectors(self, trimi, trimq, chop):
+        """One clk_ref4 cycle of the detectors with these inputs, for their settling."""
+        inputs = (trimi, trimq, chop)
+        if inputs != self.detector_inputs:
+            self.detector_inputs = inputs
+            self.detector_age = 0.0
+        else:
+            self.detector_age += 4 * self.t_ref
+
     def clock_detectors(self, trimi, trimq, chop):
+        """Decisions at a duty_clk edge.
+
+        A decision clocked before the detectors have settled on their inputs is
+        returned inverted, the worst that a stale average can give."""
         level = self.threshold(chop)
-        self.dout = (int(self.duty_i(trimi) > level), int(self.duty_q(trimq) > level))
+        dout = (int(self.duty_i(trimi) > level), int(self.duty_q(trimq) > level))
+        if self.detector_inputs is not None and (
+                self.detector_inputs != (trimi, trimq, chop) or self.detector_age < DOUT_SETTLE - 1e-15):
+            dout = (1 - dout[0], 1 - dout[1])
+        self.dout = dout
         return self.dout
 
     # ---- oscillator and loop -----------------------------------------------

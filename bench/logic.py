@@ -21,8 +21,8 @@ RTL = ["azote_pkg.sv", "sync2.sv", "fb_counter.sv", "fb_window.sv", "azote_seque
 CORNERS = ("typ", "slow", "fast")
 CASES = (["start_%s_%s" % (corner, ref) for corner in CORNERS
           for ref in ("390.6", "400.0", "409.4")]
-         + ["sweep_%d" % i for i in range(11)]
-         + ["beyond_low", "beyond_high", "drift", "relock", "hold", "lost_reference",
+         + ["sweep_%d" % i for i in range(65)]
+         + ["beyond_low", "beyond_high", "inside_low", "inside_high", "drift", "relock", "hold", "lost_reference",
             "duty_offset_plus", "duty_offset_minus", "fb_highest", "overrides"])
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)\s*$", re.M)
 
@@ -122,11 +122,19 @@ def main():
             for what in result["failures"]:
                 log.write("    %s\n" % what)
     missing = [name for name in CASES if name not in results]
+    sweep = [results[name].get("figures", {}) for name in CASES
+             if name.startswith("sweep_") and name in results]
+    settled = [figures["vctrl_v"] for figures in sweep if "vctrl_v" in figures]
+    relocks = sum(figures.get("relocks", 0) for figures in sweep)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("cases run: %d of %d, see %s" % (len(CASES) - len(missing), len(CASES),
                                           folder / "logic.log"))
-    print("cpu time: %.0f s" % (usage.ru_utime + usage.ru_stime))
+    if settled:
+        print("sweep_vctrl_min_v = %.3f" % min(settled))
+        print("sweep_vctrl_max_v = %.3f" % max(settled))
+    print("sweep_relocks = %d" % relocks)
+    print("cpu_s = %.0f" % (usage.ru_utime + usage.ru_stime))
     print("failures = %d" % failures)
     print("unknown_outputs = %d" % unknown)
     if missing:

@@ -150,10 +150,13 @@ a two-flop synchronizer, and the following paths need constraints of their own:
 ==============
 
 The logic bench (`python3 bench/logic.py`, bench `logic` of signoff) runs the RTL in Icarus under
-cocotb and closes its loops around the plant in azote/plant.py, with the oscillator and duty
-tables of bench/tables/ and the pump and filter of the phase-domain model. It prints logic.failures,
-the number of failed checks, and logic.unknown_outputs from a reset test in plain SystemVerilog.
-The table lists its cases.
+cocotb and closes its loops around the plant in azote/plant.py. The plant takes the oscillator
+tables bench/tables/osc_<corner>.json (`make tables`) and the duty and detector tables
+bench/tables/duty_<corner>.json (`make duty-tables`), both from schematic transistor runs, with
+the pump and filter of the phase-domain model. A detector decision clocked less than 10 ns after
+a change of trim or chop is returned inverted, so a trim search that reads too early fails. The
+bench prints logic.failures, the number of failed checks, and logic.unknown_outputs from a reset
+test in plain SystemVerilog. The table lists its cases.
 
 =======================  ===================================================================
 Case                     Checks
@@ -164,10 +167,14 @@ start, 9 cases           references of 390.6, 400 and 409.4 MHz on the typ, slow
                          counts, loop gain within 0.70 to 1.48 of target, settled vctrl at
                          the lock point, trims within one code of the true trim, no loss of
                          lock
-sweep, 11 cases          references across two bands in steps of 0.2 band step, without trim:
-                         nearest band, lock point inside the window, no relock
+sweep, 65 cases          references across two bands in steps of 1/32 band step, without
+                         trim: nearest band, lock point inside the window, no loss of lock.
+                         The bench prints the settled vctrl range and the relock count
+                         (sweep_vctrl_min_v, sweep_vctrl_max_v, sweep_relocks)
 beyond_low, beyond_high  references 1% beyond band 0 at 0.3 V and band 31 at 0.9 V: cal_fail
                          set, lock never claimed, PFD held in reset
+inside_low, inside_high  references in band 0 at 0.4 V and band 31 at 0.8 V: one range-check
+                         count, lock in the end band, cal_fail clear, no loss of lock
 drift                    varactor curves moved by +0.15 V and -0.15 V after lock: no loss of
                          lock, vctrl inside the window
 relock                   curves moved by 0.45 V: loss of lock, new band, lock again, flag
@@ -178,7 +185,34 @@ lost_reference           clk_ref4 stopped for 2 us after lock: PFD held in reset
                          side, both flags set on return, lock again
 duty_offset_plus, minus  detector offset of +1% and -1% duty: trims within one code
 fb_highest               fb at 500 MHz with a 390.6 MHz reference: every window count within
-                         one of exact, COUNT register
+                         one of exact, COUNT register, and no table of any corner reaching
+                         500 MHz at fb (the highest is 451.6 MHz, band 31 at 0.9 V, fast)
 overrides                reset values of CONTROL and STATUS, band, pump and trim overrides at
                          the outputs and in the registers, enable low
 =======================  ===================================================================
+
+The figures below come from RTL simulation around the plant, with tables from schematic
+transistor runs, in the run `signoff sim signoff/azote.toml logic --corner typ -j 1 --out
+build/lead/logic`. The bench used 99 CPU seconds.
+
+=====================  ======  ==============================================
+Figure                 Value   Limit
+=====================  ======  ==============================================
+logic.failures         0       0, over 86 cases
+logic.unknown_outputs  0       0
+sweep_vctrl_min_v      0.518   inside the 0.3 V to 0.9 V window
+sweep_vctrl_max_v      0.684   inside the 0.3 V to 0.9 V window
+sweep_relocks          0       0
+=====================  ======  ==============================================
+
+The duty and detector tables that this run used are listed below, each from
+`signoff sim signoff/azote.toml dutytable --corner typ,slow,fast -j 1 --out build/logic/duty-tables`
+on the schematics of cml_buf, duty_det and bias.
+
+======  ================  ===================  ====================  =====
+Corner  Duty at -32, +31  Threshold, chop low  Threshold, chop high  CPU
+======  ================  ===================  ====================  =====
+typ     43.22%, 56.78%    49.99%               49.99%                276 s
+slow    41.08%, 58.90%    49.73%               50.00%                349 s
+fast    44.56%, 55.43%    50.02%               50.02%                314 s
+======  ================  ===================  ====================  =====

@@ -128,6 +128,18 @@ def test_detector_decides_on_its_threshold():
     assert loop.clock_detectors(-1, -1, 1) == (1, 1)
 
 
+def test_detector_needs_10_ns_after_a_change():
+    # one clk_ref4 cycle is 9.77 ns at 409.4 MHz, so the decision is only good after two
+    loop = plant.Plant(OscTable(osc_data()), DutyTable(duty_data()), 409.4e6)
+    loop.hold_detectors(10, -3, 0)
+    assert loop.clock_detectors(10, -3, 0) == (0, 1)
+    loop.hold_detectors(10, -3, 0)
+    assert loop.clock_detectors(10, -3, 0) == (0, 1)
+    loop.hold_detectors(10, -3, 0)
+    assert loop.clock_detectors(10, -3, 0) == (1, 0)
+    assert loop.clock_detectors(10, -3, 1) == (0, 1)
+
+
 @pytest.mark.parametrize("change", [
     {"duty_pct": [46.8, 50.0]},
     {"duty_pct": [53.1, 50.0, 46.8]},

@@ -22,6 +22,7 @@ TARGET_GAIN = 150e-6 * 310e6
 GAIN_LIMITS = (0.70, 1.48)
 FB_HIGHEST = 500e6
 DRIFT = 0.15
+SWEEP_STEPS = 64
 DETECTOR_OFFSET = 1.0
 Q_SHIFT = -0.8
 
@@ -60,6 +61,8 @@ class Case:
         self.fb_half = None
         self.task = None
         self.windows = []
+        self.losses = 0
+        self.figures = {}
 
     # ---- checks ------------------------------------------------------------
     def check(self, passed, what):
@@ -70,7 +73,8 @@ class Case:
 
     def record(self):
         results = json.loads(RESULTS.read_text()) if RESULTS.is_file() else {}
-        results[self.name] = {"checks": self.checks, "failures": self.failures}
+        results[self.name] = {"checks": self.checks, "failures": self.failures,
+                              "figures": self.figures}
         RESULTS.write_text(json.dumps(results, indent=1))
 
     # ---- clocks and plant --------------------------------------------------
@@ -125,12 +129,15 @@ class Case:
             high, low = self.plant.comparators()
             dut.high.value = high
             dut.low.value = low
+            self.plant.hold_detectors(trimi, trimq, chop)
             if duty_clk:
                 dout_i, dout_q = self.plant.clock_detectors(trimi, trimq, chop)
                 dut.duty_i.value = dout_i
                 dut.duty_q.value = dout_q
             if int(dut.u_logic.u_sequencer.locked.value):
                 self.ever_locked = True
+            if int(dut.u_logic.u_sequencer.loss_event.value):
+                self.losses += 1
 
     async def begin(self):
         dut = self.dut
@@ -310,16 +317,17 @@ async def sweep(dut):
     first = osc.nearest_bands(plants.N * 400e6)[0]
     low = osc.frequency(first, plants.SEARCH_LEVEL)
     high = osc.frequency(first + 2, plants.SEARCH_LEVEL)
-    steps = 10
-    for i in range(steps + 1):
-        f_ref = (low + (high - low) * i / steps) / plants.N
+    for i in range(SWEEP_STEPS + 1):
+        f_ref = (low + (high - low) * i / SWEEP_STEPS) / plants.N
         case = Case(dut, "sweep_%d" % i, "typ", f_ref)
 
         async def body(case):
             await started(case, AUTO_RELOCK | TRIM_OVERRIDE, trims=False)
             await case.watch(2)
             status = await case.read(STATUS)
-            case.check(not status & LOSS, "relocked during the sweep step")
+            case.check(not status & LOSS and case.losses == 0,
+                       "%d losses of lock after the start" % case.losses)
+            case.figures = {"vctrl_v": case.plant.vctrl, "relocks": case.losses}
         await run_case(case, body)
 
 
@@ -347,6 +355,25 @@ async def beyond(dut):
             case.check(not status & LOCKED and not case.ever_locked, "lock was claimed")
             case.check(band == end, "band %d, expected %d" % (band, end))
             case.check(int(case.dut.rst.value) == 1, "PFD released after cal_fail")
+        await run_case(case, body)
+
+
+@cocotb.test()
+async def inside(dut):
+    osc = OscTable.read(TABLES / "osc_typ.json")
+    ends = (("inside_low", osc.frequency(0, 0.4), 0),
+            ("inside_high", osc.frequency(31, 0.8), 31))
+    for name, f_osc, end in ends:
+        case = Case(dut, name, "typ", f_osc / plants.N)
+
+        async def body(case, end=end):
+            await started(case, AUTO_RELOCK | TRIM_OVERRIDE, trims=False)
+            ranges = [w for w in case.windows if w[0] == "range"]
+            case.check(len(ranges) == 1, "%d range-check counts" % len(ranges))
+            band = await case.read(BAND)
+            case.check(band == end, "band %d, expected %d" % (band, end))
+            await case.watch(2)
+            case.check(case.losses == 0, "%d losses of lock after the start" % case.losses)
         await run_case(case, body)
 
 
@@ -470,6 +497,10 @@ async def fb_highest(dut):
     case = Case(dut, "fb_highest", "typ", REFERENCES[0])
 
     async def body(case):
+        highest = max(max(max(row) for row in OscTable.read(TABLES / ("osc_%s.json" % corner)).freq)
+                      for corner in ("typ", "slow", "fast")) / plants.N
+        case.check(highest <= FB_HIGHEST, "the tables reach %.1f MHz at fb, above the %.0f MHz "
+                   "of this case" % (highest / 1e6, FB_HIGHEST / 1e6))
         case.plant.fb_override = FB_HIGHEST
         await case.start()
         reached = await case.wait_state(("fail",), 40000)
