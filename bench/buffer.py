@@ -34,23 +34,49 @@ LANE_LOAD = 150e-15
 # Search timing
 # ----------------------------------------------------------------------------
 # One continuous transient holds the sample's mismatch and the detectors'
-# state from trial to trial, as the chip does. The npn13G2 model heats with a
-# time constant near 5 ns, and the output duty creeps on with one near 10 ns,
-# by about 0.2% after the operating point and 0.06% after a one-code step, so
-# the first trial lasts 20 ns and every later one 10 ns. clk runs at 200 MHz, exactly 32 output cycles,
-# because a clock that beats with 6.4 GHz leaves a 400 MHz ripple of about
-# 3 codes on the detector's limiter. dout is read 0.25 ns after the last rising
-# edge of clk in a trial.
+# state from trial to trial, as the chip does. clk runs at 200 MHz, exactly 32
+# output cycles, because a clock that beats with 6.4 GHz leaves a 400 MHz
+# ripple of about 3 codes on the detector's limiter. dout is read 0.05 ns
+# before the end of a trial, 0.25 ns after the clock edge that sampled it.
+#
+# A trial holds its code for whole clock periods. The detector's second gain
+# stage (g2) still moves by about 8 mV 5 ns after a one-code change, and the
+# output duty creeps on with the npn13G2 self-heating, so a trial ends early
+# only where g2 stands well clear of that, and otherwise runs to its limit.
 PROBE = 2e-9            # code 0, then the predicted code
-START = 20e-9           # first trial after the operating point
-STEP = 10e-9            # every later trial
-CLOCK_PERIOD = 5e-9
-CLOCK_DELAY = 2 * PROBE + CLOCK_PERIOD - 0.3e-9
+START = 20e-9           # longest first trial after the operating point
+STEP = 10e-9            # later trial, unless dout still disagrees with g2
+LONGEST = 20e-9         # later trial at most
+CLOCK_PERIOD = 5e-9     # shortest trial
+CLOCK_LEAD = 0.3e-9     # clock edge before the end of a trial
+CLOCK_DELAY = 2 * PROBE + CLOCK_PERIOD - CLOCK_LEAD
 READ = 0.05e-9          # before the end of a trial
+LEVEL = 3 * PERIOD      # g1 and g2 averaged up to the clock edge
 FINAL = 3e-9            # trimmed codes, duty read over the last 2 ns
 WINDOW = 6 * PERIOD     # averaging window of a probe, whole cycles
 STEP_MV = 0.9           # averaged output per code, for the predicted code
 TRIALS = 12             # search limit for each chopper state
+
+# Early ends of a trial, as |g2| against a threshold that grows with the size
+# of the code change. dout must also agree with the sign of g2. The level
+# shift behind the comparator turns over 6 to 9 ns after g2 crosses zero, so a
+# trial that ends sooner reads the previous decision. After 10 ns a trial ends
+# as soon as dout agrees, or when |g2| is a tie within TIE_MV, and after 20 ns
+# in any case. From the operating point the averager and the device
+# temperatures still move g2 by 10 to 30 mV between 10 ns and 20 ns, so the
+# first trial has a threshold of its own. The first trial after the chopper
+# turns runs at least 10 ns.
+CLEAR_MV = 25
+JUMP_MV = 10
+TIE_MV = 5
+FIRST_CLEAR_MV = 80
+FIRST_SHORTEST = 10e-9
+
+# Each trial also reads g1, linear over the whole trim range, and the last
+# two readings of a search give the code at which it crosses zero. The next
+# trial goes there, inside the codes still open; the flip is still set only
+# by dout. A slope outside these bounds falls back to one code a trial.
+SLOPE_MV = (3, 80)
 
 # ngspice reports every pause of a stopped transient with these lines.
 PAUSE = ("doanalyses: pause requested", "simulation interrupted")
@@ -219,38 +245,137 @@ def averaged(side, start, name):
             "meas tran %s_%s avg diff_%s from=$&from to=$&to" % (name, side, side)]
 
 
-def search(chop, vdd):
-    """Walk each buffer's code, one code a trial, to its detector's flip.
+def levels(side):
+    """g1 and g2 of one detector, averaged up to the clock edge of a trial's end."""
+    detector = "xdet" + side
+    return ["let to = now - %g" % CLOCK_LEAD,
+            "let from = to - %g" % LEVEL,
+            "let g1_%s = v(%s.g1p) - v(%s.g1n)" % (side, detector, detector),
+            "let g2_%s = v(%s.g2p) - v(%s.g2n)" % (side, detector, detector),
+            "meas tran y_%s avg g1_%s from=$&from to=$&to" % (side, side),
+            "meas tran gate_%s avg g2_%s from=$&from to=$&to" % (side, side)]
 
-    The flip is the highest code at which dout reads low, where a binary search
-    on dout would also end. Every trial is a settled decision on dout, and both
-    buffers walk in the same trials."""
+
+def hold(chop, vdd):
+    """Run one trial: whole clock periods until every open search reads clear of its flip."""
+    periods = [round(length / CLOCK_PERIOD) for length in (FIRST_SHORTEST, START, STEP, LONGEST)]
+    lines = ["let held = 0",
+             "if trial eq 0",
+             "let shortest = %d" % (periods[0] if chop == 0 else periods[2]),
+             "let longest = %d" % (periods[1] if chop == 0 else periods[3]),
+             "else",
+             "let shortest = 1",
+             "let longest = %d" % periods[3],
+             "end",
+             "while held lt longest"]
+    lines += advance(CLOCK_PERIOD)
+    lines += ["let held = held + 1",
+              "if held ge shortest",
+              "let clear = 1"]
+    sign = 1 if chop == 0 else -1
+    for side in "iq":
+        lines += ["if done_%s eq 0" % side]
+        lines += levels(side)
+        lines += ["if trial eq 0",
+                  "let limit_%s = %g" % (side, FIRST_CLEAR_MV * 1e-3),
+                  "else",
+                  "let limit_%s = %g + %g*(jump_%s - 1)" % (side, CLEAR_MV * 1e-3,
+                                                             JUMP_MV * 1e-3, side),
+                  "end",
+                  "if (held ge %d) and (trial gt %d)" % (periods[2], -1 if chop else 0),
+                  "let limit_%s = 0" % side,
+                  "end",
+                  "if abs(gate_%s) lt limit_%s" % (side, side), "let clear = 0", "end",
+                  "if abs(gate_%s) ge %g" % (side, TIE_MV * 1e-3),
+                  "let read = now - %g" % READ,
+                  "meas tran early_%s find v(dout%s) at=$&read" % (side, side),
+                  "if early_%s gt %g" % (side, vdd / 2),
+                  "if %d*gate_%s lt 0" % (sign, side), "let clear = 0", "end",
+                  "else",
+                  "if %d*gate_%s gt 0" % (sign, side), "let clear = 0", "end",
+                  "end",
+                  "end",
+                  "end"]
+    lines += ["if clear eq 1", "break", "end", "end", "end"]
+    return lines
+
+
+def next_code(side, chop, vdd):
+    """Walk one code from the last decision, or go to the predicted flip if the slope
+    of g1 is known, and keep the code inside the open bracket."""
+    sign = 1 if chop == 0 else -1
+    low, high = "low_" + side, "high_" + side
+    code, gain = "code_" + side, "gain_" + side
+    lines = ["if (%s*%s ge %g) and (%s*%s le %g)" % (sign, gain, SLOPE_MV[0] * 1e-3,
+                                                     sign, gain, SLOPE_MV[1] * 1e-3),
+             "let zero_%s = %s - y_%s/%s" % (side, code, side, gain),
+             "let target_%s = floor(zero_%s)" % (side, side),
+             "if target_%s eq %s" % (side, code),
+             "let target_%s = target_%s + 1" % (side, side),
+             "end",
+             "else",
+             "let target_%s = %s - 1" % (side, code),
+             "if decision_%s lt %g" % (side, vdd / 2),
+             "let target_%s = %s + 1" % (side, code),
+             "end",
+             "end",
+             "if target_%s le %s" % (side, low), "let target_%s = %s + 1" % (side, low), "end",
+             "if target_%s ge %s" % (side, high), "let target_%s = %s - 1" % (side, high), "end",
+             "let jump_%s = abs(target_%s - %s)" % (side, side, code),
+             "if jump_%s lt 1" % side, "let jump_%s = 1" % side, "end",
+             "let %s = target_%s" % (code, side)]
+    return lines
+
+
+def search(chop, vdd):
+    """Find each buffer's flip, the highest code at which its dout reads low.
+
+    Both buffers search in the same trials. A trial's code comes from the slope
+    of g1 over the search's last two codes where that is known, and otherwise
+    one code on from the last decision, so the search ends where a binary
+    search on dout would."""
     lines = ["", "* search with chop %s" % ("high" if chop else "low"),
              "alter vchop dc = %g" % (vdd * chop),
-             "let trial = 0", "let length = %g" % (START if chop == 0 else STEP)]
+             "let trial = 0"]
     for side in "iq":
         lines += ["let low_%s = -33" % side, "let high_%s = 32" % side,
-                  "let done_%s = 0" % side]
+                  "let done_%s = 0" % side, "let last_%s = 99" % side,
+                  "let jump_%s = 1" % side]
+        if chop == 0:
+            lines += ["let gain_%s = 0" % side]
+        else:
+            # the slope found with chop low, turned over by the chopper
+            lines += ["let gain_%s = -gain_%s" % (side, side)]
     lines += ["while trial lt %d" % TRIALS]
     for side in "iq":
         lines += set_code(side.upper(), "code_" + side, vdd)
-    lines += ["let now = now + length", "stop when time = $&now", "resume",
-              "let read = now - %g" % READ, "let trials = trials + 1"]
+    lines += hold(chop, vdd)
+    lines += ["let read = now - %g" % READ, "let trials = trials + 1",
+              'echo "chop %d trial $&trial held $&held codes $&code_i $&code_q"' % chop]
     for side in "iq":
         lines += ["meas tran decision_%s find v(dout%s) at=$&read" % (side, side),
-                  "if done_%s eq 0" % side,
+                  "if done_%s eq 0" % side]
+        lines += levels(side)
+        lines += ["if last_%s ne 99" % side,
+                  "if code_%s ne last_%s" % (side, side),
+                  "let gain_%s = (y_%s - ylast_%s)/(code_%s - last_%s)"
+                  % (side, side, side, side, side),
+                  "end",
+                  "end",
+                  "let last_%s = code_%s" % (side, side),
+                  "let ylast_%s = y_%s" % (side, side),
                   "if decision_%s lt %g" % (side, vdd / 2),
                   "let low_%s = code_%s" % (side, side),
-                  "let code_%s = code_%s + 1" % (side, side),
                   "else",
                   "let high_%s = code_%s" % (side, side),
-                  "let code_%s = code_%s - 1" % (side, side),
                   "end",
                   "if (high_%s - low_%s) eq 1" % (side, side), "let done_%s = 1" % side, "end",
                   "if low_%s ge 31" % side, "let done_%s = 1" % side, "end",
                   "if high_%s le -32" % side, "let done_%s = 1" % side, "end",
-                  "end"]
-    lines += ["let length = %g" % STEP, "let trial = trial + 1",
+                  "if done_%s eq 0" % side]
+        lines += next_code(side, chop, vdd)
+        lines += ["end", "end"]
+    lines += ["let trial = trial + 1",
               "if (done_i eq 1) and (done_q eq 1)", "break", "end",
               "end"]
     for side in "iq":
@@ -279,7 +404,7 @@ def sweep(codes, vdd):
 
 def search_deck(corner, currents, duty=None, codes=()):
     vdd = corner.vdd
-    names = ["now", "rest", "level", "from", "to", "trial", "trials", "read", "length"]
+    names = ["now", "rest", "level", "from", "to", "trial", "trials", "read"]
     names += ["bit%d" % bit for bit in range(6)]
     control = [".control", "save v(douti) v(doutq) v(oip) v(oin) v(oqp) v(oqn) "
                "i(vccbi) i(vccbq) i(vccdi) i(vccdq) " + " ".join(stress_vectors())]
@@ -562,6 +687,7 @@ def measure(raw, found, corner):
     figures["swing_mvpp"] = min(swings)
     figures["edge_ps"] = max(edges)
     figures["trials"] = found["trials"]
+    figures["search_ns"] = 1e9 * found["final_start"]
 
     stop = time[-1]
     figures["buffer_power_mw"] = 1e3 * sum(

@@ -19,6 +19,8 @@ RCHOP  chopsrc chop 1k
 
 * Each case is one 21 ns run from the operating point, where the averager
 * starts at full scale. dout is read after the clk edge at 19.95 ns.
+* Settling is judged on the averager's mean over one input period, in 0.25 ns
+* steps, because its 6.4 GHz ripple reaches 1.4 mVpp at fast.
 VCLK   clksrc 0  pulse(0 {vdd} 9.95n 100p 100p 4.9n 10n)
 RCLK   clksrc clk 200
 
@@ -81,9 +83,16 @@ meas tran level find v(dout) at=20.5n
 meas tran avg find average at=20.5n
 let dec50_chop0 = level gt mean(v(vdd))/2
 let avg50_chop0 = avg
-let error = abs(average - avg)
-meas tran settle when error=1m cross=last
-let settle_chop0_ns = 1e9*settle
+meas tran final avg average from=20.34375n to=20.5n
+let window_start = 5e-9
+while window_start lt 20.3e-9
+  let window_end = window_start + 156.25e-12
+  meas tran window avg average from=$&window_start to=$&window_end
+  if abs(window - final) gt 1e-3
+    let settle_chop0_ns = 1e9*window_end
+  end
+  let window_start = window_start + 0.25e-9
+end
 let supply = 1e3*(-i(vcc)*{vcc} - i(vdd)*{vdd})
 meas tran power_mw avg supply from=5n to=21n
 alter vs49 dc = 0
@@ -116,9 +125,16 @@ meas tran level find v(dout) at=20.5n
 meas tran avg find average at=20.5n
 let dec50_chop1 = level gt mean(v(vdd))/2
 let avg50_chop1 = avg
-let error = abs(average - avg)
-meas tran settle when error=1m cross=last
-let settle_chop1_ns = 1e9*settle
+meas tran final avg average from=20.34375n to=20.5n
+let window_start = 5e-9
+while window_start lt 20.3e-9
+  let window_end = window_start + 156.25e-12
+  meas tran window avg average from=$&window_start to=$&window_end
+  if abs(window - final) gt 1e-3
+    let settle_chop1_ns = 1e9*window_end
+  end
+  let window_start = window_start + 0.25e-9
+end
 let supply = 1e3*(-i(vcc)*{vcc} - i(vdd)*{vdd})
 meas tran power_mw avg supply from=5n to=21n
 alter vs49 dc = 0

@@ -120,6 +120,35 @@ def test_figures_of_a_clean_log():
     assert found == {"code_i": 22.0, "code_q": -16.0}
 
 
+def test_trial_lines_are_not_figures():
+    log = LOG.replace("code_i = 22\n", "chop 1 trial 2 held 2 codes 16 -15\ncode_i = 22\n")
+    buffer.check_log(log, "search")
+    assert buffer.read_figures(log, ["code_i"]) == {"code_i": 22.0}
+    with pytest.raises(buffer.BenchError):
+        buffer.read_figures(log, ["chop"])
+
+
+# ----------------------------------------------------------------------------
+# Trial timing
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("periods", [1, 2, 3, 4])
+def test_every_trial_ends_just_after_a_clock_edge(periods):
+    end = 2 * buffer.PROBE + buffer.START + periods * buffer.CLOCK_PERIOD
+    edges = (end - buffer.CLOCK_LEAD - buffer.CLOCK_DELAY) / buffer.CLOCK_PERIOD
+    assert edges == pytest.approx(round(edges), abs=1e-6)
+    assert 0 < buffer.READ < buffer.CLOCK_LEAD
+    assert buffer.LEVEL < buffer.CLOCK_PERIOD - buffer.CLOCK_LEAD
+
+
+def test_trial_lengths_are_whole_clock_periods():
+    for length in (buffer.FIRST_SHORTEST, buffer.START, buffer.STEP, buffer.LONGEST):
+        ratio = length / buffer.CLOCK_PERIOD
+        assert ratio == pytest.approx(round(ratio)) and ratio >= 1
+    assert buffer.FIRST_SHORTEST <= buffer.START
+    assert buffer.CLOCK_PERIOD < buffer.STEP < buffer.LONGEST
+
+
 @pytest.mark.parametrize("line", [
     "bogus: no such command available in ngspice",
     "Error: measure  decision_i  find(AT) : out of interval",

@@ -28,7 +28,79 @@ notes). The first trial lasts 20 ns and every later one 10 ns. A run with
 twice those lengths, on the same nominal devices at the typical corner, gave
 the same codes.
 
-A sample now takes 67 CPU seconds for both buffers at the typical corner with
+A sample then took 67 CPU seconds for both buffers at the typical corner with
 four decisions, and up to about 110 s at the slow and fast corners with seven
-(buffer bench, schematic, quiet machine). That is still above the 45 s aimed at.
-The trial length, set by the creep, is what is left to cut.
+(buffer bench, schematic, quiet machine). On this machine, with about five
+other simulations running, the same bench took 129 s and 133 s for typical
+samples 1 and 2, eight trials and 97 ns of transient each (run
+build/outputs/buffer_typ_base).
+
+## Where the time goes now
+
+The transient runs at its 3 ps step limit almost throughout: 48311 points in
+117 ns, median step 3 ps (typical sample 1 rerun, build/outputs/exp_buf_klu).
+That limit is the 50 steps of a 6.4 GHz cycle that a timing measurement needs,
+so it stays, and CPU time follows the simulated time at 1.2 to 2 s a
+nanosecond, by corner and by the load on the machine. KLU in place of the
+default solver took 139 s for 117 ns against 120 s for 97 ns and was dropped.
+The trimmed duty read 1 ns to 3 ns after the last code change agreed within
+0.003% with the duty read 19 ns to 21 ns after it in the same run, so the short
+final hold stays.
+
+In the walking search every trial was 10 ns, although most decisions are
+clear much sooner. After a one-code change the detector's second gain stage
+(g2, about 67 mV a code at the typical corner) is within 5 to 9 mV of its
+settled value after 5 ns and within about 1 mV after 10 ns. Only the trials
+next to a flip need the full length.
+
+## Changes
+
+- A trial holds its code for whole periods of the 200 MHz decision clock. It
+  may end after 5 ns when |g2| at the clock edge exceeds 25 mV, plus 10 mV for
+  every code of the change beyond the first, and dout already agrees with the
+  sign of g2. After 10 ns it ends as soon as dout agrees, or when |g2| is
+  within 5 mV of zero, and after 20 ns in any case. The first trial after the
+  operating point ends after 10 or 15 ns only when |g2| exceeds 80 mV, and
+  otherwise runs 20 ns.
+- Each trial also reads g1, which is linear over the whole trim range. The
+  slope over the search's last two codes gives the code where g1 crosses
+  zero, and the next trial goes there, kept inside the codes still open. The
+  second search starts from the first search's slope, turned over. The flip is
+  still the highest code at which dout reads low, found from decisions alone.
+
+The agreement of dout with g2 was added after the ten-sample runs at the slow
+and fast corners. The detector's level shift turns dout over 6 to 9 ns after
+g2 crosses zero (level shift latency note), so those runs, which ended trials
+on |g2| alone, read some decisions from the previous code. Their CPU times
+stand, but their duty figures do not.
+
+Holding the averager nodes at the limiter's common level for the operating
+point was tried and dropped. The two probe codes at the start drive the
+averager to full scale anyway, and the first trial was not shortened
+(build/outputs/buffer_typ_try2, typical sample 1).
+
+## Results
+
+The table gives the CPU time of a sample (buffer bench, schematic, this
+machine with about five other simulations running). The ten-sample runs used
+the search without the dout check, and the three-sample runs the search as it
+now stands.
+
+| Corner | Samples | Transient to the trimmed codes | CPU time a sample | Run |
+|---|---|---|---|---|
+| typical, walking search | 2 | 94 ns | 129 s and 133 s | build/outputs/buffer_typ_base |
+| slow | 10 | 49 to 79 ns | 78 to 139 s, mean 109 s | build/outputs/buffer_slow |
+| fast | 10 | 59 to 79 ns | 127 to 171 s, mean 143 s | build/outputs/buffer_fast |
+| slow | 3 | 89 to 99 ns | 144 to 161 s, mean 152 s | build/outputs/buffer_slow3 |
+| typical | 3 | 79 to 84 ns | 120 to 160 s, mean 137 s | build/outputs/buffer_typ3 |
+
+A sample is still over the 1.5 minutes of the budget at every corner, and
+the search that waits for dout is no faster than the walking search it
+replaced, which was as quick as it was only because it read some decisions
+early (level shift latency note). The cold fast corner costs about 2 s a simulated nanosecond and
+the others about 1.6 s on this machine. Every search needs the first trial,
+the trial after the chopper turns and two trials next to each flip, and at
+the slow corner those can last up to 20 ns while dout turns over. The
+trial structure cannot reach 90 s with this detector. A level shift that
+turns dout over within about 2 ns would let the trials next to a flip end
+after 5 to 10 ns. That change to duty_det was not made.

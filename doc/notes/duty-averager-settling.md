@@ -13,3 +13,8 @@ The second section now has twice the resistance of the first (12 kohm into
 65 fF plus the comparator input, against 6 kohm into 0.2 pF), and both poles
 sit near 1.2 ns. A full-scale step now settles to 1 mV in 17 ns, inside the
 20 ns that a trial gives it.
+
+The 17 ns figure was read from the averager's output directly, and that output carries about
+1.4 mVpp of 6.4 GHz ripple, which reached the 1 mV band late at fast. Settling is now judged on
+the mean over one input period, in 0.25 ns steps. A full-scale step settles to 1 mV in 10.9 ns
+at typ, 12.7 ns at slow and 9.7 ns at fast (dutydet bench, schematic).
