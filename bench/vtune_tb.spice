@@ -1,3 +1,4 @@
+* vtune_tb
 * ----------------------------------------------------------------------------
 * vtune_tb.spice  forced vctrl against the pump, comparator thresholds
 * ----------------------------------------------------------------------------
@@ -95,11 +96,27 @@ XVT4so  v4so on 0 0 vdd h4so l4so ir4so vdd 0 vtune
 XCP4so  on off off on v4so on on on on ic4so vcc vdd 0 cp
 XLPF4so v4so 0 lpf
 
-* ---- released copy, vctrl from a source -------------------------------------
+* ---- released copies ------------------------------------------------------
+* One copy sits at 0.6 V. Two more are held at the trip point of one of their
+* comparators by a servo on vctrl, so the thresholds come from the operating
+* point. A DC sweep re-solved every forced copy at each step and fell back to
+* gmin stepping at fast, which cost 4 CPU minutes.
 VW     window 0      0.6
 XBW    on vdd vdd vdd vdd vdd vdd vdd vdd icw irw vcc vdd 0 bias
 XVW    window off off off off whigh wlow irw vdd 0 vtune
 VICW   icw    0      0.6
+
+XBH    on vdd vdd vdd vdd vdd vdd vdd vdd ich irh vcc vdd 0 bias
+XVH    triph off off off off hhigh hlow irh vdd 0 vtune
+VICH   ich    0      0.6
+BSH    servoh 0      v = 0.9 - (v(hhigh) - 0.6)
+VMH    servoh triph  0
+
+XBL    on vdd vdd vdd vdd vdd vdd vdd vdd icl irl vcc vdd 0 bias
+XVL    tripl off off off off lhigh llow irl vdd 0 vtune
+VICL   icl    0      0.6
+BSL    servol 0      v = 0.3 + (v(llow) - 0.6)
+VML    servol tripl  0
 
 .control
 op
@@ -200,9 +217,13 @@ let ladder_top_v = v(irw)
 print ladder_top_v
 let leak_na = 1e9 * abs(i(VW))
 print leak_na
-dc VW 0.2 1.0 0.5m
-meas dc high_threshold when v(whigh)=0.6 rise=1
-meas dc low_threshold when v(wlow)=0.6 fall=1
+
+* trip points, and the released leakage at 0.3, 0.6 and 0.9 V
+let high_threshold = v(triph)
+let low_threshold = v(tripl)
+let high_output = v(hhigh)
+let low_output = v(llow)
+print high_threshold low_threshold high_output low_output
 let high_error = abs(high_threshold - 0.9)
 let low_error = abs(low_threshold - 0.3)
 let threshold_error_mv = 1000 * high_error
@@ -210,7 +231,15 @@ if low_error > high_error
   let threshold_error_mv = 1000 * low_error
 end
 print threshold_error_mv
-let leak_window_na = 1e9 * vecmax(abs(i(VW)))
+let leak_window_na = leak_na
+let next = 1e9 * abs(i(VMH))
+if next > leak_window_na
+  let leak_window_na = next
+end
+let next = 1e9 * abs(i(VML))
+if next > leak_window_na
+  let leak_window_na = next
+end
 print leak_window_na
 .endc
 .end
