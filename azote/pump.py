@@ -162,7 +162,7 @@ VM     out    vctrl  0
 {sources}
 {instances}
 {nodeset}
-.tran 0.1n {stop}n 0 0.2n
+.tran 0.1n {stop}n 0 0.5n
 .control
 run
 {measures}

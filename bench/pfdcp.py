@@ -15,14 +15,18 @@ from azote.spice import Corner, SimulationError, run  # noqa: E402
 
 LOOP_CODE = 6
 START_V = 0.6
-SWEEP_PS = [-200, -100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100, 200]
+
+# 10 ps apart out to 50 ps, so that a sample balanced up to 45 ps from zero
+# still has two skews within 10 ps of its balance
+SWEEP_PS = [-200, -100, -50, -40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40, 50, 100, 200]
 RAMP_V = (0.45, 0.75)
 SLEW = 10e6
 
 # Every static error point is a deck of its own, started from an operating
 # point at its level, because the replica loop takes more than 20 ns to settle
-# after a step of vctrl or of the code. Four cycles settle it from rest.
-SETTLE = 4
+# after a step of vctrl or of the code. From the operating point the mean of
+# the second and third cycles is within 0.02 fC of the charge after 24 cycles.
+SETTLE = 1
 MEASURE = 2
 REPEAT = 2
 POINTS = [(LOOP_CODE, 0.3), (LOOP_CODE, 0.45), (LOOP_CODE, 0.75), (LOOP_CODE, 0.9),
@@ -69,12 +73,20 @@ def schedule():
     cycles += ramp(START_V, RAMP_V[0])
     cycles += ramp(RAMP_V[0], RAMP_V[1], "ru")
     cycles += ramp(RAMP_V[1], RAMP_V[0], "rd")
+
+    # nothing after the last measured cycle
+    while not cycles[-1].tag:
+        cycles.pop()
     return cycles
 
 
 # ============================================================================
 # Deck
 # ============================================================================
+# chgtol is cut from 10 fC to 0.1 fC, because the default lets the step control
+# cross the pump edges with errors of up to 0.3 fC a cycle (2 ps of static
+# error). With it, a 50 ps step holds every figure of a 5 ps step to within a
+# tenth of its margin.
 BODY = """\
 VDD    vdd    0      {{vdd}}
 VCC    vcc    0      {{vcc}}
@@ -89,7 +101,8 @@ VM     out    vctrl  0
 {instances}
 .ic v(vctrl)={v0} v(xlpf.nz)={v0}
 {nodeset}
-.tran 1p {stop} 0 20p
+.option chgtol=1e-16
+.tran 1p {stop} 0 50p
 .control
 run
 {measures}

@@ -94,6 +94,20 @@ def test_slope_ratio_of_a_straight_line_is_whole():
     assert slope_ratio(SKEWS, line(SKEWS, 0.15, 0), 0) == pytest.approx(100)
 
 
+def test_slope_ratio_finds_points_near_a_distant_balance():
+    # Slow sample 8 balanced near +30 ps, where the first sweep had only the 20 ps point
+    # within 10 ps.
+    bench = load_bench()
+    skews = bench.SWEEP_PS
+    for offset in (-45, -30, -12, 0, 12, 30, 45):
+        charge = line(skews, 0.12, offset)
+        zero = balance(skews, charge)
+        assert zero == pytest.approx(offset, abs=1e-9)
+        assert slope_ratio(skews, charge, zero) == pytest.approx(100)
+    with pytest.raises(SimulationError):
+        slope_ratio(SKEWS, line(SKEWS, 0.12, 30), 30)
+
+
 def test_least_step_in_both_orders():
     assert least_step([1.0, 3.0, 2.5, 4.0, 7.0]) == pytest.approx(-0.5)
     assert least_step([1.0, 1.2, 4.0, 5.5, 7.0]) == pytest.approx(0.2)
@@ -177,6 +191,18 @@ def test_currents_read_every_code():
     assert found[15] == pytest.approx((193.75, 192.2))
 
 
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("up06 = ", "up06 = 1.3e-4 ", 1),
+    lambda text: text + "let: no such command\n",
+    lambda text: "\n".join("dn15 = nan" if row.startswith("dn15") else row
+                            for row in text.splitlines()),
+    lambda text: text.replace("up03 = ", "up3 = ", 1),
+])
+def test_currents_refuse_a_damaged_log(damage):
+    with pytest.raises(SimulationError):
+        read_currents(damage(currents_log()))
+
+
 def test_currents_refuse_a_missing_code_or_a_wrong_sign():
     with pytest.raises(SimulationError):
         read_currents(currents_log(skip=7))
@@ -190,6 +216,13 @@ def test_load_read_in_ff_and_refused_when_missing():
         read_load("up00 = 1e-4\n")
     with pytest.raises(SimulationError):
         read_load("load_ff = -3\n")
+
+
+@pytest.mark.parametrize("text", ["load_ff = 76.4 fF\n", "load_ff = 76.4\nac: no such command\n",
+                                  "load_ff = nan\n", "load_ff = inf\n"])
+def test_load_refuses_a_damaged_log(text):
+    with pytest.raises(SimulationError):
+        read_load(text)
 
 
 # ---- decks -----------------------------------------------------------------
@@ -221,6 +254,30 @@ def test_ramps_move_at_the_slew_rate_both_ways():
         ramp = [c for c in bench.schedule() if c.tag and c.tag.startswith(tag)]
         for cycle in ramp:
             assert (cycle.end - cycle.level) / bench.PERIOD == pytest.approx(sign * bench.SLEW)
+
+
+def test_schedule_ends_on_a_measured_cycle():
+    bench = load_bench()
+    cycles = bench.schedule()
+    assert cycles[-1].tag and cycles[-1].tag.startswith("rd")
+    assert len(bench.tags(cycles, "ru")) == len(bench.tags(cycles, "rd"))
+
+
+def test_sweep_is_ascending_and_dense_around_zero():
+    bench = load_bench()
+    skews = bench.SWEEP_PS
+    assert skews == sorted(skews) and len(set(skews)) == len(skews)
+    assert skews[0] == -200 and skews[-1] == 200
+    for zero in range(-45, 46):
+        assert len([s for s in skews if abs(s - zero) <= 10]) >= 2
+
+
+def test_transient_decks_tighten_the_charge_tolerance():
+    bench = load_bench()
+    for text in (bench.deck(FakeCorner(), bench.schedule(), bench.LOOP_CODE),
+                 bench.deck(FakeCorner(), bench.point(0.3), 0)):
+        assert ".option chgtol=1e-16" in text
+        assert ".tran 1p" in text and text.split(".tran")[1].split()[3] == "50p"
 
 
 def test_currents_deck_holds_each_side_at_each_code():
