@@ -36,16 +36,14 @@ LOCK_POINTS   = 9
 # Tank runs
 # ----------------------------------------------------------------------------
 TANK_STEP     = 1.5e-12
-FIRST_SETTLE  = 1.4e-9
-LEVEL_SETTLE  = 0.3e-9
+TANK_SETTLE   = 1.4e-9
 COUNT         = 0.5e-9
-LEVEL_EDGE    = 20e-12
 MIN_SWING     = 0.3
 
 # ----------------------------------------------------------------------------
 # ISF run
 # ----------------------------------------------------------------------------
-KICKS         = 16
+KICKS         = 24
 KICK_CHARGE   = 2e-15
 KICK_WIDTH    = 4e-12
 KICK_SPACING  = 4
@@ -105,10 +103,8 @@ class Cells:
                      subckt_ports(self.text, cell))
 
     def bias(self, name="XBIAS", **used):
-        # Unused outputs return to vdd, near the level of a CML tail. Tied to
-        # vss they left the bias block without an operating point at slow.
-        nets = dict(en="bias_en", ivco="vdd", iiq="vdd", idiv4="vdd", idiv8="vdd", idummy="vdd",
-                    icmos="vdd", ibufi="vdd", ibufq="vdd", icp="vdd", ivtune="vdd", vcc="vcc",
+        nets = dict(en="bias_en", ivco="0", iiq="0", idiv4="0", idiv8="0", idummy="0",
+                    icmos="0", ibufi="0", ibufq="0", icp="0", ivtune="0", vcc="vcc",
                     vdd="vdd", vss="0")
         nets.update(used)
         return self.place(name, "bias", **nets)
@@ -129,9 +125,8 @@ def supplies(corner):
 
 
 def deck(title, corner, lines, control):
-    # The default dynamic gmin stepping meets a NaN in the self-heating node of
-    # a bias block bipolar at the slow corner, so the steps are set by count.
-    lines = [".option gminsteps=30"] + list(lines)
+    # No gminsteps option: any count switches ngspice to spice3 gmin stepping,
+    # which puts a NaN in the self-heating node of the bias block's xq1a.
     return "* %s\n%s%s\n.control\n%s\n.endc\n.end\n" % (
         title, corner.preamble(), "\n".join(lines), "\n".join(control))
 
@@ -152,12 +147,11 @@ def tank(cells, copy="", en="vco_en", vctrl="vctrl", kick=None):
                     ip=node("ip"), **{"in": node("in")}, qp=node("qp"), qn=node("qn"),
                     ibias=node("ibiq"), vcc="vcc", vss="0"),
     ]
-    # The next stages of div2_iq are the 20 fF estimate of the range bench and
-    # its tables, so that a committed table and these runs see one tank.
+    # The vco and bank already carry the tank's wire load, and the loop's top
+    # level adds none, so neither does this deck. The next stages of div2_iq
+    # are the 20 fF estimate of the range bench.
     for net in ("ip", "in", "qp", "qn"):
         lines.append("CL%s%s  %s  0  20f" % (net, suffix, node(net)))
-    for net in ("tankp", "tankn"):
-        lines.append("XW%s%s  %s  0  cparasitic c=10f" % (net, suffix, node(net)))
     if kick:
         lines.append(kick % {"p": node("tankp"), "n": node("tankn")})
     return lines
@@ -166,50 +160,45 @@ def tank(cells, copy="", en="vco_en", vctrl="vctrl", kick=None):
 # ============================================================================
 # Oscillator tuning curves
 # ============================================================================
-def level_schedule():
-    """Start, count window and stop times of each control level in one run."""
-    windows = []
-    start = 0.0
-    for index in range(len(LEVELS)):
-        settle = FIRST_SETTLE if index == 0 else LEVEL_SETTLE
-        windows.append((start, start + settle, start + settle + COUNT))
-        start += settle + COUNT
-    return windows
-
-
 def tank_deck(cells, band):
+    """One transient a control level, each from its own operating point.
+
+    Stepping vctrl inside one run read up to 35 MHz away from a run held at
+    the level (band 18, typ), so every level starts afresh.
+    """
     corner = cells.corner
-    points = ["0 %g" % LEVELS[0]]
-    for (start, _, _), level, previous in zip(level_schedule()[1:], LEVELS[1:], LEVELS):
-        points += ["%.4gn %g" % (start * 1e9, previous),
-                   "%.4gn %g" % ((start + LEVEL_EDGE) * 1e9, level)]
-    stop = level_schedule()[-1][2]
     lines = supplies(corner) + band_bits(band, corner.vdd) + [
         "VENO   vco_en 0  %g" % corner.vdd,
-        "VCTRL  vctrl  0  pwl(%s)" % " ".join(points),
+        "VCTRL  vctrl  0  %g" % LEVELS[0],
         ".option klu",
         "* 0.1 pC kick, so the tank starts near its final swing",
     ] + tank(cells, kick="IKICK  %(p)s %(n)s pulse(0 2m 10p 10p 10p 50p 1)")
-    control = ["tran %g %g" % (TANK_STEP, stop),
-               "write tank_%02d.raw v(tankp) v(tankn)" % band]
+    control = []
+    for level in LEVELS:
+        control += ["alter VCTRL dc = %g" % level,
+                    "tran %g %g" % (TANK_STEP, TANK_SETTLE + COUNT),
+                    "write %s v(tankp) v(tankn)" % tank_file(band, level),
+                    "destroy all"]
     return deck("pll model tank band %d" % band, corner, lines, control)
 
 
-def level_frequencies(time, diff):
-    """Tank frequency and swing at each control level of one run."""
-    found = []
-    for _, begin, end in level_schedule():
-        edges = clock.crossings(time, diff, 0.0)
-        edges = edges[(edges >= begin) & (edges <= end)]
-        if edges.size < 3:
-            raise spice.SimulationError("tank gave %d edges in %.2f to %.2f ns"
-                                        % (edges.size, begin * 1e9, end * 1e9))
-        inside = (time >= begin) & (time <= end)
-        swing = np.ptp(diff[inside])
-        if swing < MIN_SWING:
-            raise spice.SimulationError("tank swing %.3f V, so it did not oscillate" % swing)
-        found.append(((edges.size - 1) / (edges[-1] - edges[0]), swing))
-    return found
+def tank_file(band, level):
+    return "tank_%02d_%03d.raw" % (band, round(level * 1000))
+
+
+def tank_frequency(time, diff):
+    """Tank frequency and differential swing over the count window of one run."""
+    begin, end = TANK_SETTLE, TANK_SETTLE + COUNT
+    edges = clock.crossings(time, diff, 0.0)
+    edges = edges[(edges >= begin) & (edges <= end)]
+    if edges.size < 3:
+        raise spice.SimulationError("tank gave %d edges in %.2f to %.2f ns"
+                                    % (edges.size, begin * 1e9, end * 1e9))
+    inside = (time >= begin) & (time <= end)
+    swing = np.ptp(diff[inside])
+    if swing < MIN_SWING:
+        raise spice.SimulationError("tank swing %.3f V, so it did not oscillate" % swing)
+    return (edges.size - 1) / (edges[-1] - edges[0]), swing
 
 
 class Curve:
@@ -661,8 +650,6 @@ def tank_noise_deck(cells, band, vctrl, differential, f0):
         cells.place("XBANK", "bank", tankp="tankp", tankn="tankn", band0="band0", band1="band1",
                     band2="band2", band3="band3", band4="band4", vdd="vdd", vss="0"),
         "XCOIL  tankp tankn vcc  coil",
-        "XWP    tankp  0  cparasitic c=10f",
-        "XWN    tankn  0  cparasitic c=10f",
         "VTANK  tankp tankn dc 0 ac 0",
         "HSENSE sense 0 VTANK 1",
     ]
@@ -865,8 +852,10 @@ class Bench:
     # ---- oscillator --------------------------------------------------------
     def curve(self, band):
         self.run(tank_deck(self.cells, band), "tank_%02d" % band, "tank")
-        raw = rawfile.read(self.corner.dir / "tank" / ("tank_%02d.raw" % band))
-        measured = level_frequencies(raw.time, raw["v(tankp)"] - raw["v(tankn)"])
+        measured = []
+        for level in LEVELS:
+            raw = rawfile.read(self.corner.dir / "tank" / tank_file(band, level))
+            measured.append(tank_frequency(raw.time, raw["v(tankp)"] - raw["v(tankn)"]))
         return Curve(band, LEVELS, [f for f, _ in measured]), min(s for _, s in measured)
 
     def curves(self, start):
@@ -1206,8 +1195,21 @@ def run_model(corner, log=print):
                    spur_dbc=spur["spur"], lock_time_us=max(lock_times) * 1e6)
     if gap is not None:
         figures["table_gap_steps"] = gap[0]
-    return dict(figures=figures, records=records, curves=curves, oscillator=oscillator,
-                node=node, noisy=noisy, bench=bench)
+    loop = ("phase-domain model over %d lock points, from the tank runs, vctrl node .ac and pump "
+            "dc runs (nominal and seeds %s) of corner %s, schematic"
+            % (len(records), ", ".join(str(seed) for seed in PUMP_SEEDS), corner.name))
+    sources = dict(
+        bw_min_mhz=loop, bw_max_mhz=loop, peaking_db=loop,
+        jitter_ps="%s, with the ISF run, tank .noise and vctrl .noise, an estimate in which the "
+                  "dividers and detector are a %.2f ps allocation, not simulated"
+                  % (loop, DIVIDER_BUDGET * 1e12),
+        spur_dbc="%s, with the detector run's overlap and net charge" % loop,
+        lock_time_us="%s, with the logic's windows from %s"
+                     % (loop, model.PACKAGE.relative_to(spice.ROOT)),
+        table_gap_steps="tank runs of corner %s, schematic, against %s"
+                        % (corner.name, table_path.relative_to(spice.ROOT)))
+    return dict(figures=figures, sources=sources, records=records, curves=curves,
+                oscillator=oscillator, node=node, noisy=noisy, bench=bench)
 
 
 # ============================================================================
@@ -1236,9 +1238,12 @@ def model_main():
     corner = spice.Corner()
     result = run_model(corner)
     write_phase_noise(corner, result)
-    print("model figures below: phase-domain model at corner %s from this corner's schematic "
-          "block runs named above" % corner.name)
+    spent = os.times()
+    print("bench cpu time %.0f s, ngspice %.0f s of it"
+          % (spent.user + spent.system + spent.children_user + spent.children_system,
+             spent.children_user + spent.children_system))
     for name, value in result["figures"].items():
+        print("%s from the %s" % (name, result["sources"][name]))
         print("%s = %.4g" % (name, value))
 
 
@@ -1287,6 +1292,39 @@ def step_error(model_skew, transistor_skew):
     return 100 * float(np.max(np.abs(model_skew - transistor_skew)) / abs(transistor_skew[0]))
 
 
+def reference_edges(ref_times, skews, period):
+    """The run's reference edges and skews, refused unless one a period in order."""
+    ref_times = np.asarray(ref_times, dtype=float)
+    skews = np.asarray(skews, dtype=float)
+    if ref_times.shape != skews.shape or ref_times.size < 2:
+        raise ValueError("%d reference edges against %d skews" % (ref_times.size, skews.size))
+    if not (np.all(np.isfinite(ref_times)) and np.all(np.isfinite(skews)) and period > 0):
+        raise ValueError("the lock record holds a NaN")
+    spacing = np.diff(ref_times) / period
+    if np.max(np.abs(spacing - 1)) > 0.01:
+        raise ValueError("reference edges are not one period apart (%.3f to %.3f periods)"
+                         % (np.min(spacing), np.max(spacing)))
+    if np.max(np.abs(skews)) >= period / 2:
+        raise ValueError("a skew of %.1f ps pairs fb with the wrong reference edge"
+                         % (np.max(np.abs(skews)) * 1e12))
+    return ref_times, skews
+
+
+def compare_lock(result, loop_filter, up, down):
+    """Cycle model over the run's own reference edges, from the run's start state.
+
+    Returns the model's skew at each edge and the step error against the run.
+    """
+    ref_times, skews = reference_edges(result["ref_times_s"], result["skew_s"],
+                                       result["ref_period_s"])
+    vctrl, vc1 = start_state(result["vctrl_start_v"], result["c1_start_v"], ref_times[0],
+                             skews[0], down, loop_filter)
+    predicted = model_skews(vctrl, vc1, skews[0], len(skews), up, result["kvco_hz_per_v"],
+                            result["ref_period_s"], result["lock_point_v"], loop_filter,
+                            icp_down=down)
+    return predicted, step_error(predicted, skews)
+
+
 def loop_main():
     import loop
 
@@ -1297,7 +1335,7 @@ def loop_main():
         print("%s (transistor loop): %s" % (name, runs.get(name, result["run"])))
         print("%s = %.6g" % (name, value))
 
-    # Filter and pump at the lock point
+    # filter and pump at the lock point
     bench = Bench(corner)
     lock_v = result["lock_point_v"]
     code = result["pump_code"]
@@ -1307,23 +1345,19 @@ def loop_main():
         loop_filter["c2"] = result["vctrl_cap_f"]
     bench.run(pump_deck(bench.cells, levels=()), "pump_start", "pump")
     nodes = node_voltages(corner.dir / "pump" / "pump_nodes.txt")
-    bench.run(pump_deck(bench.cells, nodeset=nodes, levels=SEED_LEVELS), "pump_nominal", "pump")
-    up, down = pump_at(pump_table(read_pump(corner.dir / "pump", SEED_LEVELS)), code, lock_v)
+    bench.run(pump_deck(bench.cells, nodeset=nodes), "pump_nominal", "pump")
+    up, down = pump_at(pump_table(read_pump(corner.dir / "pump", PUMP_LEVELS)), code, lock_v)
 
-    # Cycle model over the same reference edges
-    ref_times = np.asarray(result["ref_times_s"], dtype=float)
+    # cycle model over the same reference edges
+    predicted, error = compare_lock(result, loop_filter, up, down)
     skews = np.asarray(result["skew_s"], dtype=float)
-    period = result["ref_period_s"]
-    vctrl, vc1 = start_state(result["vctrl_start_v"], result["c1_start_v"], ref_times[0],
-                             skews[0], down, loop_filter)
-    predicted = model_skews(vctrl, vc1, skews[0], len(skews), up, result["kvco_hz_per_v"],
-                            period, lock_v, loop_filter, icp_down=down)
     print("model comparison: cycle model from the run's start state (vctrl %.4f V, C1 %.4f V, "
           "skew %.1f ps) over its %d reference edges, band %d, code %d, up %.2f uA and down "
-          "%.2f uA (pump dc run), Kvco %.1f MHz/V (loop oscillator runs), R1 %.2f kOhm, "
+          "%.2f uA (pump dc run at %s V), Kvco %.1f MHz/V (loop oscillator runs), R1 %.2f kOhm, "
           "C1 %.2f pF, C2 %.3f pF (vctrl node .ac run)"
           % (result["vctrl_start_v"], result["c1_start_v"], skews[0] * 1e12, len(skews),
-             result["band"], code, up * 1e6, down * 1e6, result["kvco_hz_per_v"] / 1e6,
+             result["band"], code, up * 1e6, down * 1e6,
+             ", ".join("%g" % v for v in PUMP_LEVELS), result["kvco_hz_per_v"] / 1e6,
              loop_filter["r1"] / 1e3, loop_filter["c1"] * 1e12, loop_filter["c2"] * 1e12))
     worst_edge = int(np.argmax(np.abs(predicted - skews)))
     print("  largest gap at edge %d: model %.2f ps, transistors %.2f ps; ngspice cpu time %s"
@@ -1331,7 +1365,7 @@ def loop_main():
              ", ".join("%s %.0f s" % item for item in list(result["cpu_s"].items())
                        + list(bench.cpu.items()))))
     print("step error below: cycle model against %s" % result["run"])
-    print("step_error_pct = %.4g" % step_error(predicted, skews))
+    print("step_error_pct = %.4g" % error)
 
 
 def main():

@@ -6,6 +6,7 @@ import argparse
 import json
 import math
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -60,11 +61,11 @@ def main():
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_title("Model estimate from .noise and ISF runs, %.3f ps rms over 10 kHz to 100 MHz"
                    % data["jitter_ps"], fontsize=10)
-    figure.text(0.01, 0.01, "%s (%s); dividers and detector not simulated"
-                % (data["run"], data["source"]), fontsize=7)
+    footer = "%s (%s), dividers and detector not simulated" % (data["run"], data["source"])
+    figure.text(0.01, 0.01, textwrap.fill(footer, 150), fontsize=7)
     axes.grid(True, which="both", color="0.85")
     axes.legend(fontsize=8, loc="lower left")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(args.out, dpi=120)
     print("wrote %s" % args.out)
 

@@ -26,8 +26,10 @@ built yet is named as such, with the part that will carry it.
        at the capacitor corners, because Kvco follows the lock frequency rather than the band.
      - Filter 22 kOhm, 24 pF and 0.8 pF, sized again from the measured Kvco. The pump code comes
        from Kvco counted at 0.45 V and 0.75 V in the chosen band.
-     - Not covered yet. The phase-domain model will carry a pytest on its loop function and the
-       model bench will print bw_min_mhz, bw_max_mhz and peaking_db over every band.
+     - The model bench prints bw_min_mhz, bw_max_mhz and peaking_db over every band at every
+       corner, with each band's pump code from the logic's gain calibration on the measured
+       curves (rows bandwidth_low, bandwidth_high and peaking). A pytest case holds the model's
+       loop function to a known filter and loop.
    * - R2
      - blocker
      - A binary search at 0.6 V leaves the target up to a whole band step away, so with a varactor
@@ -35,68 +37,68 @@ built yet is named as such, with the part that will carry it.
      - A last count on the neighbouring band keeps the nearer one. The varactor spans at least
        2.5 band steps at every corner.
      - The row varactor_span holds the range bench's smallest span to 2.5 band steps at every
-       corner (2.55 at slow). The logic bench sweep of the reference across two bands is not built
-       yet.
+       corner. The logic bench sweeps the reference across two bands in steps of 1/32 band step
+       and checks that every case locks inside the window.
    * - R3
      - major
      - Coverage of 11.9 to 13.8 GHz at typical left the fast corner short at the bottom of the
        range, because cap_cmim moves 10% and the HBT capacitances 11 to 17%.
      - 5-bit bank covering 11.55 to 14.05 GHz at typical.
-     - The range bench prints fmin_ghz and fmax_ghz at every corner (12.09 GHz at fast and
-       13.50 GHz at slow are the tightest ends), and the cap_cmim share of the tank in its log.
+     - Rows range_low and range_high (range, every corner). The range bench logs the cap_cmim
+       share of the tank.
    * - R4
      - major
      - A watch window narrower than the control window tripped loss of lock for a correct lock near
        the range ends or after drift.
      - Window comparators at 0.3 V and 0.9 V.
-     - The range bench logs the vctrl needed for 12.4992 GHz and 13.1008 GHz. The logic-bench drift
-       case is not built yet.
+     - The range bench logs the vctrl needed for 12.4992 GHz and 13.1008 GHz, the row
+       vtune_threshold holds the comparators to 0.3 V and 0.9 V, and the logic bench's drift
+       case moves the curves by 0.15 V either way after lock without a loss of lock.
    * - R5
      - major
      - cal_fail could not be decided from one count at 0.6 V.
      - At band 0 or 31 the logic forces 0.3 V or 0.9 V on the side of the error and counts again.
-     - Not built yet: logic-bench cases on both sides of each range end, and the C bring-up code.
+     - The logic bench's beyond_low and beyond_high cases set cal_fail, and inside_low and
+       inside_high lock in the end bands. The C bring-up code is not built yet.
    * - R6
      - major
      - The lock row read a run that ended with a separate phase step, so a correct loop kept step
        residue, and the run passed 30 minutes a corner.
      - The start from at least 100 ps of phase error is the step, and the model starts from the
        same state.
-     - The loop bench prints start_skew_ps and lock_skew_ps from one run (120.6 ps and 6.55 ps at
-       typ, fb leading at the start, 170 ns after release) and logs the run and CPU time (about 26
-       minutes). step_error_pct waits for the model.
+     - The loop bench prints start_skew_ps and lock_skew_ps from one run, and step_error_pct
+       from the model started in the run's own state (row model_agreement). Its log names the
+       run that made each figure and its CPU time.
    * - R7
      - major
      - duty_det on 1.2 V alone could not take the buffers' 2.2 V common mode, and a divider ahead
        of the chopper left about 2% duty of unchopped mismatch.
      - duty_det has vcc, with the chopper and averager in the 2.5 V domain.
-     - The buffer bench prints the detector's decision on 49%, 50% and 51% duty and
-       duty_error_pct over 10 samples at every corner (unmet at slow, 1.36%). The operating-point
-       check of sg13_lv voltages is not built yet.
+     - The dutydet bench prints the detector's decision on 49%, 50% and 51% duty in both chopper
+       states, and the buffer bench prints duty_error_pct over 10 samples at every corner (row
+       duty_trimmed).
    * - R8
      - major
      - Unsplit HBTs give about 0.7 degrees of quadrature error at 1 sigma.
      - Every device of div2_iq and of the buffers' input pairs is split into at least four
        instances.
-     - The iqdiv bench prints quad_error_deg over 10 samples at every corner (1.52 degrees worst,
+     - The iqdiv bench prints quad_error_deg over 10 samples at every corner (row quadrature,
        schematic). The extracted divider is not drawn yet.
    * - R9
      - major
      - The CPU budget summed to about 40 minutes on 8 cores.
      - Short sampled benches, a shorter loop run, faults aimed at short benches.
-     - Not met yet. The benches log their CPU time. A whole sign-off run takes about 45 minutes
-       on 8 cores, led by the buffer bench's trim search (about 4 minutes a sample) and the
-       transistor lock run (about 26 minutes at typ).
+     - Every bench logs its CPU time, and the CI run prints its own time (see L12).
    * - R10
      - minor
      - The lock-time stretch row cannot be met with counted search windows.
      - The row is expected to print unmet.
-     - Not built yet: the model prints lock_time_us.
+     - The model prints lock_time_us, a stretch row that is printed unmet.
    * - R11
      - minor
      - The static phase error budget summed to exactly 15 ps.
      - Designed to 10 ps.
-     - The pfdcp bench prints spe_ps over 10 samples at every corner (12.08 ps worst, at slow).
+     - The pfdcp bench prints spe_ps over 10 samples at every corner (row static_phase_error).
 
 2 Cases from the second review
 ==============================
@@ -116,17 +118,16 @@ was raised. The table gives the outcome of each.
      - A short first window of the band search (64 reference cycles resolve 2.5 bands) can take
        the wrong half on the first decision, and later windows cannot undo it, so the loop needs
        about 1.08 V on vctrl while cal_fail stays clear.
-     - Not built yet. The logic must give every trial a window that resolves half a band step
-       (about 400 reference cycles), or keep stepping to neighbouring bands until the count error
-       changes sign.
-     - A logic-bench case with the target 1.5 band steps from a decision boundary, listed pending.
+     - Fixed. Every trial of the band search resolves half a band step, and the search keeps
+       stepping to neighbouring bands until the count error changes sign.
+     - The logic bench's sweep across two bands and its start cases at both range ends.
    * - C2
      - The PFD had no reset input and the oscillator no enable, so the pump fought vtune during
        every open-loop step of the start sequence.
      - Fixed. pfd has rst, which holds both samplers in reset, and vco has en.
      - The row vtune_force_error holds the vtune bench's forced voltages, with the pump fighting
-       at 194 uA, to 20 mV (met at typ, listed pending at slow and fast because the ladder follows
-       vdd). The loop bench holds rst high through its pre-run.
+       at 194 uA, to 20 mV at every corner, since the ladder runs from the bias block (L5). The
+       loop bench holds rst high through its pre-run.
    * - C3
      - No configuration checked the drawn I/Q divider for DRC and LVS.
      - Not built yet. div2_iq gets a configuration of kind analog of its own when it is drawn,
@@ -135,13 +136,169 @@ was raised. The table gives the outcome of each.
    * - C4
      - The feedback counter was timed for 409.4 MHz, but open-loop band trials can run fb at about
        440 MHz or more.
-     - Not built yet. The fb clock is constrained to the highest frequency that any band, control
-       voltage and corner gives (fmax of the range bench at the fast corner, divided by 32, with
-       margin), and the logic bench runs the counter at that rate.
-     - Listed pending with the logic flow.
+     - The fb counter is timed for 500 MHz. The logic flow that constrains it is not built yet.
+     - The logic bench's fb_highest case counts fb at 500 MHz and checks that no corner's table
+       reaches it. The flow's constraint is listed pending.
    * - C5
      - The senses of band, trim, chop and dout were not defined between the circuits and the logic.
      - Fixed. The block interface table defines every sense.
-     - The range bench stops with an error where a band does not rise above the one below it, and
-       the buffer bench's search assumes the trim and detector senses, so a reversed sense fails
-       its row. The logic's models are not built yet.
+     - The range bench stops with an error where a band does not rise above the one below it,
+       the buffer bench's search assumes the trim and detector senses, and the logic bench's
+       plant takes the same senses, with duty-trim cases at a detector offset of each sign.
+
+3 Review of the first loop
+==========================
+
+The first loop, with every block in transistors and locking at the typical corner, was read as a
+designer reads netlists and benches, with short runs where a finding needed one. The table gives
+each finding, its severity, the fix and the test or run that now covers it. README gives the
+figures of each row, with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 27 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - blocker
+     - The CML dividers saturated at slow (Vbc of div2's data and hold pairs 0.68 to 0.75 V,
+       div2_iq's Vce 0.10 to 0.21 V), because PTAT tails into wcs rppd loads grew the swing 1.4
+       times over the corners.
+     - Tails of PTAT plus Vbe over rppd into rppd loads, so I x R holds at every corner, and a
+       clock common mode that keeps every npn13G2 out of saturation.
+     - Rows div2_iq_vbc, div2_iq_vce_max, div2_iq_vce_min, div2_vbc, div2_vce_max and
+       div2_vce_min (divchain, every corner, smallest and largest tank swing). The buffers'
+       rows buffer_forward_vbc and buffer_vce hold cml_buf likewise.
+   * - L2
+     - major
+     - The lock run took its reference from the free-running fb of its own pre-run, so it showed
+       phase settling only.
+     - Fixed reference for each corner (400, 390.6 and 409.4 MHz), band from the presets, lock
+       point from the bench's own oscillator runs, C1 within 5 mV of it and vctrl 65 mV away.
+     - lock_start, lock_every_corner, lock_typical and the row lock_c1_settled (loop, every
+       corner). The start skew is positive at slow and negative at typ and fast, so fb lags
+       at one corner and leads at the others.
+   * - L3
+     - major
+     - The idle switches steered into the replica node, which carried 3 pF, so a slewing vctrl
+       unbalanced the pump by about 20 uA (+7.7 and -9.5 fC a cycle).
+     - The idle node has its own two-stage buffer of vctrl, and the replica's hold capacitor
+       returns to it.
+     - Row pump_slew_charge (pfdcp, every corner, vctrl ramped at +-10 mV/ns through the real
+       filter).
+   * - L4
+     - major
+     - vtune's Miller capacitor stayed on vctrl when released, and the vctrl capacitance that the
+       loop design counted was estimated.
+     - A transmission gate frees the Miller capacitor when vtune is released. The model takes the
+       vctrl node from an .ac run at 0.3 V and 0.9 V at each corner. C2 was re-drawn as 0.31 pF.
+     - bandwidth_low, bandwidth_high and peaking over every band at every corner (model).
+   * - L5
+     - major
+     - vtune's levels and thresholds were taps of a ladder across vdd, so they moved with the
+       supply (comparators at 0.285 and 0.855 V at 1.14 V).
+     - The ladder runs from the bias block's ivtune output.
+     - vtune_force_error and the row vtune_threshold (vtune_tb, every corner).
+   * - L6
+     - major
+     - The divider benches biased from ideal PTAT sources and drove a fixed 0.9 Vpp sine, while
+       the tank gives 0.77 to 1.06 Vpp.
+     - Bias from the bias block, tank drive at the smallest and largest amplitude.
+     - divchain drives 0.777 and 1.080 Vpp, the range bench's swings at band 0 and band 31, and
+       holds L1's rows at both. The iqdiv bench drives the divider at the swings of band 18.
+   * - L7
+     - major
+     - The static phase error was measured at pump code 8 only.
+     - Lowest, loop and highest code, worst kept.
+     - static_phase_error (pfdcp, every corner, 10 samples). It is not met yet, see signoff/pending.
+   * - L8
+     - medium
+     - The dead-zone slope ratio divided by the mean of the two far slopes, so unequal sides
+       passed.
+     - Ratio against each far side, smaller kept.
+     - deadzone_slope (pfdcp, every corner). A pytest case holds unequal sides in both
+       orders.
+   * - L9
+     - medium
+     - The pump-current decks placed other instances than the sweep, so the kit's per-instance
+       mismatch draws differed.
+     - Every deck of a sample keeps the sweep's instance order.
+     - A pytest case compares the instance order of every deck of the pfdcp bench, and the
+       model's pump mismatch draws come from decks of the same order.
+   * - L10
+     - medium
+     - The duty row trimmed and measured one buffer a sample.
+     - Both buffers, each with its own detector and search, worse kept.
+     - duty_trimmed (buffer, every corner, 10 samples).
+   * - L11
+     - major
+     - No bench measurement was tested, so a dropped abs() or a log with 'no such command' or a
+       NaN passed.
+     - Tests of every measurement.
+     - pytest cases for pfdcp, buffer, range, loop and the ngspice runner: unequal values in both
+       orders wherever a worst is picked, and a garbled log, 'no such command', a NaN and a
+       missing figure, each of which must fail.
+   * - L12
+     - major
+     - A whole CI run took about 87 minutes on 8 cores.
+     - CPU budget for each bench, measured in a whole CI run.
+     - The CI run prints its time, and README states it with each bench's CPU time.
+   * - L13
+     - major
+     - The range bench ran two ngspice processes at once and ran out of its 10 minutes at every
+       corner in CI.
+     - One ngspice process at a time in every bench, and every time-out at least twice the CPU
+       time.
+     - range runs its decks one after another, with a 16-minute time-out against about 3
+       minutes of CPU a corner. The whole CI run records each bench's CPU time.
+
+4 Review of the amended plan
+============================
+
+The amended plan for the lock runs, the model and the logic was read against the specification,
+the findings above and the sign-off rules, with a linear model of the filter. The table gives the
+outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 27 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - P1
+     - blocker
+     - With C1 preset to vctrl, a 50 mV offset left a skew tail of about 41 ps decaying with
+       R1 C1 = 528 ns, about 60 CPU minutes to settle.
+     - C1 within 5 mV of the lock point, the offset on vctrl alone, settling judged on C1.
+     - The loop bench raises an error when its start state breaks either bound, and prints
+       c1_change_mv for the row lock_c1_settled.
+   * - P2
+     - major
+     - Nothing judged the ten transistor cycles of the two-run substitute.
+     - Their count error and correction sign are rows at each corner.
+     - Rows lock_count_error and lock_correction_sign (loop, every corner).
+   * - P3
+     - major
+     - Committed presets and tables go stale when a repair moves the tank by a few fF.
+     - The loop bench finds its own lock point and fails outside 0.3 to 0.9 V, and the model
+       bench prints the gap of the committed table.
+     - Row oscillator_table_gap (model, every corner). It caught tables that carried 10 fF on
+       each tank net that the loop does not have, and so lay about one band step low.
+   * - P4
+     - medium
+     - Two logic benches could not both print the locked figures, cocotb built in the project,
+       and Icarus's ERROR lines void a bench.
+     - One bench, logic, with no_corners, built in its run folder, simulator output in a log.
+     - logic_bench and logic_reset (logic).
+   * - P5
+     - major
+     - The plan still named longer windows at finer steps and a 409.4 MHz fb domain.
+     - The plan was amended.
+     - The logic bench's sweep and fb_highest cases (see C1 and C4).

@@ -33,24 +33,30 @@ vctrl             cp, lpf, vtune, vco         0.3 V to 0.9 V in lock
 
 The bias block sources every bias current from the vcc domain. Each consumer takes its current
 into its own ibias port and returns it to vss through its own diode-connected reference, so the
-port sits one diode drop or more above vss. The table gives the outputs.
+port sits one diode drop or more above vss. The oscillator's tail stays PTAT, because its swing
+follows its tail. Every other output adds a PTAT part to a Vbe-over-rppd part, so it scales as
+1/rppd and turns into a voltage that holds over the resistor corner when it meets an rppd load.
+The table gives the outputs.
 
-=========  ==========  ============================  ==================
-Output     Kind        Nominal at 27 C               Consumer
-=========  ==========  ============================  ==================
-iptat1     PTAT        100 uA                        vco
-iptat2     PTAT        100 uA                        div2_iq
-iptat3     PTAT        100 uA                        div2, second stage
-iptat4     PTAT        100 uA                        div2, third stage
-iptat5     PTAT        100 uA                        div2, dummy load
-iptat6     PTAT        100 uA                        cml2cmos
-iptat7     PTAT        100 uA                        cml_buf, I
-iptat8     PTAT        100 uA                        cml_buf, Q
-iconst     constant    100 uA (reference over rppd)  cp
-=========  ==========  ============================  ==================
+=========  =========================  ===============  ==========================
+Output     Kind                       Nominal at 27 C  Consumer
+=========  =========================  ===============  ==========================
+ivco       PTAT                       100 uA           vco
+iiq        PTAT plus Vbe over rppd    99 uA            div2_iq
+idiv4      PTAT plus Vbe over rppd    99 uA            div2, second stage
+idiv8      PTAT plus Vbe over rppd    99 uA            div2, third stage
+idummy     PTAT plus Vbe over rppd    99 uA            div2, dummy load on Q
+icmos      PTAT plus Vbe over rppd    99 uA            cml2cmos
+ibufi      PTAT plus Vbe over rppd    99 uA            cml_buf, I
+ibufq      PTAT plus Vbe over rppd    99 uA            cml_buf, Q
+icp        PTAT plus Vbe over rppd    100 uA           cp
+ivtune     PTAT plus Vbe over rppd    25 uA            vtune, ladder
+=========  =========================  ===============  ==========================
 
-The pump current is Icp = iconst x (16 + code) / 16, so the rppd resistor that sets iconst tracks
-the filter's rppd resistor across the resistor corner.
+The pump current is Icp = icp x (16 + code) / 16. The pump output's PTAT share cancels the
+temperature slope of the Vbe part, and its rppd tracks the filter's rppd across the resistor
+corner. vtune's ladder runs from ivtune, so its forced levels and window thresholds hold when vdd
+moves.
 
 3 Control senses
 ================
@@ -63,7 +69,7 @@ Control        Block     Sense
 =============  ========  ================================================================
 band[4:0]      bank      binary, band0 the least significant bit; the oscillator
                          frequency rises with the code (band 0 is the lowest band)
-icp[3:0]       cp        Icp = 6.25 uA x (16 + code) at 100 uA iconst
+icp[3:0]       cp        Icp = 6.25 uA x (16 + code) at 100 uA from icp
 rst            pfd       high holds both samplers in reset, so up and dn stay off
 en             vco       high turns the oscillator tail on
 en             bias      high turns every bias output on
@@ -99,7 +105,7 @@ div2_iq     clkp clkn ip in qp qn ibias vcc vss
 div2        clkp clkn outp outn ibias vcc vss
 cml2cmos    inp inn out ibias vcc vdd vss
 tspc_div4   in out vdd vss
-bias        en iptat1 iptat2 iptat3 iptat4 iptat5 iptat6 iptat7 iptat8 iconst vcc vdd vss
+bias        en ivco iiq idiv4 idiv8 idummy icmos ibufi ibufq icp ivtune vcc vdd vss
 cml_buf     inp inn outp outn trim0 trim1 trim2 trim3 trim4 trim5 ibias vcc vdd vss
 duty_det    inp inn chop clk dout vcc vdd vss
 coil        tankp tankn ct

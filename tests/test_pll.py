@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import math
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import lock_record  # noqa: E402
 import pll  # noqa: E402
 from azote import model, spice  # noqa: E402
 
@@ -40,31 +43,37 @@ def test_ports_follow_the_subcircuit():
 # ----------------------------------------------------------------------------
 # Tank counts and curves
 # ----------------------------------------------------------------------------
-def tank_wave(frequencies, amplitude=0.45, step=1e-12):
-    stop = pll.level_schedule()[-1][2]
+def tank_wave(frequency, amplitude=0.45, step=1e-12, stop=None):
+    stop = pll.TANK_SETTLE + pll.COUNT if stop is None else stop
     time = np.arange(0, stop, step)
-    rate = np.full_like(time, frequencies[0])
-    for (start, _, _), f in zip(pll.level_schedule(), frequencies):
-        rate[time >= start] = f
-    phase = 2 * math.pi * np.cumsum(rate) * step
-    return time, amplitude * np.sin(phase)
+    return time, amplitude * np.sin(2 * math.pi * frequency * time)
 
 
-def test_level_frequencies_known_tones():
-    tones = [12.5e9, 12.55e9, 12.6e9, 12.65e9, 12.7e9]
-    time, wave = tank_wave(tones)
-    found = pll.level_frequencies(time, wave)
-    assert [f for f, _ in found] == pytest.approx(tones, rel=2e-4)
-    assert found[0][1] == pytest.approx(0.9, rel=0.01)
+def test_tank_frequency_known_tone():
+    for tone in (12.5e9, 12.7e9):
+        frequency, swing = pll.tank_frequency(*tank_wave(tone))
+        assert frequency == pytest.approx(tone, rel=2e-4)
+        assert swing == pytest.approx(0.9, rel=0.01)
 
 
-def test_level_frequencies_reject_dead_tank():
-    time, wave = tank_wave([12.5e9] * 5, amplitude=0.1)
+def test_tank_frequency_rejects_dead_tank():
     with pytest.raises(spice.SimulationError):
-        pll.level_frequencies(time, wave)
-    time = np.arange(0, 1e-9, 1e-12)
+        pll.tank_frequency(*tank_wave(12.5e9, amplitude=0.1))
     with pytest.raises(spice.SimulationError):
-        pll.level_frequencies(time, np.sin(2 * math.pi * 12.5e9 * time))
+        pll.tank_frequency(*tank_wave(12.5e9, stop=1e-9))
+
+
+def test_tank_carries_the_loop_loads(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "circuit" / (cell + ".spice")).read_text()
+                               for cell in ("bias", "vco", "bank", "div2_iq")))
+    corner = types.SimpleNamespace(netlist=netlist, vdd=1.2, vcc=2.5)
+    lines = pll.tank(pll.Cells(corner))
+    assert not [line for line in lines if "cparasitic" in line]
+    bias = next(line for line in lines if line.startswith("XBIAS")).split()
+    assert bias[1:4] == ["bias_en", "ibvco", "ibiq"]
+    assert bias[4:12] == ["0"] * 8
+    assert bias[12:16] == ["vcc", "vdd", "0", "bias"]
 
 
 def test_curve_gain_and_control():
@@ -317,6 +326,51 @@ def test_model_skews_settle():
     assert skews[0] == 120e-12
     assert len(skews) == 40
     assert abs(skews[-1]) < 20e-12
+
+
+LOCK = dict(icp_up=152e-6, icp_down=148e-6, kvco=300e6, period=2.5e-9, lock_v=0.6,
+            r1=22e3, c1=24e-12, c2=0.8e-12)
+
+
+def synthetic_lock(vctrl, skew, cycles=30, **changes):
+    values = dict(LOCK, **changes)
+    record = lock_record.time_step_lock(vctrl, 0.6, skew, cycles, **values)
+    return record, {key: values[key] for key in ("r1", "c1", "c2")}
+
+
+@pytest.mark.parametrize("vctrl, skew", [(0.65, 130e-12), (0.55, -130e-12), (0.7, 60e-12)])
+def test_compare_lock_against_time_steps(vctrl, skew):
+    record, loop_filter = synthetic_lock(vctrl, skew)
+    predicted, error = pll.compare_lock(record, loop_filter, LOCK["icp_up"], LOCK["icp_down"])
+    assert predicted[0] == record["skew_s"][0]
+    assert error < 1.0
+
+
+def test_compare_lock_sees_a_wrong_loop():
+    record, loop_filter = synthetic_lock(0.65, 130e-12)
+    record["kvco_hz_per_v"] *= 1.5
+    _, error = pll.compare_lock(record, loop_filter, LOCK["icp_up"], LOCK["icp_down"])
+    assert error > 20
+    record, loop_filter = synthetic_lock(0.65, 130e-12)
+    _, error = pll.compare_lock(record, loop_filter, LOCK["icp_down"], LOCK["icp_up"])
+    assert 1.0 < error < 20
+
+
+def test_compare_lock_refuses_a_broken_record():
+    record, loop_filter = synthetic_lock(0.65, 130e-12, cycles=8)
+    currents = (LOCK["icp_up"], LOCK["icp_down"])
+    missing = dict(record, ref_times_s=record["ref_times_s"][:3] + record["ref_times_s"][4:],
+                   skew_s=record["skew_s"][:3] + record["skew_s"][4:])
+    with pytest.raises(ValueError):
+        pll.compare_lock(missing, loop_filter, *currents)
+    with pytest.raises(ValueError):
+        pll.compare_lock(dict(record, skew_s=record["skew_s"][:-1]), loop_filter, *currents)
+    with pytest.raises(ValueError):
+        pll.compare_lock(dict(record, skew_s=[float("nan")] + record["skew_s"][1:]),
+                         loop_filter, *currents)
+    wrapped = [record["skew_s"][0] + 2.5e-9] + record["skew_s"][1:]
+    with pytest.raises(ValueError):
+        pll.compare_lock(dict(record, skew_s=wrapped), loop_filter, *currents)
 
 
 class FakeBench(pll.Bench):

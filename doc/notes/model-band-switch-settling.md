@@ -17,3 +17,6 @@ several nanoseconds.
 Each band gets one run from its own operating point. vctrl is stepped through 0.3, 0.45, 0.6,
 0.75 and 0.9 V inside that run, since the varactor settles to within 2 MHz 0.3 ns after a
 0.3 V step. A band costs about 9.5 s of CPU at typ.
+
+The vctrl steps inside a band's run were later replaced by one run a level, because they
+read up to 35 MHz off (note on control levels stepped inside one tank run).
