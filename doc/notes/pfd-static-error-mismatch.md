@@ -1,0 +1,150 @@
+# Static phase error over mismatch samples
+
+## Failure
+
+static_phase_error is missed at every corner by two of the ten mismatch samples. The table gives
+the row at each corner (pfdcp, nominal and ten samples each, schematic).
+
+| Corner | Nominal (ps) | Samples (ps) | Sample 8 (ps) | Sample 9 (ps) |
+|---|---|---|---|---|
+| typ | 2.1 | 3.6 to 21.5 | 21.5 | 17.1 |
+| slow | 7.8 | 6.2 to 28.4 | 28.4 | 23.5 |
+| fast | 2.3 | 2.4 to 17.0 | 17.0 | 15.4 |
+
+Before the balance window was widened (see pfd-sweep-balance-window), slow sample 8 gave no
+value at all.
+
+## Cause
+
+The error of a sample changes little with the pump code (typ sample 8: 14.1 ps to 21.5 ps at
+codes 0, 6 and 15), so it acts mostly as a timing offset between the up and dn currents. The
+pump currents of that sample differ by 1.6%. Edge times at half the supply were read at code 6
+and 0.6 V in the third cycle after the operating point (pfdcp point deck with added measures,
+typ, schematic). The table lists them as the ref side less the fb side.
+
+| Quantity | Nominal | Sample 8 | Sample 9 |
+|---|---|---|---|
+| Net charge a cycle (fC) | -0.28 | -2.89 | +1.54 |
+| refb fall, first input inverter (ps) | 0.0 | 4.5 | -1.2 |
+| clkr rise, second input inverter (ps) | 0.0 | 6.8 | -2.9 |
+| Sampler output ui rise (ps) | -2.8 | 6.7 | -7.0 |
+| upb width less dn width (ps) | -17.0 | -29.5 | -6.7 |
+| idle less vctrl, between pulses (mV) | 1.3 | -2.2 | 9.4 |
+
+In sample 8 the minimum-size input inverters (0.5 um by 0.13 um NMOS) delay ref by 6.8 ps
+before the samplers, and the output drivers and switches add about 5 ps more. In sample 9 the
+samplers add 4 ps, and the offset of the idle buffer reaches 9.4 mV. Each swap of a switch pair
+between idle and vctrl then moves the charge of the source and sink nodes at that offset into
+vctrl.
+
+## Attempt 1
+
+Two sizings of the detector were run on the point deck of the same samples at code 6 and 0.6 V,
+and were not kept in the circuit (pfdcp point deck with copies of the cells, typ, schematic).
+The table gives the net charge a cycle in fC.
+
+| Detector | Nominal | Sample 8 | Sample 9 |
+|---|---|---|---|
+| As drawn | -0.28 | -2.89 | +1.54 |
+| Input inverters four times wider | -0.28 | -2.33 | +1.37 |
+| Every device four times wider | -0.91 | -2.67 | +0.66 |
+
+With every device four times wider the samples lie -1.76 fC and +1.57 fC from the nominal
+charge, against -2.61 fC and +1.82 fC as drawn, and the nominal charge itself moves by
+-0.63 fC. A four times larger area halves the mismatch, so the detector carries about 1.7 fC of
+the offset of sample 8 and 0.5 fC of sample 9. The rest, about 0.9 fC and 1.3 fC, lies in the
+pump, where the offset of the idle buffer and the charge injection of the steering switches are
+the candidates.
+
+## Screening
+
+Each sizing below was first run on point decks made by the bench's own deck function, at code 6
+and 0.6 V, code 0 and 0.9 V and, for the last ones, code 6 and 0.9 V, for the nominal and the ten
+samples of a corner. The static error was taken from the net charge and the nominal code current
+(100 uA or 137.5 uA), so it differs from the bench by the current error of the sample. The kit
+draws mismatch for each instance in netlist order, and none of these sizings adds or removes an
+instance, so a sample number is the same draw in every sizing. Turning off the mismatch of one
+instance (mm_ok=0) also removes its draws and shifts those of every later instance, so it was used
+only on the last devices of the pump.
+
+The screening gave four results (point decks, typ and slow, schematic):
+
+1. Four times the gate area of the steering switches (XSU1, XSU2, XSD1, XSD2) cut the largest
+   pump-only error at typ from 18.3 ps to 6.6 ps. Four times the area of the mirrors, the source,
+   the replica amplifier or the bit switches changed no sample by more than 2 ps.
+2. The idle buffer's offset sets much of the rest. A 10 mV source placed in series with its vctrl
+   input moved the error of the nominal by 3.7 ps at code 6 and 0.6 V, and removed 9 ps of sample
+   9 at code 0 and 0.9 V (slow). Its offset with the pump idle spreads by about 4 mV (7.6 mV in
+   sample 9), and comes mostly from the first-stage loads (XB1L, XB1M) and then the input pair.
+3. The pull-up of the up driver (XMUA5) moves every sample together, by about 3.5 ps per um of
+   width, so it re-centres the nominal after a change of the switch gates.
+4. The code 0 point at 0.9 V reacts strongly to the up switch. At vdd 1.14 V the source has
+   little drop left there, and its current then follows the switch drop, which the replica only
+   copies to within the mismatch of XRSU.
+
+## Attempt 2
+
+The detector's input inverters and both samplers were made four times wider, which halves their
+threshold spread. Both stages of each input path and the clock gates they drive were scaled
+together, so the edges keep their speed. The steering switches and the replica switches kept
+their w/l and got twice the length, which halves both their threshold spread and the share of
+the kit's length spread (2 nm each instance). XMUA5 went from 5 um to 6 um to restore the
+nominal charge. The reset path and the output drivers were left as they were.
+
+The table gives the rows at each corner (pfdcp, nominal and ten samples each, schematic, runs
+build/pump2/a2_typ, a2_slow and a2_fast). The worst sample is 9 at every corner.
+
+| Corner | Nominal SPE (ps) | Samples (ps) | Sample 8 (ps) | Sample 9 (ps) | Icp up/dn code 6 (uA) | CPU (s) |
+|---|---|---|---|---|---|---|
+| typ | 7.2 | 5.3 to 20.6 | 10.3 | 20.6 | 139.45 / 139.97 | 913 |
+| slow | 7.8 | 3.4 to 21.9 | 12.4 | 21.9 | 125.16 / 125.17 | 932 |
+| fast | 6.2 | 4.9 to 17.7 | 8.2 | 17.7 | 157.46 / 157.68 | 927 |
+
+The nominal still meets the dead-zone and slew rows at every corner (smallest charge step
+0.22 fC, 0.53 fC and 0.75 fC, slope ratio 108 %, 103 % and 124 %, slew error 1.19 fC, 1.19 fC and
+1.03 fC). The samples are worse than with the old switches: fast samples 6, 9 and 10 have a
+negative charge step (down to -0.24 fC), and typ sample 9 has a slew error of 1.43 fC. The pump
+current at code 6 rose by 2.2 % (up) and 1.8 % (dn) against the old design at typ, and lies 1.4 %
+and 1.8 % above the loop's 137.5 uA.
+
+## Attempt 3
+
+On top of attempt 2, the idle buffer's first stage was given more area: the input pair XB1P and
+XB1N went from 40 um by 0.5 um to 80 um by 1 um, and the loads XB1L and XB1M from 4 um by 0.5 um
+to 16 um by 2 um, at the same w/l. The table gives the rows at each corner (pfdcp, nominal and ten
+samples each, schematic, runs build/pump2/a3_typ, a3_slow and a3_fast).
+
+| Corner | Nominal SPE (ps) | Samples (ps) | Worst sample (ps) | Nominal slew error (fC) | CPU (s) |
+|---|---|---|---|---|---|
+| typ | 8.0 | 3.5 to 18.0 | 18.0 (10) | 2.90 | 925 |
+| slow | 6.2 | 4.1 to 17.7 | 17.7 (9) | 2.34 | 941 |
+| fast | 6.4 | 3.5 to 11.0 | 11.0 (1) | 3.14 | 953 |
+
+The static error improved at every corner and was met at fast, but pump_slew_charge was missed at
+every corner. The likely cause, not checked on its own, is the larger input pair on vctrl, which
+slows the buffer, so that idle lags vctrl while it slews. At fast the up current at code 6 also
+rose to 161.30 uA against 157.68 uA down.
+The input pair was therefore returned to 40 um by 0.5 um, and only the larger loads were kept.
+
+With the loads alone (runs build/pump2/a3b_typ, a3b_slow and a3b_fast, ten samples each,
+schematic) the samples reached 18.5 ps at typ (sample 3), 26.3 ps at slow (sample 9) and 16.2 ps
+at fast (sample 4), and typ sample 3 and fast sample 3 had a negative charge step. The nominal runs
+of that set had not finished when it was judged. The loads at 2 um no longer match XB2N at
+0.5 um, which shifts the buffer's own offset. This is worse than attempt 2 at slow, so the idle
+buffer was returned to its attempt 2 sizes.
+
+## Status
+
+The detector and the pump stay as drawn before these attempts, which miss static_phase_error at
+every corner (21.5 ps, 28.4 ps and 17.0 ps at typ, slow and fast, as in the first table). Attempt 2 came closer at typ and slow
+(20.6 ps and 21.9 ps) but was not kept, because three fast samples lost a monotonic charge step,
+a typical sample broke the slew row's limit and the nominal error rose from 2.1 ps to 7.2 ps at
+typ. Attempt 3 broke pump_slew_charge at every corner. The lock, model and logic runs of this
+revision are all made on that design. The files of attempt 2 are kept outside the tree
+(build/pump2/pfd_attempt2_final.spice and cp_attempt2_final.spice).
+
+The row stays pending after these three attempts. The largest remaining share is the idle
+buffer's offset. Sizing its first stage for it either broke pump_slew_charge or moved the
+buffer's own offset, so the next step is a buffer whose offset is met without loading vctrl,
+for example longer loads with a second stage scaled to the same length, checked against the slew
+row first.
