@@ -10,11 +10,14 @@ delivers 6.4 GHz I and Q clocks to four half-rate receiver lanes. The loop is a 
 with a precharge-type phase-frequency detector, a current-steering pump whose up and down
 currents are balanced by a unity-gain replica amplifier, and a second-order passive filter. A
 5-bit capacitor bank places the oscillator in one of 32 bands, and the control voltage tunes it
-within the band.
+within the band. The logic in rtl/ starts the loop, finds the band, sets the pump code from the
+oscillator gain that it measures, trims the duty cycle of both output buffers and watches for
+loss of lock.
 
-This issue of the datasheet covers the first cut of every analog block at the typical corner. Every
-figure below is from a schematic simulation in ngspice with the kit's typical models (tt, 1.2 V,
-2.5 V, 27 C), and names the bench that made it.
+Every figure below comes from a schematic simulation in ngspice, or from the phase-domain model
+fed by such simulations, and names the bench that made it. The corners are the kit's typical
+(tt, 1.2 V and 2.5 V, 27 C), slow (ss, 5% low supplies, 125 C) and fast (ff, 5% high supplies,
+-40 C) corners. No layout is drawn yet.
 
 2 Operating conditions
 ======================
@@ -36,60 +39,122 @@ Lane load           150 fF a phase
 3 Loop parameters
 =================
 
-The loop is sized from the oscillator gain measured on the transistor oscillator. The table gives
-the parameters at the typical corner.
+The loop is sized from the oscillator gain measured on the transistor oscillator. The filter is
+R1 = 22 kOhm of rppd, C1 = 24 pF of cap_cmim and C2 = 0.31 pF drawn, to which the pump, the
+released vtune and the varactors add about 0.5 pF. The pump current is 6.25 uA x (16 + code),
+and the logic's gain calibration picks the code from the fb counts at 0.45 V and 0.75 V. The
+table gives the operating point that the loop bench found at each corner in the CI run named in
+README (commit 230f714). The band comes from the presets of `make tables`, and the lock point
+and Kvco from the bench's own transistor oscillator runs.
 
-========================  ===================  ================================================
-Parameter                 Value                Source
-========================  ===================  ================================================
-Kvco, band 16, mid window 374 MHz/V            range bench, schematic
-Kvco, band 18, 0.3 / 0.6  382 / 383 / 418      vco bench, schematic
-/ 0.9 V                   MHz/V
-Band step at band 16      77.1 MHz (0.61%)     range bench, schematic
-Pump current              6.25 uA x (16 +      pfdcp bench, schematic (148.9 uA at code 8)
-                          code)
-R1                        22.0 kOhm rppd       lpf
-C1                        24.0 pF cap_cmim     lpf
-C2                        0.82 pF in all       0.15 pF drawn, 0.37 pF vtune released,
-                                               0.19 pF varactors, 0.09 pF pump, wiring
-========================  ===================  ================================================
+======  =========  =========  ==========  ===============  =======================
+Corner  Reference  Band       Lock point  Kvco there       Pump code (Icp)
+======  =========  =========  ==========  ===============  =======================
+typ     400.0 MHz  17         0.5703 V    395.6 MHz/V      3 (118.75 uA)
+slow    390.6 MHz  21         0.5008 V    390.5 MHz/V      2 (112.50 uA)
+fast    409.4 MHz  12         0.6331 V    396.2 MHz/V      3 (118.75 uA)
+======  =========  =========  ==========  ===============  =======================
 
-The filter keeps the values of the plan (22 kOhm, 24 pF, 0.8 pF). The measured Kvco is 1.21 times
-the 310 MHz/V of the plan, so the pump code that holds Icp x Kvco at its target (150 uA x 310 MHz/V)
-is 4 (124.6 uA). The gain calibration of the logic sets it on chip. The typical lock run presets
-code 6 (136.8 uA), chosen against an earlier oscillator gain of 342 MHz/V, so it runs at 1.13 times
-the target loop gain, inside the 0.70 to 1.48 over which the bandwidth and peaking rows hold.
+4 Loop performance
+==================
 
-4 Blocks
+The table gives the loop's figures at each corner. Bandwidth, peaking, jitter, spur and lock
+time come from the phase-domain model of the model bench, which measures every block it uses at
+that corner. Jitter is integrated from 10 kHz to 100 MHz with the reference noise left out, and
+is an estimate. The lock figures come from the loop bench's two-run substitute: the settling run
+has behavioural oscillator and dividers fitted to transistor runs at the corner, and the check
+run is ten reference cycles on transistors alone.
+
+The figures below come from the CI run named in README.
+
+=================================  ==========  ==========  ==========  ===============
+Figure                             typ         slow        fast        Limit
+=================================  ==========  ==========  ==========  ===============
+Bandwidth, lowest over the bands   6.41 MHz    5.23 MHz    6.35 MHz    at least 5 MHz
+Bandwidth, highest over the bands  8.73 MHz    7.85 MHz    9.78 MHz    at most 10 MHz
+Peaking                            0.74 dB     0.96 dB     0.73 dB     at most 1.5 dB
+Jitter, an estimate                0.36 ps     0.48 ps     0.29 ps     at most 1.5 ps
+Reference spur                     -78.3 dBc   -81.7 dBc   -78.2 dBc   at most -45 dBc
+Lock time from reset               73.0 us     73.0 us     73.0 us     at most 1.5 us
+Start skew                         -131.2 ps   +128.4 ps   -130.8 ps   at least 100 ps
+Lock skew, last 16 cycles          17.8 ps     6.1 ps      19.0 ps     at most 25 ps
+C1 change, last 16 cycles          0.51 mV     0.38 mV     0.82 mV     at most 1 mV
+Model against transistors          10.0%       9.7%        9.8%        at most 20%
+Power, buffers included            45.3 mW     39.8 mW     51.5 mW     60 mW at typ
+=================================  ==========  ==========  ==========  ===============
+
+A positive start skew means that fb lags the reference. The jitter counts the oscillator from
+impulse-sensitivity and .noise runs and the pump and filter resistor from .noise runs, and adds
+0.15 ps for the dividers and the detector, which are not simulated yet. The lock time misses its
+stretch target because the logic's start sequence takes about 60 us of it.
+
+doc/phase_noise.png gives the phase noise by source at the typical corner, from the model bench.
+doc/tuning_curves.png gives the 32 bands at the typical corner from the tables of `make tables`.
+
+4.1 Whole transistor lock
+-------------------------
+
+A whole transistor run to lock would take over 30 CPU minutes a corner, so it stays outside CI
+as `make lock-corners`. It was run once, on the revision before the oscillator tables were made
+again, when the presets gave bands 18, 22 and 13, and the runs were not repeated on the present
+revision. The table gives its figures (loop bench with --whole, 230 ns from the first reference
+edge, schematic). doc/lock_transient.png, lock_transient_slow.png and lock_transient_fast.png
+show the runs.
+
+======  ====  ==========  ==========  =========  =======  ========
+Corner  Band  Start skew  Lock skew   C1 change  Power    CPU
+======  ====  ==========  ==========  =========  =======  ========
+typ     18    130.6 ps    2.32 ps     0.58 mV    45.3 mW  1873 s
+slow    22    129.3 ps    19.7 ps     0.46 mV    39.8 mW  1770 s
+fast    13    130.6 ps    4.94 ps     0.60 mV    51.5 mW  2468 s
+======  ====  ==========  ==========  =========  =======  ========
+
+5 Blocks
 ========
 
-The table lists every block with its first-cut figures at the typical corner.
+The table lists every block with its figures. Where three values are given they are at typ,
+slow and fast.
 
 ===========  ===============================================================  ==============
 Block        Figures                                                          Bench
 ===========  ===============================================================  ==============
-vco          12.786 GHz at band 18 and 0.6 V, 0.92 Vpp differential,          vco
-             3.41 mA tail, 8.72 mW, Vce at most 1.36 V, start-up margin 2.54
-bank         11.51 to 14.08 GHz over 32 bands at the divided output,          range
-             adjacent bands overlap by 189% of a step at least
-div2_iq      9.90 mW, I and Q 0.254 V peak, quadrature error 0.13 degrees     divchain, iqdiv
-div2         2.59 mW each, 0.26 to 0.28 V peak                                divchain
-cml2cmos     0.14 mW, rail-to-rail at 1.6 GHz                                 divchain
-tspc_div4    57 uW at 1.6 GHz, divides from 0.41 GHz to above 4 GHz          tspc
-pfd, cp      static phase error 0.53 ps, no dead zone (0.85 fC least step,    pfdcp
-             slope ratio 104%), up and down within 0.76%
-vtune        forced levels within 9 mV with the pump fighting at 194 uA,      vtune_tb
-             19 nA released leakage at 0.6 V
-bias         99.7 uA PTAT outputs, 100.5 uA constant output, 2.48 mW          bias
-cml_buf      472 mVpp differential into 150 fF, 27 ps edges, 7.07 mW,         buffer
-             trim LSB 0.18% of duty
+vco, bank    11.75 to 13.96, 11.22 to 13.41 and 12.33 to 14.53 GHz over       range
+             32 bands, adjacent bands overlap by 181.8% of a step at least,
+             smallest span in the control window 2.80 band steps
+div2_iq      largest forward Vbc 0.244, 0.192 and 0.273 V, smallest Vce       divchain,
+             0.535, 0.449 and 0.587 V, quadrature error 0.63, 0.85 and        iqdiv
+             0.46 degrees worst of 10 samples
+div2         largest forward Vbc 0.255, 0.241 and 0.261 V, smallest Vce       divchain
+             0.457, 0.410 and 0.512 V
+tspc_div4    divides by 4 at 1.8 GHz and at 409.4 MHz at every corner          tspc
+pfd, cp      static phase error 2.1, 7.8 and 2.3 ps nominal, 21.5, 28.4       pfdcp
+             and 17.0 ps worst of 10 samples (not met), least charge step
+             0.68, 0.40 and 0.51 fC, slope ratio 112%, 103% and 108%,
+             charge change under slew 1.16, 1.19 and 0.99 fC, Icp at code
+             6 of 136.5, 122.4 and 154.4 uA up
+vtune        forced levels within 8.0, 15.5 and 17.4 mV with the pump         vtune_tb
+             fighting at 194 uA, thresholds within 3.9, 10.1 and 14.5 mV
+             of 0.3 V and 0.9 V, released leakage 0.9, 5.6 and 0.12 nA at
+             0.6 V
+bias         99.5 uA CML outputs at typ (89.7 to 110.7 uA over the            bias
+             corners), 25.1 uA ladder current, 2.54 mW at typ
+cml_buf      trimmed duty error 0.57%, 0.71% and 0.44% worst of 10            buffer
+             samples, trim step at least 0.20%, 0.26% and 0.16%, largest
+             forward Vbc 0.262, 0.237 and 0.283 V, 13.7 mW for both
+             buffers at typ
 duty_det     decides 0, 0, 1 on 49%, 50% and 51% duty in both chopper         dutydet
-             states, decision point 50.08%
+             states, decision point 50.01%, 50.04% and 49.98%, settles to
+             1 mV in 10.9, 12.7 and 9.7 ns
 ===========  ===============================================================  ==============
 
-5 Not yet covered
+The range, divchain, iqdiv, pfdcp and buffer figures come from the CI run named in README. The
+tspc, vtune_tb, bias and dutydet figures come from runs of each bench at the three corners
+(`signoff sim signoff/azote.toml BENCH --corner typ,slow,fast -j 1`) on this revision's
+schematics, since no CI row reads tspc, bias or dutydet.
+
+6 Not yet covered
 =================
 
-The slow and fast corners, the mismatch runs, the phase-domain model, the logic, the layout of the
-I/Q divider and the planted faults are not part of this issue. signoff/pending lists each row that
-is not met, with its reason.
+The layout of the I/Q divider, the logic's OpenROAD flow, the C bring-up code, the runs at the
+crossings of the operating ranges, the untrimmed histograms and the planted faults are not
+covered yet. signoff/pending lists each item that is not met or not built, with its reason.

@@ -22,47 +22,87 @@ unity-gain replica amplifier, drives a second-order rppd and cap_cmim filter.
 
 ## 1 Results
 
-The table gives the figures of this first cut against the specification's rows. Every figure
-comes from a schematic simulation in ngspice, and names the bench of `signoff/azote.toml` that made
-it and the corners that it ran at. Rows that are not met yet, with their reasons, are in
-`signoff/pending`.
+The table gives the figures of the specification's rows. Each is the worst over the corners and
+mismatch samples that signoff ran, from the whole CI run `bash .ci/run` on a clean clone of
+commit 230f714 (22 December 2026), whose circuits and benches this revision keeps. Every figure
+comes from a schematic simulation in ngspice, or from the phase-domain model fed by such
+simulations, and no layout is drawn yet. Rows that are not met, and parts not
+built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
-| Row | Limit | Figure | Bench, corners |
+| Row | Limit | Figure | Bench, corners, source |
 |---|---|---|---|
-| Range, lowest frequency | at most 12.4992 GHz | 12.087 GHz (fast) | range, typ slow fast |
-| Range, highest frequency | at least 13.1008 GHz | 13.496 GHz (slow) | range, typ slow fast |
-| Band overlap | at least 20% of a step | 157.5% (slow) | range, typ slow fast |
-| Static phase error | at most 15 ps | 12.08 ps (slow, worst of 10 samples) | pfdcp, typ slow fast, 10 samples each |
-| Dead zone, least charge step | above 0 fC | 0.79 fC (slow, sample) | pfdcp, typ slow fast |
-| Dead zone, slope ratio | at least 70% | 99.8% (slow, sample) | pfdcp, typ slow fast |
-| Quadrature, untrimmed | 90 +- 2 degrees | 1.52 degrees (slow, worst of 10 samples) | iqdiv, typ slow fast, 10 samples each; schematic, not yet extracted |
-| Duty cycle after trim | 50 +- 1% | 0.34% typ, 0.76% fast, 1.36% slow (not met) | buffer, typ slow fast, 10 samples each |
-| Lock on transistors, start skew | at least 100 ps | 120.6 ps | loop, typ |
-| Lock on transistors, residual skew | at most 25 ps | 6.55 ps over the last 16 cycles | loop, typ |
-| Power, buffers included | at most 60 mW | 44.2 mW | loop, typ |
-| Bandwidth, peaking, jitter, model agreement | | not built yet | model |
+| Range, lowest frequency | at most 12.4992 GHz | 12.327 GHz (fast) | range, typ slow fast |
+| Range, highest frequency | at least 13.1008 GHz | 13.411 GHz (slow) | range, typ slow fast |
+| Band overlap | at least 20% of a step | 181.8% (slow) | range, typ slow fast |
+| Loop bandwidth, lowest | at least 5 MHz | 5.228 MHz (slow) | model, typ slow fast, every band |
+| Loop bandwidth, highest | at most 10 MHz | 9.775 MHz (fast) | model, typ slow fast, every band |
+| Peaking | at most 1.5 dB | 0.963 dB (slow) | model, typ slow fast, every band |
+| Jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.476 ps (slow), an estimate | model, typ slow fast |
+| Power, buffers included | at most 60 mW | 45.3 mW | loop, typ, check run on transistors |
+| Static phase error | at most 15 ps | 28.4 ps (slow, sample 8), not met | pfdcp, typ slow fast, 10 samples each |
+| Dead zone, least charge step | above 0 fC | 0.403 fC (slow) | pfdcp, typ slow fast |
+| Dead zone, slope ratio | at least 70% | 103.1% (slow) | pfdcp, typ slow fast |
+| Quadrature, untrimmed | 90 +- 2 degrees | 0.849 degrees (slow, sample 9) | iqdiv, typ slow fast, 10 samples each |
+| Duty cycle after trim | 50 +- 1% | 0.709% (slow, sample 9) | buffer, typ slow fast, 10 samples each |
+| Reference spur (stretch) | at most -45 dBc | -78.2 dBc (fast) | model, typ slow fast |
+| Lock time from reset (stretch) | at most 1.5 us | 73.0 us, not met | model, typ slow fast |
+| Lock, start skew | at least 100 ps | 128.4 ps (slow) | loop, typ slow fast, settling run |
+| Lock, residual skew | at most 25 ps | 19.0 ps (fast) over the last 16 cycles | loop, typ slow fast, settling run |
+| Model agreement | at most 20% | 10.0% (typ) | loop, typ slow fast |
+| Logic bench | 0 failures | 0 over 86 cases | logic, Icarus and cocotb |
+| Logic reset | 0 unknown outputs | 0 | logic, Icarus |
+| Logic routing and slack | no violation, no negative slack | not built | flow |
 
-The oscillator gain that the loop is sized from is 374 MHz/V at band 16 in mid window (range,
-typ). The loop runs at pump code 6 (136.8 uA), with R1 = 22 kOhm, C1 = 24 pF and 0.82 pF in all
-on vctrl. doc/datasheet.rst gives the blocks' own figures, doc/tuning_curves.png the 32 bands at
-the typical corner and doc/lock_transient.png the typical lock run.
+The loop's own rows (the project's, not the specification's) are in `signoff/benches/*.toml`, and
+CI prints each with its figure. doc/datasheet.rst gives the blocks' own figures, the operating
+point at each corner and the whole transistor lock runs, doc/tuning_curves.png the 32 bands at
+the typical corner, doc/phase_noise.png the phase noise by source and doc/lock_transient*.png the
+whole transistor lock runs.
 
 ## 2 Running it
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and the sign-off
-command `signoff`, which judges every figure against the specification. Only a run whose last line
-reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only rows that
-`signoff/pending` lists, with their reasons.
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13, Python 3.11
+with the packages of `requirements.txt` (NumPy, SciPy, control, Matplotlib, pytest and cocotb),
+and the sign-off command `signoff`, which judges every figure against the specification. Only a
+run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed
+only items that `signoff/pending` lists, with their reasons.
 
-On a fresh machine, these two commands run the typical-corner lock on transistors and the tests:
+The tests run with
 
 ```
-make setup lock
 make setup test
 ```
 
 `bash .ci/run` builds everything, runs `signoff run` on each configuration in `signoff/` and runs
-the tests, as continuous integration does.
+the tests, as continuous integration does. That run took 41 minutes 45 seconds on
+8 cores. The table gives the CPU time of the longest run of each bench in it, with its time-out.
+
+| Bench | Runs | Longest run | Time-out |
+|---|---|---|---|
+| loop | 3 corners | 1174 s (fast) | 60 min |
+| model | 3 corners | 555 s (fast) | 30 min |
+| range | 3 corners | 208 s (fast) | 16 min |
+| buffer | 30 samples | 177 s, over its 90 s budget | 12 min |
+| divchain | 3 corners | 142 s (fast) | 12 min |
+| pfdcp | 3 corners, 30 samples | 107 s | 6 min |
+| logic | 1 | 100 s | 5 min |
+| iqdiv | 30 samples | 47 s | 5 min |
+| vtune_tb | 3 corners | 33 s (fast) | 8 min |
+
+The times are the spans of each run's files, one ngspice process a run with all 8 cores busy.
+signoff starts the slow and fast lock runs after most sampled runs, so they set the end of the
+run.
+
+The runs below take longer than CI allows, and stay make targets. Their results are recorded in
+the datasheet.
+
+| Target | Run |
+|---|---|
+| `make lock-corners` | the whole transistor loop to lock at each corner, about 30 to 41 CPU minutes each |
+| `make tables` | the oscillator tables of every band at each corner, and the lock presets |
+| `make duty-tables` | the buffers' duty and the detector's thresholds at each corner, for the logic bench |
+| `make tuning` | doc/tuning_curves.png from the typical table |
+| `make phase-noise` | the model bench at the typical corner and doc/phase_noise.png |
 
 ## 3 Layout of the repository
 
@@ -71,9 +111,12 @@ The table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, the coil and the loop's top level (pll.spice) |
-| circuit/behavioural/ | behavioural blocks used to close the loop before the transistor blocks |
+| circuit/behavioural/ | behavioural oscillator and dividers for the settling run of the lock bench |
+| rtl/ | the logic in SystemVerilog, azote_logic at the top |
 | bench/ | plain ngspice decks and the command benches that signoff runs |
-| azote/ | ngspice runs, the raw-file reader and the clock measurements |
+| bench/logic/ | the cocotb bench and the reset test of the logic |
+| bench/tables/ | oscillator, duty and preset tables, generated by the make targets above |
+| azote/ | ngspice runs, the raw-file reader, clock measurements, the phase-domain model and the logic's plant |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases; tests/cases/ holds the inputs that they use |
-| doc/ | the datasheet, block interfaces, review table, design notes and plots |
+| doc/ | the datasheet, block interfaces, register map, review table, design notes and plots |
