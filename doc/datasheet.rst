@@ -39,13 +39,13 @@ Lane load           150 fF a phase
 3 Loop parameters
 =================
 
-The loop is sized from the oscillator gain measured on the transistor oscillator. The filter is
-R1 = 22 kOhm of rppd, C1 = 24 pF of cap_cmim and C2 = 0.31 pF drawn, to which the pump, the
-released vtune and the varactors add about 0.5 pF. The pump current is 6.25 uA x (16 + code),
-and the logic's gain calibration picks the code from the fb counts at 0.45 V and 0.75 V. The
-table gives the operating point that the loop bench found at each corner in the CI run named in
-README (commit 230f714). The band comes from the presets of `make tables`, and the lock point
-and Kvco from the bench's own transistor oscillator runs.
+The loop is sized from the oscillator gain measured on the transistor oscillator. The filter is R1
+of 22 kOhm of rppd, C1 of 24 pF of cap_cmim and C2 of 0.31 pF drawn, to which the pump, the
+released vtune and the varactors add about 0.5 pF (.ac runs of each block at typ, schematic). The
+pump current is 6.25 uA x (16 + code), and the logic's gain calibration picks the code from the fb
+counts at 0.45 V and 0.75 V. The table gives the operating point that the loop bench found at each
+corner in the CI run named in README (commit 230f714). The band comes from the presets of `make
+tables`, and the lock point and Kvco from the bench's own transistor oscillator runs.
 
 ======  =========  =========  ==========  ===============  =======================
 Corner  Reference  Band       Lock point  Kvco there       Pump code (Icp)
@@ -158,3 +158,4 @@ schematics, since no CI row reads tspc, bias or dutydet.
 The layout of the I/Q divider, the logic's OpenROAD flow, the C bring-up code, the runs at the
 crossings of the operating ranges, the untrimmed histograms and the planted faults are not
 covered yet. signoff/pending lists each item that is not met or not built, with its reason.
+
