@@ -58,17 +58,26 @@ STEP_MV = 0.9           # averaged output per code, for the predicted code
 TRIALS = 12             # search limit for each chopper state
 
 # Early ends of a trial, as |g2| against a threshold that grows with the size
-# of the code change. dout must also agree with the sign of g2. The level
-# shift behind the comparator turns over 6 to 9 ns after g2 crosses zero, so a
-# trial that ends sooner reads the previous decision. After 10 ns a trial ends
-# as soon as dout agrees, or when |g2| is a tie within TIE_MV, and after 20 ns
-# in any case. From the operating point the averager and the device
-# temperatures still move g2 by 10 to 30 mV between 10 ns and 20 ns, so the
-# first trial has a threshold of its own. The first trial after the chopper
-# turns runs at least 10 ns.
+# of the code change. dout must also agree with the sign of g2, which it does
+# within about 1.5 ns of g2 crossing zero. After 10 ns a trial ends as soon as
+# dout agrees, or when |g2| is a tie within TIE_MV, and after 20 ns in any
+# case. From the operating point the averager and the device temperatures
+# still move g2 by 10 to 30 mV between 10 ns and 20 ns, so the first trial has
+# a threshold of its own. The first trial after the chopper turns runs at
+# least 10 ns.
+#
+# g2 settles without overshoot after a code change, so once it has moved away
+# from zero since the last clock edge it only moves further away, and a later
+# trial may end when |g2| also exceeds AWAY_MV. In past runs g2 moved back by
+# 0.8 mV at most after such a reading. The chopper's turn kicks g2 the wrong
+# way first, so that trial keeps its 10 ns. The first trial keeps its own
+# thresholds too, although g2 behaves the same there, because the cell's
+# temperatures are still creeping and a shorter first trial moved a flip that
+# sat within a few millivolts of zero by one code.
 CLEAR_MV = 25
 JUMP_MV = 10
 TIE_MV = 5
+AWAY_MV = 10
 FIRST_CLEAR_MV = 80
 FIRST_SHORTEST = 10e-9
 
@@ -269,9 +278,7 @@ def hold(chop, vdd):
              "end",
              "while held lt longest"]
     lines += advance(CLOCK_PERIOD)
-    lines += ["let held = held + 1",
-              "if held ge shortest",
-              "let clear = 1"]
+    lines += ["let held = held + 1", "let clear = 1"]
     sign = 1 if chop == 0 else -1
     for side in "iq":
         lines += ["if done_%s eq 0" % side]
@@ -285,6 +292,12 @@ def hold(chop, vdd):
                   "if (held ge %d) and (trial gt %d)" % (periods[2], -1 if chop else 0),
                   "let limit_%s = 0" % side,
                   "end",
+                  "let moved_%s = gate_%s - before_%s" % (side, side, side),
+                  "if (trial gt 0) and (gate_%s*moved_%s gt 0) and (abs(gate_%s) ge %g)"
+                  % (side, side, side, AWAY_MV * 1e-3),
+                  "let limit_%s = 0" % side,
+                  "end",
+                  "let before_%s = gate_%s" % (side, side),
                   "if abs(gate_%s) lt limit_%s" % (side, side), "let clear = 0", "end",
                   "if abs(gate_%s) ge %g" % (side, TIE_MV * 1e-3),
                   "let read = now - %g" % READ,
@@ -296,7 +309,8 @@ def hold(chop, vdd):
                   "end",
                   "end",
                   "end"]
-    lines += ["if clear eq 1", "break", "end", "end", "end"]
+    lines += ["if held lt shortest", "let clear = 0", "end",
+              "if clear eq 1", "break", "end", "end"]
     return lines
 
 
@@ -340,7 +354,7 @@ def search(chop, vdd):
     for side in "iq":
         lines += ["let low_%s = -33" % side, "let high_%s = 32" % side,
                   "let done_%s = 0" % side, "let last_%s = 99" % side,
-                  "let jump_%s = 1" % side]
+                  "let jump_%s = 1" % side, "let before_%s = 0" % side]
         if chop == 0:
             lines += ["let gain_%s = 0" % side]
         else:

@@ -112,9 +112,11 @@ XSD2   sp    crossg    g3n vcc sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 * ============================================================================
 * Followers drop the pair below the PMOS mirror, which needs about 1 V of its
 * own. When hot, the followers' small Vbe and the mirror's drop left the pair
-* 0.35 V of forward base-collector bias, so the followers run at 40 uA and the
-* mirror is wide. The mirrored current into 40 kohm can't lift level above
-* 0.9 V, so the sg13_lv inverter that reads it stays within its rating.
+* 0.35 V of forward base-collector bias, so the followers run at 40 uA.
+* The mirror PMOS are short and narrow, because their gate capacitance on mir
+* and drain capacitance on level set how soon dout follows the comparator. The
+* mirrored current into 40 kohm keeps level below 1.1 V, under vdd, so the
+* sg13_lv inverter that reads it stays within its rating.
 XQFP   vcc   sp    fp    vss  npn13G2 Nx=1
 XQFN   vcc   sn    fn    vss  npn13G2 Nx=1
 XRFP   fp    vss   vss   rppd w=0.5e-6 l=72.7e-6 b=0 m=1   $ 37.5 kohm, 40 uA
@@ -122,9 +124,9 @@ XRFN   fn    vss   vss   rppd w=0.5e-6 l=72.7e-6 b=0 m=1
 XQ4A   mir   fp    g4e   vss  npn13G2 Nx=1
 XQ4B   dummy fn    g4e   vss  npn13G2 Nx=1
 XR4T   g4e   vss   vss   rppd w=0.5e-6 l=70e-6 b=0 m=1     $ 37 kohm, 20 uA
-XM4A   mir   mir   vcc   vcc  sg13_hv_pmos w=48u l=1u ng=6 m=1
-XM4B   level mir   vcc   vcc  sg13_hv_pmos w=48u l=1u ng=6 m=1
-XM4C   dummy dummy vcc   vcc  sg13_hv_pmos w=48u l=1u ng=6 m=1  $ keeps XQ4B under 1.6 V
+XM4A   mir   mir   vcc   vcc  sg13_hv_pmos w=12u l=0.45u ng=2 m=1
+XM4B   level mir   vcc   vcc  sg13_hv_pmos w=12u l=0.45u ng=2 m=1
+XM4C   dummy dummy vcc   vcc  sg13_hv_pmos w=12u l=0.45u ng=2 m=1  $ keeps XQ4B under 1.6 V
 XR4L   level vss   vss   rppd w=0.5e-6 l=76e-6 b=0 m=1     $ 40 kohm
 
 * ============================================================================

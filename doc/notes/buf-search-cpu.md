@@ -67,6 +67,12 @@ next to a flip need the full length.
   zero, and the next trial goes there, kept inside the codes still open. The
   second search starts from the first search's slope, turned over. The flip is
   still the highest code at which dout reads low, found from decisions alone.
+- A later trial may also end after 5 ns when g2 has moved away from zero
+  since the previous clock edge and |g2| exceeds 10 mV, because g2 settles
+  without overshoot and then only moves further away. In the three-sample runs
+  below g2 moved back by 0.8 mV at most after such a reading. The trial after
+  the chopper turns keeps its 10 ns, since the turn first kicks g2 the wrong
+  way.
 
 The agreement of dout with g2 was added after the ten-sample runs at the slow
 and fast corners. The detector's level shift turns dout over 6 to 9 ns after
@@ -101,6 +107,42 @@ early (level shift latency note). The cold fast corner costs about 2 s a simulat
 the others about 1.6 s on this machine. Every search needs the first trial,
 the trial after the chopper turns and two trials next to each flip, and at
 the slow corner those can last up to 20 ns while dout turns over. The
-trial structure cannot reach 90 s with this detector. A level shift that
-turns dout over within about 2 ns would let the trials next to a flip end
-after 5 to 10 ns. That change to duty_det was not made.
+trial structure could not reach 90 s with that detector.
+
+## Faster level shift
+
+The detector's level shift now turns dout over 0.5 to 1.4 ns after g2
+crosses zero (level shift latency note), and later trials end on the rule of
+g2 moving away from zero. The table gives the ten-sample runs with both
+(buffer bench, schematic, this machine with five or six other simulations
+running).
+
+| Corner | Samples | Transient to the trimmed codes | CPU time a sample | Run |
+|---|---|---|---|---|
+| typical | 10 | 49 to 79 ns, mean 66 ns | 80 to 123 s, mean 101 s | build/buffer3/buffer_typ |
+| slow | 10 | 69 to 99 ns, mean 78 ns | 105 to 150 s, mean 130 s | build/buffer3/buffer_slow |
+| fast | 10 | 49 to 79 ns, mean 66 ns | 98 to 159 s, mean 127 s | build/buffer3/buffer_fast |
+
+Every row of the bench was met at the corners it is kept at. The buffer_power
+row, kept at the typical corner only, read 15.7 to 16.1 mW at fast, the same
+as in build/outputs/buffer_fast. Every decision agreed with the sign of g2
+wherever |g2| exceeded 5 mV, checked trial by trial from the waveforms.
+Typical and slow samples 1 to 3 gave the same flips and codes as the
+three-sample runs above.
+
+Applying the rule to the first trial as well was tried and dropped. It ended
+typical sample 1's first trial 5 ns sooner, while the cell was still warming
+from the operating point, and a Q flip that sat within 4 mV of zero moved by
+one code (build/buffer3/buffer_typ_rule2).
+
+A sample is still over the 90 s budget at every corner. In a typical sample
+the probes and the first trial take about 20 ns, the trial after the chopper
+turns 10 ns and the four or five later trials 35 ns. Half of those later
+trials run longer than 5 ns, because their code leaves g2 within a few
+millivolts of zero or still moving towards it. At the slow corner the later
+trials take 46 ns and three in four run longer than 5 ns. Part of that is the
+read of dout 0.25 ns after the clock edge, which comes before dout has
+finished turning over at the slow corner. In the slow run 35 of 296 clock
+edges were read on the old side of the turn, and a trial whose decision came
+at such an edge ran one clock period longer. Reading dout later after the edge
+was not tried.
