@@ -82,6 +82,45 @@ def subckt_ports(text, cell):
     return [word.lower() for word in match.group(1).split() if "=" not in word]
 
 
+ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2,
+                 "e": 4, "g": 4, "q": 3, "j": 3, "m": 4}
+
+
+def subckt_body(text, cell):
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^\.subckt\s+%s\s.*?$(.*?)^\.ends" % re.escape(cell), joined,
+                      re.I | re.M | re.S)
+    if not match:
+        raise spice.SimulationError("no subcircuit %s in the netlist" % cell)
+    return match.group(1)
+
+
+def internal_nets(text, cell):
+    """Nets inside one instance of a cell, those of the project's own nested cells included.
+
+    Names are relative to the instance (xd, xa1b.1). The kit's device
+    subcircuits are not entered.
+    """
+    ports = set(subckt_ports(text, cell))
+    nets = set()
+    for line in subckt_body(text, cell).splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line[0] in "*.":
+            continue
+        words = [word.lower() for word in line.split() if "=" not in word]
+        kind = words[0][0]
+        if kind == "x":
+            nodes, child = words[1:-1], words[-1]
+            if re.search(r"^\.subckt\s+%s\s" % re.escape(child), text, re.I | re.M):
+                nets |= {"%s.%s" % (words[0], net) for net in internal_nets(text, child)}
+        elif kind in ELEMENT_NODES:
+            nodes = words[1:1 + ELEMENT_NODES[kind]]
+        else:
+            raise spice.SimulationError("%s: element %s not understood" % (cell, words[0]))
+        nets |= {net for net in nodes if net not in ports and net not in ("0", "gnd")}
+    return sorted(nets)
+
+
 def place(name, cell, nets, ports):
     """An instance line with its nets in the subcircuit's own port order."""
     missing = [port for port in ports if port not in nets]
@@ -685,6 +724,414 @@ def node_noise_deck(cells, code, vctrl):
     return deck("pll model vctrl noise", corner, lines, control)
 
 
+# ============================================================================
+# Divider and detector noise
+# ============================================================================
+# edges on the path to the detector: block, output nets, input nets
+EDGE_STAGES = (
+    ("div2_iq",       ("ip", "in"),   ("tankp", "tankn")),
+    ("div2 to 1/4",   ("d4p", "d4n"), ("ip", "in")),
+    ("div2 to 1/8",   ("d8p", "d8n"), ("d4p", "d4n")),
+    ("cml2cmos",      ("div8",),      ("d8p", "d8n")),
+    ("tspc_div4",     ("fb",),        ("div8",)),
+    ("pfd up",        ("up",),        ("ref", "fb", "rst")),
+    ("pfd down",      ("dn",),        ("ref", "fb", "rst")),
+)
+DIVIDER_STAGES = EDGE_STAGES[:5]
+CHAIN_STOP    = 7e-9
+CHAIN_START   = 1e-9
+CHAIN_NETS    = ("tankp", "tankn", "ip", "in", "qp", "qn", "d4p", "d4n", "d8p", "d8n", "div8",
+                 "fb", "ref", "rst", "up", "upb", "dn", "dnb", "ibiq", "ibdiv4", "ibdiv8",
+                 "ibcmos", "ibdummy", "ibbufi", "ibbufq", "ibcp")
+# chain instance and cell of each held block
+HELD_CELLS    = {"div2_iq":     ("xiq", "div2_iq"),
+                 "div2 to 1/4": ("xdiv4", "div2"),
+                 "div2 to 1/8": ("xdiv8", "div2"),
+                 "cml2cmos":    ("xcmos", "cml2cmos"),
+                 "tspc_div4":   ("xfbdiv", "tspc_div4"),
+                 "pfd up":      ("xpfd", "pfd"),
+                 "pfd down":    ("xpfd", "pfd")}
+CHAIN_CELLS   = (("xbias", "bias"), ("xiq", "div2_iq"), ("xdiv4", "div2"), ("xdiv8", "div2"),
+                 ("xcmos", "cml2cmos"), ("xfbdiv", "tspc_div4"), ("xpfd", "pfd"), ("xcp", "cp"))
+# With both clocks high the detector's reset path is an odd ring of seven
+# inverting stages and the precharged node of each sampler has no DC path, so
+# a held detector has no settled operating point. Its nets off the edge's own
+# path are held at their chain values.
+DETECTOR_PATHS = {"pfd up":   ("refb", "clkr", "yu", "ub", "ui", "u1", "u2", "un", "um"),
+                  "pfd down": ("fbb", "clkf", "yd", "db", "di", "d1")}
+# Flicker noise falls as 1/f. A node held only by leakage integrates its noise
+# and falls as 1/f^2, so a steeper decade than this rejects the deck. Decades
+# above 100 MHz are not judged, since a block's own poles roll its noise off there.
+STEEPEST_DECADE = -1.2
+SLOPE_TOP       = 1e8
+
+
+def edge_noise_voltage(current_density, capacitance, window):
+    """Noise voltage of one edge from the held node's noise current (A^2/Hz on NOISE_HZ).
+
+    The node integrates the current over the window. The white part (the
+    density at the top of the grid) gives a variance in V^2 that is new at every
+    edge. The excess below it changes little within a window, so it is carried
+    as a density in V^2/Hz, scaled by the window squared.
+    """
+    if not capacitance > 0 or not window > 0:
+        raise ValueError("edge capacitance %r F or window %r s is not positive"
+                         % (capacitance, window))
+    current = np.asarray(current_density, dtype=float)
+    if not np.all(np.isfinite(current)) or np.any(current < 0):
+        raise ValueError("edge noise current is negative or not finite")
+    white = current[-1]
+    variance = white * window / (2 * capacitance ** 2)
+    low = np.maximum(current - white, 0) * (window / capacitance) ** 2
+    return variance, low
+
+
+def edge_jitter_density(variance, low, slew, f_ref):
+    """Single-sided time-jitter density (s^2/Hz) of an edge that the detector samples once a cycle.
+
+    The edge moves by the noise voltage over the slew at the crossing. The
+    white variance is spread over zero to half the reference.
+    """
+    if not slew > 0 or not f_ref > 0:
+        raise ValueError("slew %r V/s or reference %r Hz is not positive" % (slew, f_ref))
+    low = np.asarray(low, dtype=float)
+    if not variance >= 0 or not np.all(np.isfinite(low)) or np.any(low < 0):
+        raise ValueError("edge noise voltage is negative or not finite")
+    return (2 * variance / f_ref + low) / slew ** 2
+
+
+def chain_deck(cells, band, vctrl, code):
+    """Oscillator, the whole feedback chain and the detector with its pump, free running."""
+    corner = cells.corner
+    period = 1 / NOMINAL_REF
+    pulse = "pulse(0 %g %g %g %g %g %g)" % (corner.vdd, CHAIN_START, EDGE, EDGE,
+                                           period / 2 - EDGE, period)
+    zero = {"trim%d" % bit: "0" for bit in range(6)}
+    lines = supplies(corner) + band_bits(band, corner.vdd) + code_bits(code, corner.vdd) + [
+        "VENO   vco_en 0  %g" % corner.vdd,
+        "VCTRL  vctrl  0  %g" % vctrl,
+        "VREF   refs   0  %s" % pulse,
+        "RREF   refs   ref  50",
+        "VRST   rst    0  pwl(0 %g 0.5n %g 0.55n 0)" % (corner.vdd, corner.vdd),
+        ".option klu",
+        cells.bias(ivco="ibvco", iiq="ibiq", idiv4="ibdiv4", idiv8="ibdiv8", idummy="ibdummy",
+                   icmos="ibcmos", ibufi="ibbufi", ibufq="ibbufq", icp="ibcp"),
+        cells.place("XVCO", "vco", tankp="tankp", tankn="tankn", vctrl="vctrl", en="vco_en",
+                    ibias="ibvco", vcc="vcc", vdd="vdd", vss="0"),
+        cells.place("XBANK", "bank", tankp="tankp", tankn="tankn", band0="band0", band1="band1",
+                    band2="band2", band3="band3", band4="band4", vdd="vdd", vss="0"),
+        "XCOIL  tankp tankn vcc  coil",
+        "IKICK  tankp tankn pulse(0 2m 10p 10p 10p 50p 1)",
+        cells.place("XIQ", "div2_iq", clkp="tankp", clkn="tankn", ip="ip", **{"in": "in"},
+                    qp="qp", qn="qn", ibias="ibiq", vcc="vcc", vss="0"),
+        cells.place("XDIV4", "div2", clkp="ip", clkn="in", outp="d4p", outn="d4n",
+                    ibias="ibdiv4", vcc="vcc", vss="0"),
+        cells.place("XDIV8", "div2", clkp="d4p", clkn="d4n", outp="d8p", outn="d8n",
+                    ibias="ibdiv8", vcc="vcc", vss="0"),
+        cells.place("XCMOS", "cml2cmos", inp="d8p", inn="d8n", out="div8", ibias="ibcmos",
+                    vcc="vcc", vdd="vdd", vss="0"),
+        cells.place("XFBDIV", "tspc_div4", **{"in": "div8"}, out="fb", vdd="vdd", vss="0"),
+        cells.place("XDUMMY", "div2", clkp="qp", clkn="qn", outp="dummyp", outn="dummyn",
+                    ibias="ibdummy", vcc="vcc", vss="0"),
+        cells.place("XBUFI", "cml_buf", inp="ip", inn="in", outp="outip", outn="outin",
+                    ibias="ibbufi", vcc="vcc", vdd="vdd", vss="0", **zero),
+        cells.place("XBUFQ", "cml_buf", inp="qp", inn="qn", outp="outqp", outn="outqn",
+                    ibias="ibbufq", vcc="vcc", vdd="vdd", vss="0", **zero),
+        cells.place("XPFD", "pfd", ref="ref", fb="fb", rst="rst", up="up", upb="upb",
+                    dn="dn", dnb="dnb", vdd="vdd", vss="0"),
+        cells.place("XCP", "cp", up="up", upb="upb", dn="dn", dnb="dnb", vctrl="vctrl",
+                    icp0="icp0", icp1="icp1", icp2="icp2", icp3="icp3", ibias="ibcp",
+                    vcc="vcc", vdd="vdd", vss="0"),
+    ]
+    lines += ["CLANE%s  %s  0  150f" % (net, net) for net in ("outip", "outin", "outqp", "outqn")]
+    control = ["tran %g %g" % (TANK_STEP, CHAIN_STOP),
+               "write chain.raw %s" % " ".join("v(%s)" % net for net in chain_nets(cells))]
+    return deck("pll model divider chain and detector, band %d at %.3f V" % (band, vctrl),
+                corner, lines, control)
+
+
+def chain_nets(cells):
+    """Top-level nets of the chain run and the inner nets of its held blocks and their bias."""
+    nets = list(CHAIN_NETS)
+    for instance, cell in CHAIN_CELLS:
+        nets += ["%s.%s" % (instance, net) for net in internal_nets(cells.text, cell)]
+    return nets
+
+
+def chain_state(raw, at):
+    """Every written node voltage of the chain run at one instant, and its rate of change."""
+    state, rates = {}, {}
+    for name in raw.names:
+        match = re.match(r"^v\((.+)\)$", name)
+        if match:
+            state[match.group(1)] = float(np.interp(at, raw.time, raw[name]))
+            rates[match.group(1)] = float(np.interp(at, raw.time, np.gradient(raw[name], raw.time)))
+    return state, rates
+
+
+def edge_lead(time, wave, at, level, swing):
+    """Time from 10% of the swing to the crossing at the given level."""
+    slope = float(np.interp(at, time, np.gradient(wave, time)))
+    direction = 1.0 if slope > 0 else -1.0
+    start = level - direction * 0.4 * swing
+    before = np.nonzero((time < at) & (direction * (wave - start) <= 0))[0]
+    if before.size == 0 or before[-1] + 1 >= len(time):
+        raise spice.SimulationError("edge at %.3f ns has no start inside the run" % (at * 1e9))
+    i = before[-1]
+    begin = time[i] + (start - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
+    return at - float(begin)
+
+
+def stage_wave(raw, outputs):
+    if len(outputs) == 2:
+        return raw["v(%s)" % outputs[0]] - raw["v(%s)" % outputs[1]]
+    return raw["v(%s)" % outputs[0]]
+
+
+def edge_points(raw, vdd):
+    """Crossing instant, level, slew and swing of every edge on the path to the detector.
+
+    The divider edges are those that make the last rising edge of fb, found by
+    walking back from it, each the latest crossing of its node before the
+    edge it drives.
+    """
+    time = raw.time
+    late = time >= time[-1] - 3e-9
+    points = {}
+
+    def point(name, outputs, inputs, at):
+        wave = stage_wave(raw, outputs)
+        level = 0.0 if len(outputs) == 2 else vdd / 2
+        slew = abs(float(np.interp(at, time, np.gradient(wave, time))))
+        swing = float(np.ptp(wave[late]))
+        held = {net: float(np.interp(at, time, raw["v(%s)" % net])) for net in inputs}
+        state, rates = chain_state(raw, at)
+        points[name] = dict(outputs=outputs, inputs=held, time=at, level=level, slew=slew,
+                            swing=swing, lead=edge_lead(time, wave, at, level, swing),
+                            state=state, rates=rates)
+
+    # Edges from the second reference edge on. At slow the last fb edge comes
+    # too late for its dn edge to fall inside the run.
+    after = CHAIN_START + 1 / NOMINAL_REF
+    rising = clock.crossings(time, raw["v(fb)"], vdd / 2)
+    rising = rising[rising > after]
+    if rising.size == 0:
+        raise spice.SimulationError("no rising fb edge after %.2f ns" % (after * 1e9))
+    at = float(rising[-1])
+    for name, outputs, inputs in reversed(DIVIDER_STAGES):
+        if name != "tspc_div4":
+            wave = stage_wave(raw, outputs)
+            level = 0.0 if len(outputs) == 2 else vdd / 2
+            edge = "rise" if name == "cml2cmos" else "both"
+            before = clock.crossings(time, wave, level, edge)
+            before = before[before < at]
+            if before.size == 0:
+                raise spice.SimulationError("no %s edge before %.3f ns" % (name, at * 1e9))
+            at = float(before[-1])
+        point(name, outputs, inputs, at)
+    for name, outputs, inputs in EDGE_STAGES[5:]:
+        rising = clock.crossings(time, raw["v(%s)" % outputs[0]], vdd / 2)
+        rising = rising[rising > after]
+        if rising.size == 0:
+            raise spice.SimulationError("no rising %s edge after %.2f ns" % (name, after * 1e9))
+        point(name, outputs, inputs, float(rising[-1]))
+    for name, found in points.items():
+        if not (found["slew"] > 0 and found["swing"] > 0):
+            raise spice.SimulationError("%s edge has no slew or swing" % name)
+    return points
+
+
+def hold_lines(cells, index, name, found, vctrl):
+    """One edge's block held at its crossing, driven at its inputs' values, with its load."""
+    corner = cells.corner
+    k = "_%d" % index
+    net = lambda base: base + k  # noqa: E731
+    lines = ["VIN%d%s  %s  0  %.9g" % (index, base, net(base), value)
+             for base, value in sorted(found["inputs"].items())]
+    outputs = found["outputs"]
+    if len(outputs) == 2:
+        lines.append("VHOLD%d  %s %s  dc 0 ac 1" % (index, net(outputs[0]), net(outputs[1])))
+    else:
+        lines.append("VHOLD%d  %s 0  dc %g ac 1" % (index, net(outputs[0]), found["level"]))
+    lines.append("HSENSE%d  sense%d 0 VHOLD%d 1" % (index, index, index))
+    zero = {"trim%d" % bit: "0" for bit in range(6)}
+    div2 = lambda tag, clock_p, clock_n: cells.place(  # noqa: E731
+        "X%s%s" % (tag, k), "div2", clkp=net(clock_p), clkn=net(clock_n), outp=net(tag + "p"),
+        outn=net(tag + "n"), ibias=net("ib" + tag), vcc="vcc", vss="0")
+    if name == "div2_iq":
+        lines += [
+            cells.bias("XBIAS" + k, iiq=net("ibiq"), idiv4=net("ibl"), idummy=net("ibdm"),
+                       ibufi=net("ibbi"), ibufq=net("ibbq")),
+            cells.place("XS" + k, "div2_iq", clkp=net("tankp"), clkn=net("tankn"), ip=net("ip"),
+                        **{"in": net("in")}, qp=net("qp"), qn=net("qn"), ibias=net("ibiq"),
+                        vcc="vcc", vss="0"),
+            div2("l", "ip", "in"), div2("dm", "qp", "qn"),
+            cells.place("XBI" + k, "cml_buf", inp=net("ip"), inn=net("in"), outp=net("oip"),
+                        outn=net("oin"), ibias=net("ibbi"), vcc="vcc", vdd="vdd", vss="0",
+                        **zero),
+            cells.place("XBQ" + k, "cml_buf", inp=net("qp"), inn=net("qn"), outp=net("oqp"),
+                        outn=net("oqn"), ibias=net("ibbq"), vcc="vcc", vdd="vdd", vss="0",
+                        **zero),
+        ]
+        lines += ["CL%s%s  %s  0  150f" % (o, k, net(o)) for o in ("oip", "oin", "oqp", "oqn")]
+    elif name == "div2 to 1/4":
+        lines += [
+            cells.bias("XBIAS" + k, idiv4=net("ibs"), idiv8=net("ibl")),
+            cells.place("XS" + k, "div2", clkp=net("ip"), clkn=net("in"), outp=net("d4p"),
+                        outn=net("d4n"), ibias=net("ibs"), vcc="vcc", vss="0"),
+            div2("l", "d4p", "d4n"),
+        ]
+    elif name == "div2 to 1/8":
+        lines += [
+            cells.bias("XBIAS" + k, idiv8=net("ibs"), icmos=net("ibl")),
+            cells.place("XS" + k, "div2", clkp=net("d4p"), clkn=net("d4n"), outp=net("d8p"),
+                        outn=net("d8n"), ibias=net("ibs"), vcc="vcc", vss="0"),
+            cells.place("XL" + k, "cml2cmos", inp=net("d8p"), inn=net("d8n"), out=net("div8l"),
+                        ibias=net("ibl"), vcc="vcc", vdd="vdd", vss="0"),
+        ]
+    elif name == "cml2cmos":
+        lines += [
+            cells.bias("XBIAS" + k, icmos=net("ibs")),
+            cells.place("XS" + k, "cml2cmos", inp=net("d8p"), inn=net("d8n"), out=net("div8"),
+                        ibias=net("ibs"), vcc="vcc", vdd="vdd", vss="0"),
+            cells.place("XL" + k, "tspc_div4", **{"in": net("div8")}, out=net("fbl"),
+                        vdd="vdd", vss="0"),
+        ]
+    elif name == "tspc_div4":
+        lines += [
+            cells.place("XS" + k, "tspc_div4", **{"in": net("div8")}, out=net("fb"),
+                        vdd="vdd", vss="0"),
+            "VLR%d  %s 0  0" % (index, net("lref")),
+            cells.place("XL" + k, "pfd", ref=net("lref"), fb=net("fb"), rst=net("lrst"),
+                        up=net("lup"), upb=net("lupb"), dn=net("ldn"), dnb=net("ldnb"),
+                        vdd="vdd", vss="0"),
+            "VLS%d  %s 0  0" % (index, net("lrst")),
+        ]
+    else:
+        lines += [
+            cells.bias("XBIAS" + k, icp=net("ibcp")),
+            cells.place("XS" + k, "pfd", ref=net("ref"), fb=net("fb"), rst=net("rst"),
+                        up=net("up"), upb=net("upb"), dn=net("dn"), dnb=net("dnb"),
+                        vdd="vdd", vss="0"),
+            "VCT%d  %s 0  %g" % (index, net("vctrl"), vctrl),
+            cells.place("XL" + k, "cp", up=net("up"), upb=net("upb"), dn=net("dn"),
+                        dnb=net("dnb"), vctrl=net("vctrl"), icp0="icp0", icp1="icp1",
+                        icp2="icp2", icp3="icp3", ibias=net("ibcp"), vcc="vcc", vdd="vdd",
+                        vss="0"),
+        ]
+    return lines
+
+
+HOLD_LOADS = {"div2_iq": ("xl", "xdiv4", "div2"), "div2 to 1/4": ("xl", "xdiv8", "div2"),
+              "div2 to 1/8": ("xl", "xcmos", "cml2cmos"), "cml2cmos": ("xl", "xfbdiv", "tspc_div4"),
+              "pfd up": ("xl", "xcp", "cp"), "pfd down": ("xl", "xcp", "cp")}
+
+
+def hold_start(cells, index, name, found, lines):
+    """Nodesets from the chain run at the crossing, and the detector's off-path nets held there.
+
+    The nodesets cover the held block, its bias copy, the load that repeats
+    a chain block, and the top-level nets that keep their chain names.
+    """
+    state = found["state"]
+    k = "_%d" % index
+    nodes = {}
+    instance, cell = HELD_CELLS[name]
+    copies = [("xs" + k, instance, cell), ("xbias" + k, "xbias", "bias")]
+    if name in HOLD_LOADS:
+        held, chain, load = HOLD_LOADS[name]
+        copies.append((held + k, chain, load))
+    for held, chain, copy_cell in copies:
+        for inner in internal_nets(cells.text, copy_cell):
+            nodes["%s.%s" % (held, inner)] = state["%s.%s" % (chain, inner)]
+    fixed = set(found["inputs"]) | set(found["outputs"])
+    words = {word.lower() for line in lines for word in line.split()}
+    for base in CHAIN_NETS:
+        if base not in fixed and (base + k) in words:
+            nodes[base + k] = state[base]
+    pins = {}
+    if name in DETECTOR_PATHS:
+        for inner in internal_nets(cells.text, cell):
+            if inner not in DETECTOR_PATHS[name]:
+                pins["xs%s.%s" % (k, inner)] = nodes.pop("xs%s.%s" % (k, inner))
+    start = ["VPIN%d_%d  %s 0  %.9g" % (index, number, node, value)
+             for number, (node, value) in enumerate(sorted(pins.items()))]
+    start += [".nodeset v(%s)=%.9g" % item for item in sorted(nodes.items())]
+    return start, pins
+
+
+def steepest_decade(density):
+    """Steepest fall of a density over any decade of NOISE_HZ below SLOPE_TOP, as a power of f."""
+    density = np.asarray(density, dtype=float)
+    if density.shape != NOISE_HZ.shape or not np.all(np.isfinite(density)) or \
+            np.any(density <= 0):
+        raise ValueError("held noise density is not positive and finite on the noise grid")
+    per_decade = int(round((len(NOISE_HZ) - 1) / math.log10(NOISE_HZ[-1] / NOISE_HZ[0])))
+    judged = NOISE_HZ[per_decade:] <= SLOPE_TOP * (1 + 1e-9)
+    slopes = np.log10(density[per_decade:] / density[:-per_decade])
+    return float(np.min(slopes[judged]))
+
+
+def check_held_density(density, name):
+    slope = steepest_decade(density)
+    if slope < STEEPEST_DECADE:
+        raise spice.SimulationError(
+            "%s held deck: noise current falls as f^%.2f over a decade, steeper than f^%.1f, so "
+            "a node of its operating point is held only by leakage" % (name, slope,
+                                                                       STEEPEST_DECADE))
+    return slope
+
+
+def check_held_state(found, name, values, vdd):
+    """The detector's path nets at the held operating point against the chain run.
+
+    A net still moving at the crossing may also be off by what it moves in
+    the edge's lead time. Returns the largest gap as a share of its allowance.
+    """
+    if name not in DETECTOR_PATHS:
+        return 0.0
+    worst_share = 0.0
+    for inner in DETECTOR_PATHS[name]:
+        chain = "%s.%s" % (HELD_CELLS[name][0], inner)
+        gap = abs(values[inner] - found["state"][chain])
+        allowed = 0.1 * vdd + abs(found["rates"][chain]) * found["lead"]
+        if gap > allowed:
+            raise spice.SimulationError("%s held deck: path net %s sits %.3f V from the chain "
+                                        "run, %.3f V allowed" % (name, inner, gap, allowed))
+        worst_share = max(worst_share, gap / allowed)
+    return worst_share
+
+
+def edge_frequency(found):
+    """Frequency of the capacitance reading, that of an edge as fast as the held one."""
+    return found["slew"] / (math.pi * found["swing"])
+
+
+def hold_deck(cells, index, name, found, code, vctrl):
+    """One edge's block held at its crossing: noise current through the hold, then its capacitance.
+
+    Every edge has a deck of its own, because the seven held blocks in one deck
+    found no operating point at typ.
+    """
+    corner = cells.corner
+    lines = supplies(corner) + code_bits(code, corner.vdd)
+    lines += ["* %s at %.4f ns" % (name, found["time"] * 1e9)]
+    lines += hold_lines(cells, index, name, found, vctrl)
+    start, pins = hold_start(cells, index, name, found, lines)
+    lines += start
+    sweep = "dec 10 %g %g" % (NOISE_HZ[0], NOISE_HZ[-1])
+    f = edge_frequency(found)
+    control = ["op", "let held%d = vhold%d#branch" % (index, index), "print held%d" % index]
+    for inner in DETECTOR_PATHS.get(name, ()):
+        control += ["let path_%s = v(xs_%d.%s)" % (inner, index, inner), "print path_%s" % inner]
+    control += noise_run("v(sense%d) VHOLD%d %s" % (index, index, sweep), "edge_%d.txt" % index, 0)
+    control += ["ac lin 1 %g %g" % (f, f),
+                "let cap%d = abs(imag(vhold%d#branch)) / (2 * pi * real(frequency))"
+                % (index, index),
+                "print cap%d" % index]
+    return deck("pll model %s edge held at its crossing" % name, corner, lines, control)
+
+
 def spectrum(path):
     """Noise density in units^2/Hz on NOISE_HZ from a wrdata file of onoise_spectrum."""
     rows = read_columns(path, 2)
@@ -979,6 +1426,28 @@ class Bench:
         folder = self.corner.dir / "node_noise"
         return {name: spectrum(folder / ("node_%s.txt" % name)) for name in ("filter", "idle", "on")}
 
+    def edge_noise(self, band, vctrl, code):
+        """Short-circuit noise current, capacitance, slew and swing of every held edge."""
+        self.run(chain_deck(self.cells, band, vctrl, code), "chain", "chain")
+        raw = rawfile.read(self.corner.dir / "chain" / "chain.raw")
+        points = edge_points(raw, self.corner.vdd)
+        for index, (name, point) in enumerate(points.items()):
+            folder = "edge_%d" % index
+            text = self.run(hold_deck(self.cells, index, name, point, code, vctrl), "edge",
+                            folder)
+            found = spice.figures(text)
+            point["run"] = folder
+            point["current"] = spectrum(self.corner.dir / folder / ("edge_%d.txt" % index))
+            point["capacitance"], point["held"] = spice.require(
+                found, ["cap%d" % index, "held%d" % index])
+            path = DETECTOR_PATHS.get(name, ())
+            values = dict(zip(path, spice.require(found, ["path_" + net for net in path])))
+            point["state_gap"] = check_held_state(point, name, values, self.corner.vdd)
+            point["slope"] = check_held_density(point["current"], name)
+            point["pins"] = len(hold_start(self.cells, index, name, point, [])[1])
+            point["window"] = point["swing"] / point["slew"]
+        return points
+
 
 def spectrum_point(path):
     """Noise density in A^2/Hz at the first point of a short noise run."""
@@ -992,7 +1461,6 @@ def spectrum_point(path):
 # Figures
 # ============================================================================
 TARGET_GAIN = 150e-6 * 310e6
-DIVIDER_BUDGET = 0.15e-12
 
 
 def read_table(corner_name):
@@ -1050,16 +1518,33 @@ def spur_figure(record, overlap, charge, leaks):
     return worst_dbc
 
 
-def output_noise(record, oscillator, node, duty):
+def edge_phase_noise(points, names, f_ref):
+    """Summed time-jitter density (s^2/Hz) at the loop input of the named edges."""
+    total = np.zeros(len(NOISE_HZ))
+    for name in names:
+        point = points[name]
+        variance, low = edge_noise_voltage(point["current"], point["capacitance"],
+                                           point["window"])
+        total += edge_jitter_density(variance, low, point["slew"], f_ref)
+    return total
+
+
+def output_noise(record, oscillator, node, duty, edges):
     """Closed-loop phase noise of the oscillator by source, rad^2/Hz."""
     loop_filter = {key: record["filter"][key] for key in ("r1", "c1", "c2")}
     gains = model.noise_gains(NOISE_HZ, record["icp"], record["kvco"], loop_filter)
     pump = duty * np.maximum(node["on"] - node["idle"], 0)
+    # time jitter at the detector input to oscillator phase
+    to_phase = gains["reference"] * (2 * math.pi * model.N * record["f_ref"]) ** 2
+    dividers = edge_phase_noise(edges, [stage[0] for stage in DIVIDER_STAGES], record["f_ref"])
+    detector = edge_phase_noise(edges, [stage[0] for stage in EDGE_STAGES[5:]], record["f_ref"])
     return {
         "oscillator": gains["oscillator"] * oscillator,
         "pump": gains["pump"] * pump,
         "filter resistor": gains["pump"] * node["filter"],
         "vtune, varactors, idle pump": gains["pump"] * np.maximum(node["idle"] - node["filter"], 0),
+        "feedback dividers": to_phase * dividers,
+        "detector": to_phase * detector,
     }
 
 
@@ -1135,19 +1620,41 @@ def run_model(corner, log=print):
                          f0 / 1e9, np.max(np.abs(isf["steps"])) * 1e-12, np.mean(isf["white"])))
     log("vctrl .noise (schematic: cp idle and on, lpf, vtune, vco varactors), pump on for %.1f%% "
         "of the cycle" % (100 * duty))
-    jitters = []
+    edges = bench.edge_noise(middle_band, middle_vctrl, middle_code)
+    log("divider and detector edges: chain transient (schematic: bias, vco, bank, coil, div2_iq, "
+        "div2, div2, cml2cmos, tspc_div4, dummy div2, cml_buf, pfd, cp; ref %.0f MHz, %.0f ps "
+        "edges, 50 Ohm, run chain) gives the edges that make the last rising fb edge and the last "
+        "up and dn rising edges. Each block is held at its crossing, inputs at their values "
+        "there and its next block as load (runs edge_0 to edge_%d), with nodesets from the chain "
+        "run and the detector's nets off the edge's path held at their chain values: .noise "
+        "gives the noise current Si through the hold, .ac at slew / (pi swing) its capacitance "
+        "C. A held deck fails if Si falls faster than f^%.1f over a decade or the detector's path "
+        "nets sit further from the chain run than 10%% of vdd plus what they move in the "
+        "edge's lead. Window = swing / slew. Jitter "
+        "density = (2 Si(1 GHz) window / (2 C^2) / f_ref + (Si - Si(1 GHz)) (window / C)^2) / "
+        "slew^2, referred to the loop input like reference noise. Lead is the chain run's time "
+        "from 10%% of the swing to the crossing, for comparison with half the window."
+        % (NOMINAL_REF / 1e6, EDGE * 1e12, len(edges) - 1, STEEPEST_DECADE))
+    log("    %-12s %-8s %-7s %8s %9s %7s %8s %8s %7s %10s %10s %6s %5s %9s"
+        % ("block", "node", "run", "at ns", "slew V/ns", "swing V", "window", "lead", "C fF",
+           "Si 1G", "Si 1M", "slope", "pins", "edge rms"))
+    for name, point in edges.items():
+        variance, _ = edge_noise_voltage(point["current"], point["capacitance"], point["window"])
+        log("    %-12s %-8s %-7s %8.4f %9.2f %7.3f %6.1fps %6.1fps %7.2f %10.3g %10.3g %6.2f %5d "
+            "%6.0f fs"
+            % (name, "-".join(point["outputs"]), point["run"], point["time"] * 1e9,
+               point["slew"] * 1e-9, point["swing"], point["window"] * 1e12,
+               point["lead"] * 1e12, point["capacitance"] * 1e15, point["current"][-1],
+               float(np.interp(1e6, NOISE_HZ, point["current"])), point["slope"],
+               point["pins"], math.sqrt(variance) / point["slew"] * 1e15))
     for record in records:
-        parts = output_noise(record, oscillator, node, duty)
+        parts = output_noise(record, oscillator, node, duty, edges)
         total = sum(parts.values())
-        simulated = model.jitter_s(NOISE_HZ, total, model.N * record["f_ref"], JITTER_BAND)
-        record["jitter"] = math.hypot(simulated, DIVIDER_BUDGET)
+        record["jitter"] = model.jitter_s(NOISE_HZ, total, model.N * record["f_ref"], JITTER_BAND)
         record["parts"] = parts
-        jitters.append(record["jitter"])
     noisy = worst(records, "jitter", max)
-    log("  jitter %.3f ps at band %d, ref %.2f MHz, vctrl %.3f V: %.3f ps from the runs, with "
-        "%.2f ps for dividers and detector added in quadrature (their allocation, not simulated)"
-        % (noisy["jitter"] * 1e12, noisy["band"], noisy["f_ref"] / 1e6, noisy["vctrl"],
-           math.sqrt(noisy["jitter"] ** 2 - DIVIDER_BUDGET ** 2) * 1e12, DIVIDER_BUDGET * 1e12))
+    log("  jitter %.3f ps at band %d, ref %.2f MHz, vctrl %.3f V, every source from the runs"
+        % (noisy["jitter"] * 1e12, noisy["band"], noisy["f_ref"] / 1e6, noisy["vctrl"]))
     for name, part in noisy["parts"].items():
         log("    %-28s %.3f ps" % (name, model.jitter_s(NOISE_HZ, part + 1e-300,
                                                          model.N * noisy["f_ref"],
@@ -1200,9 +1707,8 @@ def run_model(corner, log=print):
             % (len(records), ", ".join(str(seed) for seed in PUMP_SEEDS), corner.name))
     sources = dict(
         bw_min_mhz=loop, bw_max_mhz=loop, peaking_db=loop,
-        jitter_ps="%s, with the ISF run, tank .noise and vctrl .noise, an estimate in which the "
-                  "dividers and detector are a %.2f ps allocation, not simulated"
-                  % (loop, DIVIDER_BUDGET * 1e12),
+        jitter_ps="%s, with the ISF run, tank .noise, vctrl .noise and the divider and detector "
+                  "edges held for .noise, an estimate" % loop,
         spur_dbc="%s, with the detector run's overlap and net charge" % loop,
         lock_time_us="%s, with the logic's windows from %s"
                      % (loop, model.PACKAGE.relative_to(spice.ROOT)),
@@ -1226,7 +1732,7 @@ def write_phase_noise(corner, result):
     data = dict(
         run="model bench, corner %s, band %d at %.3f V, reference %.2f MHz, code %d"
             % (corner.name, band, record["vctrl"], record["f_ref"] / 1e6, record["code"]),
-        source="phase-domain model from schematic .noise and ISF runs",
+        source="phase-domain model from schematic .noise, ISF and held-edge runs",
         frequency_hz=list(NOISE_HZ),
         free_running_oscillator=list(result["oscillator"]),
         parts={name: list(values) for name, values in parts.items()},

@@ -61,7 +61,10 @@ def main():
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_title("Model estimate from .noise and ISF runs, %.3f ps rms over 10 kHz to 100 MHz"
                    % data["jitter_ps"], fontsize=10)
-    footer = "%s (%s), dividers and detector not simulated" % (data["run"], data["source"])
+    folder = args.data.resolve().parent
+    if folder.is_relative_to(ROOT):
+        folder = folder.relative_to(ROOT)
+    footer = "%s, run %s (%s)" % (data["run"], folder, data["source"])
     figure.text(0.01, 0.01, textwrap.fill(footer, 150), fontsize=7)
     axes.grid(True, which="both", color="0.85")
     axes.legend(fontsize=8, loc="lower left")

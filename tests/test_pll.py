@@ -275,6 +275,124 @@ def test_bias_points_follow_the_wave():
 
 
 # ----------------------------------------------------------------------------
+# Divider and detector edges
+# ----------------------------------------------------------------------------
+def test_edge_jitter_from_noise_voltage_and_slew():
+    f_ref = 400e6
+    slew = 10e9
+    density = pll.edge_jitter_density(1e-6, np.zeros(3), slew, f_ref)
+    # 1 mV rms at 10 V/ns is 0.1 ps, spread over zero to half the reference
+    assert density * f_ref / 2 == pytest.approx(np.full(3, 0.1e-12 ** 2))
+    low = pll.edge_jitter_density(0.0, np.array([1e-12, 0.0]), slew, f_ref)
+    assert low == pytest.approx([1e-32, 0.0])
+    for variance, slope in ((1e-6, 0.0), (-1e-6, slew)):
+        with pytest.raises(ValueError):
+            pll.edge_jitter_density(variance, np.zeros(3), slope, f_ref)
+
+
+def test_edge_noise_voltage_integrates_the_window():
+    current = np.full(len(pll.NOISE_HZ), 1e-22)
+    current[0] = 2e-22
+    variance, low = pll.edge_noise_voltage(current, 10e-15, 20e-12)
+    assert variance == pytest.approx(1e-22 * 20e-12 / (2 * 1e-28))
+    assert low[0] == pytest.approx(1e-22 * (20e-12 / 10e-15) ** 2)
+    assert np.all(low[1:] == 0)
+    with pytest.raises(ValueError):
+        pll.edge_noise_voltage(current, 0.0, 20e-12)
+    with pytest.raises(ValueError):
+        pll.edge_noise_voltage(-current, 10e-15, 20e-12)
+
+
+def test_edge_jitter_from_current_noise_and_slew():
+    f_ref = 400e6
+    current = np.full(len(pll.NOISE_HZ), 1e-22)
+    variance, low = pll.edge_noise_voltage(current, 10e-15, 20e-12)
+    density = pll.edge_jitter_density(variance, low, 10e9, f_ref)
+    # 1e-22 A^2/Hz on 10 fF for 20 ps is 3.16 mV rms, 0.316 ps at 10 V/ns
+    assert math.sqrt(density[0] * f_ref / 2) == pytest.approx(math.sqrt(1e-5) / 10e9)
+
+
+def test_held_density_rejects_a_fall_steeper_than_flicker():
+    f = pll.NOISE_HZ
+    flicker = 1e-22 * (1 + 1e6 / f)
+    assert pll.steepest_decade(flicker) == pytest.approx(-1.0, abs=0.01)
+    assert pll.check_held_density(flicker, "flicker") >= pll.STEEPEST_DECADE
+    rolled = flicker / (1 + (f / 2e8) ** 2)
+    assert pll.check_held_density(rolled, "rolled off") == pytest.approx(-1.0, abs=0.05)
+    floating = 1e-22 * (1 + (1e9 / f) ** 2)
+    with pytest.raises(spice.SimulationError):
+        pll.check_held_density(floating, "floating")
+    corner = 1e-22 * (1 + (1e4 / f) ** 2)
+    with pytest.raises(spice.SimulationError):
+        pll.check_held_density(corner, "low corner")
+    for bad in (np.zeros(len(f)), np.full(len(f), np.nan), flicker[:-1]):
+        with pytest.raises(ValueError):
+            pll.steepest_decade(bad)
+
+
+def test_edge_lead_of_a_ramp():
+    time = np.linspace(0, 200e-12, 2001)
+    wave = np.clip((time - 50e-12) * 10e9, 0, 1.0)
+    lead = pll.edge_lead(time, wave, 100e-12, 0.5, 1.0)
+    assert lead == pytest.approx(40e-12, rel=1e-3)
+    with pytest.raises(spice.SimulationError):
+        pll.edge_lead(time, wave, 100e-12, 0.5, 2.0)
+
+
+CELLS = """\
+.subckt inner a b vss
+XR1 a mid vss rppd w=1u l=1u
+XR2 mid b vss rppd w=1u l=1u
+.ends inner
+.subckt pfd ref fb rst up upb dn dnb vdd vss
+XM1 fbb fb vss vss sg13_lv_nmos w=1u l=0.13u
+XM2 d1 fbb vss vss sg13_lv_nmos w=1u l=0.13u
+XM3 reset d1 vss vss sg13_lv_nmos w=1u l=0.13u $ reset ring
+C1 reset vss 1f
+XI reset dn vss inner
+.ends pfd
+"""
+
+
+def test_internal_nets_enter_the_project_cells_only():
+    assert pll.internal_nets(CELLS, "inner") == ["mid"]
+    assert pll.internal_nets(CELLS, "pfd") == ["d1", "fbb", "reset", "xi.mid"]
+    with pytest.raises(spice.SimulationError):
+        pll.internal_nets(CELLS + ".subckt odd a\nK1 a\n.ends odd\n", "odd")
+
+
+def test_held_detector_pins_its_nets_off_the_path():
+    cells = types.SimpleNamespace(text=CELLS + ".subckt bias en vcc\nXR en b vcc rppd\n.ends\n"
+                                               ".subckt cp up vss\nXC up vss cap_cmim\n.ends\n")
+    state = {"xpfd.fbb": 0.0, "xpfd.d1": 0.03, "xpfd.reset": -0.003, "xpfd.xi.mid": 0.4,
+             "xbias.b": 0.7, "up": 1.1, "upb": 1.1}
+    found = dict(state=state, inputs={"ref": 1.1, "fb": 1.1, "rst": 0.0}, outputs=("dn",))
+    lines, pins = pll.hold_start(cells, 6, "pfd down", found, ["XL_6 up_6 upb_6 dn_6 cp"])
+    assert pins == {"xs_6.reset": -0.003, "xs_6.xi.mid": 0.4}
+    assert "VPIN6_0  xs_6.reset 0  -0.003" in lines
+    assert ".nodeset v(xs_6.d1)=0.03" in lines
+    assert ".nodeset v(xbias_6.b)=0.7" in lines
+    assert ".nodeset v(upb_6)=1.1" in lines
+    assert not any("dn_6" in line for line in lines)
+    assert not any("fbb" in line for line in lines if line.startswith("VPIN"))
+
+
+def test_held_detector_state_against_the_chain():
+    state = {"xpfd.%s" % net: 0.0 for net in pll.DETECTOR_PATHS["pfd down"]}
+    rates = dict.fromkeys(state, 0.0)
+    rates["xpfd.d1"] = -5e9
+    found = dict(state=state, rates=rates, lead=20e-12)
+    values = {net: 0.0 for net in pll.DETECTOR_PATHS["pfd down"]}
+    values["d1"] = 0.2
+    # d1 falls at 5 V/ns, so 0.1 V of motion in the 20 ps lead is allowed beyond 0.12 V
+    assert pll.check_held_state(found, "pfd down", values, 1.2) == pytest.approx(0.2 / 0.22)
+    assert pll.check_held_state(found, "div2_iq", {}, 1.2) == 0.0
+    values["yd"] = 0.13
+    with pytest.raises(spice.SimulationError):
+        pll.check_held_state(found, "pfd down", values, 1.2)
+
+
+# ----------------------------------------------------------------------------
 # Oscillator table
 # ----------------------------------------------------------------------------
 def test_table_gap_in_steps_either_order():
