@@ -28,9 +28,11 @@ VSPARE spare 0     1.0
 XCOIL  tankp tankn vct coil
 CTP    tankp 0     955f
 CTN    tankn 0     955f
-ITANK  tankp tankn sin(0 1.804m 12.8e9 0 0 0)
+ITANK  tankp tankn sin(0 1.611m 12.8e9 0 0 0)
 
-* tank wiring, which vco and bank carry in the loop
+* Tank wiring. The loop's top level has no such load, but it is kept here
+* because it brings the tank nearer resonance at 12.8 GHz and the drive
+* currents were fitted with it in place.
 XWTP   tankp 0     cparasitic c=10f
 XWTN   tankn 0     cparasitic c=10f
 VMP    tankp clkp  0
@@ -104,35 +106,38 @@ set buf_e = ( xbufi.mide xbufi.mide xbufi.emit xbufi.emit xbufi.em xbufi.et1 xbu
 + xbufq.et1 xbufq.et2 xbufq.et3 xbufq.et4 xbufq.ed )
 
 * ============================================================================
-* 12.8 GHz at the smallest and largest tank swing
+* 12.8 GHz at the smallest and largest tank swing, 1.875 ns each
 * ============================================================================
 * The drive currents give the smallest and largest differential swing that
-* the vco bench reads over the three corners (0.869 and 0.929 Vpp), with the
-* coil's 239 ohm of differential loss at 12.8 GHz.
+* the range bench reads over every band and corner (0.777 Vpp at band 0 and
+* 1.080 Vpp at band 31, both at slow), with the coil's 239 ohm of differential
+* loss at 12.8 GHz. They are the divchain bench's own.
 set quad = ( )
 set phase = ( )
 set tank = ( )
 set iq_stress = ( )
 set d2_stress = ( )
 set buf_stress = ( )
-foreach drive 1.804e-3 1.929e-3
+foreach drive 1.611e-3 2.244e-3
   alter @itank[sin] = [ 0 $drive 12.8e9 0 0 0 ]
-  tran 0.5p 2.6n 0 0.5p
+  tran 0.5p 1.875n 0 0.5p
 
-  * quadrature and duty, four cycles after settling
+  * Quadrature and duty over output cycles 5 to 9, from 0.6 ns. Read from
+  * 6.2 ns instead, the phase of the worst typical sample moved by less than
+  * 0.02 deg.
   let di = v(ip) - v(in)
   let dq = v(qp) - v(qn)
-  meas tran ti0 when di=0 rise=9
-  meas tran ti1 when di=0 rise=10
-  meas tran ti2 when di=0 rise=11
-  meas tran ti3 when di=0 rise=12
-  meas tran ti4 when di=0 rise=13
-  meas tran tq0 when dq=0 rise=9
-  meas tran tq1 when dq=0 rise=10
-  meas tran tq2 when dq=0 rise=11
-  meas tran tq3 when dq=0 rise=12
-  meas tran fi0 when di=0 fall=10
-  meas tran fq0 when dq=0 fall=10
+  meas tran ti0 when di=0 rise=5
+  meas tran ti1 when di=0 rise=6
+  meas tran ti2 when di=0 rise=7
+  meas tran ti3 when di=0 rise=8
+  meas tran ti4 when di=0 rise=9
+  meas tran tq0 when dq=0 rise=5
+  meas tran tq1 when dq=0 rise=6
+  meas tran tq2 when dq=0 rise=7
+  meas tran tq3 when dq=0 rise=8
+  meas tran fi0 when di=0 fall=6
+  meas tran fq0 when dq=0 fall=6
   let period = (ti4 - ti0)/4
   let lag0 = (tq0 - ti0)/period
   let lag1 = (tq1 - ti1)/period
@@ -152,11 +157,11 @@ foreach drive 1.804e-3 1.929e-3
 
   * levels over the last four output cycles
   let vtank = v(tankp) - v(tankn)
-  meas tran tank_vpp pp vtank from=1.975n to=2.6n
-  meas tran ip_max max v(ip) from=1.975n to=2.6n
-  meas tran ip_min min v(ip) from=1.975n to=2.6n
-  meas tran qp_max max v(qp) from=1.975n to=2.6n
-  meas tran qp_min min v(qp) from=1.975n to=2.6n
+  meas tran tank_vpp pp vtank from=1.25n to=1.875n
+  meas tran ip_max max v(ip) from=1.25n to=1.875n
+  meas tran ip_min min v(ip) from=1.25n to=1.875n
+  meas tran qp_max max v(qp) from=1.25n to=1.875n
+  meas tran qp_min min v(qp) from=1.25n to=1.875n
   let i_peak_v = (ip_max - ip_min)/2
   let q_peak_v = (qp_max - qp_min)/2
   let i_cm_drop_v = v(vcc)[0] - (ip_max + ip_min)/2
@@ -165,12 +170,12 @@ foreach drive 1.804e-3 1.929e-3
   set tank = ( $tank $&tank_vpp )
 
   * supply power, ibias excluded
-  meas tran icc_iq avg i(vcciq) from=1.3125n to=2.5625n
+  meas tran icc_iq avg i(vcciq) from=1.25n to=1.875n
   let power_mw = -1e3*icc_iq*v(vcc)[0]
   print power_mw
 
   * largest Vbc, smallest and largest Vce over the same cycles
-  let late = time ge 1.975n
+  let late = time ge 1.25n
   let vbc_hi = -9
   let vce_lo = 9
   let vce_hi = -9
@@ -207,10 +212,10 @@ foreach drive 1.804e-3 1.929e-3
   end
   set buf_stress = ( $buf_stress $&vbc_hi $&vce_lo $&vce_hi )
 
-  * input load on one tank side, first harmonic over 16 input cycles
+  * input load on one tank side, first harmonic over 8 input cycles
   linearize v(clkp) v(vcc) i(vmp)
   let omega = 2*pi*12.8e9
-  let window = (time ge 1.3125n) * (time lt 2.5625n)
+  let window = (time ge 1.25n) * (time lt 1.875n)
   let vin = v(clkp) - v(vcc)
   let vc = mean(vin*cos(omega*time)*window)
   let vs = mean(vin*sin(omega*time)*window)
