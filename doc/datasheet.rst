@@ -95,18 +95,18 @@ doc/tuning_curves.png gives the 32 bands at the typical corner from the tables o
 -------------------------
 
 A whole transistor run to lock would take over 30 CPU minutes a corner, so it stays outside CI
-as `make lock-corners`. It was run once, on the revision before the oscillator tables were made
-again, when the presets gave bands 18, 22 and 13, and the runs were not repeated on the present
-revision. The table gives its figures (loop bench with --whole, 230 ns from the first reference
-edge, schematic). doc/lock_transient.png, lock_transient_slow.png and lock_transient_fast.png
-show the runs.
+as `make lock-corners`. It was run on revision 6c6406c, whose presets give bands 17, 21 and 12,
+with the three corners side by side beside four other simulations. The table gives its figures
+(loop bench with --whole, 230 ns from the first reference edge, schematic). CPU is that of the
+whole-loop transient alone. doc/lock_transient.png, lock_transient_slow.png and
+lock_transient_fast.png show the runs.
 
 ======  ====  ==========  ==========  =========  =======  ========
 Corner  Band  Start skew  Lock skew   C1 change  Power    CPU
 ======  ====  ==========  ==========  =========  =======  ========
-typ     18    130.6 ps    2.32 ps     0.58 mV    45.3 mW  1873 s
-slow    22    129.3 ps    19.7 ps     0.46 mV    39.8 mW  1770 s
-fast    13    130.6 ps    4.94 ps     0.60 mV    51.5 mW  2468 s
+typ     17    130.6 ps    2.60 ps     0.52 mV    45.3 mW  2059 s
+slow    21    129.4 ps    14.9 ps     0.37 mV    39.8 mW  1950 s
+fast    12    130.6 ps    9.99 ps     0.96 mV    51.5 mW  2811 s
 ======  ====  ==========  ==========  =========  =======  ========
 
 5 Blocks
