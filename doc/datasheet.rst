@@ -152,10 +152,36 @@ tspc, vtune_tb, bias and dutydet figures come from runs of each bench at the thr
 (`signoff sim signoff/azote.toml BENCH --corner typ,slow,fast -j 1`) on this revision's
 schematics, since no CI row reads tspc, bias or dutydet.
 
+5.1 Drawn I/Q divider
+---------------------
+
+div2_iq is drawn in Magic (doc/div2_iq_layout.png, floorplan in doc/layout.rst) and signed off on
+its extracted netlist by `signoff run signoff/div2_iq.toml`. The table gives its figures from the
+extracted layout beside those of the schematic. The extracted figures are from run
+build/lead/div2_iq_run, the schematic quadrature from the iqdiv bench of signoff/azote.toml (runs
+build/iqdiv3), both over 10 mismatch samples at each corner and at the smallest and largest tank
+swing.
+
+==========================  ======================  ======================
+Figure                      Extracted layout        Schematic
+==========================  ======================  ======================
+Quadrature error, worst     0.77, 1.75, 0.74 deg    0.69, 0.90, 0.48 deg
+DRC (kit KLayout deck)      no violation            not applicable
+LVS                         116 devices, 9 ports    not applicable
+Area                        18,406 um2              not applicable
+Wiring capacitance          561.7 fF in all         38 fF estimated
+Clock nets ckp, ckn         15.4 fF each            3 fF each
+Outputs ip, in, qp, qn      21.4 to 21.6 fF         5 fF each
+==========================  ======================  ======================
+
+The loop's benches in signoff/azote.toml still simulate the schematic of the divider with its
+estimated wire loads.
+
 6 Not yet covered
 =================
 
-The layout of the I/Q divider, the logic's OpenROAD flow, the C bring-up code, the runs at the
-crossings of the operating ranges, the untrimmed histograms and the planted faults are not
-covered yet. signoff/pending lists each item that is not met or not built, with its reason.
+The loop with the extracted I/Q divider, the logic's OpenROAD flow, the C bring-up code, the runs
+at the crossings of the operating ranges, the untrimmed histograms and three of the four planted
+faults are not covered yet. signoff/pending lists each item that is not met or not built, with
+its reason.
 

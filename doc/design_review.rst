@@ -130,9 +130,11 @@ was raised. The table gives the outcome of each.
        loop bench holds rst high through its pre-run.
    * - C3
      - No configuration checked the drawn I/Q divider for DRC and LVS.
-     - Not built yet. div2_iq gets a configuration of kind analog of its own when it is drawn,
-       and the layout fault is planted there.
-     - Listed pending with the layout.
+     - Fixed. div2_iq is drawn in Magic (layout/div2_iq.tcl) and signoff/div2_iq.toml, of kind
+       analog, runs the kit's DRC, LVS, Magic's extraction and the quadrature row on the
+       extracted divider. The loop's benches still simulate the divider's schematic.
+     - drc, lvs and pex of signoff/div2_iq.toml, its iqdiv bench at every corner over 10
+       samples, and the fault tests/faults/div2_iq_hold_bases_swapped.patch, which lvs catches.
    * - C4
      - The feedback counter was timed for 409.4 MHz, but open-loop band trials can run fb at about
        440 MHz or more.
@@ -209,7 +211,8 @@ figures of each row, with the run that made them.
        the tank gives 0.77 to 1.06 Vpp.
      - Bias from the bias block, tank drive at the smallest and largest amplitude.
      - divchain drives 0.777 and 1.080 Vpp, the range bench's swings at band 0 and band 31, and
-       holds L1's rows at both. The iqdiv bench drives the divider at the swings of band 18.
+       holds L1's rows at both. The iqdiv bench drives the divider at the same two swings and
+       keeps the worse quadrature.
    * - L7
      - major
      - The static phase error was measured at pump code 8 only.
