@@ -146,3 +146,15 @@ finished turning over at the slow corner. In the slow run 35 of 296 clock
 edges were read on the old side of the turn, and a trial whose decision came
 at such an edge ran one clock period longer. Reading dout later after the edge
 was not tried.
+
+## Attempts at the budget
+
+The budget is 90 s of CPU a sample in a whole CI run. The table gives the
+three attempts in order, with the mean CPU time a sample on this machine with
+other simulations running. The row stays open in signoff/pending.
+
+| Attempt | Change | CPU time a sample | Run |
+|---|---|---|---|
+| 1 | one continuous transient a sample, walking search | 129 s and 133 s (typical, 2 samples) | build/outputs/buffer_typ_base |
+| 2 | trials that end early, held until dout agrees with g2 | mean 137 s (typical), 152 s (slow) | build/outputs/buffer_typ3, buffer_slow3 |
+| 3 | faster level shift, trials that end when g2 moves away from zero | mean 101, 130 and 127 s (typical, slow, fast) | build/buffer3 |
