@@ -73,20 +73,24 @@ Figure                             typ         slow        fast        Limit
 Bandwidth, lowest over the bands   6.41 MHz    5.23 MHz    6.35 MHz    at least 5 MHz
 Bandwidth, highest over the bands  8.73 MHz    7.85 MHz    9.78 MHz    at most 10 MHz
 Peaking                            0.74 dB     0.96 dB     0.73 dB     at most 1.5 dB
-Jitter, an estimate                0.36 ps     0.48 ps     0.29 ps     at most 1.5 ps
+Jitter, an estimate                0.83 ps     1.45 ps     0.69 ps     at most 1.5 ps
 Reference spur                     -78.3 dBc   -81.7 dBc   -78.2 dBc   at most -45 dBc
 Lock time from reset               73.0 us     73.0 us     73.0 us     at most 1.5 us
-Start skew                         -131.2 ps   +128.4 ps   -130.8 ps   at least 100 ps
-Lock skew, last 16 cycles          17.8 ps     6.1 ps      19.0 ps     at most 25 ps
-C1 change, last 16 cycles          0.51 mV     0.38 mV     0.82 mV     at most 1 mV
-Model against transistors          10.0%       9.7%        9.8%        at most 20%
+Start skew                         -132.2 ps   +133.4 ps   -128.4 ps   at least 100 ps
+Lock skew, last 16 cycles          18.6 ps     6.0 ps      19.0 ps     at most 25 ps
+C1 change, last 16 cycles          0.52 mV     0.38 mV     0.80 mV     at most 1 mV
+Model against transistors          10.7%       9.6%        10.5%       at most 20%
 Power, buffers included            45.3 mW     39.8 mW     51.5 mW     60 mW at typ
 =================================  ==========  ==========  ==========  ===============
 
 A positive start skew means that fb lags the reference. The jitter counts the oscillator from
-impulse-sensitivity and .noise runs and the pump and filter resistor from .noise runs, and adds
-0.15 ps for the dividers and the detector, which are not simulated yet. The lock time misses its
-stretch target because the logic's start sequence takes about 60 us of it.
+impulse-sensitivity and .noise runs, the pump and filter resistor from .noise runs, and the
+feedback dividers and the detector from .noise runs of each block held at its switching edge.
+The dividers give most of it (0.77, 1.38 and 0.64 ps), the cml2cmos edge above all, and the slow
+corner keeps 3.5% of margin. The held-edge method counts each edge's noise over a whole swing over
+its slew, about twice the time in which the edge is in transition, so these divider figures are
+likely pessimistic. The lock time misses its stretch target because the logic's start sequence takes
+about 60 us of it.
 
 doc/phase_noise.png gives the phase noise by source at the typical corner, from the model bench.
 doc/tuning_curves.png gives the 32 bands at the typical corner from the tables of `make tables`.
@@ -122,8 +126,8 @@ vco, bank    11.75 to 13.96, 11.22 to 13.41 and 12.33 to 14.53 GHz over       ra
              32 bands, adjacent bands overlap by 181.8% of a step at least,
              smallest span in the control window 2.80 band steps
 div2_iq      largest forward Vbc 0.244, 0.192 and 0.273 V, smallest Vce       divchain,
-             0.535, 0.449 and 0.587 V, quadrature error 0.63, 0.85 and        iqdiv
-             0.46 degrees worst of 10 samples
+             0.535, 0.449 and 0.587 V, quadrature error 0.69, 0.90 and        iqdiv
+             0.48 degrees worst of 10 samples, schematic (section 5.1)
 div2         largest forward Vbc 0.255, 0.241 and 0.261 V, smallest Vce       divchain
              0.457, 0.410 and 0.512 V
 tspc_div4    divides by 4 at 1.8 GHz and at 409.4 MHz at every corner          tspc
@@ -138,7 +142,7 @@ vtune        forced levels within 8.0, 15.5 and 17.4 mV with the pump         vt
              0.6 V
 bias         99.5 uA CML outputs at typ (89.7 to 110.7 uA over the            bias
              corners), 25.1 uA ladder current, 2.54 mW at typ
-cml_buf      trimmed duty error 0.57%, 0.71% and 0.44% worst of 10            buffer
+cml_buf      trimmed duty error 0.68%, 0.71% and 0.44% worst of 10            buffer
              samples, trim step at least 0.20%, 0.26% and 0.16%, largest
              forward Vbc 0.262, 0.237 and 0.283 V, 13.7 mW for both
              buffers at typ
@@ -157,10 +161,9 @@ schematics, since no CI row reads tspc, bias or dutydet.
 
 div2_iq is drawn in Magic (doc/div2_iq_layout.png, floorplan in doc/layout.rst) and signed off on
 its extracted netlist by `signoff run signoff/div2_iq.toml`. The table gives its figures from the
-extracted layout beside those of the schematic. The extracted figures are from run
-build/lead/div2_iq_run, the schematic quadrature from the iqdiv bench of signoff/azote.toml (runs
-build/iqdiv3), both over 10 mismatch samples at each corner and at the smallest and largest tank
-swing.
+extracted layout beside those of the schematic, both from the CI run named in README. The
+quadrature is the worst of 10 mismatch samples at each corner and at the smallest and largest
+tank swing, from the iqdiv bench of signoff/div2_iq.toml and of signoff/azote.toml.
 
 ==========================  ======================  ======================
 Figure                      Extracted layout        Schematic

@@ -99,9 +99,9 @@ substrate, which includes the bottom plate of its coupling capacitors, and 1.8 f
 the two plates outside the capacitors.
 
 The quadrature row on the extracted divider is given in the next table, worst of 10 mismatch
-samples at each corner (`signoff run signoff/div2_iq.toml`, run build/lead/div2_iq_run, iqdiv
+samples at each corner (`signoff run signoff/div2_iq.toml` in the CI run named in README, iqdiv
 bench at the smallest and largest tank swing), beside the schematic's figure from the iqdiv bench
-of signoff/azote.toml (runs build/iqdiv3). The loads, the next divider and the bias block are
+of signoff/azote.toml in the same CI run. The loads, the next divider and the bias block are
 schematics in both. The samples of the two netlists draw different mismatch, because the devices
 differ in number and order.
 

@@ -24,10 +24,11 @@ unity-gain replica amplifier, drives a second-order rppd and cap_cmim filter.
 
 The table gives the figures of the specification's rows. Each is the worst over the corners and
 mismatch samples that signoff ran, from the whole CI run `bash .ci/run` on a clean clone of
-commit 230f714 (22 December 2026), whose circuits and benches this revision keeps. Every figure
-comes from a schematic simulation in ngspice, or from the phase-domain model fed by such
-simulations, and no layout is drawn yet. Rows that are not met, and parts not
-built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+commit f918f90 (22 December 2026). Every figure of signoff/azote.toml comes from a schematic
+simulation in ngspice, or from the phase-domain model fed by such simulations. The I/Q divider is
+drawn, and signoff/div2_iq.toml signs it off on its extracted netlist (SIGNOFF PASS in that run),
+while the loop's benches still simulate its schematic. Rows that are not met, and parts not built
+yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Bench, corners, source |
 |---|---|---|---|
@@ -37,18 +38,19 @@ built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 | Loop bandwidth, lowest | at least 5 MHz | 5.228 MHz (slow) | model, typ slow fast, every band |
 | Loop bandwidth, highest | at most 10 MHz | 9.775 MHz (fast) | model, typ slow fast, every band |
 | Peaking | at most 1.5 dB | 0.963 dB (slow) | model, typ slow fast, every band |
-| Jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.476 ps (slow), an estimate | model, typ slow fast |
+| Jitter, 10 kHz to 100 MHz | at most 1.5 ps | 1.448 ps (slow), an estimate | model, typ slow fast |
 | Power, buffers included | at most 60 mW | 45.3 mW | loop, typ, check run on transistors |
 | Static phase error | at most 15 ps | 28.4 ps (slow, sample 8), not met | pfdcp, typ slow fast, 10 samples each |
 | Dead zone, least charge step | above 0 fC | 0.403 fC (slow) | pfdcp, typ slow fast |
 | Dead zone, slope ratio | at least 70% | 103.1% (slow) | pfdcp, typ slow fast |
-| Quadrature, untrimmed | 90 +- 2 degrees | 0.849 degrees (slow, sample 9) | iqdiv, typ slow fast, 10 samples each |
+| Quadrature, untrimmed | 90 +- 2 degrees | 0.904 degrees (slow, sample 9) | iqdiv, typ slow fast, 10 samples each, schematic |
+| Quadrature, untrimmed, drawn divider | 90 +- 2 degrees | 1.753 degrees (slow, sample 6) | iqdiv of div2_iq.toml, typ slow fast, 10 samples each, extracted layout |
 | Duty cycle after trim | 50 +- 1% | 0.709% (slow, sample 9) | buffer, typ slow fast, 10 samples each |
 | Reference spur (stretch) | at most -45 dBc | -78.2 dBc (fast) | model, typ slow fast |
 | Lock time from reset (stretch) | at most 1.5 us | 73.0 us, not met | model, typ slow fast |
-| Lock, start skew | at least 100 ps | 128.4 ps (slow) | loop, typ slow fast, settling run |
+| Lock, start skew | at least 100 ps | 128.4 ps (fast) | loop, typ slow fast, settling run |
 | Lock, residual skew | at most 25 ps | 19.0 ps (fast) over the last 16 cycles | loop, typ slow fast, settling run |
-| Model agreement | at most 20% | 10.0% (typ) | loop, typ slow fast |
+| Model agreement | at most 20% | 10.7% (typ) | loop, typ slow fast |
 | Logic bench | 0 failures | 0 over 86 cases | logic, Icarus and cocotb |
 | Logic reset | 0 unknown outputs | 0 | logic, Icarus |
 | Logic routing and slack | no violation, no negative slack | not built | flow |
@@ -61,10 +63,11 @@ whole transistor lock runs.
 
 ## 2 Running it
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13, Python 3.11
-with the packages of `requirements.txt` (NumPy, SciPy, control, Matplotlib, pytest and cocotb),
-and the sign-off command `signoff`, which judges every figure against the specification. Only a
-run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13, Magic,
+KLayout's Python module in `$PYTHON_EXE`, Python 3.11 with the packages of `requirements.txt`
+(NumPy, SciPy, control, Matplotlib, pytest and cocotb), and the sign-off command `signoff`, which
+judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is
+signed off. A run that ends in SIGNOFF OPEN has failed
 only items that `signoff/pending` lists, with their reasons.
 
 The tests run with
@@ -73,21 +76,23 @@ The tests run with
 make setup test
 ```
 
-`bash .ci/run` builds everything, runs `signoff run` on each configuration in `signoff/` and runs
-the tests, as continuous integration does. That run took 41 minutes 45 seconds on
-8 cores. The table gives the CPU time of the longest run of each bench in it, with its time-out.
+`bash .ci/run` builds everything (the divider's layout and its extraction included), runs
+`signoff run` on each configuration in `signoff/` and runs the tests, as continuous integration
+does. That run took 41 minutes 36 seconds on 8 cores. The table gives the CPU time of the longest
+run of each bench in it, with its time-out.
 
 | Bench | Runs | Longest run | Time-out |
 |---|---|---|---|
-| loop | 3 corners | 1174 s (fast) | 60 min |
-| model | 3 corners | 555 s (fast) | 30 min |
-| range | 3 corners | 208 s (fast) | 16 min |
-| buffer | 30 samples | 177 s, over its 90 s budget | 12 min |
+| loop | 3 corners | 1162 s (fast) | 60 min |
+| model | 3 corners | 582 s (fast) | 30 min |
+| range | 3 corners | 198 s (fast) | 16 min |
+| buffer | 30 samples | 169 s, over its 90 s budget | 12 min |
 | divchain | 3 corners | 142 s (fast) | 12 min |
-| pfdcp | 3 corners, 30 samples | 107 s | 6 min |
-| logic | 1 | 100 s | 5 min |
-| iqdiv | 30 samples | 47 s | 5 min |
-| vtune_tb | 3 corners | 33 s (fast) | 8 min |
+| logic | 1 | 95 s | 5 min |
+| pfdcp | 3 corners, 30 samples | 85 s | 6 min |
+| iqdiv | 30 samples | 34 s | 5 min |
+| iqdiv of div2_iq.toml, extracted | 30 samples | 32 s | 5 min |
+| vtune_tb | 3 corners | 31 s (fast) | 8 min |
 
 The times are the spans of each run's files, one ngspice process a run with all 8 cores busy.
 signoff starts the slow and fast lock runs after most sampled runs, so they set the end of the
@@ -103,6 +108,7 @@ the datasheet.
 | `make duty-tables` | the buffers' duty and the detector's thresholds at each corner, for the logic bench |
 | `make tuning` | doc/tuning_curves.png from the typical table |
 | `make phase-noise` | the model bench at the typical corner and doc/phase_noise.png |
+| `make layout-snapshot` | doc/div2_iq_layout.png from the drawn divider |
 
 ## 3 Layout of the repository
 
@@ -117,6 +123,7 @@ The table lists where each part lives.
 | bench/logic/ | the cocotb bench and the reset test of the logic |
 | bench/tables/ | oscillator, duty and preset tables, generated by the make targets above |
 | azote/ | ngspice runs, the raw-file reader, clock measurements, the phase-domain model and the logic's plant |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases; tests/cases/ holds the inputs that they use |
+| layout/ | the Magic script that draws div2_iq, its kit devices and the finger merge of its extraction |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest cases; tests/cases/ holds the inputs that they use, tests/faults/ the planted faults |
 | doc/ | the datasheet, block interfaces, register map, review table, design notes and plots |
