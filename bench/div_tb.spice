@@ -42,6 +42,12 @@ XWTN   tankn 0     cparasitic c=10f
 * chain
 * ----------------------------------------------------------------------------
 XIQ    tankp tankn ip    in    qp    qn    ibiq  vcciq 0 div2_iq
+
+* output routes of the drawn divider, as in the loop
+XWRIP  ip    0     cparasitic c=3f
+XWRIN  in    0     cparasitic c=3f
+XWRQP  qp    0     cparasitic c=3f
+XWRQN  qn    0     cparasitic c=3f
 XD2    ip    in    d2p   d2n   ib2   vcc2  0     div2
 XD3    d2p   d2n   d3p   d3n   ib3   vcc3  0     div2
 XDQ    qp    qn    dqp   dqn   ibq   vccq  0     div2

@@ -43,6 +43,12 @@ VMN    tankn clkn  0
 * ----------------------------------------------------------------------------
 XDUT   clkp  clkn  ip    in    qp    qn    ibiq  vcciq 0 div2_iq
 
+* output routes of the drawn divider, as in the loop
+XWRIP  ip    0     cparasitic c=3f
+XWRIN  in    0     cparasitic c=3f
+XWRQP  qp    0     cparasitic c=3f
+XWRQN  qn    0     cparasitic c=3f
+
 * output buffers at trim code 0, each phase into 150 fF, and the I and Q routes
 XBUFI  ip    in    boip  boin  0 0 0 0 0 0 ibbi  vcc   vdd   0 cml_buf
 XBUFQ  qp    qn    boqp  boqn  0 0 0 0 0 0 ibbq  vcc   vdd   0 cml_buf

@@ -803,9 +803,17 @@ def lock(corner, log=print, whole=False, presets=PRESETS, package=PACKAGE):
     return result
 
 
+def netlist_kind(corner):
+    """schematic, or the cells that signoff gave as extracted netlists as well."""
+    text = corner.netlist.read_text()
+    extracted = [cell for cell in STAND_INS if "* %s, extracted by" % cell in text]
+    return "schematic" + "".join(", %s extracted" % cell for cell in extracted)
+
+
 def whole_run(setup, lock_v, vctrl_start, c1_start, skew):
     """One transistor run from the start state to lock."""
-    title = "whole transistor loop, %s corner, schematic" % setup["corner"].name
+    title = "whole transistor loop, %s corner, %s" % (setup["corner"].name,
+                                                      netlist_kind(setup["corner"]))
     ics = initial_state(setup, vctrl_start, c1_start, kick=True)
     held = (setup["period"], 2 * PRE_STOP)
     pre_text = deck(setup, setup["transistors"], ics, held, 2 * PRE_STOP, PRE_STOP,
@@ -857,7 +865,7 @@ def substitute(setup, fit, lock_v, kvco, curve, vctrl_start, c1_start, skew, nea
 
     # Check run
     check = ("check run, ten reference cycles on transistors from the lock point, "
-             "%s corner, schematic" % corner.name)
+             "%s corner, %s" % (corner.name, netlist_kind(corner)))
     ics = initial_state(setup, near["preset"], near["preset"], kick=True)
     check_skew = np.sign(skew) * CHECK_SKEW
     raw, first, release = closed_run(setup, setup["transistors"], ics, near["fb"], check_skew,

@@ -137,6 +137,18 @@ class Cells:
         self.corner = corner
         self.text = corner.netlist.read_text()
 
+    def sources(self, *names):
+        """The named cells sorted into schematic and extracted, for the run log."""
+        extracted = [name for name in names if "* %s, extracted by" % name in self.text]
+        schematic = [name for name in names if name not in extracted]
+        text = "schematic: " + ", ".join(schematic)
+        return text + ("; extracted: " + ", ".join(extracted) if extracted else "")
+
+    def kind(self):
+        """schematic, or with the cells that signoff gave as extracted netlists named."""
+        extracted = re.findall(r"^\* (\S+), extracted by", self.text, re.M)
+        return "schematic" + "".join(", %s extracted" % cell for cell in extracted)
+
     def place(self, name, cell, **nets):
         return place(name, cell, {k.lower(): v for k, v in nets.items()},
                      subckt_ports(self.text, cell))
@@ -170,6 +182,12 @@ def deck(title, corner, lines, control):
         title, corner.preamble(), "\n".join(lines), "\n".join(control))
 
 
+def divider_routes(tag, node=lambda name: name):
+    """Route loads on the four outputs of the drawn div2_iq, as in circuit/pll.spice."""
+    return ["XWR%s%s  %s  0  cparasitic c=3f" % (net, tag, node(net))
+            for net in ("ip", "in", "qp", "qn")]
+
+
 def tank(cells, copy="", en="vco_en", vctrl="vctrl", kick=None):
     """Oscillator, bank, coil and the I/Q divider with its next stages' load."""
     suffix = copy
@@ -185,7 +203,7 @@ def tank(cells, copy="", en="vco_en", vctrl="vctrl", kick=None):
         cells.place("XIQ" + suffix, "div2_iq", clkp=node("tankp"), clkn=node("tankn"),
                     ip=node("ip"), **{"in": node("in")}, qp=node("qp"), qn=node("qn"),
                     ibias=node("ibiq"), vcc="vcc", vss="0"),
-    ]
+    ] + divider_routes(suffix, node)
     # The vco and bank already carry the tank's wire load, and the loop's top
     # level adds none, so neither does this deck. The next stages of div2_iq
     # are the 20 fF estimate of the range bench.
@@ -844,6 +862,7 @@ def chain_deck(cells, band, vctrl, code):
                     vcc="vcc", vdd="vdd", vss="0"),
     ]
     lines += ["CLANE%s  %s  0  150f" % (net, net) for net in ("outip", "outin", "outqp", "outqn")]
+    lines += divider_routes("")
     control = ["tran %g %g" % (TANK_STEP, CHAIN_STOP),
                "write chain.raw %s" % " ".join("v(%s)" % net for net in chain_nets(cells))]
     return deck("pll model divider chain and detector, band %d at %.3f V" % (band, vctrl),
@@ -974,6 +993,7 @@ def hold_lines(cells, index, name, found, vctrl):
                         **zero),
         ]
         lines += ["CL%s%s  %s  0  150f" % (o, k, net(o)) for o in ("oip", "oin", "oqp", "oqn")]
+        lines += divider_routes(k, net)
     elif name == "div2 to 1/4":
         lines += [
             cells.bias("XBIAS" + k, idiv4=net("ibs"), idiv8=net("ibl")),
@@ -1559,8 +1579,9 @@ def run_model(corner, log=print):
 
     # tuning curves
     curves, measured, swing = bench.curves(start_band(table))
-    log("tank runs (schematic: bias, vco, bank, coil, div2_iq) at %s V, bands %s"
-        % (", ".join("%g" % v for v in LEVELS), ", ".join(str(b) for b in sorted(measured))))
+    log("tank runs (%s) at %s V, bands %s"
+        % (bench.cells.sources("bias", "vco", "bank", "coil", "div2_iq"),
+           ", ".join("%g" % v for v in LEVELS), ", ".join(str(b) for b in sorted(measured))))
     for band, curve in sorted(measured.items()):
         log("  band %2d: %s GHz%s" % (band, " ".join("%.4f" % (f / 1e9) for f in curve.frequencies),
                                       "" if band in curves else "  (outside the reference range)"))
@@ -1621,8 +1642,7 @@ def run_model(corner, log=print):
     log("vctrl .noise (schematic: cp idle and on, lpf, vtune, vco varactors), pump on for %.1f%% "
         "of the cycle" % (100 * duty))
     edges = bench.edge_noise(middle_band, middle_vctrl, middle_code)
-    log("divider and detector edges: chain transient (schematic: bias, vco, bank, coil, div2_iq, "
-        "div2, div2, cml2cmos, tspc_div4, dummy div2, cml_buf, pfd, cp; ref %.0f MHz, %.0f ps "
+    log("divider and detector edges: chain transient (%s; ref %.0f MHz, %.0f ps "
         "edges, 50 Ohm, run chain) gives the edges that make the last rising fb edge and the last "
         "up and dn rising edges. Each block is held at its crossing, inputs at their values "
         "there and its next block as load (runs edge_0 to edge_%d), with nodesets from the chain "
@@ -1634,7 +1654,9 @@ def run_model(corner, log=print):
         "density = (2 Si(1 GHz) window / (2 C^2) / f_ref + (Si - Si(1 GHz)) (window / C)^2) / "
         "slew^2, referred to the loop input like reference noise. Lead is the chain run's time "
         "from 10%% of the swing to the crossing, for comparison with half the window."
-        % (NOMINAL_REF / 1e6, EDGE * 1e12, len(edges) - 1, STEEPEST_DECADE))
+        % (bench.cells.sources("bias", "vco", "bank", "coil", "div2_iq", "div2", "cml2cmos",
+                               "tspc_div4", "cml_buf", "pfd", "cp"),
+           NOMINAL_REF / 1e6, EDGE * 1e12, len(edges) - 1, STEEPEST_DECADE))
     log("    %-12s %-8s %-7s %8s %9s %7s %8s %8s %7s %10s %10s %6s %5s %9s"
         % ("block", "node", "run", "at ns", "slew V/ns", "swing V", "window", "lead", "C fF",
            "Si 1G", "Si 1M", "slope", "pins", "edge rms"))
@@ -1703,8 +1725,9 @@ def run_model(corner, log=print):
     if gap is not None:
         figures["table_gap_steps"] = gap[0]
     loop = ("phase-domain model over %d lock points, from the tank runs, vctrl node .ac and pump "
-            "dc runs (nominal and seeds %s) of corner %s, schematic"
-            % (len(records), ", ".join(str(seed) for seed in PUMP_SEEDS), corner.name))
+            "dc runs (nominal and seeds %s) of corner %s, %s"
+            % (len(records), ", ".join(str(seed) for seed in PUMP_SEEDS), corner.name,
+               bench.cells.kind()))
     sources = dict(
         bw_min_mhz=loop, bw_max_mhz=loop, peaking_db=loop,
         jitter_ps="%s, with the ISF run, tank .noise, vctrl .noise and the divider and detector "
@@ -1712,8 +1735,8 @@ def run_model(corner, log=print):
         spur_dbc="%s, with the detector run's overlap and net charge" % loop,
         lock_time_us="%s, with the logic's windows from %s"
                      % (loop, model.PACKAGE.relative_to(spice.ROOT)),
-        table_gap_steps="tank runs of corner %s, schematic, against %s"
-                        % (corner.name, table_path.relative_to(spice.ROOT)))
+        table_gap_steps="tank runs of corner %s, %s, against %s"
+                        % (corner.name, bench.cells.kind(), table_path.relative_to(spice.ROOT)))
     return dict(figures=figures, sources=sources, records=records, curves=curves,
                 oscillator=oscillator, node=node, noisy=noisy, bench=bench)
 

@@ -66,6 +66,12 @@ XBANK  tankp tankn band0 band1 band2 band3 band4 vdd 0 bank
 XCOIL  tankp tankn vct coil
 XIQ    tankp tankn ip in qp qn ibiq vcc 0 div2_iq
 
+* routes of the drawn divider's outputs, as in the loop
+XWRIP  ip  0  cparasitic c=3f
+XWRIN  in  0  cparasitic c=3f
+XWRQP  qp  0  cparasitic c=3f
+XWRQN  qn  0  cparasitic c=3f
+
 * The tank nets carry no top-level load here, as in the loop, because vco and
 * bank each hold the doubled wiring of both nets.
 

@@ -60,13 +60,6 @@ XMT1   tail  bias  vss   vss  sg13_hv_nmos w=56e-6 l=1e-6 ng=28 m=1 $ 28 fingers
 XMT2   tail  bias  vss   vss  sg13_hv_nmos w=56e-6 l=1e-6 ng=28 m=1
 XMT3   tail  bias  vss   vss  sg13_hv_nmos w=56e-6 l=1e-6 ng=28 m=1
 XMT4   tail  bias  vss   vss  sg13_hv_nmos w=56e-6 l=1e-6 ng=28 m=1
-
-* wire loads
-XWQP   qp    vss   cparasitic c=2f
-XWQN   qn    vss   cparasitic c=2f
-XWS    sense vss   cparasitic c=1f
-XWH    hold  vss   cparasitic c=1f
-XWT    tail  vss   cparasitic c=2f
 .ends div2_iq_latch
 
 * ----------------------------------------------------------------------------
@@ -133,13 +126,4 @@ XRCN4  vclk  ckn   vss  rppd w=0.5e-6 l=38.76e-6 b=0 m=1
 * master on clkp, slave on clkn
 XMASTER  qn  qp  ckp  ckn  ip  in  ibias  vcc  vss  div2_iq_latch
 XSLAVE   ip  in  ckn  ckp  qp  qn  ibias  vcc  vss  div2_iq_latch
-
-* wire loads
-XWCKP  ckp   vss   cparasitic c=3f
-XWCKN  ckn   vss   cparasitic c=3f
-XWIP   ip    vss   cparasitic c=3f
-XWIN   in    vss   cparasitic c=3f
-XWQP   qp    vss   cparasitic c=3f
-XWQN   qn    vss   cparasitic c=3f
-XWB    ibias vss   cparasitic c=4f
 .ends div2_iq

@@ -53,9 +53,13 @@ Xbias   bias_en ib_vco ib_iq ib_div4 ib_div8 ib_dummy ib_cmos ib_bufi ib_bufq ib
 * ----------------------------------------------------------------------------
 * wire loads
 * ----------------------------------------------------------------------------
-* Every block carries the wire load of its own output net, and the tank nets
-* carry the doubled load of both oscillator cells, so only the reference route
-* is loaded here. A second load on up, upb, dn and dnb moved the detector's
-* balance point by 6 ps.
+* Every schematic block carries the wire load of its own output net, and the
+* tank nets carry the doubled load of both oscillator cells. The drawn div2_iq
+* holds only its own wiring, so its four output routes are loaded here. A
+* second load on up, upb, dn and dnb moved the detector's balance point by 6 ps.
 XWref    ref     vss  cparasitic c=5f
+XWip     ip      vss  cparasitic c=3f
+XWin     in      vss  cparasitic c=3f
+XWqp     qp      vss  cparasitic c=3f
+XWqn     qn      vss  cparasitic c=3f
 .ends pll

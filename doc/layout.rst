@@ -54,12 +54,14 @@ sg13_hv_nmos       20     Magic's sg13_hv_nmos generator, 2 um fingers, L = 1 um
 =================  =====  ==============================================================
 
 `make layout` runs layout/devices.py and layout/div2_iq.tcl (Magic in batch) and writes
-build/layout/div2_iq.gds. It also writes build/layout/div2_iq.spice, the schematic without its
-estimated wire loads (cparasitic), which LVS refuses as ideal elements and which the drawn wires
-replace. `make build` then has signoff extract the GDS with Magic (capacitance only) and writes
+build/layout/div2_iq.gds. circuit/div2_iq.spice carries no estimated wire loads, because the drawn
+wires replace them, so LVS compares against it directly. The routes from the four outputs to the
+next blocks are outside the cell and are loaded with 3 fF each where div2_iq is placed
+(circuit/pll.spice and every testbench of the divider). `make build` then has signoff extract the GDS with Magic (capacitance only) and writes
 build/layout/div2_iq.pex.spice with layout/merge_fingers.py, which merges the 2 um fingers that
 Magic extracts one by one into one instance for each tail and mirror (244 fingers become 5
-devices). That netlist is the one that signoff/div2_iq.toml simulates. Unmerged, an iqdiv sample
+devices). That netlist is the one that signoff/div2_iq.toml simulates, and signoff/azote.toml
+gives it to every bench of the loop in place of the schematic. Unmerged, an iqdiv sample
 took 63 s of CPU against 25 s merged (typical corner, 2 samples, four other simulations running).
 `make layout-snapshot` redraws doc/div2_iq_layout.png from the GDS with layout/snapshot.py.
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import math
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -325,3 +326,13 @@ def test_c1_node_is_the_capacitor_node():
     assert loop.c1_node(text) == ("nz", ["nz"])
     with pytest.raises(loop.LockError):
         loop.c1_node(text.replace("XC1A nz", "XC1A vctrl"))
+
+
+def test_netlist_kind_names_the_extracted_divider(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* div2_iq, extracted by the project\n* div2_iq\n"
+                       ".subckt div2_iq clkp clkn ip in qp qn ibias vcc vss\n.ends div2_iq\n")
+    corner = types.SimpleNamespace(netlist=netlist)
+    assert loop.netlist_kind(corner) == "schematic, div2_iq extracted"
+    netlist.write_text("* vco\n.subckt vco tankp tankn\n.ends vco\n")
+    assert loop.netlist_kind(corner) == "schematic"

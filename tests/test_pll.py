@@ -69,11 +69,22 @@ def test_tank_carries_the_loop_loads(tmp_path):
                                for cell in ("bias", "vco", "bank", "div2_iq")))
     corner = types.SimpleNamespace(netlist=netlist, vdd=1.2, vcc=2.5)
     lines = pll.tank(pll.Cells(corner))
-    assert not [line for line in lines if "cparasitic" in line]
+    loads = [line.split() for line in lines if "cparasitic" in line]
+    assert sorted(load[1] for load in loads) == ["in", "ip", "qn", "qp"]
+    assert {load[4] for load in loads} == {"c=3f"}
     bias = next(line for line in lines if line.startswith("XBIAS")).split()
     assert bias[1:4] == ["bias_en", "ibvco", "ibiq"]
     assert bias[4:12] == ["0"] * 8
     assert bias[12:16] == ["vcc", "vdd", "0", "bias"]
+
+
+def test_sources_name_the_extracted_divider(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* div2_iq, extracted by the project\n* div2_iq\n"
+                       ".subckt div2_iq clkp clkn ip in qp qn ibias vcc vss\n.ends div2_iq\n")
+    cells = pll.Cells(types.SimpleNamespace(netlist=netlist))
+    assert cells.sources("vco", "div2_iq") == "schematic: vco; extracted: div2_iq"
+    assert cells.kind() == "schematic, div2_iq extracted"
 
 
 def test_curve_gain_and_control():

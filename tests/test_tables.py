@@ -191,3 +191,13 @@ def test_duty_deck_clocks_the_detector_just_before_each_read():
     lead = (first_read - delay) % duty_table.CLOCK_PERIOD
     assert lead == pytest.approx(duty_table.CLOCK_LEAD)
     assert "meas tran decision find v(douti)" in deck
+
+
+def test_source_names_the_extracted_divider(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench tables\n* div2_iq, extracted by the project\n"
+                       "* div2_iq\n.subckt div2_iq clkp clkn ip in qp qn ibias vcc vss\n"
+                       ".ends div2_iq\n* vco\n.subckt vco tankp tankn\n.ends vco\n")
+    assert tables.source_of(netlist) == "schematic, div2_iq extracted"
+    netlist.write_text("* vco\n.subckt vco tankp tankn\n.ends vco\n")
+    assert tables.source_of(netlist) == "schematic"
