@@ -54,15 +54,24 @@ XMOFF  ibias enb   vss   vss  sg13_lv_nmos w=4u   l=0.13u ng=2 m=1  $ holds the 
 * ============================================================================
 * Varactor gate bias
 * ============================================================================
-* Ladder on vcc, 20 uA, taps at 1.05, 1.42 and 1.75 V. The taps are staggered
-* so that the three sections turn on one after another across the window.
-XRL1   vcc   vg3   vss  rppd w=1e-6   l=144e-6 b=0 m=1
-XRL2   vg3   vg2   vss  rppd w=1e-6   l=64e-6  b=0 m=1
-XRL3   vg2   vg1   vss  rppd w=1e-6   l=71e-6  b=0 m=1
-XRL4   vg1   vss   vss  rppd w=1e-6   l=202e-6 b=0 m=1
+* Ladder on vcc, 20 uA, six taps 0.2 V apart from a threshold replica. The
+* sections turn on one after another across the window, and the replica moves
+* every tap with the varactors' own threshold, so the steps stay put over the
+* corners. Cold, a section turns on within about 0.3 V, so taps set further
+* apart leave ripple in Kvco.
+XRL1   vcc   vg6   vss  rppd w=1e-6   l=110.6e-6 b=0 m=1             $ 0.575 V above the top tap
+XRL2   vg6   vg5   vss  rppd w=1e-6   l=38.5e-6  b=0 m=1             $ 0.2 V a step
+XRL3   vg5   vg4   vss  rppd w=1e-6   l=38.5e-6  b=0 m=1
+XRL4   vg4   vg3   vss  rppd w=1e-6   l=38.5e-6  b=0 m=1
+XRL5   vg3   vg2   vss  rppd w=1e-6   l=38.5e-6  b=0 m=1
+XRL6   vg2   vg1   vss  rppd w=1e-6   l=38.5e-6  b=0 m=1
+XMR    vg1   vg1   vss   vss  sg13_hv_nmos w=4u l=1u ng=1 m=1         $ 0.925 V at 20 uA, near threshold
 XCL1   vg1   vss   cap_cmim w=10u l=10u m=1                        $ 150 fF tap decoupling
 XCL2   vg2   vss   cap_cmim w=10u l=10u m=1
 XCL3   vg3   vss   cap_cmim w=10u l=10u m=1
+XCL4   vg4   vss   cap_cmim w=10u l=10u m=1
+XCL5   vg5   vss   cap_cmim w=10u l=10u m=1
+XCL6   vg6   vss   cap_cmim w=10u l=10u m=1
 
 * ============================================================================
 * Varactors
@@ -72,24 +81,42 @@ XCL3   vg3   vss   cap_cmim w=10u l=10u m=1
 * raises the threshold through the body, so the frequency rises with vctrl.
 * The sg13_hv_svaricap is not used because its model stops a transient above
 * 50 C.
-XCV1P  tankp gv1p  cap_cmim w=9.5u l=9.5u m=1                      $ 137 fF, 3 x the varactor's top capacitance
-XCV2P  tankp gv2p  cap_cmim w=9.5u l=9.5u m=1
-XCV3P  tankp gv3p  cap_cmim w=9.5u l=9.5u m=1
-XCV1N  tankn gv1n  cap_cmim w=9.5u l=9.5u m=1
-XCV2N  tankn gv2n  cap_cmim w=9.5u l=9.5u m=1
-XCV3N  tankn gv3n  cap_cmim w=9.5u l=9.5u m=1
-XRV1P  vg1   gv1p  vss  rppd w=0.5e-6 l=40e-6 b=0 m=1              $ 21k, isolates the tap from the tank
+XCV1P  tankp gv1p  cap_cmim w=7u l=7u m=1  $ 74 fF, 3 x the varactor's top capacitance
+XCV2P  tankp gv2p  cap_cmim w=7u l=7u m=1
+XCV3P  tankp gv3p  cap_cmim w=7u l=7u m=1
+XCV4P  tankp gv4p  cap_cmim w=7u l=7u m=1
+XCV5P  tankp gv5p  cap_cmim w=7u l=7u m=1
+XCV6P  tankp gv6p  cap_cmim w=7u l=7u m=1
+XRV1P  vg1   gv1p  vss  rppd w=0.5e-6 l=40e-6 b=0 m=1  $ 21k, isolates the tap from the tank
 XRV2P  vg2   gv2p  vss  rppd w=0.5e-6 l=40e-6 b=0 m=1
 XRV3P  vg3   gv3p  vss  rppd w=0.5e-6 l=40e-6 b=0 m=1
+XRV4P  vg4   gv4p  vss  rppd w=0.5e-6 l=40e-6 b=0 m=1
+XRV5P  vg5   gv5p  vss  rppd w=0.5e-6 l=40e-6 b=0 m=1
+XRV6P  vg6   gv6p  vss  rppd w=0.5e-6 l=40e-6 b=0 m=1
+XMV1P  vctrl gv1p  vctrl vss  sg13_hv_nmos w=9.2u l=0.45u ng=15 m=1 rfmode=1  $ 9.2 um a section, 46 um for each volt of tap spacing
+XMV2P  vctrl gv2p  vctrl vss  sg13_hv_nmos w=9.2u l=0.45u ng=15 m=1 rfmode=1
+XMV3P  vctrl gv3p  vctrl vss  sg13_hv_nmos w=9.2u l=0.45u ng=15 m=1 rfmode=1
+XMV4P  vctrl gv4p  vctrl vss  sg13_hv_nmos w=9.2u l=0.45u ng=15 m=1 rfmode=1
+XMV5P  vctrl gv5p  vctrl vss  sg13_hv_nmos w=9.2u l=0.45u ng=15 m=1 rfmode=1
+XMV6P  vctrl gv6p  vctrl vss  sg13_hv_nmos w=9.2u l=0.45u ng=15 m=1 rfmode=1
+XCV1N  tankn gv1n  cap_cmim w=7u l=7u m=1
+XCV2N  tankn gv2n  cap_cmim w=7u l=7u m=1
+XCV3N  tankn gv3n  cap_cmim w=7u l=7u m=1
+XCV4N  tankn gv4n  cap_cmim w=7u l=7u m=1
+XCV5N  tankn gv5n  cap_cmim w=7u l=7u m=1
+XCV6N  tankn gv6n  cap_cmim w=7u l=7u m=1
 XRV1N  vg1   gv1n  vss  rppd w=0.5e-6 l=40e-6 b=0 m=1
 XRV2N  vg2   gv2n  vss  rppd w=0.5e-6 l=40e-6 b=0 m=1
 XRV3N  vg3   gv3n  vss  rppd w=0.5e-6 l=40e-6 b=0 m=1
-XMV1P  vctrl gv1p  vctrl vss  sg13_hv_nmos w=17u l=0.45u ng=15 m=1 rfmode=1  $ 44 fF at the top, three give 2.5 band steps at slow
-XMV2P  vctrl gv2p  vctrl vss  sg13_hv_nmos w=17u l=0.45u ng=15 m=1 rfmode=1
-XMV3P  vctrl gv3p  vctrl vss  sg13_hv_nmos w=17u l=0.45u ng=15 m=1 rfmode=1
-XMV1N  vctrl gv1n  vctrl vss  sg13_hv_nmos w=17u l=0.45u ng=15 m=1 rfmode=1
-XMV2N  vctrl gv2n  vctrl vss  sg13_hv_nmos w=17u l=0.45u ng=15 m=1 rfmode=1
-XMV3N  vctrl gv3n  vctrl vss  sg13_hv_nmos w=17u l=0.45u ng=15 m=1 rfmode=1
+XRV4N  vg4   gv4n  vss  rppd w=0.5e-6 l=40e-6 b=0 m=1
+XRV5N  vg5   gv5n  vss  rppd w=0.5e-6 l=40e-6 b=0 m=1
+XRV6N  vg6   gv6n  vss  rppd w=0.5e-6 l=40e-6 b=0 m=1
+XMV1N  vctrl gv1n  vctrl vss  sg13_hv_nmos w=9.2u l=0.45u ng=15 m=1 rfmode=1
+XMV2N  vctrl gv2n  vctrl vss  sg13_hv_nmos w=9.2u l=0.45u ng=15 m=1 rfmode=1
+XMV3N  vctrl gv3n  vctrl vss  sg13_hv_nmos w=9.2u l=0.45u ng=15 m=1 rfmode=1
+XMV4N  vctrl gv4n  vctrl vss  sg13_hv_nmos w=9.2u l=0.45u ng=15 m=1 rfmode=1
+XMV5N  vctrl gv5n  vctrl vss  sg13_hv_nmos w=9.2u l=0.45u ng=15 m=1 rfmode=1
+XMV6N  vctrl gv6n  vctrl vss  sg13_hv_nmos w=9.2u l=0.45u ng=15 m=1 rfmode=1
 
 * ============================================================================
 * Wire loads

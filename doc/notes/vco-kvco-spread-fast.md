@@ -14,3 +14,7 @@ schematic, runs build/blocks/vco_typ, vco_slow and vco_fast).
 No locked row reads this spread. The loop gain is set from counts at 0.45 V and 0.75 V, so a lock
 point near 0.9 V at fast will see a higher gain than the calibration measured. The cause has not
 been investigated, and the varactor taps are unchanged.
+
+The spread later moved the highest loop bandwidth at fast past its limit, and the varactor
+sections were redesigned, as the note on Kvco ripple and the highest loop bandwidth at fast
+describes.
