@@ -157,6 +157,17 @@ def code_bits(code, vdd):
     return ["VI%d    icp%d   0  %g" % (bit, bit, vdd * ((code >> bit) & 1)) for bit in range(4)]
 
 
+def oscillator(cells, vctrl):
+    """Oscillator, bank and coil on tankp and tankn, biased from ibvco."""
+    return [
+        cells.place("XVCO", "vco", tankp="tankp", tankn="tankn", vctrl=vctrl, en="vco_en",
+                    ibias="ibvco", vcc="vcc", vdd="vdd", vss="0"),
+        cells.place("XBANK", "bank", tankp="tankp", tankn="tankn", band0="band0", band1="band1",
+                    band2="band2", band3="band3", band4="band4", vdd="vdd", vss="0"),
+        "XCOIL  tankp tankn vcc  coil",
+    ]
+
+
 def supplies(corner):
     return ["VCC    vcc    0  %g" % corner.vcc,
             "VDD    vdd    0  %g" % corner.vdd,
@@ -335,11 +346,7 @@ def node_lines(cells, up, down, vctrl_source="VNODE", node="vctrl"):
         cells.place("XLPF", "lpf", vctrl=node, vss="0"),
         cells.place("XVT", "vtune", vctrl=node, force="force", sel0="sel0", sel1="sel1",
                     sel2="sel2", high="high", low="low", iref="ibvt", vdd="vdd", vss="0"),
-        cells.place("XVCO", "vco", tankp="tankp", tankn="tankn", vctrl=node, en="vco_en",
-                    ibias="ibvco", vcc="vcc", vdd="vdd", vss="0"),
-        cells.place("XBANK", "bank", tankp="tankp", tankn="tankn", band0="band0", band1="band1",
-                    band2="band2", band3="band3", band4="band4", vdd="vdd", vss="0"),
-        "XCOIL  tankp tankn vcc  coil",
+        *oscillator(cells, node),
     ]
     return lines
 
@@ -684,11 +691,7 @@ def tank_noise_deck(cells, band, vctrl, differential, f0):
         "VENO   vco_en 0  %g" % corner.vdd,
         "VCTRL  vctrl  0  %g" % vctrl,
         cells.bias(ivco="ibvco"),
-        cells.place("XVCO", "vco", tankp="tankp", tankn="tankn", vctrl="vctrl", en="vco_en",
-                    ibias="ibvco", vcc="vcc", vdd="vdd", vss="0"),
-        cells.place("XBANK", "bank", tankp="tankp", tankn="tankn", band0="band0", band1="band1",
-                    band2="band2", band3="band3", band4="band4", vdd="vdd", vss="0"),
-        "XCOIL  tankp tankn vcc  coil",
+        *oscillator(cells, "vctrl"),
         "VTANK  tankp tankn dc 0 ac 0",
         "HSENSE sense 0 VTANK 1",
     ]
@@ -816,11 +819,7 @@ def chain_deck(cells, band, vctrl, code):
         ".option klu",
         cells.bias(ivco="ibvco", iiq="ibiq", idiv4="ibdiv4", idiv8="ibdiv8", idummy="ibdummy",
                    icmos="ibcmos", ibufi="ibbufi", ibufq="ibbufq", icp="ibcp"),
-        cells.place("XVCO", "vco", tankp="tankp", tankn="tankn", vctrl="vctrl", en="vco_en",
-                    ibias="ibvco", vcc="vcc", vdd="vdd", vss="0"),
-        cells.place("XBANK", "bank", tankp="tankp", tankn="tankn", band0="band0", band1="band1",
-                    band2="band2", band3="band3", band4="band4", vdd="vdd", vss="0"),
-        "XCOIL  tankp tankn vcc  coil",
+        *oscillator(cells, "vctrl"),
         "IKICK  tankp tankn pulse(0 2m 10p 10p 10p 50p 1)",
         cells.place("XIQ", "div2_iq", clkp="tankp", clkn="tankn", ip="ip", **{"in": "in"},
                     qp="qp", qn="qn", ibias="ibiq", vcc="vcc", vss="0"),

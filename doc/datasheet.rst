@@ -86,13 +86,14 @@ Power, buffers included            45.3 mW     39.8 mW     51.5 mW     60 mW at 
 A positive start skew means that fb lags the reference. The jitter counts the oscillator from
 impulse-sensitivity and .noise runs, the pump and filter resistor from .noise runs, and the
 feedback dividers and the detector from .noise runs of each block held at its switching edge.
-The dividers give most of it (0.77, 1.38 and 0.64 ps), the cml2cmos edge above all, and the slow
-corner keeps 3.5% of margin. The held-edge method counts each edge's noise over a whole swing over
+The dividers give most of it (0.77, 1.38 and 0.64 ps in the model bench of the CI run named in
+README, schematic), the cml2cmos edge above all, and the slow corner keeps 3.5% of margin. The held-edge method counts each edge's noise over a whole swing over
 its slew, about twice the time in which the edge is in transition, so these divider figures are
 likely pessimistic. The lock time misses its stretch target because the logic's start sequence takes
 about 60 us of it.
 
-doc/phase_noise.png gives the phase noise by source at the typical corner, from the model bench.
+doc/phase_noise.png gives the phase noise by source at the typical corner, from the model bench
+(run build/model3/typ, schematic, the same code and figures as the CI run).
 doc/tuning_curves.png gives the 32 bands at the typical corner from the tables of `make tables`.
 
 4.1 Whole transistor lock

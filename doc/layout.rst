@@ -60,7 +60,8 @@ replace. `make build` then has signoff extract the GDS with Magic (capacitance o
 build/layout/div2_iq.pex.spice with layout/merge_fingers.py, which merges the 2 um fingers that
 Magic extracts one by one into one instance for each tail and mirror (244 fingers become 5
 devices). That netlist is the one that signoff/div2_iq.toml simulates. Unmerged, an iqdiv sample
-took 63 s of CPU against 25 s merged (typical corner, 2 samples, four other simulations running).
+took 63 s of CPU against 25 s merged (typical corner, 2 samples, four other simulations running,
+runs build/lead/iqx_typ and build/lead/iqm_typ, extracted layout).
 `make layout-snapshot` redraws doc/div2_iq_layout.png from the GDS with layout/snapshot.py.
 
 3 Sign-off results
