@@ -58,7 +58,8 @@ STEP             = 1.5e-12
 SETTLING_STEP    = 3e-12
 EDGE             = 40e-12
 GAIN_FROM        = 2.5e-9
-GAIN_STOP        = 6e-9
+# two fb edges can take until 6.1 ns at slow, when the divide-by-four starts late
+GAIN_STOP        = 7e-9
 MEASURE_FROM     = 4e-9
 SETTLE           = 7e-9
 PRE_STOP         = 11e-9

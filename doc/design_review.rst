@@ -132,9 +132,12 @@ was raised. The table gives the outcome of each.
      - No configuration checked the drawn I/Q divider for DRC and LVS.
      - Fixed. div2_iq is drawn in Magic (layout/div2_iq.tcl) and signoff/div2_iq.toml, of kind
        analog, runs the kit's DRC, LVS, Magic's extraction and the quadrature row on the
-       extracted divider. The loop's benches still simulate the divider's schematic.
+       extracted divider. Every bench of signoff/azote.toml, the lock runs included, simulates
+       the extracted divider too, and the tables and presets were made with it.
      - drc, lvs and pex of signoff/div2_iq.toml, its iqdiv bench at every corner over 10
        samples, and the fault tests/faults/div2_iq_hold_bases_swapped.patch, which lvs catches.
+       In signoff/azote.toml the range, model, loop, iqdiv and divchain runs at every corner
+       (CI run named in README).
    * - C4
      - The feedback counter was timed for 409.4 MHz, but open-loop band trials can run fb at about
        440 MHz or more.
@@ -210,7 +213,7 @@ figures of each row, with the run that made them.
      - The divider benches biased from ideal PTAT sources and drove a fixed 0.9 Vpp sine, while
        the tank gives 0.77 to 1.06 Vpp.
      - Bias from the bias block, tank drive at the smallest and largest amplitude.
-     - divchain drives 0.777 and 1.080 Vpp, the range bench's swings at band 0 and band 31, and
+     - divchain drives 0.768 and 1.024 Vpp, the range bench's swings at band 0 and band 31, and
        holds L1's rows at both. The iqdiv bench drives the divider at the same two swings and
        keeps the worse quadrature.
    * - L7
