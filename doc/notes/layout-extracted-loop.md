@@ -152,15 +152,17 @@ from the phase-domain model fed by those runs).
 | Peaking | 0.75 dB | 1.03 dB | 0.73 dB | v7/model_C |
 | Loop gain, of the target | 0.89 to 1.07 | 0.78 to 0.97 | 1.00 to 1.21 | v7/model_C |
 | Jitter, an estimate | 0.430 ps | 0.613 ps | 0.446 ps | v7/model_C |
-| Lock skew, last 16 cycles | 16.1 ps | see below | 18.6 ps | v7/loop_C |
-| Model against transistors | 9.85% | see below | 9.73% | v7/loop_C |
-| Power, buffers included | 45.51 mW | | 51.84 mW | v7/loop_C |
+| Lock skew, last 16 cycles | 16.1 ps | 7.5 ps | 18.6 ps | v7/loop_C, v8/loop_slow |
+| Model against transistors | 9.85% | 10.1% | 9.73% | v7/loop_C, v8/loop_slow |
+| Power, buffers included | 45.51 mW | 39.92 mW | 51.84 mW | v7/loop_C, v8/loop_slow |
 | div2_iq Vce min, max | 0.528, 1.081 V | 0.464, 0.981 V | 0.572, 1.157 V | v7/divchain_C |
 | Quadrature, 2 samples | 0.124 deg | | | v6/iqdiv_typ |
 | Logic bench | 0 failures | | | v6/logic |
 
 The slow loop run on the new converter stopped in its first gain run (v7/loop_slow), and was run
-again with the longer gain runs (v8/loop_slow).
+again with the longer gain runs (v8/loop_slow). The range bench on the new converter gives
+11.620 to 13.747 GHz at typ, 13.225 GHz at the top of slow and 12.199 GHz at the bottom of fast
+(v8/range_C).
 
 ## What is left
 
