@@ -14,10 +14,11 @@ within the band. The logic in rtl/ starts the loop, finds the band, sets the pum
 oscillator gain that it measures, trims the duty cycle of both output buffers and watches for
 loss of lock.
 
-Every figure below comes from a schematic simulation in ngspice, or from the phase-domain model
-fed by such simulations, and names the bench that made it. The corners are the kit's typical
+Every figure below comes from an ngspice simulation, or from the phase-domain model fed by such
+simulations, and names the bench that made it. In every bench the I/Q divider is its extracted
+layout and every other block its schematic. The corners are the kit's typical
 (tt, 1.2 V and 2.5 V, 27 C), slow (ss, 5% low supplies, 125 C) and fast (ff, 5% high supplies,
--40 C) corners. No layout is drawn yet.
+-40 C) corners. The I/Q divider is the only block drawn (section 5.1).
 
 2 Operating conditions
 ======================
@@ -43,16 +44,18 @@ The loop is sized from the oscillator gain measured on the transistor oscillator
 of 22 kOhm of rppd, C1 of 24 pF of cap_cmim and C2 of 0.31 pF drawn, to which the pump, the
 released vtune and the varactors add about 0.5 pF (.ac runs of each block at typ, schematic). The
 pump current is 6.25 uA x (16 + code), and the logic's gain calibration picks the code from the fb
-counts at 0.45 V and 0.75 V. The table gives the operating point that the loop bench found at each
-corner in the CI run named in README (commit 230f714). The band comes from the presets of `make
+counts at 0.45 V and 0.75 V. The varactor has six sections on gate taps 0.2 V apart above a
+threshold replica, which hold Kvco within 12% of its lowest value across the 0.3 V to 0.9 V window
+at every corner. The table gives the operating point that the loop bench found at each corner in
+the CI run named in README (commit d582d80). The band comes from the presets of `make
 tables`, and the lock point and Kvco from the bench's own transistor oscillator runs.
 
 ======  =========  =========  ==========  ===============  =======================
 Corner  Reference  Band       Lock point  Kvco there       Pump code (Icp)
 ======  =========  =========  ==========  ===============  =======================
-typ     400.0 MHz  17         0.5703 V    395.6 MHz/V      3 (118.75 uA)
-slow    390.6 MHz  21         0.5008 V    390.5 MHz/V      2 (112.50 uA)
-fast    409.4 MHz  12         0.6331 V    396.2 MHz/V      3 (118.75 uA)
+typ     400.0 MHz  20         0.5257 V    397.2 MHz/V      3 (118.75 uA)
+slow    390.6 MHz  23         0.5724 V    393.1 MHz/V      2 (112.50 uA)
+fast    409.4 MHz  15         0.5821 V    389.7 MHz/V      3 (118.75 uA)
 ======  =========  =========  ==========  ===============  =======================
 
 4 Loop performance
@@ -70,30 +73,31 @@ The figures below come from the CI run named in README.
 =================================  ==========  ==========  ==========  ===============
 Figure                             typ         slow        fast        Limit
 =================================  ==========  ==========  ==========  ===============
-Bandwidth, lowest over the bands   6.41 MHz    5.23 MHz    6.35 MHz    at least 5 MHz
-Bandwidth, highest over the bands  8.73 MHz    7.85 MHz    9.78 MHz    at most 10 MHz
-Peaking                            0.74 dB     0.96 dB     0.73 dB     at most 1.5 dB
-Jitter, an estimate                0.83 ps     1.45 ps     0.69 ps     at most 1.5 ps
-Reference spur                     -78.3 dBc   -81.7 dBc   -78.2 dBc   at most -45 dBc
+Bandwidth, lowest over the bands   6.47 MHz    6.35 MHz    6.53 MHz    at least 5 MHz
+Bandwidth, highest over the bands  7.73 MHz    7.59 MHz    7.90 MHz    at most 10 MHz
+Peaking                            0.75 dB     1.03 dB     0.73 dB     at most 1.5 dB
+Jitter, an estimate                0.43 ps     0.61 ps     0.45 ps     at most 1.5 ps
+Reference spur                     -79.6 dBc   -82.8 dBc   -79.9 dBc   at most -45 dBc
 Lock time from reset               73.0 us     73.0 us     73.0 us     at most 1.5 us
-Start skew                         -132.2 ps   +133.4 ps   -128.4 ps   at least 100 ps
-Lock skew, last 16 cycles          18.6 ps     6.0 ps      19.0 ps     at most 25 ps
-C1 change, last 16 cycles          0.52 mV     0.38 mV     0.80 mV     at most 1 mV
-Model against transistors          10.7%       9.6%        10.5%       at most 20%
-Power, buffers included            45.3 mW     39.8 mW     51.5 mW     60 mW at typ
+Start skew                         -131.7 ps   +129.9 ps   -131.0 ps   at least 100 ps
+Lock skew, last 16 cycles          17.9 ps     7.5 ps      18.3 ps     at most 25 ps
+C1 change, last 16 cycles          0.51 mV     0.36 mV     0.81 mV     at most 1 mV
+Model against transistors          10.6%       10.1%       9.3%        at most 20%
+Power, buffers included            45.5 mW     39.9 mW     51.8 mW     60 mW at typ
 =================================  ==========  ==========  ==========  ===============
 
 A positive start skew means that fb lags the reference. The jitter counts the oscillator from
 impulse-sensitivity and .noise runs, the pump and filter resistor from .noise runs, and the
 feedback dividers and the detector from .noise runs of each block held at its switching edge.
-The dividers give most of it (0.77, 1.38 and 0.64 ps in the model bench of the CI run named in
-README, schematic), the cml2cmos edge above all, and the slow corner keeps 3.5% of margin. The held-edge method counts each edge's noise over a whole swing over
-its slew, about twice the time in which the edge is in transition, so these divider figures are
-likely pessimistic. The lock time misses its stretch target because the logic's start sequence takes
-about 60 us of it.
+The dividers and the pump give most of it (dividers 0.29, 0.42 and 0.38 ps, pump 0.29, 0.41 and
+0.20 ps, in the model bench of the CI run named in README), and the cml2cmos edge is still the
+largest divider source. The held-edge method counts each edge's noise over a whole swing over its
+slew, about twice the time in which the edge is in transition, and holds every stage of the
+converter at its trip point at once, so these divider figures are likely pessimistic. The lock
+time misses its stretch target because the logic's start sequence takes about 60 us of it.
 
-doc/phase_noise.png gives the phase noise by source at the typical corner, from the model bench
-(run build/model3/typ, schematic, the same code and figures as the CI run).
+doc/phase_noise.png gives the phase noise by source at the typical corner, band 20 at 0.527 V,
+from the model bench of the CI run named in README.
 doc/tuning_curves.png gives the 32 bands at the typical corner from the tables of `make tables`.
 
 4.1 Whole transistor lock
@@ -123,14 +127,16 @@ slow and fast.
 ===========  ===============================================================  ==============
 Block        Figures                                                          Bench
 ===========  ===============================================================  ==============
-vco, bank    11.75 to 13.96, 11.22 to 13.41 and 12.33 to 14.53 GHz over       range
-             32 bands, adjacent bands overlap by 181.8% of a step at least,
-             smallest span in the control window 2.80 band steps
-div2_iq      largest forward Vbc 0.244, 0.192 and 0.273 V, smallest Vce       divchain,
-             0.535, 0.449 and 0.587 V, quadrature error 0.69, 0.90 and        iqdiv
-             0.48 degrees worst of 10 samples, schematic (section 5.1)
-div2         largest forward Vbc 0.255, 0.241 and 0.261 V, smallest Vce       divchain
-             0.457, 0.410 and 0.512 V
+vco, bank    11.62 to 13.75, 11.10 to 13.22 and 12.20 to 14.31 GHz over       range
+             32 bands, adjacent bands overlap by 185.5% of a step at least,
+             smallest span in the control window 2.83 band steps
+div2_iq      largest forward Vbc 0.229, 0.166 and 0.267 V, smallest Vce       divchain,
+             0.528, 0.464 and 0.572 V, quadrature error 0.77, 1.87 and        iqdiv
+             0.74 degrees worst of 10 samples, extracted (section 5.1)
+div2         largest forward Vbc 0.258, 0.234 and 0.258 V, smallest Vce       divchain
+             0.459, 0.426 and 0.513 V
+cml2cmos     divides the chain by exactly 32 at both tank swings, 0.314 mW    divchain
+             at typ
 tspc_div4    divides by 4 at 1.8 GHz and at 409.4 MHz at every corner          tspc
 pfd, cp      static phase error 2.1, 7.8 and 2.3 ps nominal, 21.5, 28.4       pfdcp
              and 17.0 ps worst of 10 samples (not met), least charge step
@@ -152,8 +158,10 @@ duty_det     decides 0, 0, 1 on 49%, 50% and 51% duty in both chopper         du
              1 mV in 10.9, 12.7 and 9.7 ns
 ===========  ===============================================================  ==============
 
-The range, divchain, iqdiv, pfdcp and buffer figures come from the CI run named in README. The
-tspc, vtune_tb, bias and dutydet figures come from runs of each bench at the three corners
+The range, divchain, iqdiv, pfdcp and buffer figures come from the CI run named in README, except
+the converter's power, which is from a divchain run at typ on the same schematic (run
+build/cmos/divchain_typ of the note on the converter's edge jitter). The tspc, vtune_tb, bias and
+dutydet figures come from runs of each bench at the three corners
 (`signoff sim signoff/azote.toml BENCH --corner typ,slow,fast -j 1`) on this revision's
 schematics, since no CI row reads tspc, bias or dutydet.
 
@@ -161,15 +169,17 @@ schematics, since no CI row reads tspc, bias or dutydet.
 ---------------------
 
 div2_iq is drawn in Magic (doc/div2_iq_layout.png, floorplan in doc/layout.rst) and signed off on
-its extracted netlist by `signoff run signoff/div2_iq.toml`. The table gives its figures from the
-extracted layout beside those of the schematic, both from the CI run named in README. The
-quadrature is the worst of 10 mismatch samples at each corner and at the smallest and largest
-tank swing, from the iqdiv bench of signoff/div2_iq.toml and of signoff/azote.toml.
+its extracted netlist by `signoff run signoff/div2_iq.toml`, and every bench of signoff/azote.toml
+simulates the same extracted netlist. The table gives its figures from the extracted layout, from
+the CI run named in README, beside those of the schematic from the earlier CI run on commit
+f918f90, whose tank drives (1.611 and 2.244 mA) gave 0.775 and 1.077 Vpp against 0.768 and
+1.024 Vpp now. The quadrature is the worst of 10 mismatch samples at each corner and at the
+smallest and largest tank swing.
 
 ==========================  ======================  ======================
 Figure                      Extracted layout        Schematic
 ==========================  ======================  ======================
-Quadrature error, worst     0.77, 1.75, 0.74 deg    0.69, 0.90, 0.48 deg
+Quadrature error, worst     0.77, 1.87, 0.74 deg    0.69, 0.90, 0.48 deg
 DRC (kit KLayout deck)      no violation            not applicable
 LVS                         116 devices, 9 ports    not applicable
 Area                        18,406 um2              not applicable
@@ -178,14 +188,11 @@ Clock nets ckp, ckn         15.4 fF each            3 fF each
 Outputs ip, in, qp, qn      21.4 to 21.6 fF         5 fF each
 ==========================  ======================  ======================
 
-The loop's benches in signoff/azote.toml still simulate the schematic of the divider with its
-estimated wire loads.
 
 6 Not yet covered
 =================
 
-The loop with the extracted I/Q divider, the logic's OpenROAD flow, the C bring-up code, the runs
-at the crossings of the operating ranges, the untrimmed histograms and three of the four planted
+The logic's OpenROAD flow, the C bring-up code, the runs at the crossings of the operating ranges, the untrimmed histograms and three of the four planted
 faults are not covered yet. signoff/pending lists each item that is not met or not built, with
 its reason.
 

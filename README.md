@@ -24,33 +24,33 @@ unity-gain replica amplifier, drives a second-order rppd and cap_cmim filter.
 
 The table gives the figures of the specification's rows. Each is the worst over the corners and
 mismatch samples that signoff ran, from the whole CI run `bash .ci/run` on a clean clone of
-commit f918f90 (22 December 2026). Every figure of signoff/azote.toml comes from a schematic
-simulation in ngspice, or from the phase-domain model fed by such simulations. The I/Q divider is
-drawn, and signoff/div2_iq.toml signs it off on its extracted netlist (SIGNOFF PASS in that run),
-while the loop's benches still simulate its schematic. Rows that are not met, and parts not built
-yet, are listed with their reasons in `signoff/pending`, which CI prints.
+commit d582d80 (23 December 2026). Every figure of signoff/azote.toml comes from an ngspice
+simulation, or from the phase-domain model fed by such simulations, in which the I/Q divider is
+its extracted layout and every other block its schematic. signoff/div2_iq.toml signs the divider
+off on its extracted netlist (SIGNOFF PASS in that run). Rows that are not met, and parts not
+built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Bench, corners, source |
 |---|---|---|---|
-| Range, lowest frequency | at most 12.4992 GHz | 12.327 GHz (fast) | range, typ slow fast |
-| Range, highest frequency | at least 13.1008 GHz | 13.411 GHz (slow) | range, typ slow fast |
-| Band overlap | at least 20% of a step | 181.8% (slow) | range, typ slow fast |
-| Loop bandwidth, lowest | at least 5 MHz | 5.228 MHz (slow) | model, typ slow fast, every band |
-| Loop bandwidth, highest | at most 10 MHz | 9.775 MHz (fast) | model, typ slow fast, every band |
-| Peaking | at most 1.5 dB | 0.963 dB (slow) | model, typ slow fast, every band |
-| Jitter, 10 kHz to 100 MHz | at most 1.5 ps | 1.448 ps (slow), an estimate | model, typ slow fast |
-| Power, buffers included | at most 60 mW | 45.3 mW | loop, typ, check run on transistors |
+| Range, lowest frequency | at most 12.4992 GHz | 12.199 GHz (fast) | range, typ slow fast |
+| Range, highest frequency | at least 13.1008 GHz | 13.225 GHz (slow) | range, typ slow fast |
+| Band overlap | at least 20% of a step | 185.5% (slow) | range, typ slow fast |
+| Loop bandwidth, lowest | at least 5 MHz | 6.346 MHz (slow) | model, typ slow fast, every band |
+| Loop bandwidth, highest | at most 10 MHz | 7.903 MHz (fast) | model, typ slow fast, every band |
+| Peaking | at most 1.5 dB | 1.028 dB (slow) | model, typ slow fast, every band |
+| Jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.613 ps (slow), an estimate | model, typ slow fast |
+| Power, buffers included | at most 60 mW | 45.5 mW | loop, typ, check run on transistors |
 | Static phase error | at most 15 ps | 28.4 ps (slow, sample 8), not met | pfdcp, typ slow fast, 10 samples each |
 | Dead zone, least charge step | above 0 fC | 0.403 fC (slow) | pfdcp, typ slow fast |
 | Dead zone, slope ratio | at least 70% | 103.1% (slow) | pfdcp, typ slow fast |
-| Quadrature, untrimmed | 90 +- 2 degrees | 0.904 degrees (slow, sample 9) | iqdiv, typ slow fast, 10 samples each, schematic |
-| Quadrature, untrimmed, drawn divider | 90 +- 2 degrees | 1.753 degrees (slow, sample 6) | iqdiv of div2_iq.toml, typ slow fast, 10 samples each, extracted layout |
-| Duty cycle after trim | 50 +- 1% | 0.709% (slow, sample 9) | buffer, typ slow fast, 10 samples each |
-| Reference spur (stretch) | at most -45 dBc | -78.2 dBc (fast) | model, typ slow fast |
+| Quadrature, untrimmed | 90 +- 2 degrees | 1.869 degrees (slow, sample 6) | iqdiv, typ slow fast, 10 samples each, extracted layout |
+| Quadrature, untrimmed, drawn divider | 90 +- 2 degrees | 1.869 degrees (slow, sample 6) | iqdiv of div2_iq.toml, typ slow fast, 10 samples each, extracted layout |
+| Duty cycle after trim | 50 +- 1% | 0.708% (slow, sample 9) | buffer, typ slow fast, 10 samples each |
+| Reference spur (stretch) | at most -45 dBc | -79.6 dBc (typ) | model, typ slow fast |
 | Lock time from reset (stretch) | at most 1.5 us | 73.0 us, not met | model, typ slow fast |
-| Lock, start skew | at least 100 ps | 128.4 ps (fast) | loop, typ slow fast, settling run |
-| Lock, residual skew | at most 25 ps | 19.0 ps (fast) over the last 16 cycles | loop, typ slow fast, settling run |
-| Model agreement | at most 20% | 10.7% (typ) | loop, typ slow fast |
+| Lock, start skew | at least 100 ps | 129.9 ps (slow) | loop, typ slow fast, settling run |
+| Lock, residual skew | at most 25 ps | 18.3 ps (fast) over the last 16 cycles | loop, typ slow fast, settling run |
+| Model agreement | at most 20% | 10.6% (typ) | loop, typ slow fast |
 | Logic bench | 0 failures | 0 over 86 cases | logic, Icarus and cocotb |
 | Logic reset | 0 unknown outputs | 0 | logic, Icarus |
 | Logic routing and slack | no violation, no negative slack | not built | flow |
@@ -78,21 +78,21 @@ make setup test
 
 `bash .ci/run` builds everything (the divider's layout and its extraction included), runs
 `signoff run` on each configuration in `signoff/` and runs the tests, as continuous integration
-does. That run took 41 minutes 36 seconds on 8 cores. The table gives the CPU time of the longest
+does. That run took 42 minutes 23 seconds on 8 cores. The table gives the CPU time of the longest
 run of each bench in it, with its time-out.
 
 | Bench | Runs | Longest run | Time-out |
 |---|---|---|---|
-| loop | 3 corners | 1162 s (fast) | 60 min |
-| model | 3 corners | 582 s (fast) | 30 min |
-| range | 3 corners | 198 s (fast) | 16 min |
-| buffer | 30 samples | 169 s, over its 90 s budget | 12 min |
-| divchain | 3 corners | 142 s (fast) | 12 min |
-| logic | 1 | 95 s | 5 min |
-| pfdcp | 3 corners, 30 samples | 85 s | 6 min |
-| iqdiv | 30 samples | 34 s | 5 min |
-| iqdiv of div2_iq.toml, extracted | 30 samples | 32 s | 5 min |
-| vtune_tb | 3 corners | 31 s (fast) | 8 min |
+| loop | 3 corners | 1069 s (fast) | 60 min |
+| model | 3 corners | 645 s (fast) | 30 min |
+| range | 3 corners | 191 s (fast) | 16 min |
+| buffer | 30 samples | 189 s, over its 90 s budget | 12 min |
+| divchain | 3 corners | 134 s (fast) | 12 min |
+| logic | 1 | 103 s | 5 min |
+| pfdcp | 3 corners, 30 samples | 111 s | 6 min |
+| iqdiv | 30 samples, extracted | 37 s | 5 min |
+| iqdiv of div2_iq.toml, extracted | 30 samples | 34 s | 5 min |
+| vtune_tb | 3 corners | 33 s (fast) | 8 min |
 
 The times are the spans of each run's files, one ngspice process a run with all 8 cores busy.
 signoff starts the slow and fast lock runs after most sampled runs, so they set the end of the
