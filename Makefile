@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/azote.toml
 
-.PHONY: all setup build layout layout-snapshot test lock lock-corners range pfdcp buffer signoff plots clean
+.PHONY: all setup build layout layout-snapshot bringup test lock lock-corners range pfdcp buffer signoff plots clean
 
 all: build
 
@@ -43,7 +43,20 @@ build/layout/div2_iq.pex.spice: build/layout/div2_iq.gds circuit/div2_iq.spice l
 layout-snapshot: build/layout/div2_iq.gds
 	$(PYTHON_KL) layout/snapshot.py $< doc/div2_iq_layout.png
 
-test:
+# ----------------------------------------------------------------------------
+# C bring-up driver, loaded by the tests through ctypes
+# ----------------------------------------------------------------------------
+CC             := gcc
+BRINGUP_CFLAGS := -std=c99 -pedantic -O2 -fPIC -shared -Wall -Wextra -Werror
+BRINGUP_DIR    ?= build/bringup
+
+bringup: $(BRINGUP_DIR)/libazote_bringup.so
+
+$(BRINGUP_DIR)/libazote_bringup.so: bringup/azote_bringup.c bringup/azote_bringup.h
+	mkdir -p $(BRINGUP_DIR)
+	$(CC) $(BRINGUP_CFLAGS) -o $@ bringup/azote_bringup.c
+
+test: bringup
 	$(PYTHON) -m pytest -q tests
 
 # typical-corner lock on transistors
@@ -69,6 +82,11 @@ duty-tables:
 tables:
 	$(PYTHON) bench/tables.py
 
+# untrimmed quadrature and duty histograms, from the samples of a whole signoff run
+.PHONY: histograms
+histograms:
+	$(PYTHON) bench/plot_histograms.py build/signoff/azote/spec --run "$(RUN)"
+
 # tuning curves of the typical corner, drawn from its table
 .PHONY: tuning
 tuning:
@@ -78,6 +96,11 @@ tuning:
 .PHONY: logic
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic --corner typ -j 1 --out build/logic/bench
+
+# logic through the stock OpenROAD flow
+.PHONY: flow
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner typ -j 1 --out build/flow/sim
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

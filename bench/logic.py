@@ -23,7 +23,7 @@ CASES = (["start_%s_%s" % (corner, ref) for corner in CORNERS
           for ref in ("390.6", "400.0", "409.4")]
          + ["sweep_%d" % i for i in range(65)]
          + ["beyond_low", "beyond_high", "inside_low", "inside_high", "drift", "relock", "hold", "lost_reference",
-            "duty_offset_plus", "duty_offset_minus", "fb_highest", "overrides"])
+            "duty_offset_plus", "duty_offset_minus", "fb_highest", "overrides", "bringup"])
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)\s*$", re.M)
 
 
@@ -51,6 +51,21 @@ def reset_test(folder, log):
 
 
 # ----------------------------------------------------------------------------
+# Bring-up driver
+# ----------------------------------------------------------------------------
+
+def build_driver(folder, log):
+    """The C bring-up driver, built into the run folder for the bringup case."""
+    command = ["make", "--no-print-directory", "-C", str(ROOT), "bringup",
+               "BRINGUP_DIR=%s" % (folder / "bringup")]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    log.write("$ %s\n%s%s" % (" ".join(command), done.stdout, done.stderr))
+    if done.returncode != 0:
+        raise BenchError("make bringup exited %d" % done.returncode)
+    return folder / "bringup" / "libazote_bringup.so"
+
+
+# ----------------------------------------------------------------------------
 # cocotb cases
 # ----------------------------------------------------------------------------
 
@@ -67,7 +82,7 @@ def read_tables(tables):
         raise BenchError(str(exc)) from exc
 
 
-def cocotb_cases(folder, tables):
+def cocotb_cases(folder, tables, driver):
     from cocotb_tools.runner import get_runner
 
     results = folder / "results.json"
@@ -83,7 +98,7 @@ def cocotb_cases(folder, tables):
     runner.test(test_module="test_logic", hdl_toplevel="logic_tb", build_dir=build,
                 test_dir=folder, timescale=("1ns", "1ps"), seed=1,
                 extra_env={"LOGIC_TABLES": str(tables), "LOGIC_RESULTS": str(results),
-                           "PYTHONDONTWRITEBYTECODE": "1"},
+                           "LOGIC_DRIVER": str(driver), "PYTHONDONTWRITEBYTECODE": "1"},
                 log_file=folder / "sim.log")
     if not results.is_file():
         return {}
@@ -108,7 +123,8 @@ def main():
     read_tables(args.tables)
     with open(folder / "logic.log", "w") as log:
         unknown = reset_test(folder, log)
-    results = cocotb_cases(folder, args.tables)
+        driver = build_driver(folder, log)
+    results = cocotb_cases(folder, args.tables, driver)
 
     failures = 0
     with open(folder / "logic.log", "a") as log:

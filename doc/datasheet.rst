@@ -189,10 +189,176 @@ Outputs ip, in, qp, qn      21.4 to 21.6 fF         5 fF each
 ==========================  ======================  ======================
 
 
-6 Not yet covered
+5.2 Untrimmed quadrature and duty
+---------------------------------
+
+doc/histograms.png gives the quadrature error of the extracted I/Q divider and the duty cycle of
+both output buffers before trim, over the 10 mismatch samples at each corner of the CI run named
+in README (iqdiv and buffer benches). The quadrature error is the worse of the smallest and
+largest tank swing. The duty cycle before trim gathers near 46% and 54%, and the trim takes every
+sample within 0.71% of 50%. `make histograms RUN=...` draws it from a whole signoff run with
+bench/plot_histograms.py.
+
+6 Bring-up sequence
+===================
+
+The bring-up driver is C99 in bringup/azote_bringup.c and bringup/azote_bringup.h, built by gcc
+with `make bringup` into build/bringup/libazote_bringup.so. It reaches the registers only through
+a read and a write function that the caller supplies with a context pointer, so it runs over any
+host bus. azote/bringup.py loads it through ctypes.
+
+The host fills the settings with azote_defaults(), changes what it needs and calls
+azote_bringup(). The table lists the settings.
+
+=============  ===============  =========  =================================================
+Field          Range            Default    Use
+=============  ===============  =========  =================================================
+band           -1, 0 to 31      -1         band override, -1 lets the band search choose
+pump           -1, 0 to 15      -1         pump override, -1 lets the gain calibration choose
+trim_override  0, 1             0          use trimi and trimq instead of the duty trim
+trimi, trimq   -32 to 31        0          trim overrides, two's complement
+auto_relock    0, 1             1          CONTROL auto_relock
+polls          1 to 1000000     100000     STATUS reads before the driver gives up
+=============  ===============  =========  =================================================
+
+azote_bringup() runs the following steps:
+
+1. CONTROL is written 0, which holds the logic in reset, and both sticky flags are cleared.
+2. The overrides that are set are written to BAND, PUMP and TRIM, before the start.
+3. CONTROL is written with enable and then with enable and start.
+4. STATUS is read until locked is set in state watch (8), until cal_fail is set, or until polls
+   reads have been made. A sticky flag that is seen before the first lock comes from a lock
+   timeout or from a reference lost during calibration, after which the logic starts again by
+   itself, so it is cleared and polling goes on. A sticky flag seen after locked ends the poll.
+5. BAND, PUMP, TRIM and COUNT are read into the result, and STATUS is read once more to confirm
+   the lock.
+
+azote_check() later reads STATUS and the same registers and returns the same codes. It clears no
+flag. The table gives the return codes of both calls, and azote_message() gives each as text.
+
+====  ====================  ==================================================================
+Code  Name                  Meaning
+====  ====================  ==================================================================
+0     AZOTE_OK              locked in watch, band, pump code and trims read back
+1     AZOTE_CAL_FAIL        cal_fail, the reference lies beyond every band
+2     AZOTE_NO_LOCK         no lock within the poll count, or not locked yet at a check
+3     AZOTE_LOCK_LOST       loss of lock after lock (sticky loss-of-lock flag, or locked
+                            clear in watch)
+4     AZOTE_REF_LOST        reference lost after lock (sticky reference-lost flag)
+-1    AZOTE_BAD_BUS         null bus, read or write function
+-2    AZOTE_BAD_SETTINGS    null settings
+-3    AZOTE_BAD_CODE        band, pump or trim outside its range
+-4    AZOTE_BAD_COUNT       polls outside 1 to 1000000
+-5    AZOTE_BAD_RESULT      null result
+====  ====================  ==================================================================
+
+A bad argument is reported before the first register access.
+
+6.1 Verification
+----------------
+
+tests/test_bringup.py runs the driver against a register model of the logic, in `make test`. The
+model advances 3 clk_ref4 cycles with each access, the length of a read at the logic's port. Its
+timeline comes from the phase-domain model in azote/model.py: the search and gain states from
+sequence_cycles, the release to lock from acquisition_cycles at the band's lock point and Kvco,
+and 12 trim trials of 10 cycles each. The band is the one nearest 32 times the reference at 0.6 V
+in the corner's oscillator table, the pump code comes from calibrated_code, and the trims from a
+successive approximation on the corner's duty table. A reference below band 0 at 0.3 V or above
+band 31 at 0.9 V gives cal_fail after a range-check count. The bringup case of the logic bench
+drives the RTL itself from the C driver under cocotb, with the plant of azote/plant.py. The table
+lists the cases.
+
+==========================  =======  ===============================================================
+Case                        Against  Checks
+==========================  =======  ===============================================================
+test_locks, 9 cases         model    390.6, 400 and 409.4 MHz on the typ, slow and fast tables:
+                                     AZOTE_OK, band, pump code and trims equal to the model's,
+                                     trims within one code of the true trim, COUNT 1024, polling
+                                     ended at the first read in watch
+test_range_check_passes     model    409.4 MHz at slow, in band 31 above 0.6 V: lock after a
+                                     range check
+test_overrides              model    band, pump and trim overrides written before the start and
+                                     read back
+test_beyond_range, 6 cases  model    1% beyond band 0 at 0.3 V and band 31 at 0.9 V at every
+                                     corner: AZOTE_CAL_FAIL, end band, range count, no lock
+test_reference_lost,        model    reference lost 1 and 6 cycles after watch: AZOTE_REF_LOST
+2 cases
+test_check_lost_reference   model    azote_check after a lost reference: AZOTE_REF_LOST
+test_check_loss_of_lock,    model    azote_check after a loss of lock, with and without
+2 cases                              auto_relock: AZOTE_LOCK_LOST
+test_no_lock, 2 cases       model    1 and 10 polls: AZOTE_NO_LOCK
+test_lock_timeouts          model    a loop that never locks: AZOTE_NO_LOCK, the loss flags of its
+                                     lock timeouts cleared and not reported as a loss of lock
+test_largest_count          model    1000000 polls accepted
+test_bad_code,              none     every bad argument: its code, no register access
+test_bad_count,
+test_bad_pointers,
+11 cases
+test_messages,              none     a distinct message for every code, an exception in a
+test_callback_errors,                callback raised again after the C call, a missing library
+test_missing_library                 refused
+bringup, logic bench        RTL      typ, 400 MHz: AZOTE_OK, read-back equal to the logic's
+                                     outputs, the start checks of the logic bench, then a 2 us
+                                     reference stop after which azote_check gives AZOTE_REF_LOST
+==========================  =======  ===============================================================
+
+The model cases were run with `python3 -m pytest -q tests` on this revision, and all 40 passed
+(463 in the whole suite, 14 CPU seconds). The bringup case was run within the whole logic bench,
+`SIGNOFF_DIR=build/bringup/logic/full python3 bench/logic.py` outside signoff, RTL under Icarus
+around the plant with tables from schematic transistor runs. It gave logic.failures 0 over 87
+cases and logic.unknown_outputs 0, in 85 CPU seconds. The driver has not been run on silicon or
+against the transistor loop.
+
+
+7 Logic implementation
+======================
+
+azote_logic is placed and routed with the ihp-sg13g2 standard cells by the kit's stock
+OpenROAD flow (`make flow`). The flow repairs and times the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners together with a 5% derate, clk_ref4 at 9.770 ns and fb at
+500 MHz. The table gives the figures of the routed layout, with the flow's own extraction, from
+the run `signoff sim signoff/azote.toml flow -j 1 --out build/flow/sim` on this revision.
+
+=====================================  ===========
+Figure                                 Value
+=====================================  ===========
+Worst setup slack, slow corner         0.074 ns
+Worst setup slack, fast corner         1.224 ns
+Worst hold slack, slow corner          0.177 ns
+Worst hold slack, fast corner          0.072 ns
+Violations after detailed routing      0
+Cells, fill excluded                   2,858
+Cell area                              46,278 um2
+Core area                              103,484 um2
+Die area                               128,010 um2
+=====================================  ===========
+
+The worst setup path is the fb counter's carry chain at 500 MHz. The Gray-coded count and the
+single-bit crossings between fb and clk_ref4 end on two-flop synchronizers and are bounded to one
+fb period (2 ns) with no hold check.
+
+8 Planted faults
+================
+
+Each planted fault is a patch in tests/faults/ that the fault check of signoff applies to a copy
+of the project, and each must turn a passing row into a failing one. The table lists them.
+
+==================================  ====================================  ==================
+Patch                               Slip                                  Row that fails
+==================================  ====================================  ==================
+div2_iq_hold_bases_swapped          hold pair's base tracks swapped in    lvs of div2_iq.toml
+                                    the divider's layout script
+cp_reference_half_width             pump reference diode drawn at half    bandwidth_high
+                                    the width, every leg mirrors twice
+vtune_low_tap_one_up                low window comparator on the ladder   vtune_threshold
+                                    tap one unit above 0.3 V
+sequencer_search_sign               band search's binary trials compare   logic_bench
+                                    with the wrong sign
+==================================  ====================================  ==================
+
+9 Not yet covered
 =================
 
-The logic's OpenROAD flow, the C bring-up code, the runs at the crossings of the operating ranges, the untrimmed histograms and three of the four planted
-faults are not covered yet. signoff/pending lists each item that is not met or not built, with
-its reason.
-
+The runs at the crossings of the operating ranges (slow transistors cold, fast transistors hot
+at low supply, and the passives against the transistors) are not made yet. signoff/pending lists
+each item that is not met or not built, with its reason.

@@ -59,7 +59,8 @@ built yet is named as such, with the part that will carry it.
      - cal_fail could not be decided from one count at 0.6 V.
      - At band 0 or 31 the logic forces 0.3 V or 0.9 V on the side of the error and counts again.
      - The logic bench's beyond_low and beyond_high cases set cal_fail, and inside_low and
-       inside_high lock in the end bands. The C bring-up code is not built yet.
+       inside_high lock in the end bands. tests/test_bringup.py gives AZOTE_CAL_FAIL from the C
+       bring-up code for references beyond each end at every corner's tables.
    * - R6
      - major
      - The lock row read a run that ended with a separate phase step, so a correct loop kept step
@@ -82,8 +83,9 @@ built yet is named as such, with the part that will carry it.
      - Unsplit HBTs give about 0.7 degrees of quadrature error at 1 sigma.
      - Every device of div2_iq and of the buffers' input pairs is split into at least four
        instances.
-     - The iqdiv bench prints quad_error_deg over 10 samples at every corner (row quadrature,
-       schematic). The extracted divider is not drawn yet.
+     - The iqdiv bench prints quad_error_deg over 10 samples at every corner (row quadrature),
+       on the extracted divider in both configurations, and doc/histograms.png gives the
+       samples.
    * - R9
      - major
      - The CPU budget summed to about 40 minutes on 8 cores.
@@ -141,9 +143,11 @@ was raised. The table gives the outcome of each.
    * - C4
      - The feedback counter was timed for 409.4 MHz, but open-loop band trials can run fb at about
        440 MHz or more.
-     - The fb counter is timed for 500 MHz. The logic flow that constrains it is not built yet.
+     - The fb counter is timed for 500 MHz, and the flow's SDC (flow/azote_logic.sdc) constrains
+       its clock at 500 MHz with a 5% derate.
      - The logic bench's fb_highest case counts fb at 500 MHz and checks that no corner's table
-       reaches it. The flow's constraint is listed pending.
+       reaches it. The flow bench holds setup and hold slack at the slow and fast corners
+       (rows logic_setup_slack and logic_hold_slack).
    * - C5
      - The senses of band, trim, chop and dout were not defined between the circuits and the logic.
      - Fixed. The block interface table defines every sense.

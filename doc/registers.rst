@@ -135,9 +135,9 @@ event in the same cycle as the clear sets it again.
 6 Clocks and constraints
 ========================
 
-The logic has two clocks: clk_ref4 (97.65 to 102.35 MHz) and fb, which the band search can run at
-458 MHz at the fast corner, so the fb domain is constrained to 500 MHz. Every crossing goes through
-a two-flop synchronizer, and the following paths need constraints of their own:
+The logic has two clocks: clk_ref4 (97.65 to 102.35 MHz) and fb, which reaches 447.2 MHz in
+band 31 at 0.9 V in the fast tables, so the fb domain is constrained to 500 MHz. Every crossing
+goes through a two-flop synchronizer, and the following paths need constraints of their own:
 
 * the Gray count bus (count_gray) into clk_ref4 must arrive with less skew between its bits than
   one fb period (2 ns), as a maximum delay rather than a false path,
@@ -186,9 +186,13 @@ lost_reference           clk_ref4 stopped for 2 us after lock: PFD held in reset
 duty_offset_plus, minus  detector offset of +1% and -1% duty: trims within one code
 fb_highest               fb at 500 MHz with a 390.6 MHz reference: every window count within
                          one of exact, COUNT register, and no table of any corner reaching
-                         500 MHz at fb (the highest is 451.6 MHz, band 31 at 0.9 V, fast)
+                         500 MHz at fb (the highest is 447.2 MHz, band 31 at 0.9 V, fast)
 overrides                reset values of CONTROL and STATUS, band, pump and trim overrides at
                          the outputs and in the registers, enable low
+bringup                  the C bring-up driver at 400 MHz on the typ tables, called through
+                         ctypes on the bench's register port: AZOTE_OK with band, pump code
+                         and trims equal to the logic's outputs, and AZOTE_REF_LOST from a
+                         later check after clk_ref4 stops for 2 us
 =======================  ===================================================================
 
 The figures below come from RTL simulation around the plant, with tables from schematic
@@ -198,7 +202,7 @@ build/lead/logic`. The bench used 99 CPU seconds.
 =====================  ======  ==============================================
 Figure                 Value   Limit
 =====================  ======  ==============================================
-logic.failures         0       0, over 86 cases
+logic.failures         0       0, over 87 cases
 logic.unknown_outputs  0       0
 sweep_vctrl_min_v      0.518   inside the 0.3 V to 0.9 V window
 sweep_vctrl_max_v      0.684   inside the 0.3 V to 0.9 V window

@@ -6,14 +6,17 @@ import os
 from pathlib import Path
 
 import cocotb
+from cocotb.task import bridge, resume
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+from azote import bringup
 from azote import plant as plants
 from azote.plant import DutyTable, OscTable, Plant, decode_trim, fb_count, pump_code
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 TABLES = Path(os.environ.get("LOGIC_TABLES", ROOT / "bench" / "tables"))
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "results.json"))
+DRIVER = Path(os.environ.get("LOGIC_DRIVER", bringup.LIBRARY))
 CONSTANTS = plants.read_constants(ROOT / "rtl" / "azote_pkg.sv", (
     "SEARCH_WINDOW", "FINE_WINDOW", "GAIN_WINDOW", "GAIN_K", "LOCK_WINDOW", "BIAS_SETTLE"))
 
@@ -548,4 +551,42 @@ async def overrides(dut):
         case.check(reached, "enable low left the sequencer in %s" % case.state())
         case.check(int(dut.bias_en.value) == 0 and int(dut.rst.value) == 1,
                    "bias or PFD not back at reset values")
+    await run_case(case, body)
+
+
+# ----------------------------------------------------------------------------
+# C bring-up driver on the RTL
+# ----------------------------------------------------------------------------
+# The driver runs in a bridge thread, and each register access it makes
+# resumes the simulation for that access.
+
+@cocotb.test()
+async def bringup_driver(dut):
+    case = Case(dut, "bringup", "typ", 400e6)
+
+    async def body(case):
+        driver = bringup.Driver(DRIVER)
+        read, write = resume(case.read), resume(case.write)
+
+        code, result = await bridge(driver.bringup)(read, write, polls=20000)
+        case.check(code == bringup.OK, "bring-up returned %d, %s" % (code, driver.message(code)))
+        case.check(case.state() == "watch", "sequencer in %s after the bring-up" % case.state())
+        case.check(result.band == int(dut.band.value) and result.pump == int(dut.icp.value),
+                   "driver read band %d and pump %d, outputs %s and %s" % (
+                       result.band, result.pump, dut.band.value, dut.icp.value))
+        case.check((result.trimi, result.trimq) == (decode_trim(int(dut.trimi.value)),
+                                                    decode_trim(int(dut.trimq.value))),
+                   "driver read trims %d and %d" % (result.trimi, result.trimq))
+        await case.check_calibrated()
+
+        dut.ref_half_fs.value = 0
+        await Timer(2, "us")
+        case.set_reference(case.f_ref)
+        for _ in range(8):
+            await RisingEdge(dut.clk_ref4)
+        code, result = await bridge(driver.check)(read, write)
+        case.check(code == bringup.REF_LOST,
+                   "check after a lost reference returned %d, %s" % (code, driver.message(code)))
+        case.check(result.status & LOST and not result.status & LOCKED,
+                   "status %#x after a lost reference" % result.status)
     await run_case(case, body)

@@ -1,0 +1,533 @@
+# ----------------------------------------------------------------------------
+# test_bringup.py  C bring-up driver against a register model of the logic
+# ----------------------------------------------------------------------------
+# Every case here runs the driver against LogicModel below, whose timing and
+# answers come from azote.model and the tuning tables. The RTL itself is run
+# from C in the bringup case of the logic bench.
+import ctypes
+import heapq
+import itertools
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from azote import bringup, model  # noqa: E402
+from azote.plant import N, DutyTable, OscTable, Plant  # noqa: E402
+
+TABLES = ROOT / "bench" / "tables"
+CONSTANTS = model.read_constants(names=(
+    "BIAS_SETTLE", "FORCE_SETTLE", "BAND_SETTLE", "SEARCH_WINDOW", "FINE_WINDOW", "GAIN_WINDOW",
+    "GAIN_K", "ACQUIRE_SETTLE", "LOCK_WINDOW", "LOCK_WINDOWS", "LOCK_TOLERANCE", "LOCK_TIMEOUT",
+    "DUTY_SETTLE", "TRIM_WIDTH"))
+
+# A read at the logic's port takes three clk_ref4 cycles and a write two.
+# Every access is given three.
+ACCESS_CYCLES = 3
+
+CORNERS = ("typ", "slow", "fast")
+REFERENCES = (390.6e6, 400.0e6, 409.4e6)
+# Q buffer's own duty offset in percent, as in the logic bench
+Q_SHIFT = -0.8
+BEYOND = 0.01
+
+# ----------------------------------------------------------------------------
+# Register map
+# ----------------------------------------------------------------------------
+CONTROL, STATUS, BAND, PUMP, TRIM, COUNT = range(6)
+ENABLE, START, AUTO_RELOCK = 0x1, 0x2, 0x4
+BAND_OVERRIDE, PUMP_OVERRIDE, TRIM_OVERRIDE = 0x8, 0x10, 0x20
+LOCKED, CAL_DONE, CAL_FAIL, LOSS, LOST = 0x1, 0x2, 0x4, 0x8, 0x10
+RESET, STARTING, SEARCH, RANGE, GAIN, ACQUIRE, LOCK, TRIMMING, WATCH, FAIL = range(10)
+WRITABLE = {CONTROL: 0x3F, STATUS: LOSS | LOST, BAND: 0x1F, PUMP: 0xF, TRIM: 0x3F3F}
+
+# ----------------------------------------------------------------------------
+# Sequencer timing
+# ----------------------------------------------------------------------------
+# The gain state holds two forced counts, the code division (33 cycles at
+# most) and the return to 0.6 V. Each trim bit waits DUTY_SETTLE, clocks the
+# detectors, waits four cycles for the synchronizer and decides.
+DIVIDE_CYCLES = 33
+GAIN_CYCLES = (2 * (CONSTANTS["FORCE_SETTLE"] + CONSTANTS["GAIN_WINDOW"]) + DIVIDE_CYCLES
+               + CONSTANTS["FORCE_SETTLE"])
+SEARCH_CYCLES = (model.sequence_cycles(CONSTANTS, divide=DIVIDE_CYCLES)
+                 - CONSTANTS["BIAS_SETTLE"] - GAIN_CYCLES)
+RANGE_CYCLES = CONSTANTS["FORCE_SETTLE"] + CONSTANTS["FINE_WINDOW"]
+TRIM_CYCLES = 2 * CONSTANTS["TRIM_WIDTH"] * (CONSTANTS["DUTY_SETTLE"] + 6)
+TIMEOUT_CYCLES = CONSTANTS["LOCK_TIMEOUT"] * CONSTANTS["LOCK_WINDOW"]
+LOCK_COUNT = 4 * CONSTANTS["LOCK_WINDOW"]
+
+
+def trim_search(plant):
+    """The duty trim's successive approximation on the duty tables, both chopper states."""
+    middle = 1 << (CONSTANTS["TRIM_WIDTH"] - 1)
+    codes = []
+    for chop in (0, 1):
+        level = plant.threshold(chop)
+        found = []
+        for duty in (plant.duty_i, plant.duty_q):
+            code = 0
+            for bit in reversed(range(CONSTANTS["TRIM_WIDTH"])):
+                code |= 1 << bit
+                if duty(code - middle) > level:
+                    code &= ~(1 << bit)
+            found.append(code)
+        codes.append(found)
+    return tuple((first + second + 1) // 2 - middle for first, second in zip(*codes))
+
+
+# ----------------------------------------------------------------------------
+# Register model of the logic
+# ----------------------------------------------------------------------------
+class LogicModel:
+    """Registers of azote_logic over a timeline from the phase-domain model.
+
+    Time advances ACCESS_CYCLES clk_ref4 cycles with each access. fault is
+    None, "reference" (clk_ref4 stops and returns) or "loss" (a vtune
+    comparator trips), fault_delay cycles after watch is first reached."""
+
+    def __init__(self, corner, f_ref, locks=True, fault=None, fault_delay=0):
+        self.osc = OscTable.read(TABLES / ("osc_%s.json" % corner))
+        self.plant = Plant(self.osc, DutyTable.read(TABLES / ("duty_%s.json" % corner)), f_ref,
+                           duty_q_shift=Q_SHIFT)
+        self.f_ref = f_ref
+        self.locks = locks
+        self.fault = fault
+        self.fault_delay = fault_delay
+        self.cycle = self.cycle_now = 0
+        self.events = []
+        self.order = itertools.count()
+        self.errors = []
+        self.accesses = []
+        self.watch_cycles = []
+        self.control = AUTO_RELOCK
+        self.band_value, self.pump_value, self.trim_value = 16, 8, 0
+        self.loss = self.lost = False
+        self.enter_reset()
+        self.expect()
+
+    # ---- answers of the model ----------------------------------------------
+    def expect(self):
+        f_osc = N * self.f_ref
+        low, high = self.osc.frequency(0, 0.3), self.osc.frequency(31, 0.9)
+        self.cal_fail = not low <= f_osc <= high
+        gaps = [abs(self.osc.frequency(band, 0.6) - f_osc) for band in range(32)]
+        self.band_found = min(range(32), key=gaps.__getitem__)
+        self.range_check = ((self.band_found == 0 and self.osc.frequency(0, 0.6) > f_osc)
+                            or (self.band_found == 31 and self.osc.frequency(31, 0.6) < f_osc))
+        if self.cal_fail:
+            level = 0.3 if f_osc < low else 0.9
+            self.range_count = math.floor(model.fb_count(
+                self.osc.frequency(self.band_found, level), self.f_ref,
+                CONSTANTS["FINE_WINDOW"]))
+        self.trims = trim_search(self.plant)
+
+    def settle(self, band, pump):
+        """clk_ref4 cycles from the loop's release to locked, None if it never locks."""
+        if not self.locks:
+            return None
+        f_osc = N * self.f_ref
+        v_lock = self.osc.lock_point(band, f_osc)
+        try:
+            cycles = model.acquisition_cycles(model.pump_current(pump),
+                                              self.osc.kvco(band, v_lock), 1 / self.f_ref, 0.6,
+                                              v_lock, CONSTANTS)
+        except ValueError:
+            return None
+        return math.ceil(cycles / model.LOGIC_DIVIDE)
+
+    def pump_found(self, band):
+        return model.calibrated_code(self.osc.frequency(band, 0.45),
+                                     self.osc.frequency(band, 0.75), self.f_ref, CONSTANTS)
+
+    # ---- timeline ----------------------------------------------------------
+    def at(self, cycle, action):
+        heapq.heappush(self.events, (cycle, next(self.order), action))
+
+    def goes(self, state, **fields):
+        def action():
+            self.state = state
+            for name, value in fields.items():
+                setattr(self, name, value)
+        return action
+
+    def enter_reset(self):
+        self.events = []
+        self.state = RESET
+        self.locked = self.cal_done = self.cal_failed = False
+        self.band, self.pump, self.trimi, self.trimq = 16, 8, 0, 0
+        self.count = 0
+        self.trim_done = False
+
+    def calibrate(self, start, bias=True):
+        self.trim_done = False
+        now = start
+        if bias:
+            self.at(now, self.goes(STARTING, locked=False, cal_done=False, cal_failed=False,
+                                   band=16, pump=8, trimi=0, trimq=0))
+            now += CONSTANTS["BIAS_SETTLE"]
+        self.at(now, self.goes(SEARCH, locked=False, cal_done=False, band=16))
+
+        band = self.band_value if self.control & BAND_OVERRIDE else self.band_found
+        if not self.control & BAND_OVERRIDE:
+            now += SEARCH_CYCLES
+            if self.range_check or self.cal_fail:
+                self.at(now, self.goes(RANGE, band=band))
+                now += RANGE_CYCLES
+            if self.cal_fail:
+                self.at(now, self.goes(FAIL, cal_failed=True, count=self.range_count))
+                return
+
+        self.at(now, self.goes(GAIN, band=band))
+        if self.control & PUMP_OVERRIDE:
+            pump = self.pump_value
+            now += CONSTANTS["FORCE_SETTLE"]
+        else:
+            pump = self.pump_found(band)
+            now += GAIN_CYCLES
+        self.at(now, self.goes(ACQUIRE, cal_done=True, pump=pump))
+        self.acquire(now, self.settle(band, pump))
+
+    def acquire(self, release, settle):
+        now = release + CONSTANTS["ACQUIRE_SETTLE"]
+        self.at(now, self.goes(LOCK, locked=False))
+        if settle is None:
+            self.at(now + TIMEOUT_CYCLES, lambda: self.lose(lost=False, relocks=False))
+            return
+        now = release + settle
+        if not (self.control & TRIM_OVERRIDE or self.trim_done):
+            self.at(now, self.goes(TRIMMING, locked=True))
+            now += TRIM_CYCLES
+        self.at(now, self.watch)
+
+    def watch(self):
+        self.state, self.locked, self.count, self.trim_done = WATCH, True, LOCK_COUNT, True
+        self.trimi, self.trimq = self.trims
+        self.watch_cycles.append(self.cycle_now)
+        if self.fault and len(self.watch_cycles) == 1:
+            self.at(self.cycle_now + self.fault_delay,
+                    lambda: self.lose(lost=self.fault == "reference"))
+
+    def lose(self, lost, relocks=True):
+        self.loss = True
+        self.lost = self.lost or lost
+        self.locked = False
+        if self.control & AUTO_RELOCK:
+            self.calibrate(self.cycle_now, bias=False)
+        else:
+            self.state = LOCK
+            windows = CONSTANTS["LOCK_WINDOWS"] * CONSTANTS["LOCK_WINDOW"]
+            self.acquire(self.cycle_now - CONSTANTS["ACQUIRE_SETTLE"],
+                         CONSTANTS["ACQUIRE_SETTLE"] + windows if relocks else None)
+
+    def advance(self):
+        self.cycle += ACCESS_CYCLES
+        while self.events and self.events[0][0] <= self.cycle:
+            self.cycle_now, _, action = heapq.heappop(self.events)
+            action()
+
+    # ---- register port -----------------------------------------------------
+    def read(self, address):
+        self.advance()
+        self.accesses.append((self.cycle, "read", address, None))
+        enabled = self.control & ENABLE
+        if address == CONTROL:
+            return self.control & ~START
+        if address == STATUS:
+            return (self.state << 8 | LOST * self.lost | LOSS * self.loss
+                    | CAL_FAIL * (enabled and self.cal_failed) | CAL_DONE * (enabled and self.cal_done)
+                    | LOCKED * (enabled and self.locked))
+        if address == BAND:
+            return self.band_value if self.control & BAND_OVERRIDE else self.band
+        if address == PUMP:
+            return self.pump_value if self.control & PUMP_OVERRIDE else self.pump
+        if address == TRIM:
+            if self.control & TRIM_OVERRIDE:
+                return self.trim_value
+            return (self.trimq & 0x3F) << 8 | self.trimi & 0x3F
+        if address == COUNT:
+            return self.count
+        self.errors.append("read of address %d" % address)
+        return 0
+
+    def write(self, address, value):
+        self.advance()
+        self.accesses.append((self.cycle, "write", address, value))
+        if address not in WRITABLE:
+            self.errors.append("write of %#x to address %d" % (value, address))
+            return
+        if value & ~WRITABLE[address]:
+            self.errors.append("write of %#x sets bits outside register %d" % (value, address))
+        if address in (BAND, PUMP, TRIM) and self.control & ENABLE:
+            self.errors.append("override %d written after enable" % address)
+
+        if address == CONTROL:
+            self.control = value & 0x3D
+            if not value & ENABLE:
+                self.enter_reset()
+            elif value & START:
+                self.enter_reset()
+                self.calibrate(self.cycle)
+        elif address == STATUS:
+            self.loss = self.loss and not value & LOSS
+            self.lost = self.lost and not value & LOST
+        elif address == BAND:
+            self.band_value = value & 0x1F
+        elif address == PUMP:
+            self.pump_value = value & 0xF
+        else:
+            self.trim_value = value & 0x3F3F
+
+    def writes(self):
+        return [(address, value) for _, kind, address, value in self.accesses if kind == "write"]
+
+
+# ----------------------------------------------------------------------------
+# Fixtures
+# ----------------------------------------------------------------------------
+@pytest.fixture(scope="session")
+def driver():
+    for tool in ("make", "gcc"):
+        if shutil.which(tool) is None:
+            pytest.fail("%s is not on PATH, so the bring-up driver can't be built" % tool)
+    done = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "bringup"],
+                          capture_output=True, text=True, timeout=300)
+    if done.returncode != 0:
+        pytest.fail("make bringup failed:\n%s%s" % (done.stdout, done.stderr))
+    return bringup.Driver()
+
+
+def run(driver, logic, **options):
+    options.setdefault("polls", 20000)
+    return driver.bringup(logic.read, logic.write, **options)
+
+
+def started_once(logic):
+    """The driver resets the logic, clears the sticky flags and starts it exactly once."""
+    writes = logic.writes()
+    assert writes[:2] == [(CONTROL, 0), (STATUS, LOSS | LOST)]
+    starts = [value for address, value in writes if address == CONTROL and value & START]
+    assert len(starts) == 1
+    assert writes[-2:] == [(CONTROL, starts[0] & ~START), (CONTROL, starts[0])]
+    return starts[0]
+
+
+# ----------------------------------------------------------------------------
+# Lock at both range ends and mid-range, every corner
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("f_ref", REFERENCES, ids=lambda f: "%.1f" % (f / 1e6))
+@pytest.mark.parametrize("corner", CORNERS)
+def test_locks(driver, corner, f_ref):
+    logic = LogicModel(corner, f_ref)
+    code, result = run(driver, logic)
+
+    assert code == bringup.OK, driver.message(code)
+    assert logic.errors == []
+    assert started_once(logic) == ENABLE | START | AUTO_RELOCK
+    assert result.status & (LOCKED | CAL_DONE | CAL_FAIL | LOSS | LOST) == LOCKED | CAL_DONE
+    assert result.status >> 8 == WATCH
+
+    assert result.band == logic.band_found
+    assert result.band in logic.osc.nearest_bands(N * f_ref)
+    assert result.pump == logic.pump_found(result.band)
+    assert (result.trimi, result.trimq) == logic.trims
+    true_i, true_q = logic.plant.true_trims()
+    assert abs(result.trimi - true_i) <= 1 and abs(result.trimq - true_q) <= 1
+    assert result.count == LOCK_COUNT
+
+    # polling stops at the first read that shows watch
+    reads = [cycle for cycle, kind, address, _ in logic.accesses if kind == "read" and address == STATUS]
+    assert len(reads) == result.polls + 1
+    assert logic.watch_cycles[0] <= reads[-2] < logic.watch_cycles[0] + ACCESS_CYCLES
+    start = [cycle for cycle, kind, _, _ in logic.accesses if kind == "write"][-1]
+    expected = (CONSTANTS["BIAS_SETTLE"] + SEARCH_CYCLES + RANGE_CYCLES * logic.range_check
+                + GAIN_CYCLES + logic.settle(result.band, result.pump) + TRIM_CYCLES)
+    assert logic.watch_cycles[0] - start == expected
+
+
+def test_range_check_passes(driver):
+    # 409.4 MHz at slow lies in band 31 above 0.6 V, so the search ends there
+    # and the range check at 0.9 V passes
+    logic = LogicModel("slow", 409.4e6)
+    assert logic.range_check and not logic.cal_fail
+    code, result = run(driver, logic)
+    assert code == bringup.OK
+    assert result.band == 31
+
+
+def test_overrides(driver):
+    reference = LogicModel("typ", 400e6)
+    logic = LogicModel("typ", 400e6)
+    band, pump = reference.band_found, reference.pump_found(reference.band_found)
+    code, result = run(driver, logic, band=band, pump=pump, trims=(-7, 9))
+
+    assert code == bringup.OK, driver.message(code)
+    assert logic.errors == []
+    assert started_once(logic) == (ENABLE | START | AUTO_RELOCK | BAND_OVERRIDE | PUMP_OVERRIDE
+                                   | TRIM_OVERRIDE)
+    assert (BAND, band) in logic.writes() and (PUMP, pump) in logic.writes()
+    assert (TRIM, 9 << 8 | (-7 & 0x3F)) in logic.writes()
+    assert (result.band, result.pump, result.trimi, result.trimq) == (band, pump, -7, 9)
+
+
+# ----------------------------------------------------------------------------
+# References beyond each end of the range
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("end", ("low", "high"))
+@pytest.mark.parametrize("corner", CORNERS)
+def test_beyond_range(driver, corner, end):
+    osc = OscTable.read(TABLES / ("osc_%s.json" % corner))
+    if end == "low":
+        f_ref, band = osc.frequency(0, 0.3) * (1 - BEYOND) / N, 0
+    else:
+        f_ref, band = osc.frequency(31, 0.9) * (1 + BEYOND) / N, 31
+    logic = LogicModel(corner, f_ref)
+    code, result = run(driver, logic)
+
+    assert code == bringup.CAL_FAIL, driver.message(code)
+    assert logic.errors == []
+    assert result.status & CAL_FAIL and not result.status & LOCKED
+    assert result.status >> 8 == FAIL
+    assert result.band == band
+    assert result.count == logic.range_count
+    assert logic.watch_cycles == []
+
+
+# ----------------------------------------------------------------------------
+# Loss of lock and lost reference
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("delay", (1, 2 * ACCESS_CYCLES))
+def test_reference_lost(driver, delay):
+    logic = LogicModel("typ", 400e6, fault="reference", fault_delay=delay)
+    code, result = run(driver, logic)
+
+    assert code == bringup.REF_LOST, driver.message(code)
+    assert logic.errors == []
+    assert result.status & LOST and result.status & LOSS
+
+
+def test_check_lost_reference(driver):
+    logic = LogicModel("typ", 400e6, fault="reference", fault_delay=20 * ACCESS_CYCLES)
+    code, _ = run(driver, logic)
+    assert code == bringup.OK
+    for _ in range(20):
+        logic.read(COUNT)
+    code, result = driver.check(logic.read, logic.write)
+    assert code == bringup.REF_LOST
+    assert result.status & LOST and not result.status & LOCKED
+
+
+@pytest.mark.parametrize("auto_relock", (True, False), ids=("relock", "hold"))
+def test_check_loss_of_lock(driver, auto_relock):
+    logic = LogicModel("fast", 409.4e6, fault="loss", fault_delay=20 * ACCESS_CYCLES)
+    code, _ = run(driver, logic, auto_relock=auto_relock)
+    assert code == bringup.OK
+    code, result = driver.check(logic.read, logic.write)
+    assert code == bringup.OK
+    for _ in range(20):
+        logic.read(COUNT)
+    code, result = driver.check(logic.read, logic.write)
+    assert code == bringup.LOCK_LOST
+    assert result.status & LOSS and not result.status & (LOST | LOCKED)
+    assert result.status >> 8 == (SEARCH if auto_relock else LOCK)
+
+
+# ----------------------------------------------------------------------------
+# No lock
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("polls", (1, 10))
+def test_no_lock(driver, polls):
+    logic = LogicModel("typ", 400e6)
+    code, result = run(driver, logic, polls=polls)
+    assert code == bringup.NO_LOCK
+    assert result.polls == polls
+    assert not result.status & LOCKED
+    assert logic.errors == []
+
+
+def test_lock_timeouts(driver):
+    # the lock detector times out and the logic starts again, over and over
+    logic = LogicModel("typ", 400e6, locks=False)
+    code, result = run(driver, logic, polls=20000)
+    assert code == bringup.NO_LOCK
+    assert result.polls == 20000
+    cleared = [value for address, value in logic.writes()[2:] if address == STATUS]
+    assert len(cleared) >= 2 and set(cleared) == {LOSS}
+    assert logic.errors == []
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("options", (
+    dict(band=32), dict(band=-2), dict(pump=16), dict(pump=-2),
+    dict(trims=(32, 0)), dict(trims=(0, -33)), dict(trims=(-33, 0)), dict(trims=(0, 32)),
+), ids=str)
+def test_bad_code(driver, options):
+    logic = LogicModel("typ", 400e6)
+    code, result = run(driver, logic, **options)
+    assert code == bringup.BAD_CODE
+    assert logic.accesses == []
+
+
+@pytest.mark.parametrize("polls", (0, bringup.POLLS_MAX + 1))
+def test_bad_count(driver, polls):
+    logic = LogicModel("typ", 400e6)
+    code, _ = run(driver, logic, polls=polls)
+    assert code == bringup.BAD_COUNT
+    assert logic.accesses == []
+
+
+def test_largest_count(driver):
+    logic = LogicModel("typ", 400e6)
+    code, result = run(driver, logic, polls=bringup.POLLS_MAX)
+    assert code == bringup.OK
+    assert result.polls < bringup.POLLS_MAX
+
+
+def test_bad_pointers(driver):
+    logic = LogicModel("typ", 400e6)
+    library = driver.library
+    settings = driver.settings()
+    result = bringup.Result()
+    bus = driver.bus(logic.read, logic.write)
+    no_read = bringup.Bus(bringup.READ(), bus.write, None)
+    no_write = bringup.Bus(bus.read, bringup.WRITE(), None)
+
+    for broken in (None, no_read, no_write):
+        reference = None if broken is None else ctypes.byref(broken)
+        assert library.azote_bringup(reference, ctypes.byref(settings),
+                                     ctypes.byref(result)) == bringup.BAD_BUS
+        assert library.azote_check(reference, ctypes.byref(result)) == bringup.BAD_BUS
+    assert library.azote_bringup(ctypes.byref(bus), None, ctypes.byref(result)) == bringup.BAD_SETTINGS
+    assert library.azote_bringup(ctypes.byref(bus), ctypes.byref(settings), None) == bringup.BAD_RESULT
+    assert library.azote_check(ctypes.byref(bus), None) == bringup.BAD_RESULT
+    assert logic.accesses == []
+
+
+def test_messages(driver):
+    codes = (bringup.OK, bringup.CAL_FAIL, bringup.NO_LOCK, bringup.LOCK_LOST, bringup.REF_LOST,
+             bringup.BAD_BUS, bringup.BAD_SETTINGS, bringup.BAD_CODE, bringup.BAD_COUNT,
+             bringup.BAD_RESULT)
+    messages = [driver.message(code) for code in codes]
+    assert len(set(messages)) == len(codes)
+    assert driver.message(99) == "unknown code"
+
+
+def test_callback_errors(driver):
+    def broken(address):
+        raise RuntimeError("bus fault")
+
+    logic = LogicModel("typ", 400e6)
+    with pytest.raises(RuntimeError, match="bus fault"):
+        driver.bringup(broken, logic.write, polls=5)
+
+
+def test_missing_library(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bringup.Driver(tmp_path / "libazote_bringup.so")
