@@ -104,18 +104,18 @@ doc/tuning_curves.png gives the 32 bands at the typical corner from the tables o
 -------------------------
 
 A whole transistor run to lock would take over 30 CPU minutes a corner, so it stays outside CI
-as `make lock-corners`. It was run on revision 6c6406c, whose presets give bands 17, 21 and 12,
-with the three corners side by side beside four other simulations. The table gives its figures
-(loop bench with --whole, 230 ns from the first reference edge, schematic). CPU is that of the
-whole-loop transient alone. doc/lock_transient.png, lock_transient_slow.png and
-lock_transient_fast.png show the runs.
+as `make lock-corners`. It was run on revision d582d80, with the extracted divider and the
+presets of bands 20, 23 and 15, the three corners side by side beside other simulations (a whole
+CI run for most of the time). The table gives its figures (bench loop_whole, 230 ns from the
+first reference edge, schematic with div2_iq extracted). CPU is that of the whole-loop transient
+alone. doc/lock_transient.png, lock_transient_slow.png and lock_transient_fast.png show the runs.
 
 ======  ====  ==========  ==========  =========  =======  ========
 Corner  Band  Start skew  Lock skew   C1 change  Power    CPU
 ======  ====  ==========  ==========  =========  =======  ========
-typ     17    130.6 ps    2.60 ps     0.52 mV    45.3 mW  2059 s
-slow    21    129.4 ps    14.9 ps     0.37 mV    39.8 mW  1950 s
-fast    12    130.6 ps    9.99 ps     0.96 mV    51.5 mW  2811 s
+typ     20    130.6 ps    1.72 ps     0.46 mV    45.5 mW  2375 s
+slow    23    129.4 ps    13.7 ps     0.33 mV    39.9 mW  2300 s
+fast    15    130.6 ps    6.92 ps     0.68 mV    51.8 mW  3015 s
 ======  ====  ==========  ==========  =========  =======  ========
 
 5 Blocks

@@ -103,7 +103,7 @@ the datasheet.
 
 | Target | Run |
 |---|---|
-| `make lock-corners` | the whole transistor loop to lock at each corner, about 33 to 47 CPU minutes each |
+| `make lock-corners` | the whole transistor loop to lock at each corner, about 38 to 50 CPU minutes each |
 | `make tables` | the oscillator tables of every band at each corner, and the lock presets |
 | `make duty-tables` | the buffers' duty and the detector's thresholds at each corner, for the logic bench |
 | `make tuning` | doc/tuning_curves.png from the typical table |
