@@ -317,7 +317,7 @@ azote_logic is placed and routed with the ihp-sg13g2 standard cells by the kit's
 OpenROAD flow (`make flow`). The flow repairs and times the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners together with a 5% derate, clk_ref4 at 9.770 ns and fb at
 500 MHz. The table gives the figures of the routed layout, with the flow's own extraction, from
-the run `signoff sim signoff/azote.toml flow -j 1 --out build/flow/sim` on this revision.
+the flow bench of the whole CI run on commit 84b66a5 named in README.
 
 =====================================  ===========
 Figure                                 Value
