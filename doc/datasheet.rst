@@ -356,6 +356,10 @@ sequencer_search_sign               band search's binary trials compare   logic_
                                     with the wrong sign
 ==================================  ====================================  ==================
 
+pfd_reset_delay_bypassed, a detector reset taken ahead of its delay pair, is kept in tests/faults/
+as a listed miss with no [[fault]] entry, because the dead-zone rows still pass with it (pfdcp at
+typ, 0.726 fC least charge step and 122% slope ratio, schematic).
+
 9 Not yet covered
 =================
 
