@@ -59,15 +59,15 @@ $(BRINGUP_DIR)/libazote_bringup.so: bringup/azote_bringup.c bringup/azote_bringu
 test: bringup
 	$(PYTHON) -m pytest -q tests
 
-# typical-corner lock on transistors
+# whole transistor lock at the typical corner
 lock:
 	$(SIGNOFF) sim $(CONFIG) loop --corner typ
 
-# whole transistor lock at every corner, outside CI (make -j3 runs them side by side)
+# the same bench at every corner, as CI runs it (make -j3 runs them side by side)
 lock-corners: lock-corner-typ lock-corner-slow lock-corner-fast
 
 lock-corner-%:
-	$(SIGNOFF) sim $(CONFIG) loop_whole --corner $* -j 1 --out build/lock-corners/$*
+	$(SIGNOFF) sim $(CONFIG) loop --corner $* -j 1 --out build/lock-corners/$*
 
 range pfdcp buffer:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner typ

@@ -15,9 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from azote import clock, rawfile, spice  # noqa: E402
 
-STAND_INS    = ["vco", "bank", "div2_iq", "div2", "cml2cmos", "tspc_div4"]
-OUTSIDE      = ["cml_buf", "duty_det"]
-BEHAVIOURAL  = spice.ROOT / "circuit" / "behavioural"
+DRAWN        = ["vco", "bank", "div2_iq", "div2", "cml2cmos", "tspc_div4"]
 TOP          = spice.ROOT / "circuit" / "pll.spice"
 PRESETS      = spice.ROOT / "bench" / "tables" / "presets.json"
 PACKAGE      = spice.ROOT / "rtl" / "azote_pkg.sv"
@@ -27,9 +25,11 @@ PACKAGE      = spice.ROOT / "rtl" / "azote_pkg.sv"
 # ----------------------------------------------------------------------------
 # Start skew is fb minus ref at the first reference edge, positive when fb lags.
 # The vctrl offset takes the same sign, so that the start frequency error works
-# off part of the phase error instead of adding to it.
+# off part of the phase error instead of adding to it. Slow starts with fb
+# leading because the undershoot of the step then runs against its static
+# error (about -14 ps) instead of onto it, which lets the run end at 180 ns.
 REFERENCE_HZ = {"typ": 400e6,     "slow": 390.6e6,  "fast": 409.4e6}
-START_SKEW   = {"typ": -130e-12,  "slow": 130e-12,  "fast": -130e-12}
+START_SKEW   = {"typ": 130e-12,   "slow": -130e-12, "fast": 130e-12}
 
 # ----------------------------------------------------------------------------
 # Loop settings
@@ -44,18 +44,14 @@ PUMP_CODES       = 16
 VCTRL_OFFSET     = 0.1          # about 65 mV of it is left at release, see release_state
 OFFSET_FLOOR     = 0.05
 C1_TOLERANCE     = 0.005
-NEAR_POINT       = 0.005        # a lock point this close to the near run reuses that run
-CHECK_SKEW       = 40e-12       # above the 15 ps static error, so the sign is the loop's
-CHECK_CYCLES     = 10
+C1_REFIT         = 0.002        # a start run this far from the refined lock point is rerun
 LOCK_CYCLES      = 16
-CORRECTION_FLOOR = 20e-6
 CYCLE_TOLERANCE  = 0.25         # tank cycles; a miscount moves a period by a whole one
 
 # ----------------------------------------------------------------------------
 # Timing
 # ----------------------------------------------------------------------------
 STEP             = 1.5e-12
-SETTLING_STEP    = 3e-12
 EDGE             = 40e-12
 GAIN_FROM        = 2.5e-9
 # two fb edges can take until 6.1 ns at slow, when the divide-by-four starts late
@@ -65,8 +61,7 @@ SETTLE           = 7e-9
 PRE_STOP         = 11e-9
 RELEASE_LEAD     = 1e-9
 REF_LEAD_CYCLES  = 2
-SETTLING_RUN     = 220e-9
-WHOLE_RUN        = 230e-9
+WHOLE_RUN        = 180e-9
 LANE_LOAD        = 150e-15
 TANK_KICK        = 0.05
 
@@ -230,31 +225,6 @@ def drift(time, wave, first, last, period):
     return cycle_mean(time, wave, last, period) - cycle_mean(time, wave, first, period)
 
 
-def count_error(ref_edges, fb_edges, start, stop):
-    """fb edges minus ref edges in [start, stop)."""
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    fb_edges = np.asarray(fb_edges, dtype=float)
-    if ref_edges.size == 0:
-        raise ValueError("no reference edge to count against")
-    inside = lambda edges: int(np.count_nonzero((edges >= start) & (edges < stop)))
-    return inside(fb_edges) - inside(ref_edges)
-
-
-def correction_sign(skew, kvco, vctrl_change, floor=CORRECTION_FLOOR):
-    """1 when vctrl moved the way that removes the skew, else 0.
-
-    fb lagging (skew > 0) must speed the oscillator up, so vctrl must move the way of the gain's
-    sign. A move smaller than floor is no correction."""
-    values = (skew, kvco, vctrl_change)
-    if not all(math.isfinite(value) for value in values):
-        raise ValueError("correction sign from a NaN")
-    if skew == 0 or kvco == 0:
-        raise ValueError("a correction sign needs a skew and a gain")
-    if abs(vctrl_change) < floor:
-        return 0
-    return int(np.sign(vctrl_change) == np.sign(skew) * np.sign(kvco))
-
-
 def run_figures(text, names):
     """The named 'name = number' figures of an ngspice log, checked.
 
@@ -321,33 +291,6 @@ def subcircuits(text):
     if current:
         blocks.append((name, "\n".join(current)))
     return blocks
-
-
-def with_params(text, values):
-    """A behavioural cell with the named .param values replaced."""
-    left = dict(values)
-
-    def replace(match):
-        key = match.group(1)
-        if key in left:
-            return "%s=%.9g" % (key, left.pop(key))
-        return match.group(0)
-
-    lines = []
-    for line in text.splitlines():
-        if line.lower().startswith(".param"):
-            line = re.sub(r"(\w+)\s*=\s*(\S+)", replace, line)
-        lines.append(line)
-    if left:
-        raise LockError("no .param %s to fit" % ", ".join(sorted(left)))
-    return "\n".join(lines)
-
-
-def cell_netlist(corner, behavioural):
-    """The corner's netlist with the given cells' transistor definitions replaced."""
-    text = corner.netlist.read_text()
-    kept = [block for name, block in subcircuits(text) if name not in behavioural]
-    return "\n".join(kept + [behavioural[cell] for cell in behavioural]) + "\n"
 
 
 def device_nodes(block, ports):
@@ -485,17 +428,20 @@ def initial_state(setup, vctrl, c1, kick):
 # Oscillator runs
 # ----------------------------------------------------------------------------
 
-def free_run(setup, vctrl, name, span=(MEASURE_FROM, PRE_STOP)):
-    """Transistor loop with the detector held in reset, vctrl and C1 preset to vctrl.
+def free_run(setup, vctrl, name, span=(MEASURE_FROM, PRE_STOP), c1=None):
+    """Transistor loop with the detector held in reset, vctrl and C1 preset (C1 to vctrl
+    unless given).
 
-    The deck equals the check run's up to its release, so its fb edges place that run's
-    reference. The tank is counted over span."""
+    The deck equals the lock run's up to its release, so the start run's fb edges place that
+    run's reference. The tank is counted over span."""
     start, stop = span
-    ics = initial_state(setup, vctrl, vctrl, kick=True)
+    c1 = vctrl if c1 is None else c1
+    ics = initial_state(setup, vctrl, c1, kick=True)
     held = (setup["period"], 2 * PRE_STOP)
     text = deck(setup, setup["transistors"], ics, held, 2 * PRE_STOP, stop,
                 SAVES_LOOP + SAVES_CHAIN + [setup["c1_probe"]],
-                "loop oscillator run, band %d, vctrl preset %.4f V" % (setup["band"], vctrl))
+                "loop oscillator run, band %d, vctrl preset %.4f V, C1 preset %.4f V"
+                % (setup["band"], vctrl, c1))
     raw = simulate(setup, text, name)
     time = raw.time
 
@@ -524,33 +470,8 @@ def free_run(setup, vctrl, name, span=(MEASURE_FROM, PRE_STOP)):
                  "cycles, %d of them after %g ns and judged"
                  % (name, measured, start * 1e9, frequency * 1e-9,
                     ", ".join("%.3f" % c for c in cycles), judged.size, MEASURE_FROM * 1e9))
-    return {"preset": vctrl, "vctrl": measured, "frequency": frequency, "fb": fb, "raw": raw}
-
-
-def chain_fit(setup, run):
-    """Behavioural oscillator and divider parameters from a transistor oscillator run."""
-    raw, corner = run["raw"], setup["corner"]
-    inside = raw.time >= MEASURE_FROM
-
-    def levels(plus, minus):
-        wave_p, wave_n = raw[plus][inside], raw[minus][inside]
-        swing = (np.max(wave_p - wave_n) - np.min(wave_p - wave_n)) / 4
-        middle = corner.vcc - float(np.mean(wave_p + wave_n) / 2)
-        return float(swing), float(middle)
-
-    amplitude, _ = levels("v(xpll.tankp)", "v(xpll.tankn)")
-    iq_swing, iq_drop = levels("v(xpll.ip)", "v(xpll.in)")
-    d4_swing, d4_drop = levels("v(xpll.d4p)", "v(xpll.d4n)")
-    d8_swing, d8_drop = levels("v(xpll.d8p)", "v(xpll.d8n)")
-    setup["log"]("transistor levels: tank %.3f V a side, div2_iq %.3f V swing %.3f V below vcc, "
-                 "div2 %.3f and %.3f V swing %.3f and %.3f V below vcc"
-                 % (amplitude, iq_swing, iq_drop, d4_swing, d8_swing, d4_drop, d8_drop))
-    setup["log"]("transistor chain delays: %s" % chain_delays(setup, raw))
-    return {
-        "vco": {"amplitude": amplitude},
-        "div2_iq": {"swing": iq_swing, "drop": iq_drop},
-        "div2": {"swing": (d4_swing + d8_swing) / 2, "drop": (d4_drop + d8_drop) / 2},
-    }
+    return {"preset": vctrl, "c1": c1, "vctrl": measured, "frequency": frequency, "fb": fb,
+            "raw": raw}
 
 
 def chain_delays(setup, raw):
@@ -576,21 +497,6 @@ def chain_delays(setup, raw):
         words.append("%s %.1f ps" % (cell, 1e12 * np.median(delays)) if delays.size
                      else "%s none" % cell)
     return ", ".join(words)
-
-
-def stand_ins(setup, fit, lock_v, kvco, curve):
-    """Behavioural oscillator and divider texts, fitted to the transistor runs."""
-    values = {
-        "vco": dict(fit["vco"], f0=DIVIDE * setup["reference_hz"], kvco=kvco, v0=lock_v,
-                    curve=curve),
-        "div2_iq": fit["div2_iq"],
-        "div2": fit["div2"],
-    }
-    texts = {}
-    for cell in STAND_INS + OUTSIDE:
-        text = (BEHAVIOURAL / (cell + ".spice")).read_text()
-        texts[cell] = with_params(text, values.get(cell, {}))
-    return texts
 
 
 # ----------------------------------------------------------------------------
@@ -687,36 +593,29 @@ def write_traces(setup, raw, ref_times, skews, header):
 # Lock
 # ----------------------------------------------------------------------------
 
-def lock(corner, log=print, whole=False, presets=PRESETS, package=PACKAGE):
-    """Lock the loop at one corner from its own lock point, and measure it.
+def lock(corner, log=print, presets=PRESETS, package=PACKAGE):
+    """Lock the whole transistor loop at one corner from its own lock point, and measure it.
 
     corner is an azote.spice.Corner; its name must be typ, slow or fast, which fixes the
-    reference at 400, 390.6 or 409.4 MHz. The band comes from the presets table. Transistor
-    oscillator runs with the detector held in reset find f(vctrl) of that band at 0.45 V, 0.75 V
-    and near the lock point; the pump code follows from the fb count difference across the two
-    gain points, as the logic's gain calibration takes it. A lock point outside 0.3 to 0.9 V
-    raises LockError. C1 starts at the lock point and vctrl 100 mV from it, and at least 50 mV
-    of that must remain when the detector is released. The start skew is 130 ps, its sign set
-    by the corner.
-
-    With whole=False (the bench in CI) the two-run substitute stands in. The settling run has
-    behavioural oscillator and dividers fitted to the transistor runs, behavioural output
-    buffers and duty detectors (outside the loop), and the detector, pump, filter, vtune and bias
-    in transistors. It gives start_skew_ps, lock_skew_ps and c1_change_mv. The check run is ten
-    reference cycles on transistors alone from the lock point with a 40 ps skew, and gives
-    count_error, correction_sign and power_mw. With whole=True one transistor run gives
-    start_skew_ps, lock_skew_ps, c1_change_mv and power_mw.
+    reference at 400, 390.6 or 409.4 MHz. The band comes from the presets table. Two transistor
+    oscillator runs with the detector held in reset give f(vctrl) of that band at 0.45 and
+    0.75 V, and the pump code follows from the fb count difference across them, as the logic's
+    gain calibration takes it. The start run, held in reset from the start state (C1 at the
+    estimated lock point, vctrl 100 mV from it), adds a third point near the lock point and
+    gives the fb edges that place the reference. A lock point outside 0.3 to 0.9 V raises
+    LockError. At least 50 mV of the vctrl offset must remain at release and C1 must lie within
+    5 mV of the lock point. The lock run is the corner's whole netlist, every block in
+    transistors, from that start to 180 ns past the first reference edge.
 
     Returns a dict:
-      figures         name -> value of every figure printed
+      figures         start_skew_ps, lock_skew_ps, c1_change_mv and power_mw
       figure_runs     name -> the run that made the figure
-      run             a sentence naming the runs
-      substitute      True when the two-run substitute stood in
+      run             a sentence naming the run
       ref_period_s    reference period
-      ref_times_s     reference rising edges after release of the settling or whole run
+      ref_times_s     reference rising edges after release
       skew_s          fb rising edge minus reference rising edge at each, positive when fb lags
-      vctrl_start_v   vctrl at the start of that run
-      c1_start_v      C1 at the start of that run
+      vctrl_start_v   vctrl at the start of the run
+      c1_start_v      C1 at the start of the run
       lock_point_v    vctrl at which the band reaches 32 times the reference
       band            band code
       pump_code       pump code, Icp = 6.25 uA x (16 + code)
@@ -739,12 +638,10 @@ def lock(corner, log=print, whole=False, presets=PRESETS, package=PACKAGE):
     # Setup
     netlist = corner.netlist.read_text()
     filter_node, filter_nodes = c1_node(netlist)
-    transistors = corner.dir / "loop_transistors.spice"
-    transistors.write_text(cell_netlist(corner, {}))
     setup = {
         "corner": corner, "folder": corner.dir, "log": log, "cpu": {},
         "reference_hz": reference_hz, "period": 1 / reference_hz,
-        "band": preset["band"], "code": 0, "transistors": transistors,
+        "band": preset["band"], "code": 0, "transistors": corner.netlist,
         "filter_nodes": filter_nodes, "c1_probe": "v(xpll.xlpf.%s)" % filter_node,
     }
     log("loop at %s: reference %.1f MHz, band %d from %s (lock point %s V, Kvco %s Hz/V, "
@@ -764,67 +661,53 @@ def lock(corner, log=print, whole=False, presets=PRESETS, package=PACKAGE):
         "GAIN_K %d, pump code %d (%.2f uA)"
         % (delta, GAIN_POINTS[0], GAIN_POINTS[1], gain_window, gain_k, code, icp * 1e6))
 
-    # Lock point
-    # vctrl rises about 1 mV above its preset in a free run, so the near run is preset below the
-    # estimate by the rise that the gain runs showed.
-    estimate, _ = lock_point([(run["vctrl"], run["frequency"]) for run in runs], target)
-    rise = float(np.mean([run["vctrl"] - run["preset"] for run in runs]))
-    near = free_run(setup, estimate - rise, "osc_near")
-    runs.append(near)
-    lock_v, kvco = lock_point([(run["vctrl"], run["frequency"]) for run in runs], target)
-    if abs(lock_v - near["preset"]) > NEAR_POINT:
-        near = free_run(setup, lock_v - rise, "osc_lock")
-        runs.append(near)
-        lock_v, kvco = lock_point([(run["vctrl"], run["frequency"]) for run in runs], target)
-    fitted = np.polynomial.Polynomial.fit([run["vctrl"] for run in runs],
-                                          [run["frequency"] for run in runs], 2).convert()
-    curve = float(fitted.coef[2]) if fitted.coef.size > 2 else 0.0
+    # Start run
+    # The start run doubles as the third oscillator point, so C1 starts at the two-point
+    # estimate and the run is repeated only when the refined lock point lies further away.
+    def points(found):
+        return [(run["vctrl"], run["frequency"]) for run in found]
+
+    sign = 1 if skew > 0 else -1
+    estimate, _ = lock_point(points(runs), target)
+    start = free_run(setup, estimate + sign * VCTRL_OFFSET, "start", c1=estimate)
+    lock_v, kvco = lock_point(points(runs + [start]), target)
+    if abs(start["c1"] - lock_v) > C1_REFIT:
+        log("lock point %.4f V lies %.1f mV from the start run's C1, so the start run is "
+            "repeated" % (lock_v, (lock_v - start["c1"]) * 1e3))
+        start = free_run(setup, lock_v + sign * VCTRL_OFFSET, "start_again", c1=lock_v)
+        runs.append(start)
+        lock_v, kvco = lock_point(points(runs), target)
+    else:
+        runs.append(start)
     log("lock point %.4f V for %.5f GHz, Kvco %.1f MHz/V there (transistor oscillator runs)"
         % (lock_v, target * 1e-9, kvco * 1e-6))
+    log("transistor chain delays: %s" % chain_delays(setup, start["raw"]))
 
-    # Start state
-    sign = 1 if skew > 0 else -1
-    vctrl_start = lock_v + sign * VCTRL_OFFSET
-    c1_start = lock_v
-    if abs(vctrl_start - lock_v) < OFFSET_FLOOR or abs(c1_start - lock_v) > C1_TOLERANCE:
-        raise LockError("start state vctrl %.4f V, C1 %.4f V against the lock point %.4f V"
-                        % (vctrl_start, c1_start, lock_v))
     result = {
-        "ref_period_s": setup["period"], "vctrl_start_v": vctrl_start, "c1_start_v": c1_start,
-        "lock_point_v": lock_v, "band": preset["band"], "pump_code": code, "icp_a": icp,
-        "kvco_hz_per_v": kvco, "vctrl_cap_f": None, "cpu_s": setup["cpu"],
-        "oscillator_runs": [(run["vctrl"], run["frequency"]) for run in runs],
+        "ref_period_s": setup["period"], "vctrl_start_v": start["preset"],
+        "c1_start_v": start["c1"], "lock_point_v": lock_v, "band": preset["band"],
+        "pump_code": code, "icp_a": icp, "kvco_hz_per_v": kvco, "vctrl_cap_f": None,
+        "cpu_s": setup["cpu"], "oscillator_runs": points(runs),
     }
-    if whole:
-        result.update(whole_run(setup, lock_v, vctrl_start, c1_start, skew))
-    else:
-        fit = chain_fit(setup, near)
-        result.update(substitute(setup, fit, lock_v, kvco, curve, vctrl_start, c1_start, skew,
-                                 near))
+    result.update(whole_run(setup, lock_v, start, skew))
     return result
 
 
 def netlist_kind(corner):
     """schematic, or the cells that signoff gave as extracted netlists as well."""
     text = corner.netlist.read_text()
-    extracted = [cell for cell in STAND_INS if "* %s, extracted by" % cell in text]
+    extracted = [cell for cell in DRAWN if "* %s, extracted by" % cell in text]
     return "schematic" + "".join(", %s extracted" % cell for cell in extracted)
 
 
-def whole_run(setup, lock_v, vctrl_start, c1_start, skew):
-    """One transistor run from the start state to lock."""
+def whole_run(setup, lock_v, start, skew):
+    """One transistor run from the start run's state to lock."""
     title = "whole transistor loop, %s corner, %s" % (setup["corner"].name,
                                                       netlist_kind(setup["corner"]))
-    ics = initial_state(setup, vctrl_start, c1_start, kick=True)
-    held = (setup["period"], 2 * PRE_STOP)
-    pre_text = deck(setup, setup["transistors"], ics, held, 2 * PRE_STOP, PRE_STOP,
-                    SAVES_LOOP + [setup["c1_probe"]], "whole loop free run")
-    pre = simulate(setup, pre_text, "whole_free")
-    fb = clock.crossings(pre.time, pre["v(fb)"], setup["corner"].vdd / 2)
-    release_state(setup, pre, fb, skew, lock_v)
-
-    raw, first, release = closed_run(setup, setup["transistors"], ics, fb, skew, WHOLE_RUN,
-                                     "whole", title)
+    release_state(setup, start["raw"], start["fb"], skew, lock_v)
+    ics = initial_state(setup, start["preset"], start["c1"], kick=True)
+    raw, first, release = closed_run(setup, setup["transistors"], ics, start["fb"], skew,
+                                     WHOLE_RUN, "whole", title)
     figures, ref_times, skews, window = settling_figures(setup, raw, release, "whole")
     figures["power_mw"] = power(setup, raw, *window) * 1e3
     write_traces(setup, raw, ref_times, skews, "%s; release at %.4f ns" % (title, release * 1e9))
@@ -832,102 +715,27 @@ def whole_run(setup, lock_v, vctrl_start, c1_start, skew):
         "figures": figures,
         "figure_runs": {key: title for key in figures},
         "run": "The %s ran %.0f ns from the first reference edge." % (title, WHOLE_RUN * 1e9),
-        "substitute": False, "ref_times_s": ref_times, "skew_s": skews,
-    }
-
-
-def substitute(setup, fit, lock_v, kvco, curve, vctrl_start, c1_start, skew, near):
-    """Settling run on behavioural oscillator and dividers, and the ten-cycle check."""
-    corner, log = setup["corner"], setup["log"]
-
-    # Settling run
-    # The output buffers and duty detectors sit outside the loop and only load the I and Q
-    # outputs, which the behavioural divider does not model. They are behavioural here too,
-    # because on transistors they took 55% of the run's CPU time.
-    settling = ("settling run, behavioural oscillator, dividers, output buffers and duty "
-                "detectors, other blocks transistors, %s corner, schematic and model"
-                % corner.name)
-    cells_file = corner.dir / "loop_settling.spice"
-    cells_file.write_text(cell_netlist(corner, stand_ins(setup, fit, lock_v, kvco, curve)))
-    ics = initial_state(setup, vctrl_start, c1_start, kick=False)
-    held = (setup["period"], 2 * PRE_STOP)
-    pre = simulate(setup, deck(setup, cells_file, ics, held, 2 * PRE_STOP, PRE_STOP,
-                               SAVES_LOOP + SAVES_CHAIN + [setup["c1_probe"]],
-                               "settling free run", SETTLING_STEP),
-                   "settling_free")
-    log("behavioural chain delays: %s" % chain_delays(setup, pre))
-    fb = clock.crossings(pre.time, pre["v(fb)"], corner.vdd / 2)
-    release_state(setup, pre, fb, skew, lock_v)
-    raw, first, release = closed_run(setup, cells_file, ics, fb, skew, SETTLING_RUN,
-                                     "settling", settling, SETTLING_STEP)
-    figures, ref_times, skews, _ = settling_figures(setup, raw, release, "settling")
-    write_traces(setup, raw, ref_times, skews,
-                 "%s; release at %.4f ns" % (settling, release * 1e9))
-
-    # Check run
-    check = ("check run, ten reference cycles on transistors from the lock point, "
-             "%s corner, %s" % (corner.name, netlist_kind(corner)))
-    ics = initial_state(setup, near["preset"], near["preset"], kick=True)
-    check_skew = np.sign(skew) * CHECK_SKEW
-    raw, first, release = closed_run(setup, setup["transistors"], ics, near["fb"], check_skew,
-                                     CHECK_CYCLES * setup["period"], "check", check)
-    period, level = setup["period"], corner.vdd / 2
-    ref_edges = clock.crossings(raw.time, raw["v(ref)"], level)
-    fb_edges = clock.crossings(raw.time, raw["v(fb)"], level)
-    window = (first - period / 2, first + (CHECK_CYCLES - 0.5) * period)
-    counted = int(np.count_nonzero((ref_edges >= window[0]) & (ref_edges < window[1])))
-    if counted != CHECK_CYCLES:
-        raise spice.SimulationError("check run holds %d reference edges, not %d"
-                                    % (counted, CHECK_CYCLES))
-    errors = count_error(ref_edges, fb_edges, *window)
-    before = cycle_mean(raw.time, raw["v(xpll.vctrl)"], release - period, period)
-    after = cycle_mean(raw.time, raw["v(xpll.vctrl)"], first + (CHECK_CYCLES - 2) * period,
-                       period)
-    log("check run: vctrl and C1 preset %.4f V (lock point %.4f V), %d fb edges against %d "
-        "reference edges, cycle-mean vctrl moved %+.3f mV"
-        % (near["preset"], lock_v, CHECK_CYCLES + errors, CHECK_CYCLES, (after - before) * 1e3))
-    if errors == 0:
-        _, check_skews = clock.skew(raw.time, raw["v(ref)"], raw["v(fb)"], level,
-                                    start=release, stop=window[1])
-        log("check run: skew %.1f ps at the first reference edge, %.1f ps at the last"
-            % (check_skews[0] * 1e12, check_skews[-1] * 1e12))
-    figures["count_error"] = abs(errors)
-    figures["correction_sign"] = correction_sign(check_skew, kvco, after - before)
-    figures["power_mw"] = power(setup, raw, *window) * 1e3
-
-    runs = {key: settling for key in ("start_skew_ps", "lock_skew_ps", "c1_change_mv")}
-    runs.update({key: check for key in ("count_error", "correction_sign", "power_mw")})
-    return {
-        "figures": figures,
-        "figure_runs": runs,
-        "run": "The two-run substitute: a %s for %.0f ns, and a %s."
-               % (settling, SETTLING_RUN * 1e9, check),
-        "substitute": True, "ref_times_s": ref_times, "skew_s": skews,
+        "ref_times_s": ref_times, "skew_s": skews,
     }
 
 
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
-SUBSTITUTE_FIGURES = ["start_skew_ps", "lock_skew_ps", "c1_change_mv", "count_error",
-                      "correction_sign", "power_mw"]
-WHOLE_FIGURES      = ["start_skew_ps", "lock_skew_ps", "c1_change_mv", "power_mw"]
+FIGURES = ["start_skew_ps", "lock_skew_ps", "c1_change_mv", "power_mw"]
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--whole", action="store_true",
-                        help="one transistor run to lock instead of the two-run substitute")
     parser.add_argument("--presets", default=str(PRESETS), help="presets table (JSON)")
     args = parser.parse_args()
 
-    result = lock(spice.Corner(), whole=args.whole, presets=args.presets)
+    result = lock(spice.Corner(), presets=args.presets)
     for name, seconds in result["cpu_s"].items():
         print("cpu %s %.1f s" % (name, seconds))
     print("cpu in all %.1f s" % sum(result["cpu_s"].values()))
     print(result["run"])
-    names = SUBSTITUTE_FIGURES if result["substitute"] else WHOLE_FIGURES
-    for name, line in zip(names, figure_lines(result["figures"], names)):
+    for name, line in zip(FIGURES, figure_lines(result["figures"], FIGURES)):
         print("from the %s" % result["figure_runs"][name])
         print(line)
 

@@ -43,7 +43,7 @@ def main():
     parser.add_argument("--out", help="figure file (default: doc/lock_transient*.png)")
     args = parser.parse_args()
 
-    folder = Path(args.folder or RUNS / args.corner / "spec/loop_whole" / args.corner)
+    folder = Path(args.folder or RUNS / args.corner / "spec/loop" / args.corner)
     out = Path(args.out) if args.out else default_out(args.corner)
     description, levels = trace(folder / "lock_vctrl.csv")
     _, skew = trace(folder / "lock_skew.csv")

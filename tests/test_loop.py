@@ -227,32 +227,19 @@ def test_cycles_per_period_refuses_bad_edges(tank, fb):
 
 
 # ----------------------------------------------------------------------------
-# Check run
+# Start state
 # ----------------------------------------------------------------------------
 
-def test_count_error_counts_extra_and_missing_edges():
-    ref = PERIOD * np.arange(10)
-    assert loop.count_error(ref, ref + 30 * PS, -PERIOD / 2, 9.5 * PERIOD) == 0
-    fast = np.sort(np.append(ref + 30 * PS, 4.6 * PERIOD))
-    assert loop.count_error(ref, fast, -PERIOD / 2, 9.5 * PERIOD) == 1
-    assert loop.count_error(ref, (ref + 30 * PS)[:-1], -PERIOD / 2, 9.5 * PERIOD) == -1
+def test_start_skew_alternates_between_corners_and_starts_out_of_lock():
+    order = ["typ", "slow", "fast"]
+    skews = [loop.START_SKEW[name] for name in order]
+    assert all(abs(skew) >= 110 * PS for skew in skews)
+    assert all(a * b < 0 for a, b in zip(skews, skews[1:]))
 
 
-@pytest.mark.parametrize("skew, kvco, change, expected", [
-    (40 * PS, 340e6, 1e-3, 1),
-    (40 * PS, 340e6, -1e-3, 0),
-    (-40 * PS, 340e6, -1e-3, 1),
-    (-40 * PS, 340e6, 1e-3, 0),
-    (40 * PS, -340e6, -1e-3, 1),
-    (40 * PS, 340e6, 1e-6, 0),
-])
-def test_correction_sign(skew, kvco, change, expected):
-    assert loop.correction_sign(skew, kvco, change) == expected
-
-
-def test_correction_sign_refuses_nan():
-    with pytest.raises(ValueError):
-        loop.correction_sign(40 * PS, 340e6, math.nan)
+def test_start_offsets_meet_the_plan():
+    assert loop.VCTRL_OFFSET - 0.035 >= loop.OFFSET_FLOOR
+    assert loop.C1_REFIT < loop.C1_TOLERANCE
 
 
 # ----------------------------------------------------------------------------

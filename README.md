@@ -113,7 +113,7 @@ the datasheet.
 
 | Target | Run |
 |---|---|
-| `make lock-corners` | the whole transistor loop to lock at each corner, about 38 to 50 CPU minutes each |
+| `make lock-corners` | the loop bench at each corner, side by side, as CI runs it |
 | `make tables` | the oscillator tables of every band at each corner, and the lock presets |
 | `make duty-tables` | the buffers' duty and the detector's thresholds at each corner, for the logic bench |
 | `make tuning` | doc/tuning_curves.png from the typical table |
@@ -128,7 +128,6 @@ The table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, the coil and the loop's top level (pll.spice) |
-| circuit/behavioural/ | behavioural oscillator and dividers for the settling run of the lock bench |
 | rtl/ | the logic in SystemVerilog, azote_logic at the top |
 | flow/ | the configuration and SDC of the logic's run through the stock OpenROAD flow (bench/flow.py) |
 | bringup/ | the C bring-up driver, built by `make bringup` and loaded by azote/bringup.py |
