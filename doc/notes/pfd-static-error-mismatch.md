@@ -72,9 +72,10 @@ The screening gave four results (point decks, typ and slow, schematic):
 1. Four times the gate area of the steering switches (XSU1, XSU2, XSD1, XSD2) cut the largest
    pump-only error at typ from 18.3 ps to 6.6 ps. Four times the area of the mirrors, the source,
    the replica amplifier or the bit switches changed no sample by more than 2 ps.
-2. The idle buffer's offset sets much of the rest. A 10 mV source placed in series with its vctrl
+2. The idle buffer's offset moves the error. A 10 mV source placed in series with its vctrl
    input moved the error of the nominal by 3.7 ps at code 6 and 0.6 V, and removed 9 ps of sample
-   9 at code 0 and 0.9 V (slow). Its offset with the pump idle spreads by about 4 mV (7.6 mV in
+   9 at code 0 and 0.9 V (slow). This was read as the largest share of the rest, which the
+   device-by-device runs below do not bear out. Its offset with the pump idle spreads by about 4 mV (7.6 mV in
    sample 9), and comes mostly from the first-stage loads (XB1L, XB1M) and then the input pair.
 3. The pull-up of the up driver (XMUA5) moves every sample together, by about 3.5 ps per um of
    width, so it re-centres the nominal after a change of the switch gates.
@@ -133,6 +134,26 @@ of that set had not finished when it was judged. The loads at 2 um no longer mat
 0.5 um, which shifts the buffer's own offset. This is worse than attempt 2 at slow, so the idle
 buffer was returned to its attempt 2 sizes.
 
+## Device sensitivities
+
+The review of the loop at every corner (Azote-Quad design review findings, section 5) measured
+the error that each device gives when it alone is offset by its 1 sigma of the kit's mismatch,
+its length spread included (pfdcp point deck, typ, code 6 and 0.6 V, schematic, one device offset
+at a time). The table gives the four largest.
+
+| Device | Error at 1 sigma (ps) |
+|---|---|
+| dn output switch (XSD1) | 3.3 |
+| NMOS of the ref input inverter | 2.8 |
+| up output switch (XSU1) | 2.5 |
+| idle buffer | 0.24 per mV of offset, about 1 |
+
+Summed in power over every device, the detector and pump give about 8 ps at 1 sigma, so the worst of ten
+samples lies near 14 ps before the spread over the window. The steering switches are 0.13 um
+long, so their share is mostly the length spread. At 0.24 ps per mV, the 9.4 mV idle offset of
+sample 9 in the table under Cause accounts for about 2.3 ps of the 17.1 ps that the row gives
+it at typ.
+
 ## Status
 
 The detector and the pump stay as drawn before these attempts, which miss static_phase_error at
@@ -143,8 +164,10 @@ typ. Attempt 3 broke pump_slew_charge at every corner. The lock, model and logic
 revision are all made on that design. The files of attempt 2 are kept outside the tree
 (build/pump2/pfd_attempt2_final.spice and cp_attempt2_final.spice).
 
-The row stays pending after these three attempts. The largest remaining share is the idle
-buffer's offset. Sizing its first stage for it either broke pump_slew_charge or moved the
-buffer's own offset, so the next step is a buffer whose offset is met without loading vctrl,
-for example longer loads with a second stage scaled to the same length, checked against the slew
-row first.
+The row stays pending after these three attempts. Earlier, this note named the idle buffer's
+offset as the largest remaining share. That was wrong: the device-by-device runs put it last, at
+about 1 ps, behind the steering switches and the detector's input inverters. The next design
+step is the detector and pump rework of the plan (Azote-Quad architecture, sections 3 and 5):
+steering switches and detector input stages sized for matching (at least 0.26 um long, or switch
+pairs whose roles swap on alternate reference cycles), a reset pulse as short as the dead-zone
+rows allow and an up source that stays saturated up to 0.95 V, to a budget of 2.3 ps at 1 sigma.
