@@ -293,7 +293,8 @@ outcome.
      - major
      - Nothing judged the ten transistor cycles of the two-run substitute.
      - Their count error and correction sign are rows at each corner.
-     - Rows lock_count_error and lock_correction_sign (loop, every corner).
+     - None now. The two-run substitute and its rows lock_count_error and lock_correction_sign
+       were withdrawn when the whole transistor loop came to every corner (see D2).
    * - P3
      - major
      - Committed presets and tables go stale when a repair moves the tank by a few fF.
@@ -312,3 +313,113 @@ outcome.
      - The plan still named longer windows at finer steps and a 409.4 MHz fb domain.
      - The plan was amended.
      - The logic bench's sweep and fb_highest cases (see C1 and C4).
+
+5 Review of the loop at every corner
+====================================
+
+The design with every block at three corners, the logic, the model, the drawn divider, the flow,
+the bring-up code and three planted faults was read against the specification and the plan, with
+three short runs and a whole CI run on a clean clone. The short runs were a pfdcp point deck at
+typ with one device offset by its 1 sigma at a time, a DC sweep of the divider tails at slow and
+-40 C, and one logic-bench case with the reference stopped after lock. The table gives each
+finding, its severity, the fix and the test or run that covers it. A run that is not built yet is
+named as such, and a row whose figure is not known yet is given without one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 27 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - blocker
+     - static_phase_error gave 21.5, 28.4 and 17.0 ps at typ, slow and fast against 15 ps. With
+       each device alone at its 1 sigma (typ, code 6, 0.6 V, length spread included) the dn
+       output switch gave 3.3 ps, the ref input inverter's NMOS 2.8 ps, the up output switch
+       2.5 ps and the idle buffer 0.24 ps per mV, about 1 ps. The design notes had blamed the
+       idle buffer.
+     - Steering switches and detector input stages sized for matching (or switch pairs whose
+       roles swap on alternate cycles), a shorter reset pulse and a saturated up source, to a
+       budget of 2.3 ps at 1 sigma. This rework is the next design step.
+     - static_phase_error (pfdcp, every corner, 10 samples) stays in signoff/pending with its
+       three recorded attempts. The design note on the static phase error over mismatch samples
+       names the device-by-device runs (pfdcp point deck, typ, schematic).
+   * - D2
+     - major
+     - No lock row, and not the model's agreement, was judged on the transistor oscillator or
+       dividers. The loop bench ran the two-run substitute at every corner, and its settling
+       run's oscillator was the Kvco fit that the model uses. Over the last 16 cycles the
+       substitute gave 17.9, 7.5 and 18.3 ps of skew at typ, slow and fast, and the whole
+       transistor loop 1.72, 13.7 and 6.92 ps.
+     - The whole transistor loop at every corner in CI, every lock row and the agreement judged
+       on it, and the lock rows first in the locked limits, so those runs start first.
+     - The loop bench (loop) runs the whole transistor loop at every corner from the plan's
+       start: at least 100 ps of skew, its sign alternating from corner to corner, and C1
+       within 5 mV of the lock point. lock_start, lock_typical, lock_every_corner,
+       lock_c1_settled, power and model_agreement all read that one run. The two-run substitute
+       and its rows lock_count_error and lock_correction_sign are withdrawn.
+   * - D3
+     - major
+     - Jitter was taken at the oscillator. div2_iq was counted as a feedback divider through the
+       loop's low-pass, although its noise reaches the lanes unfiltered (a white jitter power
+       ratio of 9 to 17 for a 5 to 10 MHz bandwidth), and cml_buf noise was not counted.
+     - Jitter at the lane clocks, the worse buffer output.
+     - model.jitter_ps (row jitter, model, every corner) is the worse of the two lane clocks at
+       the buffer outputs, with the held-edge noise of div2_iq and cml_buf unfiltered.
+   * - D4
+     - major
+     - With the reference stopped for 2 us after lock, locked stayed 1, the register block on
+       clk_ref4 kept returning its last word (the status word read as BAND), and the driver
+       returned OK with band 3, pump 3 and count 2051. The tests read only after the reference
+       restarted, and the driver's test model made the lost flag readable at once.
+     - Register block on its own bus clock, reference lost and a qualified locked through
+       synchronisers, a time bound and a reference-lost code in the driver, and a bench case
+       that reads during the stop.
+     - Not built yet. It is the next design step after the detector rework, and
+       signoff/pending lists it.
+   * - D5
+     - major, stretch row
+     - lock_time gave 73.0 us at every corner, all of it the logic's own windows (bias 0.67 us,
+       search 7.4 us, fine counts 21 to 32 us, gain 22 us, four lock windows 10.6 us). The
+       figure was a formula, and the RTL takes 62.7 us.
+     - Counts at 1.6 GHz resolution, the band from the frequency error, the pump code from a
+       table, lock from lock_det, and the figure from the RTL under the plant.
+     - Not built yet. The start in microseconds follows the register block (D4) after the
+       detector rework, and signoff/pending lists it.
+   * - D6
+     - major risk
+     - The range top at slow was 13.225 GHz against 13.1008 GHz, a margin of 0.95% or about
+       18 fF a side of tank capacitance, against an estimated 20 fF of tank wiring. The one
+       drawn block extracted 4 to 5 times its estimated wire loads.
+     - The bank re-centred, with at least 2% of frequency margin at each end at every corner and
+       crossing.
+     - Rows range_margin_low and range_margin_high of the design's own (range, every corner),
+       each at least 2%. The margin at the crossings waits for the crossings runs (see D7).
+   * - D7
+     - minor
+     - At slow, -40 C and 2.375 V the div2_iq tail node sat at 0.385 V and its current was 4%
+       below that at 2.625 V, near the knee. No crossing had been run.
+     - A tail-voltage row in divchain, and the crossings runs.
+     - Rows of the design's own in divchain (every corner): the smallest voltage across each
+       CML tail device, held above its knee plus a margin. The crossings runs are not built
+       yet, and signoff/pending lists them.
+   * - D8
+     - minor
+     - Merging the extracted divider's fingers draws one length spread for each merged tail
+       instead of four, so that part of the tail mismatch is twice the schematic's. The
+       extracted divider's quadrature without mismatch at slow had never been printed, with
+       0.13 degrees of margin in the row.
+     - Say so where the extraction is described, and print the nominal too.
+     - The iqdiv bench prints the extracted divider's quadrature without mismatch at every
+       corner. The extraction's description in the I/Q divider layout document says that
+       merging fingers draws one length spread for each merged device.
+   * - D9
+     - minor
+     - The datasheet gave the same flow slack (0.074 and 0.072 ns) for the CI run as for a
+       development run synthesised with another ABC delay target.
+     - Every flow figure taken from its run's report and naming that run.
+     - README and the logic implementation section of the datasheet name the run of every
+       flow figure. The CI's flow figures come from the flow bench's report in that run.
