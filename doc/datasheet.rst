@@ -317,7 +317,12 @@ azote_logic is placed and routed with the ihp-sg13g2 standard cells by the kit's
 OpenROAD flow (`make flow`). The flow repairs and times the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners together with a 5% derate, clk_ref4 at 9.770 ns and fb at
 500 MHz. The table gives the figures of the routed layout, with the flow's own extraction, from
-the flow bench of the whole CI run on commit 84b66a5 named in README.
+one run of the flow bench outside CI on commit ecb4eb8,
+`signoff sim signoff/azote.toml flow --corner typ -j 1 --out build/docs/flow` with NUM_CORES=1
+(420 s of CPU on 1 core). The logic and the flow configuration of that commit are those of
+84b66a5, whose whole CI run is named in README, but that run's flow figures are not recorded, so
+none of the table is taken from it. The die area comes from the run's final report
+(6_report.json), every other figure from the bench's printout.
 
 =====================================  ===========
 Figure                                 Value

@@ -23,13 +23,14 @@ unity-gain replica amplifier, drives a second-order rppd and cap_cmim filter.
 ## 1 Results
 
 The table gives the figures of the specification's rows. Each is the worst over the corners and
-mismatch samples that signoff ran, from the whole CI run `bash .ci/run` on a clean clone of
-commit d582d80 (23 December 2026), and for the logic's flow from the run on commit 84b66a5
-(section 2). Every figure of signoff/azote.toml comes from an ngspice
-simulation, or from the phase-domain model fed by such simulations, in which the I/Q divider is
-its extracted layout and every other block its schematic. signoff/div2_iq.toml signs the divider
-off on its extracted netlist (SIGNOFF PASS in that run). Rows that are not met, and parts not
-built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+mismatch samples that signoff ran, from the whole CI run `bash .ci/run` on a clean clone of commit
+d582d80 (23 December 2026). The logic rows are the exception: the logic bench and reset figures
+come from the whole CI run on commit 84b66a5, and the flow figures from one flow bench run outside
+CI, both named in section 2. Every figure of signoff/azote.toml comes from an ngspice simulation,
+or from the phase-domain model fed by such simulations, in which the I/Q divider is its extracted
+layout and every other block its schematic. signoff/div2_iq.toml signs the divider off on its
+extracted netlist (SIGNOFF PASS in that run). Rows that are not met, and parts not built yet, are
+listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Bench, corners, source |
 |---|---|---|---|
@@ -54,8 +55,8 @@ built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 | Model agreement | at most 20% | 10.6% (typ) | loop, typ slow fast |
 | Logic bench | 0 failures | 0 over 87 cases | logic, Icarus and cocotb |
 | Logic reset | 0 unknown outputs | 0 | logic, Icarus |
-| Logic routing | no violation | 0 violations | flow, stock OpenROAD flow |
-| Logic setup and hold slack | no negative slack, 5% derate | 0.074 ns setup (slow), 0.072 ns hold (fast) | flow, slow and fast Liberty corners |
+| Logic routing | no violation | 0 violations, run outside CI | flow, stock OpenROAD flow |
+| Logic setup and hold slack | no negative slack, 5% derate | 0.074 ns setup (slow), 0.072 ns hold (fast), run outside CI | flow, slow and fast Liberty corners |
 
 The loop's own rows (the project's, not the specification's) are in `signoff/benches/*.toml`, and
 CI prints each with its figure. doc/datasheet.rst gives the blocks' own figures, the operating
@@ -84,12 +85,19 @@ make setup test
 does. That run took 42 minutes 23 seconds on 8 cores. The table gives the CPU time of the longest
 run of each bench in it, with its time-out.
 
-The flow bench and the planted faults came with commit 84b66a5, whose whole CI run on a clean
-clone took 72 minutes 40 seconds, with the three whole-lock runs of `make lock-corners` beside
-it for its first 50 minutes. It gave every figure of the table above unchanged, the logic rows
-of section 1 (flow bench 522 s of CPU and 362 s of wall time on 2 cores), and the fault check
-(3 faults caught, 1027 s). That run is past the 45 minutes that CI aims at, and signoff/pending
-lists it.
+The flow bench and the planted faults came with commit 84b66a5, whose whole CI run on a clean clone
+took 72 minutes 40 seconds, with the three whole-lock runs of `make lock-corners` beside it for its
+first 50 minutes. It gave the figures of section 1 from the run on d582d80 unchanged, and the logic
+bench and reset figures of section 1. Its flow bench took 522 s of CPU and 362 s of wall time on 2
+cores, and its fault check caught 3 faults in 1027 s. That run's slack and routing figures are not
+recorded in the project, so section 1 gives none of them. Its time is past the 45 minutes that CI
+aims at, and signoff/pending lists it.
+
+The flow figures of section 1 and of the datasheet come from one run of the flow bench outside CI,
+on commit ecb4eb8, whose logic and flow configuration are unchanged from 84b66a5:
+`signoff sim signoff/azote.toml flow --corner typ -j 1 --out build/docs/flow` with NUM_CORES=1
+(420 s of CPU and 420 s of wall time on 1 core). The flow bench is not run for each corner,
+since it times the slow and fast Liberty corners itself.
 
 | Bench | Runs | Longest run | Time-out |
 |---|---|---|---|
