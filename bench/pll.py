@@ -759,21 +759,36 @@ EDGE_STAGES = (
     ("pfd down",      ("dn",),        ("ref", "fb", "rst")),
 )
 DIVIDER_STAGES = EDGE_STAGES[:5]
+DETECTOR_STAGES = EDGE_STAGES[5:]
+# edges seen by the lanes alone, each the first after the edge named last
+LANE_STAGES   = (
+    ("div2_iq Q",     ("qp", "qn"),       ("tankp", "tankn"), "div2_iq"),
+    ("cml_buf I",     ("outip", "outin"), ("ip", "in"),       "div2_iq"),
+    ("cml_buf Q",     ("outqp", "outqn"), ("qp", "qn"),       "div2_iq Q"),
+)
+# held edges of each lane clock: div2_iq, then cml_buf
+LANES         = {"I": ("div2_iq", "cml_buf I"), "Q": ("div2_iq Q", "cml_buf Q")}
+LANE_LOAD     = 150e-15
 CHAIN_STOP    = 7e-9
 CHAIN_START   = 1e-9
 CHAIN_NETS    = ("tankp", "tankn", "ip", "in", "qp", "qn", "d4p", "d4n", "d8p", "d8n", "div8",
-                 "fb", "ref", "rst", "up", "upb", "dn", "dnb", "ibiq", "ibdiv4", "ibdiv8",
-                 "ibcmos", "ibdummy", "ibbufi", "ibbufq", "ibcp")
+                 "fb", "ref", "rst", "up", "upb", "dn", "dnb", "outip", "outin", "outqp",
+                 "outqn", "ibiq", "ibdiv4", "ibdiv8", "ibcmos", "ibdummy", "ibbufi", "ibbufq",
+                 "ibcp")
 # chain instance and cell of each held block
 HELD_CELLS    = {"div2_iq":     ("xiq", "div2_iq"),
+                 "div2_iq Q":   ("xiq", "div2_iq"),
                  "div2 to 1/4": ("xdiv4", "div2"),
                  "div2 to 1/8": ("xdiv8", "div2"),
                  "cml2cmos":    ("xcmos", "cml2cmos"),
                  "tspc_div4":   ("xfbdiv", "tspc_div4"),
                  "pfd up":      ("xpfd", "pfd"),
-                 "pfd down":    ("xpfd", "pfd")}
+                 "pfd down":    ("xpfd", "pfd"),
+                 "cml_buf I":   ("xbufi", "cml_buf"),
+                 "cml_buf Q":   ("xbufq", "cml_buf")}
 CHAIN_CELLS   = (("xbias", "bias"), ("xiq", "div2_iq"), ("xdiv4", "div2"), ("xdiv8", "div2"),
-                 ("xcmos", "cml2cmos"), ("xfbdiv", "tspc_div4"), ("xpfd", "pfd"), ("xcp", "cp"))
+                 ("xcmos", "cml2cmos"), ("xfbdiv", "tspc_div4"), ("xpfd", "pfd"), ("xcp", "cp"),
+                 ("xbufi", "cml_buf"), ("xbufq", "cml_buf"))
 # With both clocks high the detector's reset path is an odd ring of seven
 # inverting stages and the precharged node of each sampler has no DC path, so
 # a held detector has no settled operating point. Its nets off the edge's own
@@ -807,18 +822,21 @@ def edge_noise_voltage(current_density, capacitance, window):
     return variance, low
 
 
-def edge_jitter_density(variance, low, slew, f_ref):
-    """Single-sided time-jitter density (s^2/Hz) of an edge that the detector samples once a cycle.
+def edge_jitter_density(variance, low, slew, rate):
+    """Single-sided time-jitter density (s^2/Hz) of an edge that is used rate times a second.
 
     The edge moves by the noise voltage over the slew at the crossing. The
-    white variance is spread over zero to half the reference.
+    white variance is new at every edge, so it is spread over zero to half the
+    rate: the reference for an edge that the detector samples, the lane clock
+    for an edge that the receiver uses. The slow part is a density already and
+    does not depend on the rate.
     """
-    if not slew > 0 or not f_ref > 0:
-        raise ValueError("slew %r V/s or reference %r Hz is not positive" % (slew, f_ref))
+    if not slew > 0 or not rate > 0:
+        raise ValueError("slew %r V/s or edge rate %r Hz is not positive" % (slew, rate))
     low = np.asarray(low, dtype=float)
     if not variance >= 0 or not np.all(np.isfinite(low)) or np.any(low < 0):
         raise ValueError("edge noise voltage is negative or not finite")
-    return (2 * variance / f_ref + low) / slew ** 2
+    return (2 * variance / rate + low) / slew ** 2
 
 
 def chain_deck(cells, band, vctrl, code):
@@ -860,7 +878,8 @@ def chain_deck(cells, band, vctrl, code):
                     icp0="icp0", icp1="icp1", icp2="icp2", icp3="icp3", ibias="ibcp",
                     vcc="vcc", vdd="vdd", vss="0"),
     ]
-    lines += ["CLANE%s  %s  0  150f" % (net, net) for net in ("outip", "outin", "outqp", "outqn")]
+    lines += ["CLANE%s  %s  0  %g" % (net, net, LANE_LOAD)
+              for net in ("outip", "outin", "outqp", "outqn")]
     lines += divider_routes("")
     control = ["tran %g %g" % (TANK_STEP, CHAIN_STOP),
                "write chain.raw %s" % " ".join("v(%s)" % net for net in chain_nets(cells))]
@@ -947,12 +966,21 @@ def edge_points(raw, vdd):
                 raise spice.SimulationError("no %s edge before %.3f ns" % (name, at * 1e9))
             at = float(before[-1])
         point(name, outputs, inputs, at)
-    for name, outputs, inputs in EDGE_STAGES[5:]:
+    for name, outputs, inputs in DETECTOR_STAGES:
         rising = clock.crossings(time, raw["v(%s)" % outputs[0]], vdd / 2)
         rising = rising[rising > after]
         if rising.size == 0:
             raise spice.SimulationError("no rising %s edge after %.2f ns" % (name, after * 1e9))
         point(name, outputs, inputs, float(rising[-1]))
+
+    # lane edges, each the first crossing after its driving edge
+    for name, outputs, inputs, driver in LANE_STAGES:
+        start = points[driver]["time"]
+        later = clock.crossings(time, stage_wave(raw, outputs), 0.0, "both")
+        later = later[later > start]
+        if later.size == 0:
+            raise spice.SimulationError("no %s edge after %.3f ns" % (name, start * 1e9))
+        point(name, outputs, inputs, float(later[0]))
     for name, found in points.items():
         if not (found["slew"] > 0 and found["swing"] > 0):
             raise spice.SimulationError("%s edge has no slew or swing" % name)
@@ -976,7 +1004,8 @@ def hold_lines(cells, index, name, found, vctrl):
     div2 = lambda tag, clock_p, clock_n: cells.place(  # noqa: E731
         "X%s%s" % (tag, k), "div2", clkp=net(clock_p), clkn=net(clock_n), outp=net(tag + "p"),
         outn=net(tag + "n"), ibias=net("ib" + tag), vcc="vcc", vss="0")
-    if name == "div2_iq":
+    cell = HELD_CELLS[name][1]
+    if cell == "div2_iq":
         lines += [
             cells.bias("XBIAS" + k, iiq=net("ibiq"), idiv4=net("ibl"), idummy=net("ibdm"),
                        ibufi=net("ibbi"), ibufq=net("ibbq")),
@@ -991,8 +1020,19 @@ def hold_lines(cells, index, name, found, vctrl):
                         outn=net("oqn"), ibias=net("ibbq"), vcc="vcc", vdd="vdd", vss="0",
                         **zero),
         ]
-        lines += ["CL%s%s  %s  0  150f" % (o, k, net(o)) for o in ("oip", "oin", "oqp", "oqn")]
+        lines += ["CL%s%s  %s  0  %g" % (o, k, net(o), LANE_LOAD)
+                  for o in ("oip", "oin", "oqp", "oqn")]
         lines += divider_routes(k, net)
+    elif cell == "cml_buf":
+        inp, inn = found["inputs"]
+        side = "ibufi" if name.endswith("I") else "ibufq"
+        lines += [
+            cells.bias("XBIAS" + k, **{side: net("ibs")}),
+            cells.place("XS" + k, "cml_buf", inp=net(inp), inn=net(inn), outp=net(outputs[0]),
+                        outn=net(outputs[1]), ibias=net("ibs"), vcc="vcc", vdd="vdd", vss="0",
+                        **zero),
+        ]
+        lines += ["CL%s%s  %s  0  %g" % (o, k, net(o), LANE_LOAD) for o in outputs]
     elif name == "div2 to 1/4":
         lines += [
             cells.bias("XBIAS" + k, idiv4=net("ibs"), idiv8=net("ibl")),
@@ -1041,7 +1081,8 @@ def hold_lines(cells, index, name, found, vctrl):
     return lines
 
 
-HOLD_LOADS = {"div2_iq": ("xl", "xdiv4", "div2"), "div2 to 1/4": ("xl", "xdiv8", "div2"),
+HOLD_LOADS = {"div2_iq": ("xl", "xdiv4", "div2"), "div2_iq Q": ("xl", "xdiv4", "div2"),
+              "div2 to 1/4": ("xl", "xdiv8", "div2"),
               "div2 to 1/8": ("xl", "xcmos", "cml2cmos"), "cml2cmos": ("xl", "xfbdiv", "tspc_div4"),
               "pfd up": ("xl", "xcp", "cp"), "pfd down": ("xl", "xcp", "cp")}
 
@@ -1537,34 +1578,83 @@ def spur_figure(record, overlap, charge, leaks):
     return worst_dbc
 
 
-def edge_phase_noise(points, names, f_ref):
-    """Summed time-jitter density (s^2/Hz) at the loop input of the named edges."""
+def edge_phase_noise(points, names, rate):
+    """Summed time-jitter density (s^2/Hz) of the named edges, each used rate times a second."""
     total = np.zeros(len(NOISE_HZ))
     for name in names:
         point = points[name]
         variance, low = edge_noise_voltage(point["current"], point["capacitance"],
                                            point["window"])
-        total += edge_jitter_density(variance, low, point["slew"], f_ref)
+        total += edge_jitter_density(variance, low, point["slew"], rate)
     return total
 
 
-def output_noise(record, oscillator, node, duty, edges):
-    """Closed-loop phase noise of the oscillator by source, rad^2/Hz."""
+def lane_frequency(f_ref):
+    return model.N * f_ref / 2
+
+
+def loop_gains(record):
     loop_filter = {key: record["filter"][key] for key in ("r1", "c1", "c2")}
-    gains = model.noise_gains(NOISE_HZ, record["icp"], record["kvco"], loop_filter)
+    return model.noise_gains(NOISE_HZ, record["icp"], record["kvco"], loop_filter)
+
+
+def output_noise(record, oscillator, node, duty, edges):
+    """Phase noise of each lane clock by source, rad^2/Hz at the lane frequency.
+
+    The loop's sources reach both lanes alike, the oscillator's phase halved
+    by div2_iq. Each lane then adds its own div2_iq and cml_buf edges.
+    """
+    gains = loop_gains(record)
     pump = duty * np.maximum(node["on"] - node["idle"], 0)
-    # time jitter at the detector input to oscillator phase
-    to_phase = gains["reference"] * (2 * math.pi * model.N * record["f_ref"]) ** 2
+    # oscillator phase through div2_iq
+    halved = 1 / 4
+    f_lane = lane_frequency(record["f_ref"])
+    to_lane = (2 * math.pi * f_lane) ** 2
+
+    # detector-referred edges, sampled once a reference cycle
+    to_phase = gains["reference"] * to_lane
     dividers = edge_phase_noise(edges, [stage[0] for stage in DIVIDER_STAGES], record["f_ref"])
-    detector = edge_phase_noise(edges, [stage[0] for stage in EDGE_STAGES[5:]], record["f_ref"])
-    return {
-        "oscillator": gains["oscillator"] * oscillator,
-        "pump": gains["pump"] * pump,
-        "filter resistor": gains["pump"] * node["filter"],
-        "vtune, varactors, idle pump": gains["pump"] * np.maximum(node["idle"] - node["filter"], 0),
+    detector = edge_phase_noise(edges, [stage[0] for stage in DETECTOR_STAGES], record["f_ref"])
+    shared = {
+        "oscillator": halved * gains["oscillator"] * oscillator,
+        "pump": halved * gains["pump"] * pump,
+        "filter resistor": halved * gains["pump"] * node["filter"],
+        "vtune, varactors, idle pump": halved * gains["pump"] *
+                                       np.maximum(node["idle"] - node["filter"], 0),
         "feedback dividers": to_phase * dividers,
         "detector": to_phase * detector,
     }
+
+    # The receiver uses every rising edge of a lane clock, so a lane edge's
+    # white variance is spread over zero to half of 6.4 GHz, 16 times thinner
+    # than that of an edge the detector samples at the reference. No loop
+    # filters it. The I edge of div2_iq stays in the feedback path as well and
+    # the two are summed in power, which counts in full the slow part that the
+    # loop partly cancels at the I lane.
+    lanes = {}
+    for lane, (divider, buffer) in LANES.items():
+        parts = dict(shared)
+        parts["div2_iq at the lane"] = to_lane * edge_phase_noise(edges, [divider], f_lane)
+        parts["cml_buf at the lane"] = to_lane * edge_phase_noise(edges, [buffer], f_lane)
+        lanes[lane] = parts
+    return lanes
+
+
+def worse_lane(lanes, f_lane):
+    """Name and jitter (s) of the lane clock with the larger jitter, and every lane's jitter."""
+    if not lanes:
+        raise spice.SimulationError("no lane clock to judge")
+    jitter = {lane: model.jitter_s(NOISE_HZ, sum(parts.values()), f_lane, JITTER_BAND)
+              for lane, parts in lanes.items()}
+    lane = max(jitter, key=jitter.get)
+    return lane, jitter[lane], jitter
+
+
+def unfiltered_ratio(record):
+    """White jitter power over the band, unfiltered against through the loop's low-pass."""
+    flat = np.ones(len(NOISE_HZ))
+    return (model.jitter_s(NOISE_HZ, flat, 1.0, JITTER_BAND)
+            / model.jitter_s(NOISE_HZ, loop_gains(record)["reference"], 1.0, JITTER_BAND)) ** 2
 
 
 def run_model(corner, log=print):
@@ -1641,27 +1731,30 @@ def run_model(corner, log=print):
     log("vctrl .noise (schematic: cp idle and on, lpf, vtune, vco varactors), pump on for %.1f%% "
         "of the cycle" % (100 * duty))
     edges = bench.edge_noise(middle_band, middle_vctrl, middle_code)
-    log("divider and detector edges: chain transient (%s; ref %.0f MHz, %.0f ps "
-        "edges, 50 Ohm, run chain) gives the edges that make the last rising fb edge and the last "
-        "up and dn rising edges. Each block is held at its crossing, inputs at their values "
-        "there and its next block as load (runs edge_0 to edge_%d), with nodesets from the chain "
-        "run and the detector's nets off the edge's path held at their chain values: .noise "
-        "gives the noise current Si through the hold, .ac at slew / (pi swing) its capacitance "
-        "C. A held deck fails if Si falls faster than f^%.1f over a decade or the detector's path "
-        "nets sit further from the chain run than 10%% of vdd plus what they move in the "
-        "edge's lead. Window = swing / slew. Jitter "
-        "density = (2 Si(1 GHz) window / (2 C^2) / f_ref + (Si - Si(1 GHz)) (window / C)^2) / "
-        "slew^2, referred to the loop input like reference noise. Lead is the chain run's time "
-        "from 10%% of the swing to the crossing, for comparison with half the window."
+    log("divider, detector and lane edges: chain transient (%s; ref %.0f MHz, %.0f ps "
+        "edges, 50 Ohm, lanes loaded with %.0f fF a phase, run chain) gives the edges that make "
+        "the last rising fb edge, the last up and dn rising edges, the first Q edge of div2_iq "
+        "after its I edge, and the first edge of each cml_buf after its input's. Each block is "
+        "held at its crossing, inputs at their values there and its next block as load (runs "
+        "edge_0 to edge_%d), with nodesets from the chain run and the detector's nets off the "
+        "edge's path held at their chain values: .noise gives the noise current Si through the "
+        "hold, .ac at slew / (pi swing) its capacitance C. A held deck fails if Si falls faster "
+        "than f^%.1f over a decade or the detector's path nets sit further from the chain run "
+        "than 10%% of vdd plus what they move in the edge's lead. Window = swing / slew. Jitter "
+        "density = (2 Si(1 GHz) window / (2 C^2) / rate + (Si - Si(1 GHz)) (window / C)^2) / "
+        "slew^2, with rate the reference for the feedback and detector edges, referred to the "
+        "loop input like reference noise, and the lane clock for the lane edges (div2_iq I and "
+        "Q, cml_buf I and Q), unfiltered at the lane. Lead is the chain run's time from 10%% of "
+        "the swing to the crossing, for comparison with half the window."
         % (bench.cells.sources("bias", "vco", "bank", "coil", "div2_iq", "div2", "cml2cmos",
                                "tspc_div4", "cml_buf", "pfd", "cp"),
-           NOMINAL_REF / 1e6, EDGE * 1e12, len(edges) - 1, STEEPEST_DECADE))
-    log("    %-12s %-8s %-7s %8s %9s %7s %8s %8s %7s %10s %10s %6s %5s %9s"
+           NOMINAL_REF / 1e6, EDGE * 1e12, LANE_LOAD * 1e15, len(edges) - 1, STEEPEST_DECADE))
+    log("    %-12s %-11s %-7s %8s %9s %7s %8s %8s %7s %10s %10s %6s %5s %9s"
         % ("block", "node", "run", "at ns", "slew V/ns", "swing V", "window", "lead", "C fF",
            "Si 1G", "Si 1M", "slope", "pins", "edge rms"))
     for name, point in edges.items():
         variance, _ = edge_noise_voltage(point["current"], point["capacitance"], point["window"])
-        log("    %-12s %-8s %-7s %8.4f %9.2f %7.3f %6.1fps %6.1fps %7.2f %10.3g %10.3g %6.2f %5d "
+        log("    %-12s %-11s %-7s %8.4f %9.2f %7.3f %6.1fps %6.1fps %7.2f %10.3g %10.3g %6.2f %5d "
             "%6.0f fs"
             % (name, "-".join(point["outputs"]), point["run"], point["time"] * 1e9,
                point["slew"] * 1e-9, point["swing"], point["window"] * 1e12,
@@ -1669,17 +1762,35 @@ def run_model(corner, log=print):
                float(np.interp(1e6, NOISE_HZ, point["current"])), point["slope"],
                point["pins"], math.sqrt(variance) / point["slew"] * 1e15))
     for record in records:
-        parts = output_noise(record, oscillator, node, duty, edges)
-        total = sum(parts.values())
-        record["jitter"] = model.jitter_s(NOISE_HZ, total, model.N * record["f_ref"], JITTER_BAND)
-        record["parts"] = parts
+        record["lanes"] = output_noise(record, oscillator, node, duty, edges)
+        record["lane"], record["jitter"], record["lane_jitter"] = worse_lane(
+            record["lanes"], lane_frequency(record["f_ref"]))
+        record["parts"] = record["lanes"][record["lane"]]
     noisy = worst(records, "jitter", max)
-    log("  jitter %.3f ps at band %d, ref %.2f MHz, vctrl %.3f V, every source from the runs"
-        % (noisy["jitter"] * 1e12, noisy["band"], noisy["f_ref"] / 1e6, noisy["vctrl"]))
+    f_lane = lane_frequency(noisy["f_ref"])
+    log("  jitter %.3f ps at lane clock %s (%s), band %d, ref %.2f MHz, vctrl %.3f V, every "
+        "source from the runs"
+        % (noisy["jitter"] * 1e12, noisy["lane"],
+           ", ".join("%s %.3f ps" % (lane, value * 1e12)
+                     for lane, value in noisy["lane_jitter"].items()),
+           noisy["band"], noisy["f_ref"] / 1e6, noisy["vctrl"]))
     for name, part in noisy["parts"].items():
-        log("    %-28s %.3f ps" % (name, model.jitter_s(NOISE_HZ, part + 1e-300,
-                                                         model.N * noisy["f_ref"],
+        log("    %-28s %.3f ps" % (name, model.jitter_s(NOISE_HZ, part + 1e-300, f_lane,
                                                          JITTER_BAND) * 1e12))
+
+    # div2_iq's I edge through the loop and at the lane, against the filtering alone
+    ratio = unfiltered_ratio(noisy)
+    to_lane = (2 * math.pi * f_lane) ** 2
+    through, direct = (
+        model.jitter_s(NOISE_HZ, to_lane * part + 1e-300, f_lane, JITTER_BAND)
+        for part in (loop_gains(noisy)["reference"] *
+                     edge_phase_noise(edges, ["div2_iq"], noisy["f_ref"]),
+                     edge_phase_noise(edges, ["div2_iq"], f_lane)))
+    log("  div2_iq I edge: %.3f ps through the loop, %.3f ps at the lane (power ratio %.2f); "
+        "white power unfiltered over loop-filtered at %.2f MHz bandwidth: %.1f, and %.2f with the "
+        "lane's %.0f times faster sampling"
+        % (through * 1e12, direct * 1e12, (direct / through) ** 2, noisy["bandwidth"] / 1e6,
+           ratio, ratio * noisy["f_ref"] / f_lane, f_lane / noisy["f_ref"]))
 
     # spur
     for record in records:
@@ -1729,8 +1840,9 @@ def run_model(corner, log=print):
                bench.cells.kind()))
     sources = dict(
         bw_min_mhz=loop, bw_max_mhz=loop, peaking_db=loop,
-        jitter_ps="%s, with the ISF run, tank .noise, vctrl .noise and the divider and detector "
-                  "edges held for .noise, an estimate" % loop,
+        jitter_ps="%s, at the worse lane clock (cml_buf output with %.0f fF a phase), with the "
+                  "ISF run, tank .noise, vctrl .noise and the divider, detector, div2_iq and "
+                  "cml_buf edges held for .noise, an estimate" % (loop, LANE_LOAD * 1e15),
         spur_dbc="%s, with the detector run's overlap and net charge" % loop,
         lock_time_us="%s, with the logic's windows from %s"
                      % (loop, model.PACKAGE.relative_to(spice.ROOT)),
@@ -1744,20 +1856,25 @@ def run_model(corner, log=print):
 # Command
 # ============================================================================
 def write_phase_noise(corner, result):
-    """Phase noise by source at the loop's own operating point, for the plot."""
+    """Lane-clock phase noise by source at the loop's own operating point, for the plot."""
     band, vctrl = search_band(result["curves"], NOMINAL_REF)
     record = next(r for r in result["records"] if r["band"] == band and r["draw"] == "nominal"
                   and abs(r["f_ref"] - NOMINAL_REF) == min(abs(q["f_ref"] - NOMINAL_REF)
                                                           for q in result["records"]
                                                           if q["band"] == band))
-    parts = record["parts"]
     data = dict(
         run="model bench, corner %s, band %d at %.3f V, reference %.2f MHz, code %d"
             % (corner.name, band, record["vctrl"], record["f_ref"] / 1e6, record["code"]),
-        source="phase-domain model from schematic .noise, ISF and held-edge runs",
+        source="phase-domain model from .noise, ISF and held-edge runs, %s"
+               % result["bench"].cells.kind(),
+        lane=record["lane"],
+        lane_hz=lane_frequency(record["f_ref"]),
         frequency_hz=list(NOISE_HZ),
-        free_running_oscillator=list(result["oscillator"]),
-        parts={name: list(values) for name, values in parts.items()},
+        free_running_oscillator=list(result["oscillator"] / 4),
+        parts={name: list(values) for name, values in record["parts"].items()},
+        lanes={lane: {name: list(values) for name, values in parts.items()}
+               for lane, parts in record["lanes"].items()},
+        lane_jitter_ps={lane: value * 1e12 for lane, value in record["lane_jitter"].items()},
         jitter_ps=record["jitter"] * 1e12)
     (corner.dir / "phase_noise.json").write_text(json.dumps(data, indent=1))
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# plot_phase_noise.py  closed-loop phase noise by source
+# plot_phase_noise.py  lane-clock phase noise by source
 # ----------------------------------------------------------------------------
 import argparse
 import json
@@ -21,6 +21,9 @@ BAND_HZ = (1e4, 1e8)
 
 def read(path):
     data = json.loads(Path(path).read_text())
+    for key in ("run", "source", "lane", "lane_hz", "lane_jitter_ps", "jitter_ps"):
+        if key not in data:
+            raise ValueError("%s: no %s, so it is not a lane-clock run" % (path, key))
     f = np.asarray(data["frequency_hz"], dtype=float)
     for name, values in [("free_running_oscillator", data["free_running_oscillator"])] + \
             list(data["parts"].items()):
@@ -48,26 +51,28 @@ def main():
 
     f = np.asarray(data["frequency_hz"])
     total = sum(np.asarray(values) for values in data["parts"].values())
-    figure, axes = plt.subplots(figsize=(8, 5))
+    figure, axes = plt.subplots(figsize=(10, 5))
     axes.semilogx(f, dbc(data["free_running_oscillator"]), color="0.6", linestyle="--",
-                  label="oscillator, free running")
+                  label="oscillator, free running, divided by two")
     for name, values in data["parts"].items():
         axes.semilogx(f, dbc(values), label=name)
-    axes.semilogx(f, dbc(total), color="k", linewidth=2, label="total in loop")
+    axes.semilogx(f, dbc(total), color="k", linewidth=2, label="total at the lane clock")
     axes.axvspan(*BAND_HZ, color="0.93", zorder=0)
     axes.set_xlim(f[0], f[-1])
     axes.set_ylim(-180, -40)
     axes.set_xlabel("offset from the carrier (Hz)")
-    axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title("Model estimate from .noise and ISF runs, %.3f ps rms over 10 kHz to 100 MHz"
-                   % data["jitter_ps"], fontsize=10)
+    axes.set_ylabel("phase noise at %.2f GHz (dBc/Hz)" % (data["lane_hz"] / 1e9))
+    others = ", ".join("%s %.3f ps" % item for item in sorted(data["lane_jitter_ps"].items()))
+    axes.set_title("Lane clock %s, the worse buffer output (%s): model estimate from .noise and "
+                   "ISF runs,\n%.3f ps rms over 10 kHz to 100 MHz"
+                   % (data["lane"], others, data["jitter_ps"]), fontsize=10)
     folder = args.data.resolve().parent
     if folder.is_relative_to(ROOT):
         folder = folder.relative_to(ROOT)
     footer = "%s, run %s (%s)" % (data["run"], folder, data["source"])
     figure.text(0.01, 0.01, textwrap.fill(footer, 150), fontsize=7)
     axes.grid(True, which="both", color="0.85")
-    axes.legend(fontsize=8, loc="lower left")
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(args.out, dpi=120)
     print("wrote %s" % args.out)

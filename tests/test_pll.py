@@ -323,6 +323,111 @@ def test_edge_jitter_from_current_noise_and_slew():
     assert math.sqrt(density[0] * f_ref / 2) == pytest.approx(math.sqrt(1e-5) / 10e9)
 
 
+def white_edge(rms, slew=10e9, capacitance=10e-15, window=20e-12):
+    """A held edge whose white noise moves it by rms seconds at every edge."""
+    current = 2 * capacitance ** 2 * (rms * slew) ** 2 / window
+    return dict(current=np.full(len(pll.NOISE_HZ), current), capacitance=capacitance,
+                window=window, slew=slew)
+
+
+def band_jitter(density):
+    """rms of a time-jitter density (s^2/Hz) over the jitter band."""
+    f_clock = 1e9
+    return model.jitter_s(pll.NOISE_HZ, density * (2 * math.pi * f_clock) ** 2, f_clock,
+                          pll.JITTER_BAND)
+
+
+def test_white_edge_jitter_in_the_band_at_both_rates():
+    edges = {"edge": white_edge(1e-12)}
+    assert pll.lane_frequency(400e6) == pytest.approx(6.4e9)
+    width = pll.JITTER_BAND[1] - pll.JITTER_BAND[0]
+    # 1 ps an edge: 0.707 ps in the band at the reference, 0.177 ps at the lane clock
+    for rate in (400e6, pll.lane_frequency(400e6)):
+        density = pll.edge_phase_noise(edges, ["edge"], rate)
+        assert band_jitter(density) == pytest.approx(1e-12 * math.sqrt(2 * width / rate),
+                                                     rel=1e-6)
+
+
+def loop_record(icp=150e-6, kvco=310e6):
+    bandwidth, _ = model.loop_figures(icp, kvco)
+    return dict(filter=dict(model.FILTER, g=0.0), icp=icp, kvco=kvco, f_ref=400e6,
+                bandwidth=bandwidth)
+
+
+def quiet_edges():
+    names = [stage[0] for stage in pll.EDGE_STAGES + pll.LANE_STAGES]
+    return {name: white_edge(0.0) for name in names}
+
+
+def test_lane_edges_reach_their_own_lane_unfiltered():
+    record = loop_record()
+    silent = np.zeros(len(pll.NOISE_HZ))
+    node = dict(on=silent, idle=silent, filter=silent)
+    edges = quiet_edges()
+    edges["cml_buf Q"] = white_edge(1e-12)
+    edges["div2_iq"] = white_edge(0.5e-12)
+    lanes = pll.output_noise(record, silent, node, 0.1, edges)
+    assert set(lanes) == {"I", "Q"}
+    f_lane = pll.lane_frequency(record["f_ref"])
+    width = pll.JITTER_BAND[1] - pll.JITTER_BAND[0]
+    to_time = lambda part: model.jitter_s(pll.NOISE_HZ, part + 1e-300, f_lane,  # noqa: E731
+                                          pll.JITTER_BAND)
+    assert to_time(lanes["Q"]["cml_buf at the lane"]) == pytest.approx(
+        1e-12 * math.sqrt(2 * width / f_lane), rel=1e-6)
+    assert to_time(lanes["I"]["cml_buf at the lane"]) < 1e-18
+    assert to_time(lanes["Q"]["div2_iq at the lane"]) < 1e-18
+    # div2_iq's I edge: through the loop at the reference, and unfiltered at the I lane
+    through = to_time(lanes["I"]["feedback dividers"])
+    direct = to_time(lanes["I"]["div2_iq at the lane"])
+    assert through == pytest.approx(to_time(lanes["Q"]["feedback dividers"]))
+    ratio = pll.unfiltered_ratio(record)
+    assert (direct / through) ** 2 == pytest.approx(ratio * record["f_ref"] / f_lane, rel=1e-6)
+
+
+def test_unfiltered_ratio_for_five_to_ten_megahertz():
+    ratios = []
+    for icp in (110e-6, 150e-6, 200e-6):
+        record = loop_record(icp)
+        assert 5e6 < record["bandwidth"] < 10e6
+        ratios.append(pll.unfiltered_ratio(record))
+    assert all(9 < ratio < 17 for ratio in ratios)
+    assert ratios == sorted(ratios, reverse=True)
+
+
+def test_worse_lane_either_order():
+    flat = np.full(len(pll.NOISE_HZ), 1e-16)
+    small = {"shared": flat, "own": flat}
+    large = {"shared": flat, "own": 3 * flat}
+    f_lane = 6.4e9
+    for lanes, expected in (({"I": small, "Q": large}, "Q"), ({"I": large, "Q": small}, "I")):
+        lane, jitter, every = pll.worse_lane(lanes, f_lane)
+        assert lane == expected
+        assert jitter == max(every.values())
+        assert jitter == pytest.approx(model.jitter_s(pll.NOISE_HZ, 4 * flat, f_lane,
+                                                      pll.JITTER_BAND))
+        assert min(every.values()) == pytest.approx(jitter / math.sqrt(2))
+    with pytest.raises(spice.SimulationError):
+        pll.worse_lane({}, f_lane)
+
+
+def test_held_buffer_carries_the_lane_load(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "circuit" / (cell + ".spice")).read_text()
+                               for cell in ("bias", "cml_buf")))
+    cells = pll.Cells(types.SimpleNamespace(netlist=netlist, vdd=1.2, vcc=2.5))
+    found = dict(inputs={"qp": 2.41, "qn": 2.18}, outputs=("outqp", "outqn"), level=0.0)
+    lines = pll.hold_lines(cells, 9, "cml_buf Q", found, 0.6)
+    assert "VIN9qp  qp_9  0  2.41" in lines and "VIN9qn  qn_9  0  2.18" in lines
+    assert "VHOLD9  outqp_9 outqn_9  dc 0 ac 1" in lines
+    loads = sorted(line.split()[1:4] for line in lines if line.startswith("CL"))
+    assert loads == [["outqn_9", "0", "1.5e-13"], ["outqp_9", "0", "1.5e-13"]]
+    bias = next(line for line in lines if line.startswith("XBIAS")).split()
+    ports = pll.subckt_ports(cells.text, "bias")
+    assert [port for port, net in zip(ports, bias[1:]) if net == "ibs_9"] == ["ibufq"]
+    held = next(line for line in lines if line.startswith("XS")).split()
+    assert held[1:5] == ["qp_9", "qn_9", "outqp_9", "outqn_9"] and held[-1] == "cml_buf"
+
+
 def test_held_density_rejects_a_fall_steeper_than_flicker():
     f = pll.NOISE_HZ
     flicker = 1e-22 * (1 + 1e6 / f)
