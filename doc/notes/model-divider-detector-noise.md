@@ -20,6 +20,8 @@ reference, so its density is twice the variance over the reference frequency. Th
 over its white level enters as a density (Si - Si(1 GHz)) (window / C)^2 / slew^2. Both parts
 are referred to the loop input and reach the oscillator through the closed-loop transfer of
 reference noise. The bench log gives the run, node, slew, swing, window, C and Si of every edge.
+The lanes' own div2_iq and cml_buf edges are added as the note on jitter at the lane clocks
+describes.
 
 ## 2 Failure at slow
 
