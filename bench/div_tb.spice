@@ -125,6 +125,19 @@ set buf_e = ( xbufi.mide xbufi.mide xbufi.emit xbufi.emit xbufi.em xbufi.et1 xbu
 + xbufq.et1 xbufq.et2 xbufq.et3 xbufq.et4 xbufq.ed )
 
 * ============================================================================
+* Tail devices of each CML block
+* ============================================================================
+* The NMOS tails of div2_iq and div2 have their sources on ground. Each npn13G2
+* tail of cml_buf is read from collector to emitter, above its own resistor.
+set iq_tail = ( xiq.xmaster.tail xiq.xslave.tail )
+set d2_tail = ( xd2.xmaster.tail xd2.xslave.tail xd3.xmaster.tail xd3.xslave.tail
++ xdq.xmaster.tail xdq.xslave.tail )
+set buf_tail_c = ( xbufi.mtail xbufi.emit xbufi.emit xbufi.emit xbufi.emit xbufq.mtail
++ xbufq.emit xbufq.emit xbufq.emit xbufq.emit )
+set buf_tail_e = ( xbufi.em xbufi.et1 xbufi.et2 xbufi.et3 xbufi.et4 xbufq.em xbufq.et1
++ xbufq.et2 xbufq.et3 xbufq.et4 )
+
+* ============================================================================
 * 12.8 GHz at the smallest and largest tank swing, 16 ns each
 * ============================================================================
 * The drive currents give the smallest and largest differential swing that
@@ -136,6 +149,7 @@ set tank = ( )
 set iq_stress = ( )
 set d2_stress = ( )
 set buf_stress = ( )
+set tails = ( )
 foreach drive 1.596e-3 2.134e-3
   alter @itank[sin] = [ 0 $drive 12.8e9 0 0 0 ]
   tran 1p 16n 0 1.5p
@@ -228,6 +242,22 @@ foreach drive 1.596e-3 2.134e-3
     let vce_hi = hi(vecmax(vce*late - 9*(1 - late)), vce_hi)
   end
   set buf_stress = ( $buf_stress $&vbc_hi $&vce_lo $&vce_hi )
+
+  * smallest voltage across each tail after settling
+  let iq_lo = 9
+  foreach k 1 2
+    let iq_lo = lo(vecmin(v($iq_tail[$k])*late + 9*(1 - late)), iq_lo)
+  end
+  let d2_lo = 9
+  foreach k 1 2 3 4 5 6
+    let d2_lo = lo(vecmin(v($d2_tail[$k])*late + 9*(1 - late)), d2_lo)
+  end
+  let buf_lo = 9
+  foreach k 1 2 3 4 5 6 7 8 9 10
+    let vtail = v($buf_tail_c[$k]) - v($buf_tail_e[$k])
+    let buf_lo = lo(vecmin(vtail*late + 9*(1 - late)), buf_lo)
+  end
+  set tails = ( $tails $&iq_lo $&d2_lo $&buf_lo )
 end
 
 * worse of the two swings
@@ -248,5 +278,9 @@ let buf_vce_max_v = hi($buf_stress[3], $buf_stress[6])
 print iq_vbc_max_v iq_vce_min_v iq_vce_max_v
 print div2_vbc_max_v div2_vce_min_v div2_vce_max_v
 print buf_vbc_max_v buf_vce_min_v buf_vce_max_v
+let iq_tail_v_min = lo($tails[1], $tails[4])
+let div2_tail_v_min = lo($tails[2], $tails[5])
+let buf_tail_v_min = lo($tails[3], $tails[6])
+print iq_tail_v_min div2_tail_v_min buf_tail_v_min
 .endc
 .end

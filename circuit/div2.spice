@@ -46,7 +46,9 @@ XCB    ibias vss   cap_cmim w=14e-6 l=14e-6 m=1            $ 290 fF
 * The clock common mode is a replica of the data level, vcc less a fixed drop
 * of the reference current in rppd and less one base-emitter drop. It tracks
 * the sense node, so the clock pair stays out of saturation at every corner.
-XRR    vcc   vrep  vss  rppd w=0.5e-6 l=41.5e-6 b=0 m=1    $ 21.6k, 0.28 V at 12.5 uA
+* The drop is only 0.13 V because the tail sits two base-emitter drops below
+* vrep, and the NMOS tail needs 0.715 V to stay 0.1 V above its knee.
+XRR    vcc   vrep  vss  rppd w=0.5e-6 l=20.75e-6 b=0 m=1   $ 10.7k, 0.13 V at 12.5 uA
 XMS    vrep  ibias vss   vss  sg13_hv_nmos w=2e-6 l=1e-6 ng=1 m=1
 XQV    vcc   vrep  vclk  vss  npn13G2 Nx=1
 XMF    vclk  ibias vss   vss  sg13_hv_nmos w=4e-6 l=1e-6 ng=2 m=1
