@@ -174,7 +174,10 @@ simulates the same extracted netlist. The table gives its figures from the extra
 the CI run named in README, beside those of the schematic from the earlier CI run on commit
 f918f90, whose tank drives (1.611 and 2.244 mA) gave 0.775 and 1.077 Vpp against 0.768 and
 1.024 Vpp now. The quadrature is the worst of 10 mismatch samples at each corner and at the
-smallest and largest tank swing.
+smallest and largest tank swing. The extracted netlist has its MOS fingers merged into one
+instance for each tail and mirror, and the kit draws one length spread for each instance, so the
+extracted divider's tails get one length draw where the schematic's four instances get four. That
+part of the tail mismatch is about twice the schematic's.
 
 ==========================  ======================  ======================
 Figure                      Extracted layout        Schematic

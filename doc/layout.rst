@@ -62,7 +62,11 @@ the GDS with Magic (capacitance only) and writes
 build/layout/div2_iq.pex.spice with layout/merge_fingers.py, which merges the 2 um fingers that
 Magic extracts one by one into one instance for each tail and mirror (244 fingers become 5
 devices). That netlist is the one that signoff/div2_iq.toml simulates, and signoff/azote.toml
-gives it to every bench of the loop in place of the schematic. Unmerged, an iqdiv sample
+gives it to every bench of the loop in place of the schematic. The kit's mismatch models draw one
+length and width spread for each instance, whatever its finger count, so a merged tail gets one
+draw where the schematic's four tail instances get four and Magic's fingers one each. That part
+of the tail mismatch is therefore about twice the schematic's. The threshold and mobility spreads
+scale with the summed gate area and are the same in both netlists. Unmerged, an iqdiv sample
 took 63 s of CPU against 25 s merged (typical corner, 2 samples, four other simulations running,
 runs build/lead/iqx_typ and build/lead/iqm_typ, extracted layout).
 `make layout-snapshot` redraws doc/div2_iq_layout.png from the GDS with layout/snapshot.py.

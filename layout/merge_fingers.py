@@ -11,6 +11,13 @@ model, width and length between the same two nets are one device with ng
 fingers, so they become one line with the summed width, ng and the junction
 areas and perimeters summed on the node that each belongs to. Every other
 line, the wiring capacitances included, is copied as it stands.
+
+Note that the kit's mismatch models draw one length and width spread per
+instance, whatever its finger count. A merged device gets one draw where
+Magic's fingers had one each and the schematic's four instances of a tail
+had four, so that part of the tail mismatch is about twice the schematic's.
+The threshold and mobility spreads scale with the summed gate area and are
+the same as the schematic's.
 """
 
 import re
