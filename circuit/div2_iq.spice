@@ -82,10 +82,10 @@ XCB4   ibias vss   cap_cmim w=10e-6 l=10e-6 m=1
 * The clock common mode is a replica of the data level, vcc less a fixed drop
 * of the reference current in rppd and less one base-emitter drop. It tracks
 * the sense node, so the clock pair stays out of saturation at every corner.
-XRR1   vcc   vrep  vss  rppd w=0.5e-6 l=41.5e-6 b=0 m=1   $ 21.6k, 5.4k in four, 0.28 V at 50 uA
-XRR2   vcc   vrep  vss  rppd w=0.5e-6 l=41.5e-6 b=0 m=1
-XRR3   vcc   vrep  vss  rppd w=0.5e-6 l=41.5e-6 b=0 m=1
-XRR4   vcc   vrep  vss  rppd w=0.5e-6 l=41.5e-6 b=0 m=1
+XRR1   vcc   vrep  vss  rppd w=0.5e-6 l=26e-6 b=0 m=1     $ 13.5k, 3.4k in four, 0.18 V at 50 uA
+XRR2   vcc   vrep  vss  rppd w=0.5e-6 l=26e-6 b=0 m=1
+XRR3   vcc   vrep  vss  rppd w=0.5e-6 l=26e-6 b=0 m=1
+XRR4   vcc   vrep  vss  rppd w=0.5e-6 l=26e-6 b=0 m=1
 XMS1   vrep  ibias vss   vss  sg13_hv_nmos w=2e-6 l=1e-6 ng=1 m=1 $ 12.5 uA an instance
 XMS2   vrep  ibias vss   vss  sg13_hv_nmos w=2e-6 l=1e-6 ng=1 m=1
 XMS3   vrep  ibias vss   vss  sg13_hv_nmos w=2e-6 l=1e-6 ng=1 m=1

@@ -15,7 +15,7 @@ DEVICES = {
     "mirror":   ("nmosHV", {"w": "4u",     "l": "1u",      "ng": 2}),
     "sink":     ("nmosHV", {"w": "2u",     "l": "1u",      "ng": 1}),
     "load":     ("rppd",   {"w": "1u",     "l": "2.42u",   "b": 0}),
-    "replica":  ("rppd",   {"w": "0.5u",   "l": "41.5u",   "b": 0}),
+    "replica":  ("rppd",   {"w": "0.5u",   "l": "26u",     "b": 0}),
     "clockres": ("rppd",   {"w": "0.5u",   "l": "38.76u",  "b": 0}),
     "decap":    ("cmim",   {"w": "10u",    "l": "10u"}),
     "couple":   ("cmim",   {"w": "7.3u",   "l": "7.3u"}),

@@ -380,8 +380,8 @@ foreach x {124 126 128 130} {
 }
 hwire m1 -20.28 124 131.7
 stack 131.5 -20.28 1 4
-hwire m1 21.78 124 133.7
-stack 133.5 21.78 1 4
+hwire m1 6.28 124 133.7
+stack 133.5 6.28 1 4
 
 # replica emitter followers
 foreach x {137 144.4 151.8 159.2} {

@@ -109,3 +109,33 @@ def test_knee_sweep_npn_is_a_buffer_tail(unit, resistor, collector):
     assert parameters(deck[unit])["Nx"] == parameters(tail)["Nx"]
     for key in ("w", "l"):
         assert float(parameters(deck[resistor])[key]) == float(parameters(degeneration)[key])
+
+
+# ----------------------------------------------------------------------------
+# Drawn clock replica
+# ----------------------------------------------------------------------------
+
+def metres(value):
+    return float(value.replace("u", "e-6"))
+
+
+def test_drawn_replica_is_the_schematic_one():
+    text = (ROOT / "layout" / "devices.py").read_text()
+    drawn = re.search(r'"replica":\s*\("rppd",\s*\{"w": "([^"]+)",\s*"l": "([^"]+)"', text)
+    replicas = [parameters(words) for words in devices("div2_iq.spice", "div2_iq")
+                if words[0].startswith("XRR")]
+    assert len(replicas) == 4
+    for resistor in replicas:
+        assert metres(drawn.group(1)) == pytest.approx(float(resistor["w"]))
+        assert metres(drawn.group(2)) == pytest.approx(float(resistor["l"]))
+
+
+def test_replica_vcc_wire_meets_the_top_contact():
+    # The resistors are placed at y = -20 with their contacts 0.28 um beyond the body.
+    length = float(next(parameters(words)["l"] for words in devices("div2_iq.spice", "div2_iq")
+                        if words[0] == "XRR1")) * 1e6
+    script = (ROOT / "layout" / "div2_iq.tcl").read_text()
+    block = script.split("# replica resistors")[1].split("# replica emitter followers")[0]
+    assert "place replica $x -20.0" in block
+    wires = [float(y) for y in re.findall(r"hwire m1 (-?[\d.]+) 124 ", block)]
+    assert sorted(wires) == pytest.approx(sorted([-20.28, -20.0 + length + 0.28]))
