@@ -368,6 +368,12 @@ def summary(table):
     }
 
 
+def margins(fmin, fmax):
+    """Room at each end of the range, in % of the frequency that the end must reach."""
+    low, high = TARGETS_GHZ
+    return 100 * (low - fmin) / low, 100 * (fmax - high) / high
+
+
 def control_for(table, target):
     """Band whose curve crosses a target nearest mid window, and the vctrl there.
 
@@ -470,8 +476,11 @@ def main():
     print("ngspice cpu time: bias and sweep %.0f s, divided count %.0f s"
           % (sweep_cpu, cpu_seconds() - sweep_cpu))
 
+    margin_low, margin_high = margins(fmin, fmax)
     print("fmin_ghz = %.4f" % fmin)
     print("fmax_ghz = %.4f" % fmax)
+    print("margin_low_pct = %.2f" % margin_low)
+    print("margin_high_pct = %.2f" % margin_high)
     print("overlap_min_pct = %.1f" % result["overlap_min_pct"])
     print("span_min_steps = %.2f" % result["span_min_steps"])
 

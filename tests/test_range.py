@@ -191,6 +191,22 @@ def test_range_end_inside_the_table_fails():
         sweep.range_ends(rows)
 
 
+@pytest.mark.parametrize("fmin, fmax, low, high", [
+    (12.4992, 13.1008, 0.0, 0.0),
+    (12.2492, 13.3628, 2.0001, 2.0),
+    (12.6242, 12.9698, -1.0001, -1.0),
+])
+def test_margins_against_the_range_ends(fmin, fmax, low, high):
+    assert sweep.margins(fmin, fmax) == pytest.approx((low, high), abs=1e-3)
+
+
+def test_margins_do_not_swap_the_ends():
+    # 2% below the bottom only, the top exactly met
+    low, high = sweep.margins(0.98 * 12.4992, 13.1008)
+    assert low == pytest.approx(2.0)
+    assert high == pytest.approx(0.0, abs=1e-9)
+
+
 @pytest.mark.parametrize("first, second, expected", [(0.45, 0.7, 1), (0.7, 0.45, 0)])
 def test_band_nearest_mid_window_is_picked(first, second, expected):
     rows = [{"band": band, "vctrl": [0.3, 0.9], "ghz": [12.0 - SLOPE * (vctrl - 0.3),
