@@ -32,7 +32,7 @@ VSPARE spare 0     1.0
 XCOIL  tankp tankn vct coil
 CTP    tankp 0     955f
 CTN    tankn 0     955f
-ITANK  tankp tankn sin(0 1.596m 12.8e9 0 0 0)
+ITANK  tankp tankn sin(0 1.573m 12.8e9 0 0 0)
 
 * tank wiring, which vco and bank carry in the loop
 XWTP   tankp 0     cparasitic c=10f
@@ -128,15 +128,15 @@ set buf_e = ( xbufi.mide xbufi.mide xbufi.emit xbufi.emit xbufi.em xbufi.et1 xbu
 * 12.8 GHz at the smallest and largest tank swing, 16 ns each
 * ============================================================================
 * The drive currents give the smallest and largest differential swing that
-* the range bench reads over every band and corner (0.768 Vpp at band 0 and
-* 1.024 Vpp at band 31, both at slow), with the coil's 239 ohm of differential
+* the range bench reads over every band and corner (0.756 Vpp at band 0 and
+* 1.032 Vpp at band 31, both at slow), with the coil's 239 ohm of differential
 * loss at 12.8 GHz.
 set ratio = ( )
 set tank = ( )
 set iq_stress = ( )
 set d2_stress = ( )
 set buf_stress = ( )
-foreach drive 1.596e-3 2.134e-3
+foreach drive 1.573e-3 2.150e-3
   alter @itank[sin] = [ 0 $drive 12.8e9 0 0 0 ]
   tran 1p 16n 0 1.5p
 

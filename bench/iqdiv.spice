@@ -28,7 +28,7 @@ VSPARE spare 0     1.0
 XCOIL  tankp tankn vct coil
 CTP    tankp 0     955f
 CTN    tankn 0     955f
-ITANK  tankp tankn sin(0 1.596m 12.8e9 0 0 0)
+ITANK  tankp tankn sin(0 1.573m 12.8e9 0 0 0)
 
 * Tank wiring. The loop's top level has no such load, but it is kept here
 * because it brings the tank nearer resonance at 12.8 GHz and the drive
@@ -115,8 +115,8 @@ set buf_e = ( xbufi.mide xbufi.mide xbufi.emit xbufi.emit xbufi.em xbufi.et1 xbu
 * 12.8 GHz at the smallest and largest tank swing, 1.875 ns each
 * ============================================================================
 * The drive currents give the smallest and largest differential swing that
-* the range bench reads over every band and corner (0.768 Vpp at band 0 and
-* 1.024 Vpp at band 31, both at slow), with the coil's 239 ohm of differential
+* the range bench reads over every band and corner (0.756 Vpp at band 0 and
+* 1.032 Vpp at band 31, both at slow), with the coil's 239 ohm of differential
 * loss at 12.8 GHz. They are the divchain bench's own.
 set quad = ( )
 set phase = ( )
@@ -124,7 +124,7 @@ set tank = ( )
 set iq_stress = ( )
 set d2_stress = ( )
 set buf_stress = ( )
-foreach drive 1.596e-3 2.134e-3
+foreach drive 1.573e-3 2.150e-3
   alter @itank[sin] = [ 0 $drive 12.8e9 0 0 0 ]
   tran 0.5p 1.875n 0 0.5p
 

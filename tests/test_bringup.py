@@ -351,9 +351,11 @@ def test_locks(driver, corner, f_ref):
 
 
 def test_range_check_passes(driver):
-    # 409.4 MHz at slow lies in band 31 above 0.6 V, so the search ends there
-    # and the range check at 0.9 V passes
-    logic = LogicModel("slow", 409.4e6)
+    # a reference in band 31 above 0.6 V, so the search ends there and the
+    # range check at 0.9 V passes
+    osc = OscTable.read(TABLES / "osc_slow.json")
+    f_ref = (osc.frequency(31, 0.6) + osc.frequency(31, 0.9)) / 2 / N
+    logic = LogicModel("slow", f_ref)
     assert logic.range_check and not logic.cal_fail
     code, result = run(driver, logic)
     assert code == bringup.OK
