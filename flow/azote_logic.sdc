@@ -6,7 +6,7 @@ current_design azote_logic
 # ----------------------------------------------------------------------------
 # Clocks
 # ----------------------------------------------------------------------------
-# clk_ref4 is the 409.4 MHz reference divided by four. fb reaches 447 MHz in
+# clk_ref4 is the 409.4 MHz reference divided by four. fb reaches 453 MHz in
 # band 31 at 0.9 V at the fast corner, so it is timed at 500 MHz.
 set ref4_period 9.770
 set fb_period   2.000
