@@ -50,6 +50,25 @@ at which the logic is timed.
 
 The tuning tables and presets were made again with make tables (schematic, div2_iq extracted,
 runs build/tables/CORNER). The presets are band 18 at 0.631 V for typ, band 21 at 0.666 V for
-slow and band 14 at 0.587 V for fast, with a Kvco of 397, 389 and 401 MHz/V at the lock
-points against 400, 395 and 401 MHz/V before. The logic bench read 0 failures and 0 unknown outputs with
-the new tables (run build/range/logic).
+slow and band 14 at 0.587 V for fast, with a Kvco of 397, 389 and 401 MHz/V at the lock points
+against 400, 395 and 401 MHz/V before. The logic bench read 0 failures and 0 unknown outputs
+with the new tables (run build/range/logic).
+
+The model bench with the new tables met every row but the lock time, which reads 73.0 us at
+every corner as before (runs build/range/model_CORNER, schematic, div2_iq extracted). The table
+gives its figures.
+
+| Corner | Bandwidth (MHz) | Peaking   | Jitter   | Table gap    |
+|--------|-----------------|-----------|----------|--------------|
+| typ    | 6.430 to 7.779  | 0.757 dB  | 0.429 ps | 0.027 steps  |
+| slow   | 6.333 to 7.594  | 1.034 dB  | 0.614 ps | 0.023 steps  |
+| fast   | 6.524 to 7.946  | 0.727 dB  | 0.447 ps | 0.038 steps  |
+
+The whole transistor loop locked at every corner from the new presets (loop bench, runs
+build/range/loop_CORNER, schematic, div2_iq extracted), with every row of the bench met.
+
+| Corner | Start skew | Residual skew | C1 change | Model agreement | Power   |
+|--------|------------|---------------|-----------|-----------------|---------|
+| typ    | 129.3 ps   | 18.1 ps       | 0.51 mV   | 11.6%           | 45.5 mW |
+| slow   | 130.7 ps   | 6.7 ps        | 0.38 mV   | 10.4%           | 39.9 mW |
+| fast   | 129.9 ps   | 18.3 ps       | 0.81 mV   | 9.8%            | 51.8 mW |
