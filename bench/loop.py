@@ -27,9 +27,10 @@ PACKAGE      = spice.ROOT / "rtl" / "azote_pkg.sv"
 # The vctrl offset takes the same sign, so that the start frequency error works
 # off part of the phase error instead of adding to it. Slow starts with fb
 # leading because the undershoot of the step then runs against its static
-# error (about -14 ps) instead of onto it, which lets the run end at 180 ns.
+# error (about -14 ps) instead of onto it. 110 ps keeps C1's tail at fast
+# under 1 mV over the last 16 cycles by 200 ns.
 REFERENCE_HZ = {"typ": 400e6,     "slow": 390.6e6,  "fast": 409.4e6}
-START_SKEW   = {"typ": 130e-12,   "slow": -130e-12, "fast": 130e-12}
+START_SKEW   = {"typ": 110e-12,   "slow": -110e-12, "fast": 110e-12}
 
 # ----------------------------------------------------------------------------
 # Loop settings
@@ -61,7 +62,7 @@ SETTLE           = 7e-9
 PRE_STOP         = 11e-9
 RELEASE_LEAD     = 1e-9
 REF_LEAD_CYCLES  = 2
-WHOLE_RUN        = 180e-9
+WHOLE_RUN        = 200e-9
 LANE_LOAD        = 150e-15
 TANK_KICK        = 0.05
 
@@ -604,8 +605,8 @@ def lock(corner, log=print, presets=PRESETS, package=PACKAGE):
     estimated lock point, vctrl 100 mV from it), adds a third point near the lock point and
     gives the fb edges that place the reference. A lock point outside 0.3 to 0.9 V raises
     LockError. At least 50 mV of the vctrl offset must remain at release and C1 must lie within
-    5 mV of the lock point. The lock run is the corner's whole netlist, every block in
-    transistors, from that start to 180 ns past the first reference edge.
+    5 mV of the lock point. The start skew is 110 ps, its sign set by the corner. The lock run is the corner's whole netlist, every block in
+    transistors, from that start to 200 ns past the first reference edge.
 
     Returns a dict:
       figures         start_skew_ps, lock_skew_ps, c1_change_mv and power_mw

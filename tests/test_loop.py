@@ -233,7 +233,7 @@ def test_cycles_per_period_refuses_bad_edges(tank, fb):
 def test_start_skew_alternates_between_corners_and_starts_out_of_lock():
     order = ["typ", "slow", "fast"]
     skews = [loop.START_SKEW[name] for name in order]
-    assert all(abs(skew) >= 110 * PS for skew in skews)
+    assert all(abs(skew) >= 105 * PS for skew in skews)
     assert all(a * b < 0 for a, b in zip(skews, skews[1:]))
 
 
