@@ -47,15 +47,15 @@ pump current is 6.25 uA x (16 + code), and the logic's gain calibration picks th
 counts at 0.45 V and 0.75 V. The varactor has six sections on gate taps 0.2 V apart above a
 threshold replica, which hold Kvco within 12% of its lowest value across the 0.3 V to 0.9 V window
 at every corner. The table gives the operating point that the loop bench found at each corner in
-the CI run named in README (commit d582d80). The band comes from the presets of `make
+the CI run named in README. The band comes from the presets of `make
 tables`, and the lock point and Kvco from the bench's own transistor oscillator runs.
 
 ======  =========  =========  ==========  ===============  =======================
 Corner  Reference  Band       Lock point  Kvco there       Pump code (Icp)
 ======  =========  =========  ==========  ===============  =======================
-typ     400.0 MHz  20         0.5257 V    397.2 MHz/V      3 (118.75 uA)
-slow    390.6 MHz  23         0.5724 V    393.1 MHz/V      2 (112.50 uA)
-fast    409.4 MHz  15         0.5821 V    389.7 MHz/V      3 (118.75 uA)
+typ     400.0 MHz  18         0.6215 V    392.5 MHz/V      3 (118.75 uA)
+slow    390.6 MHz  21         0.6623 V    389.8 MHz/V      3 (118.75 uA)
+fast    409.4 MHz  14         0.5784 V    390.4 MHz/V      3 (118.75 uA)
 ======  =========  =========  ==========  ===============  =======================
 
 4 Loop performance
@@ -63,60 +63,64 @@ fast    409.4 MHz  15         0.5821 V    389.7 MHz/V      3 (118.75 uA)
 
 The table gives the loop's figures at each corner. Bandwidth, peaking, jitter, spur and lock
 time come from the phase-domain model of the model bench, which measures every block it uses at
-that corner. Jitter is integrated from 10 kHz to 100 MHz with the reference noise left out, and
-is an estimate. The lock figures come from the loop bench's two-run substitute: the settling run
-has behavioural oscillator and dividers fitted to transistor runs at the corner, and the check
-run is ten reference cycles on transistors alone.
+that corner. Jitter is taken at the lane clocks, the worse of the two buffer outputs with 150 fF
+a phase, integrated from 10 kHz to 100 MHz with the reference noise left out, and is an
+estimate. The lock figures and power come from the loop bench, one run of the whole transistor
+loop at each corner (every block in transistors, div2_iq extracted, both buffers loaded with
+150 fF a phase) from its start state to 200 ns past the first reference edge. The model's cycle
+run is compared with the same run from the same start state.
 
 The figures below come from the CI run named in README.
 
 =================================  ==========  ==========  ==========  ===============
 Figure                             typ         slow        fast        Limit
 =================================  ==========  ==========  ==========  ===============
-Bandwidth, lowest over the bands   6.47 MHz    6.35 MHz    6.53 MHz    at least 5 MHz
-Bandwidth, highest over the bands  7.73 MHz    7.59 MHz    7.90 MHz    at most 10 MHz
-Peaking                            0.75 dB     1.03 dB     0.73 dB     at most 1.5 dB
-Jitter, an estimate                0.43 ps     0.61 ps     0.45 ps     at most 1.5 ps
-Reference spur                     -79.6 dBc   -82.8 dBc   -79.9 dBc   at most -45 dBc
+Bandwidth, lowest over the bands   6.45 MHz    6.32 MHz    6.49 MHz    at least 5 MHz
+Bandwidth, highest over the bands  7.77 MHz    7.59 MHz    7.92 MHz    at most 10 MHz
+Peaking                            0.76 dB     1.03 dB     0.73 dB     at most 1.5 dB
+Jitter at the lanes, an estimate   0.44 ps     0.61 ps     0.46 ps     at most 1.5 ps
+Reference spur                     -79.6 dBc   -82.8 dBc   -80.0 dBc   at most -45 dBc
 Lock time from reset               73.0 us     73.0 us     73.0 us     at most 1.5 us
-Start skew                         -131.7 ps   +129.9 ps   -131.0 ps   at least 100 ps
-Lock skew, last 16 cycles          17.9 ps     7.5 ps      18.3 ps     at most 25 ps
-C1 change, last 16 cycles          0.51 mV     0.36 mV     0.81 mV     at most 1 mV
-Model against transistors          10.6%       10.1%       9.3%        at most 20%
-Power, buffers included            45.5 mW     39.9 mW     51.8 mW     60 mW at typ
+Start skew                         +109.4 ps   -110.7 ps   +109.4 ps   at least 100 ps
+Lock skew, last 16 cycles          6.08 ps     8.43 ps     7.45 ps     at most 25 ps
+C1 change, last 16 cycles          0.33 mV     0.39 mV     0.79 mV     at most 1 mV
+Model against transistors          2.3%        11.2%       3.4%        at most 20%
+Power, buffers included            45.7 mW     40.0 mW     52.0 mW     60 mW at typ
 =================================  ==========  ==========  ==========  ===============
 
-A positive start skew means that fb lags the reference. The jitter counts the oscillator from
-impulse-sensitivity and .noise runs, the pump and filter resistor from .noise runs, and the
-feedback dividers and the detector from .noise runs of each block held at its switching edge.
-The dividers and the pump give most of it (dividers 0.29, 0.42 and 0.38 ps, pump 0.29, 0.41 and
-0.20 ps, in the model bench of the CI run named in README), and the cml2cmos edge is still the
-largest divider source. The held-edge method counts each edge's noise over a whole swing over its
-slew, about twice the time in which the edge is in transition, and holds every stage of the
-converter at its trip point at once, so these divider figures are likely pessimistic. The lock
-time misses its stretch target because the logic's start sequence takes about 60 us of it.
+A positive start skew means that fb lags the reference. The lock run starts with C1 at the lock
+point that the bench finds from its own held oscillator runs, vctrl 100 mV from it (at least
+50 mV at release) and 110 ps of skew, positive at typ and fast and negative at slow. The jitter
+counts the oscillator, divided by two, through the loop's high-pass, the pump and filter
+resistor from .noise runs, the feedback dividers and the detector from .noise runs of each
+block held at its switching edge through the low-pass, and the held-edge noise of div2_iq and
+cml_buf at each lane with no loop filtering. The held-edge method counts each edge's noise over
+a whole swing over its slew and holds every stage of the converter at its trip point at once,
+so the divider figures are likely pessimistic. The lock time misses its stretch target because
+the logic's start sequence takes about 60 us of it.
 
-doc/phase_noise.png gives the phase noise by source at the typical corner, band 20 at 0.527 V,
-from the model bench of the CI run named in README.
-doc/tuning_curves.png gives the 32 bands at the typical corner from the tables of `make tables`.
+The table gives each source's share of the jitter at the worst lock point of each corner, from
+the model bench of the CI run named in README.
 
-4.1 Whole transistor lock
--------------------------
+==============================  ==========  ==========  ==========
+Source (ps rms)                 typ         slow        fast
+==============================  ==========  ==========  ==========
+Oscillator                      0.110       0.122       0.104
+Pump                            0.294       0.414       0.202
+Filter resistor                 0.053       0.069       0.040
+vtune, varactors, idle pump     0.010       0.015       0.008
+Feedback dividers               0.294       0.414       0.389
+Detector                        0.054       0.088       0.035
+div2_iq at the lane             0.078       0.062       0.077
+cml_buf at the lane             0.027       0.054       0.018
+Total, worse lane               0.444       0.614       0.461
+==============================  ==========  ==========  ==========
 
-A whole transistor run to lock would take over 30 CPU minutes a corner, so it stays outside CI
-as `make lock-corners`. It was run on revision d582d80, with the extracted divider and the
-presets of bands 20, 23 and 15, the three corners side by side beside other simulations (a whole
-CI run for most of the time). The table gives its figures (bench loop_whole, 230 ns from the
-first reference edge, schematic with div2_iq extracted). CPU is that of the whole-loop transient
-alone. doc/lock_transient.png, lock_transient_slow.png and lock_transient_fast.png show the runs.
-
-======  ====  ==========  ==========  =========  =======  ========
-Corner  Band  Start skew  Lock skew   C1 change  Power    CPU
-======  ====  ==========  ==========  =========  =======  ========
-typ     20    130.6 ps    1.72 ps     0.46 mV    45.5 mW  2375 s
-slow    23    129.4 ps    13.7 ps     0.33 mV    39.9 mW  2300 s
-fast    15    130.6 ps    6.92 ps     0.68 mV    51.8 mW  3015 s
-======  ====  ==========  ==========  =========  =======  ========
+doc/phase_noise.png gives the lane clock's phase noise by source at the typical corner (model
+bench, run named in its footer). doc/tuning_curves.png gives the 32 bands at the typical corner
+from the tables of `make tables`. doc/lock_transient.png, lock_transient_slow.png and
+lock_transient_fast.png show the lock runs of the loop bench at commit 6dca29d outside CI (runs
+build/loopdev, the same bench and revision as the CI run).
 
 5 Blocks
 ========
@@ -127,14 +131,19 @@ slow and fast.
 ===========  ===============================================================  ==============
 Block        Figures                                                          Bench
 ===========  ===============================================================  ==============
-vco, bank    11.62 to 13.75, 11.10 to 13.22 and 12.20 to 14.31 GHz over       range
-             32 bands, adjacent bands overlap by 185.5% of a step at least,
-             smallest span in the control window 2.83 band steps
-div2_iq      largest forward Vbc 0.229, 0.166 and 0.267 V, smallest Vce       divchain,
-             0.528, 0.464 and 0.572 V, quadrature error 0.77, 1.87 and        iqdiv
-             0.74 degrees worst of 10 samples, extracted (section 5.1)
-div2         largest forward Vbc 0.258, 0.234 and 0.258 V, smallest Vce       divchain
-             0.459, 0.426 and 0.513 V
+vco, bank    11.62 to 13.94, 11.10 to 13.42 and 12.20 to 14.51 GHz over       range
+             32 bands, 2.41% below 12.4992 GHz at fast and 2.40% above
+             13.1008 GHz at slow at least, adjacent bands overlap by 181.5%
+             of a step at least, smallest span in the control window 2.79
+             band steps
+div2_iq      largest forward Vbc 0.231, 0.232 and 0.269 V, smallest Vce       divchain,
+             0.526, 0.463 and 0.570 V, smallest tail voltage 0.772, 0.825     iqdiv
+             and 0.769 V, quadrature error 0.79, 1.86 and 0.76 degrees
+             worst of 10 samples and 0.03, 0.09 and 0.07 degrees without
+             mismatch, extracted (section 5.1)
+div2         largest forward Vbc 0.260, 0.237 and 0.261 V, smallest Vce       divchain
+             0.456, 0.422 and 0.509 V, smallest tail voltage 0.747 V at
+             least
 cml2cmos     divides the chain by exactly 32 at both tank swings, 0.314 mW    divchain
              at typ
 tspc_div4    divides by 4 at 1.8 GHz and at 409.4 MHz at every corner          tspc
@@ -172,8 +181,8 @@ div2_iq is drawn in Magic (doc/div2_iq_layout.png, floorplan in doc/layout.rst) 
 its extracted netlist by `signoff run signoff/div2_iq.toml`, and every bench of signoff/azote.toml
 simulates the same extracted netlist. The table gives its figures from the extracted layout, from
 the CI run named in README, beside those of the schematic from the earlier CI run on commit
-f918f90, whose tank drives (1.611 and 2.244 mA) gave 0.775 and 1.077 Vpp against 0.768 and
-1.024 Vpp now. The quadrature is the worst of 10 mismatch samples at each corner and at the
+f918f90, whose tank drives (1.611 and 2.244 mA) gave 0.775 and 1.077 Vpp against 0.756 and
+1.032 Vpp now. The quadrature is the worst of 10 mismatch samples at each corner and at the
 smallest and largest tank swing. The extracted netlist has its MOS fingers merged into one
 instance for each tail and mirror, and the kit draws one length spread for each instance, so the
 extracted divider's tails get one length draw where the schematic's four instances get four. That
@@ -182,7 +191,7 @@ part of the tail mismatch is about twice the schematic's.
 ==========================  ======================  ======================
 Figure                      Extracted layout        Schematic
 ==========================  ======================  ======================
-Quadrature error, worst     0.77, 1.87, 0.74 deg    0.69, 0.90, 0.48 deg
+Quadrature error, worst     0.79, 1.86, 0.76 deg    0.69, 0.90, 0.48 deg
 DRC (kit KLayout deck)      no violation            not applicable
 LVS                         116 devices, 9 ports    not applicable
 Area                        18,406 um2              not applicable
@@ -320,12 +329,10 @@ azote_logic is placed and routed with the ihp-sg13g2 standard cells by the kit's
 OpenROAD flow (`make flow`). The flow repairs and times the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners together with a 5% derate, clk_ref4 at 9.770 ns and fb at
 500 MHz. The table gives the figures of the routed layout, with the flow's own extraction, from
-one run of the flow bench outside CI on commit ecb4eb8,
-`signoff sim signoff/azote.toml flow --corner typ -j 1 --out build/docs/flow` with NUM_CORES=1
-(420 s of CPU on 1 core). The logic and the flow configuration of that commit are those of
-84b66a5, whose whole CI run is named in README, but that run's flow figures are not recorded, so
-none of the table is taken from it. The die area comes from the run's final report
-(6_report.json), every other figure from the bench's printout.
+the flow bench of the CI run named in README (408 s of CPU and 256 s of wall time on 2 cores).
+The die area comes from that run's final report (6_report.json), every other figure from the
+bench's printout. One run of the flow bench outside CI on commit ecb4eb8, with NUM_CORES=1
+(run build/docs/flow, 420 s of CPU), gave the same figures.
 
 =====================================  ===========
 Figure                                 Value

@@ -217,7 +217,7 @@ figures of each row, with the run that made them.
      - The divider benches biased from ideal PTAT sources and drove a fixed 0.9 Vpp sine, while
        the tank gives 0.77 to 1.06 Vpp.
      - Bias from the bias block, tank drive at the smallest and largest amplitude.
-     - divchain drives 0.768 and 1.024 Vpp, the range bench's swings at band 0 and band 31, and
+     - divchain drives 0.756 and 1.032 Vpp, the range bench's swings at band 0 and band 31, and
        holds L1's rows at both. The iqdiv bench drives the divider at the same two swings and
        keeps the worse quadrature.
    * - L7
@@ -323,7 +323,7 @@ three short runs and a whole CI run on a clean clone. The short runs were a pfdc
 typ with one device offset by its 1 sigma at a time, a DC sweep of the divider tails at slow and
 -40 C, and one logic-bench case with the reference stopped after lock. The table gives each
 finding, its severity, the fix and the test or run that covers it. A run that is not built yet is
-named as such, and a row whose figure is not known yet is given without one.
+named as such.
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +360,9 @@ named as such, and a row whose figure is not known yet is given without one.
        start: at least 100 ps of skew, its sign alternating from corner to corner, and C1
        within 5 mV of the lock point. lock_start, lock_typical, lock_every_corner,
        lock_c1_settled, power and model_agreement all read that one run. The two-run substitute
-       and its rows lock_count_error and lock_correction_sign are withdrawn.
+       and its rows lock_count_error and lock_correction_sign are withdrawn. In the CI run on
+       6dca29d the lock skew read 6.08, 8.43 and 7.45 ps and the model gap 2.3, 11.2 and 3.4%
+       at typ, slow and fast.
    * - D3
      - major
      - Jitter was taken at the oscillator. div2_iq was counted as a feedback divider through the
@@ -368,7 +370,8 @@ named as such, and a row whose figure is not known yet is given without one.
        ratio of 9 to 17 for a 5 to 10 MHz bandwidth), and cml_buf noise was not counted.
      - Jitter at the lane clocks, the worse buffer output.
      - model.jitter_ps (row jitter, model, every corner) is the worse of the two lane clocks at
-       the buffer outputs, with the held-edge noise of div2_iq and cml_buf unfiltered.
+       the buffer outputs, with the held-edge noise of div2_iq and cml_buf unfiltered. It read
+       0.444, 0.614 and 0.461 ps at typ, slow and fast in the CI run on 6dca29d.
    * - D4
      - major
      - With the reference stopped for 2 us after lock, locked stayed 1, the register block on
@@ -397,15 +400,19 @@ named as such, and a row whose figure is not known yet is given without one.
      - The bank re-centred, with at least 2% of frequency margin at each end at every corner and
        crossing.
      - Rows range_margin_low and range_margin_high of the design's own (range, every corner),
-       each at least 2%. The margin at the crossings waits for the crossings runs (see D7).
+       each at least 2%. The bank unit went from 18.4 to 19.4 fF and the fixed capacitor from
+       215 to 199 fF, and the CI run on 6dca29d gave 2.41% at the bottom (fast) and 2.40% at the
+       top (slow). The margin at the crossings waits for the crossings runs (see D7).
    * - D7
      - minor
      - At slow, -40 C and 2.375 V the div2_iq tail node sat at 0.385 V and its current was 4%
        below that at 2.625 V, near the knee. No crossing had been run.
      - A tail-voltage row in divchain, and the crossings runs.
-     - Rows of the design's own in divchain (every corner): the smallest voltage across each
-       CML tail device, held above its knee plus a margin. The crossings runs are not built
-       yet, and signoff/pending lists them.
+     - Rows div2_iq_tail, div2_tail and cml_buf_tail of the design's own in divchain (every
+       corner): the smallest voltage across each CML tail device, at least its 1% knee at slow
+       plus 0.1 V (0.715 V for the NMOS tails, 0.22 V for the buffers). Both dividers' clock
+       replica drops were cut to clear it, and the CI run on 6dca29d gave 0.769 V at least for
+       div2_iq. The crossings runs are not built yet, and signoff/pending lists them.
    * - D8
      - minor
      - Merging the extracted divider's fingers draws one length spread for each merged tail
@@ -413,8 +420,9 @@ named as such, and a row whose figure is not known yet is given without one.
        extracted divider's quadrature without mismatch at slow had never been printed, with
        0.13 degrees of margin in the row.
      - Say so where the extraction is described, and print the nominal too.
-     - The iqdiv bench prints the extracted divider's quadrature without mismatch at every
-       corner. The extraction's description in the I/Q divider layout document says that
+     - Row quadrature_nominal (iqdiv, every corner, in both configurations) reads the
+       extracted divider's quadrature without mismatch: 0.03, 0.09 and 0.07 degrees at typ,
+       slow and fast in the CI run on 6dca29d. The extraction's description in the I/Q divider layout document says that
        merging fingers draws one length spread for each merged device.
    * - D9
      - minor

@@ -108,7 +108,7 @@ the two plates outside the capacitors.
 
 The quadrature row on the extracted divider is given in the next table, worst of 10 mismatch
 samples at each corner (`signoff run signoff/div2_iq.toml` in the CI run named in README, iqdiv
-bench at the smallest and largest tank swing, 0.768 and 1.024 Vpp). signoff/azote.toml's own iqdiv
+bench at the smallest and largest tank swing, 0.756 and 1.032 Vpp). signoff/azote.toml's own iqdiv
 bench simulates the same extracted netlist and gave the same figures. The schematic's figures are
 from the iqdiv bench of the earlier CI run on commit f918f90, at tank swings of 0.775 and
 1.077 Vpp. The loads, the next divider and the bias block are schematics in both. The samples of
@@ -117,11 +117,11 @@ the two netlists draw different mismatch, because the devices differ in number a
 ======  ============  ==========  =====
 Corner  Extracted     Schematic   Limit
 ======  ============  ==========  =====
-typ     0.77 deg      0.69 deg    2 deg
-slow    1.87 deg      0.90 deg    2 deg
-fast    0.74 deg      0.48 deg    2 deg
+typ     0.79 deg      0.69 deg    2 deg
+slow    1.86 deg      0.90 deg    2 deg
+fast    0.76 deg      0.48 deg    2 deg
 ======  ============  ==========  =====
 
-The slow corner loses most, with a margin of 6.5% (1.75 deg in the earlier run at the larger
-smallest swing). Its edges are the slowest and the drawn wiring slows them further, which is the
-likely cause, although no run has separated it from the different mismatch draws.
+The slow corner loses most, with a margin of 6.8%. Without mismatch the extracted divider gives
+0.03, 0.09 and 0.07 degrees (row quadrature_nominal, same run), so nearly all of the slow
+figure comes from mismatch, which the finger merge draws once for each merged tail.
