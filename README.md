@@ -78,12 +78,13 @@ The tests run with
 make setup test
 ```
 
-`bash .ci/run` builds everything (the divider's layout and its extraction included), runs
-`signoff run` on each configuration in `signoff/` and runs the tests, as continuous integration
-does. The run on 6dca29d took @CITIME on 8 cores, with the whole transistor loop at every corner
-in it. Its spec check of signoff/azote.toml ended after about 46 minutes, its fault check
-caught @FAULTS, and signoff/div2_iq.toml ended @DIVVERDICT. The table gives the longest run of
-each bench in it, with its time-out.
+`bash .ci/run` builds everything (the divider's layout and its extraction included), runs `signoff
+run` on each configuration in `signoff/` and runs the tests, as continuous integration does. The run
+on 6dca29d took 57 minutes 29 seconds on 8 cores, with the whole transistor loop at every corner in
+it. Its spec check of signoff/azote.toml ended after about 46 minutes, its fault check caught 3 of 3
+faults in 1056 s, and signoff/div2_iq.toml ended SIGNOFF PASS, with the same quadrature as
+azote.toml's iqdiv (1.865 degrees worst at slow, sample 6). The table gives the longest run of each
+bench in it, with its time-out.
 
 | Bench | Runs | Longest run | Time-out |
 |---|---|---|---|
