@@ -491,8 +491,8 @@ DETECTOR_PORTS = {"i": ("oip", "oin", "chop", "clk", "douti", "vccdi", "vdd", "0
                   "q": ("oqp", "oqn", "chop", "clk", "doutq", "vccdq", "vdd", "0")}
 
 
-def npn_terminals(text, cell):
-    """Ports of a subcircuit and the (collector, base, emitter) nets of its npn13G2."""
+def spice_lines(text):
+    """Lines of a SPICE file with comments dropped and continuations joined."""
     lines = []
     for line in text.splitlines():
         line = line.split("$")[0].rstrip()
@@ -500,6 +500,12 @@ def npn_terminals(text, cell):
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
+    return lines
+
+
+def npn_terminals(text, cell):
+    """Ports of a subcircuit and the (collector, base, emitter) nets of its npn13G2."""
+    lines = spice_lines(text)
     ports, devices, inside = None, [], False
     for line in lines:
         words = line.split()

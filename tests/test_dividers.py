@@ -1,25 +1,18 @@
 # ----------------------------------------------------------------------------
 # test_dividers.py  divider benches against the CML tails they read
 # ----------------------------------------------------------------------------
+import importlib.util
 import re
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("buffer", ROOT / "bench" / "buffer.py")
+buffer = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(buffer)
+joined = buffer.spice_lines
 LATCHES = {"div2_iq": ["xiq"], "div2": ["xd2", "xd3", "xdq"]}
-
-
-def joined(text):
-    """Lines of a SPICE file with comments dropped and continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
 
 
 def devices(cell_file, cell):
