@@ -58,6 +58,7 @@ NODE_HZ       = np.logspace(5, 7.3, 24)
 NODE_FIT      = 0.08
 NOISE_HZ      = np.logspace(3, 9, 61)
 JITTER_BAND   = (1e4, 1e8)
+PUMP_NOISE_OFFSET = 1e6
 PUMP_SEEDS    = (1, 2, 3)
 PUMP_LEVELS   = (0.3, 0.6, 0.9)
 SEED_LEVELS   = (0.6,)
@@ -1640,6 +1641,22 @@ def output_noise(record, oscillator, node, duty, edges):
     return lanes
 
 
+def pump_noise_dbc(record, offset=None):
+    """Pump and filter resistor phase noise at the oscillator, dBc/Hz at the offset.
+
+    The lane parts carry the oscillator's phase halved by div2_iq, so the
+    oscillator's own is four times their power.
+    """
+    offset = PUMP_NOISE_OFFSET if offset is None else offset
+    parts = record["parts"]
+    lane = parts["pump"] + parts["filter resistor"]
+    at_oscillator = lane * (model.N * record["f_ref"] / lane_frequency(record["f_ref"])) ** 2
+    density = float(np.interp(math.log(offset), np.log(NOISE_HZ), at_oscillator))
+    if not math.isfinite(density) or density <= 0:
+        raise spice.SimulationError("pump phase noise %r at %g Hz" % (density, offset))
+    return 10 * math.log10(density / 2)
+
+
 def worse_lane(lanes, f_lane):
     """Name and jitter (s) of the lane clock with the larger jitter, and every lane's jitter."""
     if not lanes:
@@ -1778,6 +1795,16 @@ def run_model(corner, log=print):
         log("    %-28s %.3f ps" % (name, model.jitter_s(NOISE_HZ, part + 1e-300, f_lane,
                                                          JITTER_BAND) * 1e12))
 
+    # pump and filter resistor at the oscillator, 1 MHz from the carrier
+    for record in records:
+        record["pump_noise"] = pump_noise_dbc(record)
+    quiet = worst(records, "pump_noise", max)
+    log("  pump and filter resistor %.1f dBc/Hz at %.0f MHz from %.2f GHz, band %d, ref %.2f MHz, "
+        "vctrl %.3f V, code %d, %s, pump on for %.1f%% of the cycle"
+        % (quiet["pump_noise"], PUMP_NOISE_OFFSET / 1e6, model.N * quiet["f_ref"] / 1e9,
+           quiet["band"], quiet["f_ref"] / 1e6, quiet["vctrl"], quiet["code"], quiet["draw"],
+           100 * duty))
+
     # div2_iq's I edge through the loop and at the lane, against the filtering alone
     ratio = unfiltered_ratio(noisy)
     to_lane = (2 * math.pi * f_lane) ** 2
@@ -1831,7 +1858,8 @@ def run_model(corner, log=print):
     log("ngspice cpu time: %s" % ", ".join("%s %.0f s" % item for item in bench.cpu.items()))
     figures = dict(bw_min_mhz=low["bandwidth"] / 1e6, bw_max_mhz=high["bandwidth"] / 1e6,
                    peaking_db=peak["peaking"], jitter_ps=noisy["jitter"] * 1e12,
-                   spur_dbc=spur["spur"], lock_time_us=max(lock_times) * 1e6)
+                   spur_dbc=spur["spur"], lock_time_us=max(lock_times) * 1e6,
+                   pump_noise_dbc=quiet["pump_noise"])
     if gap is not None:
         figures["table_gap_steps"] = gap[0]
     loop = ("phase-domain model over %d lock points, from the tank runs, vctrl node .ac and pump "
@@ -1844,6 +1872,9 @@ def run_model(corner, log=print):
                   "ISF run, tank .noise, vctrl .noise and the divider, detector, div2_iq and "
                   "cml_buf edges held for .noise, an estimate" % (loop, LANE_LOAD * 1e15),
         spur_dbc="%s, with the detector run's overlap and net charge" % loop,
+        pump_noise_dbc="%s, the pump and filter resistor parts of the vctrl .noise at the "
+                       "oscillator, %.0f MHz offset, worst lock point, an estimate"
+                       % (loop, PUMP_NOISE_OFFSET / 1e6),
         lock_time_us="%s, with the logic's windows from %s"
                      % (loop, model.PACKAGE.relative_to(spice.ROOT)),
         table_gap_steps="tank runs of corner %s, %s, against %s"

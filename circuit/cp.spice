@@ -2,7 +2,7 @@
 * cp.spice  current-steering charge pump with replica amplifier
 * ----------------------------------------------------------------------------
 * Icp = ibias x (16 + code) / 16 from a binary mirror of ibias. The replica
-* amplifier sets vbp so that a quarter-scale copy of the output branch, its
+* amplifier sets vbp so that a copy of the output branch at twice its scale,
 * switches held on, balances at vctrl. The idle switches steer into idle, a
 * node held at vctrl by its own two-stage buffer, so the replica node carries
 * no pump current. The replica's hold capacitor returns to idle, so it moves
@@ -13,17 +13,25 @@
 * ---- reference and amplifier bias ------------------------------------------
 * Every ratioed leg uses 0.5 um fingers. A narrow finger carries less current
 * per width, so legs of unequal finger width would not scale.
-XMB0   ibias ibias vss   vss  sg13_lv_nmos w=32u   l=2u    ng=64 m=1  $ 100 uA diode, same as the fixed leg
-XMB1   bc    ibias vss   vss  sg13_lv_nmos w=4u    l=2u    ng=8 m=1  $ 12.5 uA
+XMB0   ibias ibias vss   vss  sg13_lv_nmos w=32u   l=4u    ng=64 m=1  $ 100 uA diode, same as the fixed leg
+XMB1   bc    ibias vss   vss  sg13_lv_nmos w=4u    l=4u    ng=8 m=1  $ 12.5 uA
 XMB2   pb    vdd   bc    vss  sg13_hv_nmos w=4u    l=0.5u  ng=1 m=1  $ cascode keeps bc below 1.32 V
 XMB3   pb    pb    vcc   vcc  sg13_hv_pmos w=10u   l=1u    ng=1 m=1  $ tail reference on vcc
 
+
+* ---- source cascode bias ---------------------------------------------------
+* vpc sits a source vsg and 0.6 V below vcc, so it tracks vcc and leaves the
+* source 0.8 V of drop.
+XMB7   cb    ibias vss   vss  sg13_lv_nmos w=4u    l=4u    ng=8 m=1  $ 12.5 uA
+XMB8   vpc   vdd   cb    vss  sg13_hv_nmos w=4u    l=0.5u  ng=1 m=1  $ keeps cb below 1.32 V
+XMB9   pd    pd    vcc   vcc  sg13_hv_pmos w=6u    l=2u    ng=1 m=1  $ same current density as the source
+XMBR   pd    vpc   vss   rppd w=1e-6 l=190e-6 b=0 m=1                 $ 48 kOhm, 0.6 V
 * ---- sink, binary legs -----------------------------------------------------
-XMN0   n0    ibias vss   vss  sg13_lv_nmos w=32u   l=2u    ng=64 m=1  $ 100 uA, 64 um2 gate area
-XMN1   n1    ibias vss   vss  sg13_lv_nmos w=2u    l=2u    ng=4 m=1  $ 6.25 uA
-XMN2   n2    ibias vss   vss  sg13_lv_nmos w=4u    l=2u    ng=8 m=1  $ 12.5 uA
-XMN3   n3    ibias vss   vss  sg13_lv_nmos w=8u    l=2u    ng=16 m=1  $ 25 uA
-XMN4   n4    ibias vss   vss  sg13_lv_nmos w=16u   l=2u    ng=32 m=1  $ 50 uA
+XMN0   n0    ibias vss   vss  sg13_lv_nmos w=32u   l=4u    ng=64 m=1  $ 100 uA, 4 um long for low gm
+XMN1   n1    ibias vss   vss  sg13_lv_nmos w=2u    l=4u    ng=4 m=1  $ 6.25 uA
+XMN2   n2    ibias vss   vss  sg13_lv_nmos w=4u    l=4u    ng=8 m=1  $ 12.5 uA
+XMN3   n3    ibias vss   vss  sg13_lv_nmos w=8u    l=4u    ng=16 m=1  $ 25 uA
+XMN4   n4    ibias vss   vss  sg13_lv_nmos w=16u   l=4u    ng=32 m=1  $ 50 uA
 XSN0   sn    vdd   n0    vss  sg13_lv_nmos w=8u    l=0.13u ng=2 m=1  $ always on, same drop as the bits
 XSN1   sn    icp0  n1    vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1  $ widths scale with leg current
 XSN2   sn    icp1  n2    vss  sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
@@ -31,7 +39,10 @@ XSN3   sn    icp2  n3    vss  sg13_lv_nmos w=2u    l=0.13u ng=1 m=1
 XSN4   sn    icp3  n4    vss  sg13_lv_nmos w=4u    l=0.13u ng=1 m=1
 
 * ---- source ----------------------------------------------------------------
-XMP0   sp    vbp   vdd   vdd  sg13_lv_pmos w=96u   l=1u    ng=8 m=1  $ 96 um2, vsd near 0.15 V at 0.95 V out
+* On vcc, so that a 0.6 V overdrive (low gm, low noise) and a cascode fit
+* with the output up to 0.95 V.
+XMP0   spm   vbp   vcc   vcc  sg13_hv_pmos w=48u   l=2u    ng=4 m=1  $ 96 um2
+XMPC   sp    vpc   spm   vcc  sg13_hv_pmos w=24u   l=0.5u  ng=2 m=1  $ small drain on sp
 
 * ---- steering switches -----------------------------------------------------
 XSU1   vctrl upb   sp    vdd  sg13_lv_pmos w=6u    l=0.13u ng=2 m=1  $ up on when upb is low
@@ -39,20 +50,23 @@ XSU2   idle  up    sp    vdd  sg13_lv_pmos w=6u    l=0.13u ng=2 m=1
 XSD1   vctrl dn    sn    vss  sg13_lv_nmos w=3u    l=0.13u ng=1 m=1  $ dn on when dn is high
 XSD2   idle  dnb   sn    vss  sg13_lv_nmos w=3u    l=0.13u ng=1 m=1
 
-* ---- replica branch, quarter scale -----------------------------------------
-XRP0   rp    vbp   vdd   vdd  sg13_lv_pmos w=24u   l=1u    ng=2 m=1  $ same 12 um fingers as the source
-XRSU   rep   vss   rp    vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1  $ held on
-XRSD   rep   vdd   rn    vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1  $ held on
-XRN0   r0    ibias vss   vss  sg13_lv_nmos w=8u    l=2u    ng=16 m=1
-XRN1   r1    ibias vss   vss  sg13_lv_nmos w=0.5u  l=2u    ng=1 m=1
-XRN2   r2    ibias vss   vss  sg13_lv_nmos w=1u    l=2u    ng=2 m=1
-XRN3   r3    ibias vss   vss  sg13_lv_nmos w=2u    l=2u    ng=4 m=1
-XRN4   r4    ibias vss   vss  sg13_lv_nmos w=4u    l=2u    ng=8 m=1
-XRS0   rn    vdd   r0    vss  sg13_lv_nmos w=2u    l=0.13u ng=1 m=1
-XRS1   rn    icp0  r1    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ smallest drawable width
-XRS2   rn    icp1  r2    vss  sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
-XRS3   rn    icp2  r3    vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
-XRS4   rn    icp3  r4    vss  sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
+* ---- replica branch, twice the output's scale -----------------------------
+* The amplifier copies the replica's own noise onto the source at the ratio of
+* scales, so a larger replica halves its share.
+XRP0   rpm   vbp   vcc   vcc  sg13_hv_pmos w=96u   l=2u    ng=8 m=1  $ same 12 um fingers as the source
+XRPC   rp    vpc   rpm   vcc  sg13_hv_pmos w=48u   l=0.5u  ng=4 m=1
+XRSU   rep   vss   rp    vdd  sg13_lv_pmos w=12u   l=0.13u ng=4 m=1  $ held on
+XRSD   rep   vdd   rn    vss  sg13_lv_nmos w=6u    l=0.13u ng=2 m=1  $ held on
+XRN0   r0    ibias vss   vss  sg13_lv_nmos w=64u   l=4u    ng=128 m=1
+XRN1   r1    ibias vss   vss  sg13_lv_nmos w=4u    l=4u    ng=8 m=1
+XRN2   r2    ibias vss   vss  sg13_lv_nmos w=8u    l=4u    ng=16 m=1
+XRN3   r3    ibias vss   vss  sg13_lv_nmos w=16u   l=4u     ng=32 m=1
+XRN4   r4    ibias vss   vss  sg13_lv_nmos w=32u   l=4u    ng=64 m=1
+XRS0   rn    vdd   r0    vss  sg13_lv_nmos w=16u   l=0.13u ng=2 m=1
+XRS1   rn    icp0  r1    vss  sg13_lv_nmos w=1u    l=0.13u ng=2 m=1
+XRS2   rn    icp1  r2    vss  sg13_lv_nmos w=2u    l=0.13u ng=2 m=1
+XRS3   rn    icp2  r3    vss  sg13_lv_nmos w=4u    l=0.13u ng=2 m=1
+XRS4   rn    icp3  r4    vss  sg13_lv_nmos w=8u    l=0.13u ng=2 m=1
 
 * ---- replica amplifier -----------------------------------------------------
 * vbp is the dominant pole. The loop through the source devices sees the hold
@@ -60,9 +74,9 @@ XRS4   rn    icp3  r4    vss  sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
 XA1T   a1t   pb    vcc   vcc  sg13_hv_pmos w=40u   l=1u    ng=4 m=1  $ 50 uA tail
 XA1P   a1d   rep   a1t   vcc  sg13_hv_pmos w=20u   l=1u    ng=2 m=1  $ replica node on the diode side
 XA1N   vbp   vctrl a1t   vcc  sg13_hv_pmos w=20u   l=1u    ng=2 m=1
-XA1L   a1d   a1d   vss   vss  sg13_lv_nmos w=2u    l=1.5u  ng=1 m=1  $ vgs near vbp, so both drains match
-XA1M   vbp   a1d   vss   vss  sg13_lv_nmos w=2u    l=1.5u  ng=1 m=1
-XA1B   vbp   vdd   cap_cmim w=12u l=12u m=1                          $ 0.2 pF with the source gates
+XA1L   a1d   a1d   vss   vss  sg13_hv_nmos w=2u    l=1.5u  ng=1 m=1  $ hv, vbp sits near 1.3 V
+XA1M   vbp   a1d   vss   vss  sg13_hv_nmos w=2u    l=1.5u  ng=1 m=1
+XA1B   vbp   vcc   cap_cmim w=12u l=12u m=1                          $ 0.2 pF with the source gates
 XA1R   rep   a1z   vss   rppd w=1e-6 l=20e-6 b=0 m=1                  $ 5 kOhm zero
 XA1H   a1z   idle  cap_cmim w=26u l=26u m=1                          $ 1 pF, bottom plate on idle
 
@@ -71,7 +85,7 @@ XA1H   a1z   idle  cap_cmim w=26u l=26u m=1                          $ 1 pF, bot
 * mismatch of the steered-off currents flowing into it. The output source
 * carries more than the largest Icp, because one idle switch stays on alone
 * for the length of a skew pulse.
-XMB4   bl    ibias vss   vss  sg13_lv_nmos w=8u    l=2u    ng=16 m=1 $ 25 uA
+XMB4   bl    ibias vss   vss  sg13_lv_nmos w=8u    l=4u    ng=16 m=1 $ 25 uA
 XMB5   bl    bl    vdd   vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2 m=1
 XMB6   b1t   pb    vcc   vcc  sg13_hv_pmos w=80u   l=1u    ng=8 m=1  $ 100 uA tail
 XB1P   b1d   idle  b1t   vcc  sg13_hv_pmos w=40u   l=0.5u  ng=8 m=1  $ short, the buffer must be fast

@@ -662,3 +662,34 @@ def test_copy_nodes_follow_the_suffix():
     nodes = {"tankp": 2.4, "vctrl": 0.6, "xvco.tail": 0.8, "xbias.base": 0.7}
     assert pll.copy_nodes(nodes, "b") == {"tankpb": 2.4, "vctrl": 0.6, "xvcob.tail": 0.8,
                                           "xbiasb.base": 0.7}
+
+
+def test_pump_noise_at_the_oscillator():
+    record = loop_record()
+    silent = np.zeros(len(pll.NOISE_HZ))
+    flat = np.full(len(pll.NOISE_HZ), 1e-11)
+    record["parts"] = {"pump": flat, "filter resistor": flat, "oscillator": flat}
+    # 2e-11 rad^2/Hz at the lane, four times that at the oscillator, half of it per sideband
+    assert pll.pump_noise_dbc(record) == pytest.approx(10 * math.log10(4e-11))
+    record["parts"]["filter resistor"] = silent
+    assert pll.pump_noise_dbc(record) == pytest.approx(10 * math.log10(2e-11))
+    record["parts"]["pump"] = silent
+    with pytest.raises(spice.SimulationError):
+        pll.pump_noise_dbc(record)
+
+
+def test_pump_noise_reads_the_offset():
+    record = loop_record()
+    rising = 1e-12 * pll.NOISE_HZ / 1e6
+    record["parts"] = {"pump": rising, "filter resistor": np.zeros(len(pll.NOISE_HZ))}
+    assert pll.pump_noise_dbc(record, 1e6) == pytest.approx(10 * math.log10(2e-12), abs=1e-6)
+    assert pll.pump_noise_dbc(record, 1e7) == pytest.approx(10 * math.log10(2e-11), abs=1e-6)
+
+
+def test_pump_noise_refuses_a_silent_pump():
+    record = loop_record()
+    silent = np.zeros(len(pll.NOISE_HZ))
+    for pump in (silent, silent * np.nan):
+        record["parts"] = {"pump": pump, "filter resistor": silent}
+        with pytest.raises(spice.SimulationError):
+            pll.pump_noise_dbc(record)
