@@ -45,10 +45,13 @@ XMP0   spm   vbp   vcc   vcc  sg13_hv_pmos w=48u   l=2u    ng=4 m=1  $ 96 um2
 XMPC   sp    vpc   spm   vcc  sg13_hv_pmos w=24u   l=0.5u  ng=2 m=1  $ small drain on sp
 
 * ---- steering switches -----------------------------------------------------
+* A threshold step between the two switches of a pair moves sn or sp by that
+* step at every swap, and the node's charge goes into vctrl. The cascode keeps
+* sp small, so the up pair stays short; the dn pair sees the mirror drains.
 XSU1   vctrl upb   sp    vdd  sg13_lv_pmos w=6u    l=0.13u ng=2 m=1  $ up on when upb is low
 XSU2   idle  up    sp    vdd  sg13_lv_pmos w=6u    l=0.13u ng=2 m=1
-XSD1   vctrl dn    sn    vss  sg13_lv_nmos w=3u    l=0.13u ng=1 m=1  $ dn on when dn is high
-XSD2   idle  dnb   sn    vss  sg13_lv_nmos w=3u    l=0.13u ng=1 m=1
+XSD1   vctrl dn    sn    vss  sg13_lv_nmos w=6u    l=0.26u ng=2 m=1  $ dn on when dn is high, 0.26 um for matching
+XSD2   idle  dnb   sn    vss  sg13_lv_nmos w=6u    l=0.26u ng=2 m=1
 
 * ---- replica branch, twice the output's scale -----------------------------
 * The amplifier copies the replica's own noise onto the source at the ratio of
@@ -56,7 +59,7 @@ XSD2   idle  dnb   sn    vss  sg13_lv_nmos w=3u    l=0.13u ng=1 m=1
 XRP0   rpm   vbp   vcc   vcc  sg13_hv_pmos w=96u   l=2u    ng=8 m=1  $ same 12 um fingers as the source
 XRPC   rp    vpc   rpm   vcc  sg13_hv_pmos w=48u   l=0.5u  ng=4 m=1
 XRSU   rep   vss   rp    vdd  sg13_lv_pmos w=12u   l=0.13u ng=4 m=1  $ held on
-XRSD   rep   vdd   rn    vss  sg13_lv_nmos w=6u    l=0.13u ng=2 m=1  $ held on
+XRSD   rep   vdd   rn    vss  sg13_lv_nmos w=12u   l=0.26u ng=4 m=1
 XRN0   r0    ibias vss   vss  sg13_lv_nmos w=64u   l=4u    ng=128 m=1
 XRN1   r1    ibias vss   vss  sg13_lv_nmos w=4u    l=4u    ng=8 m=1
 XRN2   r2    ibias vss   vss  sg13_lv_nmos w=8u    l=4u    ng=16 m=1
@@ -90,9 +93,9 @@ XMB5   bl    bl    vdd   vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2 m=1
 XMB6   b1t   pb    vcc   vcc  sg13_hv_pmos w=80u   l=1u    ng=8 m=1  $ 100 uA tail
 XB1P   b1d   idle  b1t   vcc  sg13_hv_pmos w=40u   l=0.5u  ng=8 m=1  $ short, the buffer must be fast
 XB1N   b1o   vctrl b1t   vcc  sg13_hv_pmos w=40u   l=0.5u  ng=8 m=1
-XB1L   b1d   b1d   vss   vss  sg13_lv_nmos w=4u    l=0.5u  ng=2 m=1
-XB1M   b1o   b1d   vss   vss  sg13_lv_nmos w=4u    l=0.5u  ng=2 m=1
-XB2N   idle  b1o   vss   vss  sg13_lv_nmos w=20u   l=0.5u  ng=10 m=1 $ five times the load, so both first-stage drains match
+XB1L   b1d   b1d   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=4 m=1  $ 8 um2, sets most of the offset
+XB1M   b1o   b1d   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=4 m=1
+XB2N   idle  b1o   vss   vss  sg13_lv_nmos w=40u   l=1u    ng=20 m=1 $ five times the load, so both first-stage drains match
 XB2P   idle  bl    vdd   vdd  sg13_lv_pmos w=80u   l=0.5u  ng=20 m=1 $ 250 uA
 XB2C   b1o   b2z   cap_cmim w=6u l=6u m=1                            $ 60 fF Miller capacitor
 XB2R   b2z   idle  vss   rppd w=1e-6 l=2e-6 b=0 m=1                   $ zero resistor
