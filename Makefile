@@ -77,6 +77,12 @@ range pfdcp buffer:
 duty-tables:
 	$(SIGNOFF) sim $(CONFIG) dutytable --corner typ,slow,fast -j 1 --out build/duty-tables
 
+# static error of each detector and pump device at its 1 sigma, two ngspice
+# runs at a time; not part of CI
+.PHONY: pfd-devices
+pfd-devices:
+	$(SIGNOFF) sim $(CONFIG) pfddevices --corner typ -j 1 --out build/pfd-devices
+
 # tuning tables at every corner and the lock presets, outside CI
 .PHONY: tables
 tables:
