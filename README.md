@@ -115,6 +115,7 @@ corner side by side.
 | `make phase-noise` | the model bench at the typical corner and doc/phase_noise.png |
 | `make layout-snapshot` | doc/div2_iq_layout.png from the drawn divider |
 | `make histograms RUN=...` | doc/histograms.png from the samples of a whole signoff run |
+| `make pfd-devices` | the static phase error that each detector and pump device gives alone at its 1 sigma, typical corner (in the design note on static phase error over mismatch samples) |
 
 ## 3 Layout of the repository
 

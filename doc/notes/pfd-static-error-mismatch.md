@@ -154,6 +154,59 @@ long, so their share is mostly the length spread. At 0.24 ps per mV, the 9.4 mV 
 sample 9 in the table under Cause accounts for about 2.3 ps of the 17.1 ps that the row gives
 it at typ.
 
+## Device sensitivities, present design
+
+The pfddevices bench (make pfd-devices) runs the pfdcp point deck at code 6 and 0.6 V once with
+the kit's plain models and once for each MOS device of the detector and the pump and each of
+four parameters, with only that device on a copy of the kit's subcircuit. The copy takes its
+offset at +1 sigma of the kit's mismatch: delvto and factuo by the kit's constant over the root
+of the gate area, l by 2 nm and w by 4 nm (3 nm and 3 nm for the hv devices). A device's figure
+is the root sum of squares of its four shifts from the nominal error. Every deck uses the
+nominal pump current at code 6 (136.98 uA). The resistors and capacitors of the pump and the
+devices of the bias block, the filter and vtune are not offset. Only the positive side was run,
+so the sign of a column is that of a +1 sigma shift.
+
+The run was made on the schematic at typ (bench pfddevices, build/pfd-devices/spec/pfddevices/typ,
+422 decks, 1345 s of CPU and 677 s of wall time on two ngspice processes). The nominal error is
+2.059 ps, and the subcircuit copy at zero offset gives it exactly. The table lists the fifteen
+largest of the 104 devices.
+
+| Device | Model | delvto (ps) | factuo (ps) | l (ps) | w (ps) | 1 sigma (ps) |
+|---|---|---|---|---|---|---|
+| XMFI2, fb input inverter NMOS | lv nmos | -1.968 | 1.142 | -0.143 | 0.240 | 2.292 |
+| XMRI2, ref input inverter NMOS | lv nmos | 2.015 | -0.720 | 0.084 | -0.705 | 2.254 |
+| XSD1, dn output switch | lv nmos | -1.681 | 0.322 | 0.292 | 0.050 | 1.737 |
+| XSD2, dn idle switch | lv nmos | 1.538 | -0.287 | -0.288 | -0.047 | 1.591 |
+| XSU1, up output switch | lv pmos | 0.642 | -0.155 | 1.090 | -0.021 | 1.275 |
+| XRN0, replica sink fixed leg | lv nmos | 1.219 | -0.167 | 0.097 | -0.063 | 1.236 |
+| XMUA3, up delay pair PMOS | lv pmos | 0.545 | -0.185 | 1.062 | -0.075 | 1.211 |
+| XSU2, up idle switch | lv pmos | -0.586 | 0.143 | -1.014 | 0.018 | 1.180 |
+| XMDA2, dn delay pair NMOS | lv nmos | -0.929 | 0.381 | 0.014 | 0.136 | 1.013 |
+| XMUA2, up delay pair NMOS | lv nmos | 0.954 | -0.297 | -0.010 | -0.100 | 1.004 |
+| XMD4, fb sampler second stage PMOS | lv pmos | 0.244 | -0.098 | 0.934 | -0.046 | 0.972 |
+| XMD7, fb sampler output inverter PMOS | lv pmos | -0.332 | 0.122 | -0.892 | 0.034 | 0.961 |
+| XMRI3, ref second inverter PMOS | lv pmos | 0.278 | -0.192 | 0.884 | 0.000 | 0.947 |
+| XMFI3, fb second inverter PMOS | lv pmos | -0.384 | 0.122 | -0.856 | 0.004 | 0.946 |
+| XMU4, ref sampler second stage PMOS | lv pmos | -0.243 | 0.117 | -0.871 | 0.031 | 0.912 |
+
+Summed in power, the 104 devices give 6.21 ps at 1 sigma, 4.98 ps from the 58 of the detector
+and 3.71 ps from the 46 of the pump. By group, the eight devices of the input inverters give
+3.52 ps, the four steering switches 2.93 ps, the replica branch and amplifier 1.76 ps and the
+idle buffer 1.15 ps. The budget of the detector and pump rework (Azote-Quad architecture,
+sections 3 and 5) is 2.3 ps at 1 sigma. Mirrored devices give shifts of nearly equal size and
+opposite sign (XSD1 and XSD2, XB1P and XB1N, XMRI2 and XMFI2), which is what a linear response
+to the offsets would give. Linearity was not checked in any other way.
+
+These figures disagree with those of the review of the loop at every corner (Design review of
+the architecture, section 6). The dn output switch gives 1.74 ps against 3.3 ps, and the up
+output switch 1.28 ps against 2.5 ps, about half in each case. The ref input NMOS gives 2.25 ps
+against 2.8 ps, and its fb twin (2.29 ps), which the review does not list, is the largest device
+of all. Only the idle buffer agrees, at 1.15 ps against about 1 ps. The power sum is 6.2 ps
+against about 8 ps. The review put the steering switches' share mostly on the length spread.
+That holds for the up switches (XSU1, 1.09 ps of l), but delvto carries most of the dn switches'
+share. The runs behind the review's figures were not available here, so the cause of the
+difference is not known.
+
 ## Status
 
 The detector and the pump stay as drawn before these attempts, which miss static_phase_error at
