@@ -2,7 +2,7 @@
 * cp.spice  current-steering charge pump with replica amplifier
 * ----------------------------------------------------------------------------
 * Icp = ibias x (16 + code) / 16 from a binary mirror of ibias. The replica
-* amplifier sets vbp so that a copy of the output branch at twice its scale,
+* amplifier sets vbp so that a copy of the output branch at four times its scale,
 * switches held on, balances at vctrl. The idle switches steer into idle, a
 * node held at vctrl by its own two-stage buffer, so the replica node carries
 * no pump current. The replica's hold capacitor returns to idle, so it moves
@@ -53,23 +53,23 @@ XSU2   idle  up    sp    vdd  sg13_lv_pmos w=6u    l=0.13u ng=2 m=1
 XSD1   vctrl dn    sn    vss  sg13_lv_nmos w=6u    l=0.26u ng=2 m=1  $ dn on when dn is high, 0.26 um for matching
 XSD2   idle  dnb   sn    vss  sg13_lv_nmos w=6u    l=0.26u ng=2 m=1
 
-* ---- replica branch, twice the output's scale -----------------------------
+* ---- replica branch, four times the output's scale --------------------
 * The amplifier copies the replica's own noise onto the source at the ratio of
-* scales, so a larger replica halves its share.
-XRP0   rpm   vbp   vcc   vcc  sg13_hv_pmos w=96u   l=2u    ng=8 m=1  $ same 12 um fingers as the source
-XRPC   rp    vpc   rpm   vcc  sg13_hv_pmos w=48u   l=0.5u  ng=4 m=1
-XRSU   rep   vss   rp    vdd  sg13_lv_pmos w=12u   l=0.13u ng=4 m=1  $ held on
-XRSD   rep   vdd   rn    vss  sg13_lv_nmos w=12u   l=0.26u ng=4 m=1
-XRN0   r0    ibias vss   vss  sg13_lv_nmos w=64u   l=4u    ng=128 m=1
-XRN1   r1    ibias vss   vss  sg13_lv_nmos w=4u    l=4u    ng=8 m=1
-XRN2   r2    ibias vss   vss  sg13_lv_nmos w=8u    l=4u    ng=16 m=1
-XRN3   r3    ibias vss   vss  sg13_lv_nmos w=16u   l=4u     ng=32 m=1
-XRN4   r4    ibias vss   vss  sg13_lv_nmos w=32u   l=4u    ng=64 m=1
-XRS0   rn    vdd   r0    vss  sg13_lv_nmos w=16u   l=0.13u ng=2 m=1
-XRS1   rn    icp0  r1    vss  sg13_lv_nmos w=1u    l=0.13u ng=2 m=1
-XRS2   rn    icp1  r2    vss  sg13_lv_nmos w=2u    l=0.13u ng=2 m=1
-XRS3   rn    icp2  r3    vss  sg13_lv_nmos w=4u    l=0.13u ng=2 m=1
-XRS4   rn    icp3  r4    vss  sg13_lv_nmos w=8u    l=0.13u ng=2 m=1
+* scales, so a replica at four times the output keeps its share to a fifth.
+XRP0   rpm   vbp   vcc   vcc  sg13_hv_pmos w=192u   l=2u    ng=16 m=1  $ same 12 um fingers as the source
+XRPC   rp    vpc   rpm   vcc  sg13_hv_pmos w=96u   l=0.5u  ng=8 m=1
+XRSU   rep   vss   rp    vdd  sg13_lv_pmos w=24u   l=0.13u ng=8 m=1  $ held on
+XRSD   rep   vdd   rn    vss  sg13_lv_nmos w=24u   l=0.26u ng=8 m=1
+XRN0   r0    ibias vss   vss  sg13_lv_nmos w=128u   l=4u    ng=256 m=1
+XRN1   r1    ibias vss   vss  sg13_lv_nmos w=8u    l=4u    ng=16 m=1
+XRN2   r2    ibias vss   vss  sg13_lv_nmos w=16u    l=4u    ng=32 m=1
+XRN3   r3    ibias vss   vss  sg13_lv_nmos w=32u   l=4u     ng=64 m=1
+XRN4   r4    ibias vss   vss  sg13_lv_nmos w=64u   l=4u    ng=128 m=1
+XRS0   rn    vdd   r0    vss  sg13_lv_nmos w=32u   l=0.13u ng=4 m=1
+XRS1   rn    icp0  r1    vss  sg13_lv_nmos w=2u    l=0.13u ng=4 m=1
+XRS2   rn    icp1  r2    vss  sg13_lv_nmos w=4u    l=0.13u ng=4 m=1
+XRS3   rn    icp2  r3    vss  sg13_lv_nmos w=8u    l=0.13u ng=4 m=1
+XRS4   rn    icp3  r4    vss  sg13_lv_nmos w=16u    l=0.13u ng=4 m=1
 
 * ---- replica amplifier -----------------------------------------------------
 * vbp is the dominant pole. The loop through the source devices sees the hold
