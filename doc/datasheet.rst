@@ -105,15 +105,15 @@ the model bench of the CI run named in README.
 ==============================  ==========  ==========  ==========
 Source (ps rms)                 typ         slow        fast
 ==============================  ==========  ==========  ==========
-Oscillator                      0.110       0.122       0.104
-Pump                            0.294       0.414       0.202
-Filter resistor                 0.053       0.069       0.040
-vtune, varactors, idle pump     0.010       0.015       0.008
-Feedback dividers               0.294       0.414       0.389
-Detector                        0.054       0.088       0.035
-div2_iq at the lane             0.078       0.062       0.077
+Oscillator                      0.107       0.116       0.104
+Pump                            0.079       0.105       0.056
+Filter resistor                 0.051       0.065       0.038
+vtune, varactors, idle pump     0.010       0.015       0.007
+Feedback dividers               0.305       0.435       0.390
+Detector                        0.059       0.096       0.037
+div2_iq at the lane             0.078       0.063       0.078
 cml_buf at the lane             0.027       0.054       0.018
-Total, worse lane               0.444       0.614       0.461
+Total, worse lane               0.352       0.484       0.419
 ==============================  ==========  ==========  ==========
 
 doc/phase_noise.png gives the lane clock's phase noise by source at the typical corner (model
@@ -147,11 +147,13 @@ div2         largest forward Vbc 0.260, 0.237 and 0.261 V, smallest Vce       di
 cml2cmos     divides the chain by exactly 32 at both tank swings, 0.314 mW    divchain
              at typ
 tspc_div4    divides by 4 at 1.8 GHz and at 409.4 MHz at every corner          tspc
-pfd, cp      static phase error 2.1, 7.8 and 2.3 ps nominal, 21.5, 28.4       pfdcp
-             and 17.0 ps worst of 10 samples (not met), least charge step
-             0.68, 0.40 and 0.51 fC, slope ratio 112%, 103% and 108%,
-             charge change under slew 1.16, 1.19 and 0.99 fC, Icp at code
-             6 of 136.5, 122.4 and 154.4 uA up
+pfd, cp      static phase error 2.73, 5.55 and 2.86 ps nominal, 15.2, 17.3     pfdcp,
+             and 12.0 ps worst of 10 samples (met at fast only), least        model
+             charge step 0.63, 0.49 and 0.27 fC, slope ratio 104% at least,
+             charge change under slew 1.04, 1.22 and 0.94 fC, Icp at code
+             6 of 138.6, 125.5 and 154.8 uA up, pump and filter resistor
+             -113.4, -110.6 and -115.8 dBc/Hz at 1 MHz from the oscillator
+             (model, not met at slow)
 vtune        forced levels within 8.0, 15.5 and 17.4 mV with the pump         vtune_tb
              fighting at 194 uA, thresholds within 3.9, 10.1 and 14.5 mV
              of 0.3 V and 0.9 V, released leakage 0.9, 5.6 and 0.12 nA at

@@ -39,16 +39,33 @@ A^2/Hz.
 | Source on vcc (hv, 0.6 V overdrive, cascoded) | 4.96e-23 | 4.50e-23 | 5.32e-23 |
 | Replica at twice the output's scale | 3.74e-23 | 3.40e-23 | 4.01e-23 |
 | Sink mirrors 4 um long, with the replica at twice | 2.86e-23 | 2.66e-23 | 2.98e-23 |
+| Replica at four times the output's scale | 2.43e-23 | 2.26e-23 | 2.55e-23 |
 
 The source moved to vcc as an sg13_hv_pmos of 96 um2 at 0.6 V of overdrive, with an hv cascode
 whose gate (vpc) sits a source vsg and 0.6 V below vcc. The source now stays saturated up to
 1.1 V on vctrl, and the small cascode drain is the only capacitance on sp besides the switches.
-The replica amplifier's loads became sg13_hv_nmos, because vbp sits near 1.3 V.
+The replica amplifier's loads became sg13_hv_nmos, because vbp sits near 1.3 V. The replica at
+four times the output's scale draws about 0.55 mA from vcc.
 
-With that pump and the detector as drawn, the model bench gave -112.8 dBc/Hz at typ and
--110.0 dBc/Hz at slow (runs build/pump/model_typ and model_slow, schematic). The worst point at
-slow is the lowest pump code at 0.3 V, where the pump is on for 9.8% of the cycle. The rest must
-come from a shorter reset pulse.
+The model bench gives the figures below for the pump at four times (CI run on 833a0c1,
+schematic). The row is met at typ and fast and missed at slow by 1.4 dB. The worst point of
+every corner is at 0.3 V, and at slow it is also the lowest pump code, where the pump is on for
+9.8% of the cycle against 6.9% at typ and 5.0% at fast.
+
+| Corner | Pump and filter resistor at 1 MHz (dBc/Hz) | Worst point | Jitter at the lanes (ps) |
+|---|---|---|---|
+| typ | -113.4 | band 19, code 2, 0.3 V | 0.352 |
+| slow | -110.6 | band 29, code 1, 0.3 V | 0.484 |
+| fast | -115.8 | band 13, code 3, 0.3 V | 0.419 |
+
+The replica at twice the output's scale gave -112.8 dBc/Hz at typ and -110.0 dBc/Hz at slow
+(runs build/pump/model_typ and model_slow, schematic). The filter resistor alone gives about
+-117.6 dBc/Hz at slow, so the pump must reach about -114 dBc/Hz there. The remaining step is a
+shorter reset pulse at slow, which sets the pump's on-time. A detector with a reset path skewed
+towards its start edge was tried (see the note on static phase error over mismatch samples), but
+it broke the charge step at fast with the longer dn switches and was not kept. Raising the pump
+current with the filter rescaled was not tried, because vtune_force_error already reads
+17.4 mV of its 20 mV at fast with the pump fighting at full current.
 
 ## Switch matching
 
@@ -62,11 +79,11 @@ left no pump device above 0.65 ps. Making the up switches 0.26 um long as well m
 error to -4.3 ps at typ and broke the charge step at fast (-0.53 fC), because the detector's
 drivers no longer turn them fully on, so they stay at 0.13 um.
 
-The pfdcp bench on this pump with the detector as drawn (runs build/pump/v5s_typ and v5s_sf,
-nominal and ten samples, schematic) gives the figures below. Every dead-zone and slew row is met.
+The pfdcp bench on this pump with the detector as drawn gives the figures below (CI run on
+833a0c1, nominal and ten samples each, schematic). Every dead-zone and slew row is met.
 
 | Corner | Nominal (ps) | Worst sample (ps) | Smallest charge step (fC) | Largest slew error (fC) |
 |---|---|---|---|---|
-| typ | 2.73 | 15.14 | 0.617 | 1.061 |
-| slow | 5.48 | 17.74 | 0.502 | 1.248 |
-| fast | 2.91 | 12.10 | 0.067 | 0.953 |
+| typ | 2.73 | 15.21 | 0.627 | 1.044 |
+| slow | 5.55 | 17.31 | 0.493 | 1.219 |
+| fast | 2.86 | 12.04 | 0.272 | 0.935 |

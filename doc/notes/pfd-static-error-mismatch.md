@@ -154,7 +154,7 @@ long, so their share is mostly the length spread. At 0.24 ps per mV, the 9.4 mV 
 sample 9 in the table under Cause accounts for about 2.3 ps of the 17.1 ps that the row gives
 it at typ.
 
-## Device sensitivities, present design
+## Device sensitivities before the pump rework
 
 The pfddevices bench (make pfd-devices) runs the pfdcp point deck at code 6 and 0.6 V once with
 the kit's plain models and once for each MOS device of the detector and the pump and each of
@@ -207,20 +207,39 @@ That holds for the up switches (XSU1, 1.09 ps of l), but delvto carries most of 
 share. The runs behind the review's figures were not available here, so the cause of the
 difference is not known.
 
+## Attempt 4
+
+The pump was reworked for its noise (see the note on the pump's noise and switch matching), and
+the same change served the static error. The source moved to vcc with a cascode, so sp carries
+only the cascode drain and the switches, and a threshold step between the up switches moves
+little charge. The dn switches and their replica went from 0.13 um to 0.26 um at the same w/l,
+and the idle buffer's first-stage loads and output device from 0.5 um to 1 um at the same w/l.
+Each device offset by its threshold's 1 sigma alone (point deck at code 6 and 0.45 V, typ,
+schematic) then left no pump device above 0.65 ps. Up switches of 0.26 um as well moved the
+nominal error to -4.3 ps at typ and broke the charge step at fast, so they stay at 0.13 um.
+
+The table gives the rows on the reworked pump with the detector as before (CI run on 833a0c1,
+nominal and ten samples each, schematic).
+
+| Corner | Nominal (ps) | Samples (ps) | Worst sample |
+|---|---|---|---|
+| typ | 2.73 | 2.05 to 15.21 | 8 |
+| slow | 5.55 | 2.35 to 17.31 | 8 |
+| fast | 2.86 | 1.49 to 12.04 | 8 |
+
+A detector with its input inverters at 0.26 um and larger, each sampler device split into four
+instances and a reset path skewed towards its start edge was measured beside it. On the earlier
+pump it gave 7.4 ps nominal and 13.4 ps for the worst of ten samples at typ, and 15.4 ps in one
+slow sample (pfdcp, schematic, runs outside the tree). With the reworked pump it lost the
+monotonic charge step at fast (-0.80 fC nominal), because its shorter reset no longer turns the
+longer dn switches fully on. With the reworked pump and the dn switches back at 0.13 um it gave
+14.0 ps at typ and 17.6 ps at slow for the worst sample. Neither was kept.
+
 ## Status
 
-The detector and the pump stay as drawn before these attempts, which miss static_phase_error at
-every corner (21.5 ps, 28.4 ps and 17.0 ps at typ, slow and fast, as in the first table). Attempt 2 came closer at typ and slow
-(20.6 ps and 21.9 ps) but was not kept, because three fast samples lost a monotonic charge step,
-a typical sample broke the slew row's limit and the nominal error rose from 2.1 ps to 7.2 ps at
-typ. Attempt 3 broke pump_slew_charge at every corner. The lock, model and logic runs of this
-revision are all made on that design. The files of attempt 2 are kept outside the tree
-(build/pump2/pfd_attempt2_final.spice and cp_attempt2_final.spice).
-
-The row stays pending after these three attempts. Earlier, this note named the idle buffer's
-offset as the largest remaining share. That was wrong: the device-by-device runs put it last, at
-about 1 ps, behind the steering switches and the detector's input inverters. The next design
-step is the detector and pump rework of the plan (Azote-Quad architecture, sections 3 and 5):
-steering switches and detector input stages sized for matching (at least 0.26 um long, or switch
-pairs whose roles swap on alternate reference cycles), a reset pulse as short as the dead-zone
-rows allow and an up source that stays saturated up to 0.95 V, to a budget of 2.3 ps at 1 sigma.
+The pump of attempt 4 is in the design, and the detector stays as drawn before these attempts.
+static_phase_error is met at fast (12.0 ps) and missed at typ (15.2 ps) and slow (17.3 ps), and
+it stays pending. The detector's two input NMOS devices are the largest single shares left
+(about 2.3 ps each at 1 sigma in the run before the pump rework). The next step is a detector
+whose input stages are sized for matching and whose drivers are sized for the dn switches of
+0.26 um, with the reset pulse set at slow.
