@@ -44,7 +44,9 @@ The loop is sized from the oscillator gain measured on the transistor oscillator
 of 22 kOhm of rppd, C1 of 24 pF of cap_cmim and C2 of 0.31 pF drawn, to which the pump, the
 released vtune and the varactors add about 0.5 pF (.ac runs of each block at typ, schematic). The
 pump current is 6.25 uA x (16 + code), and the logic's gain calibration picks the code from the fb
-counts at 0.45 V and 0.75 V. The varactor has six sections on gate taps 0.2 V apart above a
+counts at 0.45 V and 0.75 V. The pump's source is an sg13_hv_pmos on vcc with a cascode, which
+stays saturated up to 1.1 V on vctrl, and its replica runs at four times the output's scale, so
+that the replica amplifier copies little of the replica's own noise. The varactor has six sections on gate taps 0.2 V apart above a
 threshold replica, which hold Kvco within 12% of its lowest value across the 0.3 V to 0.9 V window
 at every corner. The table gives the operating point that the loop bench found at each corner in
 the CI run named in README. The band comes from the presets of `make

@@ -341,12 +341,15 @@ named as such.
        output switch gave 3.3 ps, the ref input inverter's NMOS 2.8 ps, the up output switch
        2.5 ps and the idle buffer 0.24 ps per mV, about 1 ps. The design notes had blamed the
        idle buffer.
-     - Steering switches and detector input stages sized for matching (or switch pairs whose
-       roles swap on alternate cycles), a shorter reset pulse and a saturated up source, to a
-       budget of 2.3 ps at 1 sigma. This rework is the next design step.
-     - static_phase_error (pfdcp, every corner, 10 samples) stays in signoff/pending with its
-       three recorded attempts. The design note on the static phase error over mismatch samples
-       names the device-by-device runs (pfdcp point deck, typ, schematic).
+     - The pump was reworked: its source moved to vcc with a cascode, so it stays saturated up
+       to 1.1 V and sp carries little charge, the dn switches went to 0.26 um and the idle
+       buffer's loads to four times their area. The detector's input stages and reset are not
+       reworked yet. The pfddevices bench gives each device's error at its 1 sigma.
+     - static_phase_error (pfdcp, every corner, 10 samples) gives 15.2, 17.3 and 12.0 ps in the
+       CI run on 19bc536, met at fast only, and stays in signoff/pending with four recorded
+       attempts. The pfddevices bench (make pfd-devices, typ, schematic) gave 6.2 ps at
+       1 sigma before the pump rework, the input NMOS devices largest at 2.3 ps each. The
+       rows pump_noise (model) and the dead-zone and slew rows of pfdcp are printed beside it.
    * - D2
      - major
      - No lock row, and not the model's agreement, was judged on the transistor oscillator or
