@@ -83,6 +83,11 @@ duty-tables:
 pfd-devices:
 	$(SIGNOFF) sim $(CONFIG) pfddevices --corner typ -j 1 --out build/pfd-devices
 
+# the pump's devices alone at code 0 and 0.3 V, slow, six ngspice processes
+.PHONY: pfd-devices-low
+pfd-devices-low:
+	$(SIGNOFF) sim $(CONFIG) pfddeviceslow --corner slow -j 1 --out build/pfd-devices-low
+
 # tuning tables at every corner and the lock presets, outside CI
 .PHONY: tables
 tables:

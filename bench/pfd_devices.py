@@ -316,11 +316,11 @@ def table_text(rows):
 # ============================================================================
 # Runs
 # ============================================================================
-def point_error(corner, netlist, name, folder, current):
-    """Static error in ps of the point deck at the loop's code and level."""
+def point_error(corner, netlist, name, folder, current, code=LOOP_CODE, level=START_V):
+    """Static error in ps of the point deck at a code and level, by default the loop's."""
     variant = copy.copy(corner)
     variant.netlist = netlist
-    text = run(deck(variant, point(START_V), LOOP_CODE), name, folder)
+    text = run(deck(variant, point(level), code), name, folder)
     return static_error(charges(text, ["z%d" % n for n in range(MEASURE)]), current)
 
 
@@ -332,7 +332,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--device", default="*",
                         help="offset only the devices whose path matches this pattern")
+    parser.add_argument("--code", type=int, default=LOOP_CODE, help="pump code of the point deck")
+    parser.add_argument("--level", type=float, default=START_V, help="vctrl of the point deck")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice processes at once")
     options = parser.parse_args()
+    if not 0 <= options.code <= 15 or not 0.3 <= options.level <= 0.9 or options.workers < 1:
+        raise SimulationError("code %d, level %g V or workers %d out of range"
+                              % (options.code, options.level, options.workers))
 
     corner = Corner()
     begin = os.times()
@@ -359,9 +365,10 @@ def main():
     lines.append(".include %s" % library)
 
     # nominal
-    currents, _ = pump_run(corner, START_V, [LOOP_CODE])
-    current = sum(currents[LOOP_CODE]) / 2
-    nominal = point_error(corner, corner.netlist, "nominal", corner.dir, current)
+    point_at = dict(code=options.code, level=options.level)
+    currents, _ = pump_run(corner, options.level, [options.code])
+    current = sum(currents[options.code]) / 2
+    nominal = point_error(corner, corner.netlist, "nominal", corner.dir, current, **point_at)
 
     # one deck a device and parameter, the first of each model also at zero
     jobs = []
@@ -374,7 +381,7 @@ def main():
             jobs.append((device, key, {key: value}))
 
     slots = queue.Queue()
-    for worker in range(WORKERS):
+    for worker in range(options.workers):
         slots.put(corner.dir / ("worker%d" % worker))
 
     def simulate(job):
@@ -385,11 +392,11 @@ def main():
             netlist = folder / (name + "_cells.spice")
             folder.mkdir(parents=True, exist_ok=True)
             netlist.write_text("\n".join(switched(lines, device.path, device.model, offset)) + "\n")
-            return point_error(corner, netlist, name, folder, current)
+            return point_error(corner, netlist, name, folder, current, **point_at)
         finally:
             slots.put(folder)
 
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(options.workers) as pool:
         futures = [pool.submit(simulate, job) for job in jobs]
         try:
             results = [future.result() for future in futures]
@@ -412,6 +419,8 @@ def main():
     table = table_text(rows)
     (corner.dir / "devices.txt").write_text(table + "\n")
     print(table)
+    print("code = %d" % options.code)
+    print("level_v = %.3f" % options.level)
     print("current_ua = %.3f" % current)
     print("nominal_spe_ps = %.3f" % nominal)
     print("copy_drift_ps = %.4f" % drift)

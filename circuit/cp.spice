@@ -91,8 +91,8 @@ XA1H   a1z   idle  cap_cmim w=26u l=26u m=1                          $ 1 pF, bot
 XMB4   bl    ibias vss   vss  sg13_lv_nmos w=8u    l=4u    ng=16 m=1 $ 25 uA
 XMB5   bl    bl    vdd   vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2 m=1
 XMB6   b1t   pb    vcc   vcc  sg13_hv_pmos w=80u   l=1u    ng=8 m=1  $ 100 uA tail
-XB1P   b1d   idle  b1t   vcc  sg13_hv_pmos w=40u   l=0.5u  ng=8 m=1  $ short, the buffer must be fast
-XB1N   b1o   vctrl b1t   vcc  sg13_hv_pmos w=40u   l=0.5u  ng=8 m=1
+XB1P   b1d   idle  b1t   vcc  sg13_hv_pmos w=40u   l=0.75u ng=8 m=1  $ 0.75 um: less length spread, still fast enough for slew
+XB1N   b1o   vctrl b1t   vcc  sg13_hv_pmos w=40u   l=0.75u ng=8 m=1
 XB1L   b1d   b1d   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=4 m=1  $ 8 um2, sets most of the offset
 XB1M   b1o   b1d   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=4 m=1
 XB2N   idle  b1o   vss   vss  sg13_lv_nmos w=40u   l=1u    ng=20 m=1 $ five times the load, so both first-stage drains match

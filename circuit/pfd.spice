@@ -10,14 +10,20 @@
 .subckt pfd ref fb rst up upb dn dnb vdd vss
 
 * ---- input buffers ---------------------------------------------------------
-XMRI1  refb  ref   vdd   vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1  $ small load on the 50 ohm source
-XMRI2  refb  ref   vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
-XMRI3  clkr  refb  vdd   vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=1 m=1  $ drives two clock gates
-XMRI4  clkr  refb  vss   vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1 m=1
-XMFI1  fbb   fb    vdd   vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1  $ same as ref path
-XMFI2  fbb   fb    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
-XMFI3  clkf  fbb   vdd   vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=1 m=1
-XMFI4  clkf  fbb   vss   vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1 m=1
+XMRI1  refb  ref   vdd   vdd  sg13_lv_pmos w=1.0u  l=0.26u ng=1 m=1  $ weak: the rising input edge is pulled down
+XMRI2  refb  ref   vss   vss  sg13_lv_nmos w=3.0u  l=0.13u ng=1 m=1  $ times the edge: 6x area for its threshold spread
+XMRI3A clkr  refb  vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1  $ times the edge: four instances average the length spread
+XMRI3B clkr  refb  vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
+XMRI3C clkr  refb  vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
+XMRI3D clkr  refb  vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
+XMRI4  clkr  refb  vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1  $ falling edge only re-arms the sampler
+XMFI1  fbb   fb    vdd   vdd  sg13_lv_pmos w=1.0u  l=0.26u ng=1 m=1  $ same as ref path
+XMFI2  fbb   fb    vss   vss  sg13_lv_nmos w=3.0u  l=0.13u ng=1 m=1
+XMFI3A clkf  fbb   vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
+XMFI3B clkf  fbb   vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
+XMFI3C clkf  fbb   vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
+XMFI3D clkf  fbb   vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
+XMFI4  clkf  fbb   vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1
 
 * ---- ref sampler -----------------------------------------------------------
 * With the clock low, y has no DC path and its operating point is set by
@@ -25,20 +31,32 @@ XMFI4  clkf  fbb   vss   vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1 m=1
 XMU1   ua    reset vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1  $ series pair, precharges xu
 XMU2   xu    clkr  ua    vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
 XMU3   xu    reset vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1  $ fast discharge sets reset time
-XMU4   yu    xu    vdd   vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=1 m=1  $ restores yu on reset
+XMU4A  yu    xu    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1  $ restores yu on reset; four instances average the length spread
+XMU4B  yu    xu    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
+XMU4C  yu    xu    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
+XMU4D  yu    xu    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
 XMU5   yu    xu    ub    vss  sg13_lv_nmos w=3.0u  l=0.13u ng=1 m=1  $ series pair, evaluates on the edge
 XMU6   ub    clkr  vss   vss  sg13_lv_nmos w=3.0u  l=0.13u ng=1 m=1
-XMU7   ui    yu    vdd   vdd  sg13_lv_pmos w=4.0u  l=0.13u ng=1 m=1  $ drives the output chain and reset gate
+XMU7A  ui    yu    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1  $ drives the output chain and reset gate; four instances for the length spread
+XMU7B  ui    yu    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1
+XMU7C  ui    yu    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1
+XMU7D  ui    yu    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1
 XMU8   ui    yu    vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1
 
 * ---- fb sampler ------------------------------------------------------------
 XMD1   da    reset vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1  $ same as ref sampler
 XMD2   xd    clkf  da    vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
 XMD3   xd    reset vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1
-XMD4   yd    xd    vdd   vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=1 m=1
+XMD4A  yd    xd    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1  $ same as ref sampler
+XMD4B  yd    xd    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
+XMD4C  yd    xd    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
+XMD4D  yd    xd    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
 XMD5   yd    xd    db    vss  sg13_lv_nmos w=3.0u  l=0.13u ng=1 m=1
 XMD6   db    clkf  vss   vss  sg13_lv_nmos w=3.0u  l=0.13u ng=1 m=1
-XMD7   di    yd    vdd   vdd  sg13_lv_pmos w=4.0u  l=0.13u ng=1 m=1
+XMD7A  di    yd    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1
+XMD7B  di    yd    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1
+XMD7C  di    yd    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1
+XMD7D  di    yd    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1
 XMD8   di    yd    vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1
 
 * ---- switch drivers --------------------------------------------------------
@@ -47,8 +65,11 @@ XMD8   di    yd    vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1
 * switch moves. Both switches of a pair are then on together at each edge and
 * the pump source never sees an open circuit.
 XMUA1  u1    ui    vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1  $ up delay pair
-XMUA2  u1    ui    vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1
-XMUA3  u2    u1    vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
+XMUA2  u1    ui    vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1  $ times the edge: twice the area for its threshold spread
+XMUA3A u2    u1    vdd   vdd  sg13_lv_pmos w=0.50u  l=0.13u ng=1 m=1  $ times the edge: four instances for the length spread
+XMUA3B u2    u1    vdd   vdd  sg13_lv_pmos w=0.50u  l=0.13u ng=1 m=1
+XMUA3C u2    u1    vdd   vdd  sg13_lv_pmos w=0.50u  l=0.13u ng=1 m=1
+XMUA3D u2    u1    vdd   vdd  sg13_lv_pmos w=0.50u  l=0.13u ng=1 m=1
 XMUA4  u2    u1    vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1
 XMUA5  upb   u2    vdd   vdd  sg13_lv_pmos w=5.0u  l=0.13u ng=1 m=1  $ output switch, pull-up sized for zero net charge
 XMUA6  upb   u2    vss   vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1 m=1
@@ -59,8 +80,11 @@ XMUA10 um    u2    vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1
 XMUA11 up    un    vdd   vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=1 m=1  $ idle switch
 XMUA12 up    un    vss   vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1 m=1
 XMDA1  d1    di    vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1  $ dn delay pair, second drives the switch
-XMDA2  d1    di    vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1
-XMDA3  dn    d1    vdd   vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=1 m=1
+XMDA2  d1    di    vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1  $ times the edge: twice the area for its threshold spread
+XMDA3A dn    d1    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1  $ drives the dn switch; four instances for the length spread
+XMDA3B dn    d1    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
+XMDA3C dn    d1    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
+XMDA3D dn    d1    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
 XMDA4  dn    d1    vss   vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1 m=1
 XMDA5  dnb   di    vdd   vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=1 m=1  $ nand of di and dn, idle switch
 XMDA6  dnb   dn    vdd   vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=1 m=1

@@ -149,11 +149,11 @@ div2         largest forward Vbc 0.260, 0.237 and 0.261 V, smallest Vce       di
 cml2cmos     divides the chain by exactly 32 at both tank swings, 0.314 mW    divchain
              at typ
 tspc_div4    divides by 4 at 1.8 GHz and at 409.4 MHz at every corner          tspc
-pfd, cp      static phase error 2.73, 5.55 and 2.86 ps nominal, 15.2, 17.3     pfdcp,
-             and 12.0 ps worst of 10 samples (met at fast only), least        model
-             charge step 0.63, 0.49 and 0.27 fC, slope ratio 104% at least,
-             charge change under slew 1.04, 1.22 and 0.94 fC, Icp at code
-             6 of 138.6, 125.5 and 154.8 uA up, pump and filter resistor
+pfd, cp      static phase error 5.33, 4.54 and 9.09 ps nominal, 12.27,         pfdcp,
+             12.69 and 9.11 ps worst of 10 samples, least charge step         model
+             0.18, 0.59 and 0.32 fC, slope ratio 81% at least, charge
+             change under slew 0.98, 1.21 and 1.01 fC, Icp at code 6 of
+             138.6, 125.5 and 154.8 uA up, pump and filter resistor
              -113.4, -110.6 and -115.8 dBc/Hz at 1 MHz from the oscillator
              (model, not met at slow)
 vtune        forced levels within 8.0, 15.5 and 17.4 mV with the pump         vtune_tb
@@ -376,8 +376,9 @@ sequencer_search_sign               band search's binary trials compare   logic_
 ==================================  ====================================  ==================
 
 pfd_reset_delay_bypassed, a detector reset taken ahead of its delay pair, is kept in tests/faults/
-as a listed miss with no [[fault]] entry, because the dead-zone rows still pass with it (pfdcp at
-typ, 0.726 fC least charge step and 122% slope ratio, schematic).
+as a listed miss with no [[fault]] entry, because the dead-zone rows still pass with it at every
+corner (pfdcp nominal on a patched copy of this revision, least charge step 0.67, 0.62 and
+0.73 fC, slope ratio 122%, 120% and 126%, schematic, run outside CI).
 
 9 Not yet covered
 =================

@@ -235,11 +235,51 @@ monotonic charge step at fast (-0.80 fC nominal), because its shorter reset no l
 longer dn switches fully on. With the reworked pump and the dn switches back at 0.13 um it gave
 14.0 ps at typ and 17.6 ps at slow for the worst sample. Neither was kept.
 
+## Attempt 5
+
+The detector's timed edges were sized for matching: the input inverters' NMOS at six times the
+area, every PMOS on a timed edge split into four instances so that four draws of the length
+spread average, the delay pairs' NMOS at twice the area (see the note on detector edges sized
+for matching). That met the row at typ and fast and left slow at 15.9 ps, at code 0 and 0.3 V,
+where the idle buffer's offset dominates; its input pair went from 0.5 um to 0.75 um (see the
+note on the idle buffer at the bottom of the window). The table gives the rows with both changes
+(pfdcp, nominal and ten samples a corner, schematic, run outside CI with signoff sim).
+
+| Corner | Nominal (ps) | Samples (ps) | Worst sample |
+|---|---|---|---|
+| typ | 5.33 | 4.07 to 12.27 | 3 |
+| slow | 4.54 | 2.83 to 12.69 | 3 |
+| fast | 9.09 | 2.40 to 9.11 | 3 |
+
+## Device sensitivities after attempt 5
+
+The pfddevices bench was run again on the design of attempt 5 (typ, code 6 and 0.6 V, schematic,
+538 decks, 2551 s of CPU on five ngspice processes, run outside CI). It gives 10.59 ps summed in
+power over 133 devices, 10.41 ps of it from the 82 of the detector and 1.97 ps from the 51 of the
+pump, against 6.21 ps before the pump rework. The table lists the largest and the devices named
+in the review.
+
+| Device | delvto (ps) | factuo (ps) | l (ps) | w (ps) | 1 sigma (ps) |
+|---|---|---|---|---|---|
+| XMFI2, fb input inverter NMOS | -0.999 | -2.879 | -0.244 | 0.481 | 3.095 |
+| XMA4, reset AND gate NMOS | -0.884 | -1.731 | 0.382 | 0.209 | 1.991 |
+| XMRI2, ref input inverter NMOS | 0.720 | -0.685 | 0.420 | 0.829 | 1.361 |
+| XSD2, dn idle switch | 0.975 | -0.095 | 0.943 | -0.006 | 1.359 |
+| XSU1, up output switch | 0.199 | -0.043 | -0.564 | 0.001 | 0.599 |
+| XSD1, dn output switch | 0.384 | 0.099 | -0.072 | 0.005 | 0.403 |
+
+This run does not measure the design's spread. Shifts that should be near zero are not: the w
+shift of wide devices reads up to 0.97 ps, the four instances of XMD4 give 0.73 to 0.81 ps for
+each of the four parameters alike, and mirrored devices (XMFI2 and XMRI2) differ by a factor of
+two. A point deck with the new detector thus carries about 1 ps of numerical error from one
+small change of a device to the next, which the copy at zero offset, an identical deck, cannot
+show. The ten samples of pfdcp, which draw every device at once, are the measure of the design;
+the table above stands as the run gave it. The pump's devices at code 0 and 0.3 V, slow, are in
+the note on the idle buffer at the bottom of the window.
+
 ## Status
 
-The pump of attempt 4 is in the design, and the detector stays as drawn before these attempts.
-static_phase_error is met at fast (12.0 ps) and missed at typ (15.2 ps) and slow (17.3 ps), and
-it stays pending. The detector's two input NMOS devices are the largest single shares left
-(about 2.3 ps each at 1 sigma in the run before the pump rework). The next step is a detector
-whose input stages are sized for matching and whose drivers are sized for the dn switches of
-0.26 um, with the reset pulse set at slow.
+static_phase_error is met at every corner with the design of attempt 5, with 2.3 ps of margin
+at the worst corner, and it left signoff/pending. The 5 ps that the design aimed at is not
+reached: the worst samples lie at 0.3 V, where the idle buffer's first stage still gives most of
+the error, and the nominal error at fast reads 9.1 ps at code 0 and 0.9 V.
