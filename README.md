@@ -79,9 +79,7 @@ make setup test
 ```
 
 `bash .ci/run` builds everything (the divider's layout and its extraction included), runs `signoff
-run` on each configuration in `signoff/` and runs the tests, as continuous integration does. The
-other configurations and the tests run beside signoff/azote.toml at a lower priority, on the cores
-that its three whole loop runs leave idle, and their logs are printed whole after it. The run
+run` on each configuration in `signoff/` and runs the tests, as continuous integration does. The run
 on 6dca29d took 57 minutes 29 seconds on 8 cores, with the whole transistor loop at every corner in
 it. Its spec check of signoff/azote.toml ended after about 46 minutes, its fault check caught 3 of 3
 faults in 1056 s, and signoff/div2_iq.toml ended SIGNOFF PASS, with the same quadrature as
