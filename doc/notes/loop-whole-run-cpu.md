@@ -51,13 +51,3 @@ about 2400 s at typ for the 240 ns run of the earlier design beside CI. The same
 (runs build/loopdev/typ, slow, fast, more heavily loaded) took 1997, 1879 and 2507 s and gave the
 same figures as the CI run. No run on a quiet machine was made. The fast corner runs about 25%
 slower per simulated nanosecond than typ and sets the bench's time in CI.
-
-## The other configurations beside azote.toml
-
-CI was changed to run signoff/div2_iq.toml and the tests beside signoff/azote.toml, at a lower
-priority (nice 10), on the cores that the three whole loop runs leave idle. In the whole CI run
-on 0646f24 every iqdiv run of div2_iq.toml then ran past its 5-minute time-out: at the lower
-priority it got almost no CPU while azote.toml's first benches held all eight cores, and the
-spec stage of div2_iq.toml failed after 1433 s. CI was returned to running the configurations
-one after the other, then the tests. The tests themselves took 130 s beside it against 14 s
-alone, with no failure.
