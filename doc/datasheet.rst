@@ -77,17 +77,17 @@ The figures below come from the CI run named in README.
 =================================  ==========  ==========  ==========  ===============
 Figure                             typ         slow        fast        Limit
 =================================  ==========  ==========  ==========  ===============
-Bandwidth, lowest over the bands   6.45 MHz    6.32 MHz    6.49 MHz    at least 5 MHz
-Bandwidth, highest over the bands  7.77 MHz    7.59 MHz    7.92 MHz    at most 10 MHz
-Peaking                            0.76 dB     1.03 dB     0.73 dB     at most 1.5 dB
-Jitter at the lanes, an estimate   0.44 ps     0.61 ps     0.46 ps     at most 1.5 ps
-Reference spur                     -79.6 dBc   -82.8 dBc   -80.0 dBc   at most -45 dBc
+Bandwidth, lowest over the bands   6.48 MHz    6.16 MHz    6.54 MHz    at least 5 MHz
+Bandwidth, highest over the bands  7.78 MHz    7.60 MHz    7.89 MHz    at most 10 MHz
+Peaking                            0.79 dB     1.08 dB     0.76 dB     at most 1.5 dB
+Jitter at the lanes, an estimate   0.35 ps     0.48 ps     0.42 ps     at most 1.5 ps
+Reference spur                     -84.4 dBc   -87.4 dBc   -83.1 dBc   at most -45 dBc
 Lock time from reset               73.0 us     73.0 us     73.0 us     at most 1.5 us
-Start skew                         +109.4 ps   -110.7 ps   +109.4 ps   at least 100 ps
-Lock skew, last 16 cycles          6.08 ps     8.43 ps     7.45 ps     at most 25 ps
-C1 change, last 16 cycles          0.33 mV     0.39 mV     0.79 mV     at most 1 mV
-Model against transistors          2.3%        11.2%       3.4%        at most 20%
-Power, buffers included            45.7 mW     40.0 mW     52.0 mW     60 mW at typ
+Start skew                         +109.1 ps   -110.9 ps   +109.1 ps   at least 100 ps
+Lock skew, last 16 cycles          11.85 ps    14.62 ps    10.42 ps    at most 25 ps
+C1 change, last 16 cycles          0.39 mV     0.35 mV     0.84 mV     at most 1 mV
+Model against transistors          7.3%        16.6%       4.9%        at most 20%
+Power, buffers included            47.0 mW     41.2 mW     53.6 mW     60 mW at typ
 =================================  ==========  ==========  ==========  ===============
 
 A positive start skew means that fb lags the reference. The lock run starts with C1 at the lock
@@ -107,19 +107,19 @@ the model bench of the CI run named in README.
 ==============================  ==========  ==========  ==========
 Source (ps rms)                 typ         slow        fast
 ==============================  ==========  ==========  ==========
-Oscillator                      0.107       0.116       0.104
-Pump                            0.079       0.105       0.056
+Oscillator                      0.107       0.117       0.104
+Pump                            0.083       0.110       0.058
 Filter resistor                 0.051       0.065       0.038
-vtune, varactors, idle pump     0.010       0.015       0.007
-Feedback dividers               0.305       0.435       0.390
-Detector                        0.059       0.096       0.037
-div2_iq at the lane             0.078       0.063       0.078
+vtune, varactors, idle pump     0.010       0.015       0.008
+Feedback dividers               0.306       0.435       0.391
+Detector                        0.056       0.091       0.035
+div2_iq at the lane             0.078       0.063       0.077
 cml_buf at the lane             0.027       0.054       0.018
-Total, worse lane               0.352       0.484       0.419
+Total, worse lane               0.353       0.485       0.420
 ==============================  ==========  ==========  ==========
 
 doc/phase_noise.png gives the lane clock's phase noise by source at the typical corner (model
-bench, run named in its footer). doc/tuning_curves.png gives the 32 bands at the typical corner
+bench of the CI run on c36b017, folder named in its footer). doc/tuning_curves.png gives the 32 bands at the typical corner
 from the tables of `make tables`. doc/lock_transient.png, lock_transient_slow.png and
 lock_transient_fast.png show the lock runs of the loop bench at commit 6dca29d outside CI (runs
 build/loopdev, the same bench and revision as the CI run).
@@ -154,7 +154,7 @@ pfd, cp      static phase error 5.33, 4.54 and 9.09 ps nominal, 12.27,         p
              0.18, 0.59 and 0.32 fC, slope ratio 81% at least, charge
              change under slew 0.98, 1.21 and 1.01 fC, Icp at code 6 of
              138.6, 125.5 and 154.8 uA up, pump and filter resistor
-             -113.4, -110.6 and -115.8 dBc/Hz at 1 MHz from the oscillator
+             -113.0, -110.3 and -115.4 dBc/Hz at 1 MHz from the oscillator
              (model, not met at slow)
 vtune        forced levels within 8.0, 15.5 and 17.4 mV with the pump         vtune_tb
              fighting at 194 uA, thresholds within 3.9, 10.1 and 14.5 mV

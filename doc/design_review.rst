@@ -343,13 +343,20 @@ named as such.
        idle buffer.
      - The pump was reworked: its source moved to vcc with a cascode, so it stays saturated up
        to 1.1 V and sp carries little charge, the dn switches went to 0.26 um and the idle
-       buffer's loads to four times their area. The detector's input stages and reset are not
-       reworked yet. The pfddevices bench gives each device's error at its 1 sigma.
-     - static_phase_error (pfdcp, every corner, 10 samples) gives 15.2, 17.3 and 12.0 ps in the
-       CI run on 19bc536, met at fast only, and stays in signoff/pending with four recorded
-       attempts. The pfddevices bench (make pfd-devices, typ, schematic) gave 6.2 ps at
-       1 sigma before the pump rework, the input NMOS devices largest at 2.3 ps each. The
-       rows pump_noise (model) and the dead-zone and slew rows of pfdcp are printed beside it.
+       buffer's loads to four times their area. The detector's timed edges were then sized for
+       matching (input NMOS at six times the area, each PMOS on a timed edge in four instances
+       so that four draws of length spread average), and the idle buffer's input pair went to
+       0.75 um, since its offset set the error at 0.3 V. The reset path is unchanged. The
+       pfddevices bench gives each device's error at its 1 sigma, and pfddeviceslow the pump's
+       at code 0 and 0.3 V.
+     - static_phase_error (pfdcp, every corner, 10 samples) gives 12.27, 12.69 and 9.11 ps in
+       the CI run on c36b017, met at every corner; the 5 ps aimed at is not reached. The
+       dead-zone and slew rows of pfdcp and the vtune rows stay met in the same run. The
+       pfddevices bench (make pfd-devices, typ, schematic) gave 6.2 ps at 1 sigma before the
+       pump rework; its run on the final design gives 10.6 ps but carries about 1 ps of
+       numerical error a deck, so the samples are the measure (note on static phase error over
+       mismatch samples). pump_noise (model) reads -113.0, -110.3 and -115.4 dBc/Hz in the same
+       run and stays in signoff/pending at slow.
    * - D2
      - major
      - No lock row, and not the model's agreement, was judged on the transistor oscillator or

@@ -87,3 +87,11 @@ The pfdcp bench on this pump with the detector as drawn gives the figures below 
 | typ | 2.73 | 15.21 | 0.627 | 1.044 |
 | slow | 5.55 | 17.31 | 0.493 | 1.219 |
 | fast | 2.86 | 12.04 | 0.272 | 0.935 |
+
+## With the detector sized for matching
+
+The detector's edges were later sized for matching (see the note on detector edges sized for
+matching). Its reset loop is a little slower, and at slow the pump's on-time at the worst lock
+point rose from 9.8% to 10.9% of the cycle. The model bench at slow then gave -110.2 dBc/Hz
+(model slow, schematic, run outside CI), and the CI run on c36b017 gave -113.0, -110.3 and
+-115.4 dBc/Hz at typ, slow and fast, so the row stays unmet at slow.

@@ -42,7 +42,8 @@ With the pump as in the CI run on 19bc536, the worst of ten samples became 12.5 
 15.9 ps at slow and 9.8 ps at fast (pfdcp, ten samples a corner, schematic, run outside CI). Slow still missed, at code 0 and 0.3 V, where the idle buffer's offset takes over (see the
 note on the idle buffer at the bottom of the window). With the buffer's input pair at 0.75 um as
 well, the rows read as below (pfdcp, nominal and ten samples a corner, schematic, run outside CI
-with signoff sim, 89 to 129 s of CPU a run).
+with signoff sim, 89 to 129 s of CPU a run; the CI run on c36b017 gives the same
+figures).
 
 | Corner | Nominal (ps) | Worst of ten (ps) | Least charge step (fC) | Slope ratio (%) | Slew error (fC) |
 |---|---|---|---|---|---|
