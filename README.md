@@ -89,14 +89,14 @@ pfdcp benches in that run and of the other benches in the run on 6dca29d, with e
 
 | Bench | Runs | Longest run | Time-out |
 |---|---|---|---|
-| loop | 3 corners | 2623 s of ngspice CPU (fast) | 75 min |
-| model | 3 corners | 704 s of CPU (fast) | 30 min |
+| loop | 3 corners | 3042 s of ngspice CPU (fast), 2623 s of it the whole-loop transient, over its 40 min budget | 75 min |
+| model | 3 corners | 704 s of CPU (fast), over its 10 min budget | 30 min |
 | flow | 1, on 2 cores | 408 s of CPU, 256 s of wall time | 10 min |
 | range | 3 corners | 181 s (fast) | 16 min |
 | buffer | 30 samples | 148 s, over its 120 s budget | 12 min |
 | divchain | 3 corners | 118 s (fast) | 12 min |
 | logic | 1 | 88 s | 15 min |
-| pfdcp | 3 corners, 30 samples | 105 s | 6 min |
+| pfdcp | 3 corners, 30 samples | 105 s, over its 90 s budget | 6 min |
 | iqdiv | 30 samples and 3 plain runs, extracted | 28 s | 5 min |
 | vtune_tb | 3 corners | 26 s (fast) | 8 min |
 
