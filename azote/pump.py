@@ -17,7 +17,9 @@ UNIT_UA = 6.25
 # the window in an .ac run of the oscillator), because the oscillator itself
 # does not reach an operating point beside the bias block with its tail off.
 # fast is the net of the pump's and filter's fast setting, 0 where it is low.
-# XLD is placed last, so the other instances keep their mismatch draws.
+# XLD and the two dividers are placed last, so the other instances keep their
+# mismatch draws. fb comes from the feedback tspc_div4 clocked at div8, and ref
+# carries the reference divider and its route, as in the loop.
 INSTANCES = """\
 XBIAS  vdd vdd vdd vdd vdd vdd vdd vdd vdd ibias iref vcc vdd 0 bias
 XPFD   ref fb rst {pfd_outputs} vdd 0 pfd
@@ -26,7 +28,17 @@ XLPF   vctrl {fast} vdd {lpf_return} lpf
 XVT    vctrl 0 0 0 0 high low iref vdd 0 vtune
 XOSC   vctrl 0 cap_cmim w=11.6e-6 l=11.6e-6 m=1
 XLD    up dnb ref flag vdd 0 lock_det
+XFBDIV div8 fb fbgray0 fbgray1 vdd 0 tspc_div4
+XREFDIV ref clkref4 refgray0 refgray1 vdd 0 tspc_div4
+XWREF  ref 0 cparasitic c=5f
 """
+
+
+def divider_start(vdd):
+    """The feedback divider's count at 10, so that the first rising edge of
+    div8 steps it to 00 and fb rises. With div8 low its bits float, so they
+    are set by .ic."""
+    return ".ic v(xfbdiv.x)=0 v(xfbdiv.y)=%g" % vdd
 
 
 # The detector's state with rst high and both clocks low. A few of its nodes
@@ -96,17 +108,21 @@ def balance(skews, charges, span=30):
     return mean_s - mean_q / gain
 
 
-def static_error(charges, current):
-    """Static phase error in ps from the mean net charge per cycle in fC at zero
-    skew and the pump current in uA. A positive charge means that ref must
+def static_error(charges, current, skews=None):
+    """Static phase error in ps from the mean net charge per cycle in fC near
+    zero skew, the mean skew of those cycles in ps (fb less ref, zero when not
+    given) and the pump current in uA. A positive charge means that ref must
     trail fb to balance, so the error is negative."""
     charges = list(charges)
-    check_finite(charges + [current])
+    skews = [0.0] * len(charges) if skews is None else list(skews)
+    check_finite(charges + skews + [current])
     if not charges:
         raise SimulationError("no zero-skew cycles")
+    if len(skews) != len(charges):
+        raise SimulationError("%d skews for %d cycles" % (len(skews), len(charges)))
     if current <= 0:
         raise SimulationError("pump current %g uA" % current)
-    return -1000 * sum(charges) / len(charges) / current
+    return (sum(skews) - 1000 * sum(charges) / current) / len(charges)
 
 
 def slope_ratio(skews, charges, zero, near=10, far=(50, 100)):
@@ -168,6 +184,15 @@ def check_finite(values):
             raise SimulationError("charge is %s" % value)
 
 
+def pin_skews(text, names):
+    """Skew in ps (fb less ref at the detector's pins) of each named cycle,
+    from its _skew figure in seconds."""
+    check_log(text)
+    skews = [value * 1e12 for value in require(figures(text), ["%s_skew" % n for n in names])]
+    check_finite(skews)
+    return skews
+
+
 def charges(text, names):
     """Net charge into vctrl in fC of each named cycle, from a run's log."""
     check_log(text)
@@ -182,12 +207,13 @@ VDD    vdd    0      {{vdd}}
 VCC    vcc    0      {{vcc}}
 VRST   rst    0      {{vdd}}
 VREF   ref    0      0
-VFB    fb     0      0
+VFB    div8   0      0
 VHOLD  vctrl  0      {vctrl} ac 1
 VM     out    vctrl  0
 {sources}
 {instances}
 {nodeset}
+{divider}
 .tran 0.1n {stop}n 0 0.5n
 .control
 run
@@ -255,7 +281,7 @@ def currents_deck(corner, vctrl, codes=CODES, fast=False, dwell=DWELL_NS):
     if fast:
         sources.append("VFAST  logic1 0      %g" % vdd)
     body = CURRENTS.format(vctrl=vctrl, sources="\n".join(sources), instances=instances,
-                           nodeset=reset_nodeset(vdd, outputs),
+                           nodeset=reset_nodeset(vdd, outputs), divider=divider_start(vdd),
                            stop=states[-1][2], measures="\n".join(measures))
     return "* pump currents at %g V\n%s%s" % (vctrl, corner.preamble(), body)
 

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from azote.pump import INSTANCES, code_bits, pump_run, reset_nodeset  # noqa: E402
+from azote.pump import INSTANCES, code_bits, divider_start, pump_run, reset_nodeset  # noqa: E402
 from azote.spice import Corner, SimulationError, check_log, figures, require, run  # noqa: E402
 
 LEVELS = (0.3, 0.6, 0.9)
@@ -85,12 +85,13 @@ VDD    vdd    0      {{vdd}}
 VCC    vcc    0      {{vcc}}
 VRST   rst    0      {{vdd}}
 VREF   ref    0      0
-VFB    fb     0      0
+VFB    div8   0      0
 VHOLD  vctrl  0      {hold}
 VM     out    vctrl  0
 {sources}
 {instances}
 {nodeset}
+{divider}
 .tran 0.1n {stop}n 0 0.5n
 .control
 run
@@ -112,7 +113,8 @@ def held_deck(corner, title, pump, fast, hold, stop, measures, code=LOOP_CODE):
     sources.append("VFAST  fast   0      %s" % fast)
     instances = INSTANCES.format(pfd_outputs=" ".join(outputs), lpf_return="0", fast="fast")
     body = HELD.format(hold=hold, sources="\n".join(sources), instances=instances,
-                       nodeset=reset_nodeset(vdd, outputs), stop=stop,
+                       nodeset=reset_nodeset(vdd, outputs), divider=divider_start(vdd),
+                       stop=stop,
                        measures="\n".join(measures))
     return "* fastcp %s\n%s%s" % (title, corner.preamble(), body)
 

@@ -9,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from azote.pump import (EDGE, INSTANCES, PERIOD, balance, charges, code_bits, cycle_steps,  # noqa: E402
-                        least_step, pump_run, reset_nodeset, slew_error, slope, slope_ratio,
-                        static_error, worst)
+                        divider_start, least_step, pin_skews, pump_run, reset_nodeset,
+                        slew_error, slope, slope_ratio, static_error, worst)
 from azote.spice import Corner, SimulationError, figures, run  # noqa: E402
 
 LOOP_CODE = 6
@@ -20,6 +20,11 @@ START_V = 0.6
 # still has two skews within 10 ps of its balance
 SWEEP_PS = [-200, -100, -50, -40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40, 50, 100, 200]
 RAMP_V = (0.45, 0.75)
+
+# A cycle's skew at the detector must lie this close to the one it was given,
+# and the far slopes take the skews held at 50 and 100 ps either side
+SKEW_TOLERANCE = 3
+FAR = (50 - SKEW_TOLERANCE, 100 + SKEW_TOLERANCE)
 SLEW = 10e6
 
 # The ramp moves the filter's return, and vctrl follows it only in the ratio of
@@ -103,11 +108,12 @@ VRST   rst    0      pwl({rst})
 VREF   refs   0      pulse(0 {{vdd}} {start} {edge} {edge} {width} {period})
 RREF   refs   ref    50
 VFB    fbs    0      pwl({fb})
-RFB    fbs    fb     50
+RFB    fbs    div8   50
 VRET   ret    0      pwl({ret})
 VM     out    vctrl  0
 {instances}
 .ic v(vctrl)={v0} v(xlpf.nz)={v0}
+{divider}
 {nodeset}
 .option chgtol=1e-16 {options}
 .tran 1p {stop} 0 10p
@@ -117,6 +123,10 @@ run
 .endc
 .end
 """
+
+# The detector's own input nets, where the skew is timed
+REF_PIN = "ref"
+FB_PIN = "fb"
 
 
 # Starts of the operating point, tried in this order. Which one converges is a
@@ -135,27 +145,49 @@ def ns(seconds):
     return "%.4fn" % (seconds * 1e9)
 
 
-def deck(corner, cycles, code, begin=STARTS[0]):
+def divider_clock(cycles, start, delay, vdd):
+    """PWL points of div8, four cycles of it a reference cycle. The rising edge
+    that steps the feedback divider to fb's rising edge leads the reference
+    edge by delay less the cycle's skew; the edges between are evenly spaced."""
+    triggers = [start + n * PERIOD + c.skew * 1e-12 - delay for n, c in enumerate(cycles)]
+    triggers.append(triggers[-1] + PERIOD)
+    points = ["0 0"]
+    for first, last in zip(triggers, triggers[1:]):
+        step = (last - first) / 4
+        for quarter in range(4):
+            rise = first + quarter * step
+            fall = rise + step / 2
+            points += ["%s 0" % ns(rise), "%s %g" % (ns(rise + EDGE), vdd),
+                       "%s %g" % (ns(fall), vdd), "%s 0" % ns(fall + EDGE)]
+    return points
+
+
+def deck(corner, cycles, code, begin=STARTS[0], delay=0.0):
+    """A deck of the detector, pump and filter over the given cycles. delay is
+    the time by which fb's rising edge at the detector trails the div8 edge
+    that makes it, less the time by which ref at the detector trails its
+    source's edge, from timing_delay."""
     options, bias = begin
     start = 1e-9
     lead = 0.6e-9
     vdd = corner.vdd
-    fb = ["0 0"]
     ret = ["0 0"]
     rst = ["0 %g" % vdd, "%s %g" % (ns(0.6e-9), vdd), "%s 0" % ns(0.6e-9 + EDGE)]
     measures = []
     for n, cycle in enumerate(cycles):
         edge = start + n * PERIOD
-        rise = edge + cycle.skew * 1e-12
-        fall = edge + PERIOD / 2
-        fb += ["%s 0" % ns(rise), "%s %g" % (ns(rise + EDGE), vdd),
-               "%s %g" % (ns(fall), vdd), "%s 0" % ns(fall + EDGE)]
         ret.append("%s %.6f" % (ns(edge - lead + PERIOD),
                                 RETURN_GAIN * (cycle.end - cycles[0].level)))
         if cycle.tag:
             measures += ["meas tran %s integ i(VM) from=%s to=%s"
                          % (cycle.tag, ns(edge - lead), ns(edge - lead + PERIOD)),
                          "print %s" % cycle.tag]
+            window = "from=%s to=%s" % (ns(edge - 0.4 * PERIOD), ns(edge + 0.4 * PERIOD))
+            for name, net in (("ref", REF_PIN), ("fb", FB_PIN)):
+                measures.append("meas tran %s_%s when v(%s)=%g rise=1 %s"
+                                % (cycle.tag, name, net, vdd / 2, window))
+            measures += ["let %s_skew = %s_fb - %s_ref" % ((cycle.tag,) * 3),
+                         "print %s_skew" % cycle.tag]
         if cycle.tag and cycle.tag.startswith("r"):
             for name, at in (("start", edge - lead), ("end", edge - lead + PERIOD)):
                 measures += ["meas tran %s_%s find v(vctrl) at=%s" % (cycle.tag, name, ns(at)),
@@ -166,22 +198,23 @@ def deck(corner, cycles, code, begin=STARTS[0]):
     instances = INSTANCES.format(pfd_outputs="up upb dn dnb", lpf_return="ret", fast="0")
     outputs = ["up", "upb", "dn", "dnb"]
     text = BODY.format(nodeset=reset_nodeset(vdd, outputs, corner.vcc if bias else None),
-                       options=options,
+                       divider=divider_start(vdd), options=options,
                        rst=" ".join(rst), bits=bits, start=ns(start), edge=ns(EDGE),
-                       width=ns(PERIOD / 2 - EDGE), period=ns(PERIOD), fb=" ".join(fb),
+                       width=ns(PERIOD / 2 - EDGE), period=ns(PERIOD),
+                       fb=" ".join(divider_clock(cycles, start, delay, vdd)),
                        ret=" ".join(ret), instances=instances, v0=cycles[0].level,
                        stop=ns(start + len(cycles) * PERIOD), measures="\n".join(measures))
     return "* pfdcp code %d\n%s%s" % (code, corner.preamble(), text)
 
 
-def run_started(corner, cycles, code, name):
+def run_started(corner, cycles, code, name, delay=0.0):
     """The deck's log from the first start whose run ends and whose vctrl
     starts at the deck's level."""
     failures = []
     for index, begin in enumerate(STARTS):
         tag = name if index == 0 else "%s_start%d" % (name, index)
         try:
-            log = run(deck(corner, cycles, code, begin), tag, corner.dir)
+            log = run(deck(corner, cycles, code, begin, delay), tag, corner.dir)
         except SimulationError as exc:
             failures.append(str(exc))
             continue
@@ -202,31 +235,62 @@ def tags(cycles, prefix):
     return [c.tag for c in cycles if c.tag and c.tag.startswith(prefix)]
 
 
+def held_skews(text, cycles, names):
+    """Skew in ps at the detector's pins of each named cycle, refused when it
+    lies further than SKEW_TOLERANCE from the cycle's own, which would mean
+    that fb came from the wrong div8 edge."""
+    measured = pin_skews(text, names)
+    wanted = {c.tag: c.skew for c in cycles if c.tag}
+    for name, skew in zip(names, measured):
+        if abs(skew - wanted[name]) > SKEW_TOLERANCE:
+            raise SimulationError("cycle %s: skew %.2f ps at the detector, %g ps held"
+                                  % (name, skew, wanted[name]))
+    return measured
+
+
+def timing_delay(corner):
+    """The delay that deck takes, from a point deck at the loop's code and
+    level run with none: the skew that it reads at the detector's pins."""
+    cycles = point(START_V)
+    log = run_started(corner, cycles, LOOP_CODE, "timing")
+    skews = pin_skews(log, tags(cycles, "z"))
+    print("fb_delay_ps = %.3f" % (sum(skews) / len(skews)))
+    return 1e-12 * sum(skews) / len(skews)
+
+
 def main():
     corner = Corner()
     begin = os.times()
     wall = time.time()
 
+    delay = timing_delay(corner)
     cycles = schedule()
-    text = run_started(corner, cycles, LOOP_CODE, "sweep")
+    text = run_started(corner, cycles, LOOP_CODE, "sweep", delay)
 
-    # dead zone
-    sweep = charges(text, ["s%d" % n for n in range(len(SWEEP_PS))])
-    for skew, charge in zip(SWEEP_PS, sweep):
-        print("charge_%s%03dps_fc = %.4f" % ("m" if skew < 0 else "p", abs(skew), charge))
-    zero = balance(SWEEP_PS, sweep)
-    print("gain_fc_per_ps = %.4f" % slope(SWEEP_PS, sweep, 50, 100))
+    # dead zone, over the skews held at the detector's pins
+    names = ["s%d" % n for n in range(len(SWEEP_PS))]
+    sweep = charges(text, names)
+    skews = held_skews(text, cycles, names)
+    for wanted, skew, charge in zip(SWEEP_PS, skews, sweep):
+        label = "%s%03dps" % ("m" if wanted < 0 else "p", abs(wanted))
+        print("skew_%s_ps = %.3f" % (label, skew))
+        print("charge_%s_fc = %.4f" % (label, charge))
+    zero = balance(skews, sweep)
+    print("gain_fc_per_ps = %.4f" % slope(skews, sweep, *FAR))
     print("charge_step_min_fc = %.4f" % least_step(sweep))
-    print("slope_ratio_pct = %.2f" % slope_ratio(SWEEP_PS, sweep, zero))
+    print("slope_ratio_pct = %.2f" % slope_ratio(skews, sweep, zero, far=FAR))
 
-    # static error, from the net charge at zero skew and the pump current
+    # static error, from the net charge near zero skew, its skew and the pump current
     currents, load = pump_run(corner, START_V, sorted({code for code, _ in POINTS}))
     measured = ["z%d" % n for n in range(MEASURE)]
     still = charges(text, measured)
-    errors = {(LOOP_CODE, START_V): static_error(still, sum(currents[LOOP_CODE]) / 2)}
+    errors = {(LOOP_CODE, START_V): static_error(still, sum(currents[LOOP_CODE]) / 2,
+                                                 held_skews(text, cycles, measured))}
     for code, level in POINTS:
-        log = run_started(corner, point(level), code, "point_c%02d_%03d" % (code, level * 1000))
-        errors[code, level] = static_error(charges(log, measured), sum(currents[code]) / 2)
+        held = point(level)
+        log = run_started(corner, held, code, "point_c%02d_%03d" % (code, level * 1000), delay)
+        errors[code, level] = static_error(charges(log, measured), sum(currents[code]) / 2,
+                                           held_skews(log, held, measured))
     for code, level in sorted(errors):
         print("spe_c%02d_%03dmv_ps = %.3f" % (code, round(level * 1000), errors[code, level]))
 

@@ -247,7 +247,8 @@ def instances(text):
 def test_every_deck_keeps_the_sweep_instance_order():
     bench = load_bench()
     sweep = bench.deck(FakeCorner(), bench.schedule(), bench.LOOP_CODE)
-    assert instances(sweep) == ["XBIAS", "XPFD", "XCP", "XLPF", "XVT", "XOSC", "XLD"]
+    assert instances(sweep) == ["XBIAS", "XPFD", "XCP", "XLPF", "XVT", "XOSC", "XLD", "XFBDIV",
+                                "XREFDIV", "XWREF"]
     assert instances(bench.deck(FakeCorner(), bench.point(0.3), 15)) == instances(sweep)
     assert instances(currents_deck(FakeCorner(), 0.6)) == instances(sweep)
 
