@@ -17,12 +17,13 @@ UNIT_UA = 6.25
 # the window in an .ac run of the oscillator), because the oscillator itself
 # does not reach an operating point beside the bias block with its tail off.
 # fast is the net of the pump's and filter's fast setting, 0 where it is low.
-# XLD and the two dividers are placed last, so the other instances keep their
-# mismatch draws. fb comes from the feedback tspc_div4 clocked at div8, and ref
-# carries the reference divider and its route, as in the loop.
+# XLD, the two dividers and the reference's driver are placed last, so the
+# other instances keep their mismatch draws. fb comes from the feedback
+# tspc_div4 clocked at div8, and ref carries the reference divider and its
+# route and reaches the detector through its driver, as in the loop.
 INSTANCES = """\
 XBIAS  vdd vdd vdd vdd vdd vdd vdd vdd vdd ibias iref vcc vdd 0 bias
-XPFD   ref fb rst {pfd_outputs} vdd 0 pfd
+XPFD   refd fb rst {pfd_outputs} vdd 0 pfd
 XCP    up upb dn dnb out icp0 icp1 icp2 icp3 {fast} ibias vcc vdd 0 cp
 XLPF   vctrl {fast} vdd {lpf_return} lpf
 XVT    vctrl 0 0 0 0 high low iref vdd 0 vtune
@@ -31,14 +32,35 @@ XLD    up dnb ref flag vdd 0 lock_det
 XFBDIV div8 fb fbgray0 fbgray1 vdd 0 tspc_div4
 XREFDIV ref clkref4 refgray0 refgray1 vdd 0 tspc_div4
 XWREF  ref 0 cparasitic c=5f
+XREFDRV ref refd vdd 0 tspc_div4_driver
 """
 
 
-def divider_start(vdd):
-    """The feedback divider's count at 10, so that the first rising edge of
-    div8 steps it to 00 and fb rises. With div8 low its bits float, so they
-    are set by .ic."""
-    return ".ic v(xfbdiv.x)=0 v(xfbdiv.y)=%g" % vdd
+def divider_start(vdd, guess=True):
+    """The dividers' state with their clocks low: the feedback divider's count
+    at 10, so that the first rising edge of div8 steps it to 00 and fb rises,
+    and with guess the reference divider's at 00 and the nodes that follow the
+    bits. With the clock low each flop's bit floats, so the bits are set by
+    .ic. The guess lets the operating point at ss and -40 C converge, and
+    stops it for some draws at typ and fast."""
+    ics = {"xfbdiv.x": 0, "xfbdiv.y": 1}
+    lines = []
+    if guess:
+        ics.update({"xrefdiv.x": 0, "xrefdiv.y": 0})
+        lines.append(".nodeset " + " ".join("v(%s)=%g" % (node, level * vdd)
+                                            for node, level in DIVIDER_STATE.items()))
+    ics = ".ic " + " ".join("v(%s)=%g" % (node, level * vdd) for node, level in ics.items())
+    return "\n".join([ics] + lines)
+
+
+# Divider nodes at those counts, the drivers and their outputs included
+DIVIDER_STATE = {"xfbdiv.xgray0.a": 0, "xfbdiv.xgray0.b": 1, "xfbdiv.xb": 1,
+                 "xfbdiv.xgray1.a": 0, "xfbdiv.xgray1.b": 1, "xfbdiv.yb": 0,
+                 "xfbdiv.xdrv.outb": 1, "fb": 0, "fbgray0": 0, "fbgray1": 1,
+                 "xrefdiv.xgray0.a": 1, "xrefdiv.xgray0.b": 1, "xrefdiv.xb": 1,
+                 "xrefdiv.xgray1.a": 0, "xrefdiv.xgray1.b": 1, "xrefdiv.yb": 1,
+                 "xrefdiv.xdrv.outb": 0, "clkref4": 1, "refgray0": 0, "refgray1": 0,
+                 "xrefdrv.outb": 1, "refd": 0}
 
 
 # The detector's state with rst high and both clocks low. A few of its nodes

@@ -3,7 +3,8 @@
 * lockdet_tb.spice  lock_det width search and flag timing
 * ----------------------------------------------------------------------------
 * The detector and pump are placed as in the pfdcp bench, ref and fb fed
-* through 50 Ohm with 40 ps edges, and lock_det watches up and dnb as in the
+* through 50 Ohm with 40 ps edges and each through the divider's output
+* driver, and lock_det watches up and dnb and takes ref at its pin as in the
 * loop. Each run holds six reference cycles at the shortest period: cycles 0,
 * 1, 3 and 4 at zero skew, cycle 2 at {skew} (fb late for a positive skew).
 * lock_det samples cycle k on the falling ref edge after it, so the logic
@@ -35,11 +36,19 @@ VFB    fbs    0      pwl(0 0
 + {t0+2*per+skew} 0 {t0+2*per+skew+edge} {vdd} {t0+2.5*per+skew/2} {vdd} {t0+2.5*per+skew/2+edge} 0
 + {t0+3*per} 0 {t0+3*per+edge} {vdd} {t0+3.5*per} {vdd} {t0+3.5*per+edge} 0
 + {t0+4*per} 0 {t0+4*per+edge} {vdd} {t0+4.5*per} {vdd} {t0+4.5*per+edge} 0)
-RFB    fbs    fb     50
+RFB    fbs    fbin   50
+
+* ---- both inputs through the divider's output driver, as in the loop -------
+XREFDRV ref  refd vdd 0 tspc_div4_driver
+XFBDRV  fbin fb   vdd 0 tspc_div4_driver
+
+* ---- the reference divider and route on the ref pin, as in the loop --------
+XREFDIV ref  clkref4 refgray0 refgray1 vdd 0 tspc_div4
+XWREF   ref  0 cparasitic c=5f
 
 * ---- detector, pump, filter and lock_det -----------------------------------
 XBIAS  vdd vdd vdd vdd vdd vdd vdd vdd vdd ibias vdd vcc vdd 0 bias
-XPFD   ref fb rst up upb dn dnb vdd 0 pfd
+XPFD   refd fb rst up upb dn dnb vdd 0 pfd
 XCP    up upb dn dnb vctrl icp0 icp1 icp2 icp3 0 ibias vcc vdd 0 cp
 XLPF   vctrl 0 vdd 0 lpf
 XLD    up dnb ref flag vdd 0 lock_det

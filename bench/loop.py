@@ -23,12 +23,12 @@ PACKAGE      = spice.ROOT / "rtl" / "azote_pkg.sv"
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
-# Start skew is fb minus ref at the first reference edge, positive when fb lags.
+# Start skew is fb minus ref at the detector's pins at the first reference
+# edge, positive when fb lags. ref reaches the detector through its driver.
 # The vctrl offset takes the same sign, so that the start frequency error works
 # off part of the phase error instead of adding to it. Slow starts with fb
-# leading because the undershoot of the step then runs against its static
-# error (about -14 ps) instead of onto it. 110 ps keeps C1's tail at fast
-# under 1 mV over the last 16 cycles by 200 ns.
+# leading, so that both signs of the step are run. 110 ps keeps C1's tail at
+# fast under 1 mV over the last 16 cycles by 200 ns.
 REFERENCE_HZ = {"typ": 400e6,     "slow": 390.6e6,  "fast": 409.4e6}
 START_SKEW   = {"typ": 110e-12,   "slow": -110e-12, "fast": 110e-12}
 
@@ -58,6 +58,9 @@ EDGE             = 40e-12
 GAIN_FROM        = 2.5e-9
 # two fb edges can take until 6.1 ns at slow, when the divide-by-four starts late
 GAIN_STOP        = 7e-9
+# The oscillator runs clock ref from here with the detector in reset, so that
+# they give the delay of ref's driver
+FREE_REF_DELAY   = 1e-9
 MEASURE_FROM     = 4e-9
 SETTLE           = 7e-9
 PRE_STOP         = 11e-9
@@ -67,7 +70,8 @@ WHOLE_RUN        = 200e-9
 LANE_LOAD        = 150e-15
 TANK_KICK        = 0.05
 
-SAVES_LOOP  = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "i(vdd)", "i(vcc)"]
+REF_PIN     = "v(xpll.refd)"
+SAVES_LOOP  = ["v(ref)", REF_PIN, "v(fb)", "v(xpll.vctrl)", "i(vdd)", "i(vcc)"]
 SAVES_CHAIN = ["v(xpll.tankp)", "v(xpll.tankn)", "v(xpll.ip)", "v(xpll.in)", "v(xpll.d4p)",
                "v(xpll.d4n)", "v(xpll.d8p)", "v(xpll.d8n)", "v(xpll.div8)"]
 LOG_FAULTS  = ("no such command", "error", "unknown", "cannot", "not found", "aborted",
@@ -446,8 +450,8 @@ def free_run(setup, vctrl, name, span=(MEASURE_FROM, PRE_STOP), c1=None):
     start, stop = span
     c1 = vctrl if c1 is None else c1
     ics = initial_state(setup, vctrl, c1, kick=True)
-    held = (setup["period"], 2 * PRE_STOP)
-    text = deck(setup, setup["transistors"], ics, held, 2 * PRE_STOP, stop,
+    clocked = (setup["period"], FREE_REF_DELAY)
+    text = deck(setup, setup["transistors"], ics, clocked, 2 * PRE_STOP, stop,
                 SAVES_LOOP + SAVES_CHAIN + [setup["c1_probe"]],
                 "loop oscillator run, band %d, vctrl preset %.4f V, C1 preset %.4f V"
                 % (setup["band"], vctrl, c1))
@@ -486,7 +490,24 @@ def free_run(setup, vctrl, name, span=(MEASURE_FROM, PRE_STOP), c1=None):
                  % (name, measured, start * 1e9, frequency * 1e-9,
                     ", ".join("%.3f" % c for c in cycles), judged.size, MEASURE_FROM * 1e9))
     return {"preset": vctrl, "c1": c1, "vctrl": measured, "frequency": frequency, "fb": fb,
-            "raw": raw}
+            "ref_delay": driver_delay(time, raw["v(ref)"], raw[REF_PIN], level), "raw": raw}
+
+
+def driver_delay(time, pin, detector, level):
+    """Median delay from ref's rising crossing at its pin to the next at the detector."""
+    pins = clock.crossings(time, pin, level, "rise")
+    later = clock.crossings(time, detector, level, "rise")
+    delays = []
+    for edge in pins:
+        after = later[later > edge]
+        if after.size:
+            delays.append(after[0] - edge)
+    if not delays:
+        raise spice.SimulationError("no reference edge reaches the detector")
+    delay = float(np.median(delays))
+    if not 0 < delay < 0.25 * (pins[1] - pins[0] if pins.size > 1 else np.inf):
+        raise spice.SimulationError("ref's driver delay reads %.1f ps" % (delay * 1e12))
+    return delay
 
 
 def chain_delays(setup, raw):
@@ -519,7 +540,9 @@ def chain_delays(setup, raw):
 # ----------------------------------------------------------------------------
 
 def reference_timing(setup, fb_edges, skew):
-    """Delay of the reference source, first edge and release for a start skew (fb - ref)."""
+    """Delay of the reference source, first edge at the detector and release for a
+    start skew (fb - ref at the detector). setup["ref_delay"] is the delay of
+    ref's driver, from the free run."""
     period = setup["period"]
     edges = fb_edges[fb_edges > SETTLE + RELEASE_LEAD + max(skew, 0)]
     if edges.size == 0:
@@ -527,7 +550,8 @@ def reference_timing(setup, fb_edges, skew):
     target = edges[0]
     first = target - skew
     release = min(first, target) - RELEASE_LEAD
-    return first - EDGE / 2 - REF_LEAD_CYCLES * period, first, release
+    pin = first - setup["ref_delay"]
+    return pin - EDGE / 2 - REF_LEAD_CYCLES * period, first, release
 
 
 def closed_run(setup, cells_file, ics, fb_edges, skew, length, name, title, step=STEP):
@@ -543,7 +567,7 @@ def closed_run(setup, cells_file, ics, fb_edges, skew, length, name, title, step
 def skews_of(setup, raw, release):
     level = setup["corner"].vdd / 2
     time = raw.time
-    return clock.skew(time, raw["v(ref)"], raw["v(fb)"], level, start=release,
+    return clock.skew(time, raw[REF_PIN], raw["v(fb)"], level, start=release,
                       stop=time[-1] - setup["period"] / 2)
 
 
@@ -697,6 +721,9 @@ def lock(corner, log=print, presets=PRESETS, package=PACKAGE):
     log("lock point %.4f V for %.5f GHz, Kvco %.1f MHz/V there (transistor oscillator runs)"
         % (lock_v, target * 1e-9, kvco * 1e-6))
     log("transistor chain delays: %s" % chain_delays(setup, start["raw"]))
+    setup["ref_delay"] = start["ref_delay"]
+    log("ref's driver delay %.1f ps from its pin to the detector (start run)"
+        % (start["ref_delay"] * 1e12))
 
     result = {
         "ref_period_s": setup["period"], "vctrl_start_v": start["preset"],

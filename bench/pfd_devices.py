@@ -18,7 +18,8 @@ BENCH = Path(__file__).resolve().parent
 sys.path[:0] = [str(BENCH.parent), str(BENCH)]
 from azote.pump import charges, pump_run, static_error  # noqa: E402
 from azote.spice import Corner, SimulationError, run  # noqa: E402
-from pfdcp import LOOP_CODE, MEASURE, START_V, deck, point  # noqa: E402
+from pfdcp import (LOOP_CODE, MEASURE, START_V, deck, held_skews, point,  # noqa: E402
+                   timing_delay)
 
 CELLS = ("pfd", "cp")
 WORKERS = 2
@@ -316,12 +317,15 @@ def table_text(rows):
 # ============================================================================
 # Runs
 # ============================================================================
-def point_error(corner, netlist, name, folder, current, code=LOOP_CODE, level=START_V):
-    """Static error in ps of the point deck at a code and level, by default the loop's."""
+def point_error(corner, netlist, name, folder, current, delay, code=LOOP_CODE, level=START_V):
+    """Static error in ps of the point deck at a code and level, by default the loop's.
+    delay places fb, as pfdcp's timing deck gives it."""
     variant = copy.copy(corner)
     variant.netlist = netlist
-    text = run(deck(variant, point(level), code), name, folder)
-    return static_error(charges(text, ["z%d" % n for n in range(MEASURE)]), current)
+    cycles = point(level)
+    measured = ["z%d" % n for n in range(MEASURE)]
+    text = run(deck(variant, cycles, code, delay=delay), name, folder)
+    return static_error(charges(text, measured), current, held_skews(text, cycles, measured))
 
 
 def file_name(*parts):
@@ -368,7 +372,8 @@ def main():
     point_at = dict(code=options.code, level=options.level)
     currents, _ = pump_run(corner, options.level, [options.code])
     current = sum(currents[options.code]) / 2
-    nominal = point_error(corner, corner.netlist, "nominal", corner.dir, current, **point_at)
+    delay = timing_delay(corner)
+    nominal = point_error(corner, corner.netlist, "nominal", corner.dir, current, delay, **point_at)
 
     # one deck a device and parameter, the first of each model also at zero
     jobs = []
@@ -392,7 +397,7 @@ def main():
             netlist = folder / (name + "_cells.spice")
             folder.mkdir(parents=True, exist_ok=True)
             netlist.write_text("\n".join(switched(lines, device.path, device.model, offset)) + "\n")
-            return point_error(corner, netlist, name, folder, current, **point_at)
+            return point_error(corner, netlist, name, folder, current, delay, **point_at)
         finally:
             slots.put(folder)
 

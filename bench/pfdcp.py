@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from azote.pump import (EDGE, INSTANCES, PERIOD, balance, charges, code_bits, cycle_steps,  # noqa: E402
                         divider_start, least_step, pin_skews, pump_run, reset_nodeset,
                         slew_error, slope, slope_ratio, static_error, worst)
-from azote.spice import Corner, SimulationError, figures, run  # noqa: E402
+from azote.spice import Corner, SimulationError, figures, require, run  # noqa: E402
 
 LOOP_CODE = 6
 START_V = 0.6
@@ -20,12 +20,12 @@ START_V = 0.6
 # still has two skews within 10 ps of its balance
 SWEEP_PS = [-200, -100, -50, -40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40, 50, 100, 200]
 RAMP_V = (0.45, 0.75)
+SLEW = 10e6
 
 # A cycle's skew at the detector must lie this close to the one it was given,
 # and the far slopes take the skews held at 50 and 100 ps either side
 SKEW_TOLERANCE = 3
 FAR = (50 - SKEW_TOLERANCE, 100 + SKEW_TOLERANCE)
-SLEW = 10e6
 
 # The ramp moves the filter's return, and vctrl follows it only in the ratio of
 # the filter's capacitance to all of vctrl's (0.44 to 0.51 at slow), so the
@@ -125,19 +125,24 @@ run
 """
 
 # The detector's own input nets, where the skew is timed
-REF_PIN = "ref"
+REF_PIN = "refd"
 FB_PIN = "fb"
 
 
-# Starts of the operating point, tried in this order. Which one converges is a
-# matter of the draw: a typ sample's deck at 0.75 V ends in a NaN in the bias
-# block's bipolar under the first and runs under the second, while with the
-# bias block's guess some fast decks fall through gmin and source stepping to
-# a transient operating point that leaves vctrl far from its .ic. So a deck
-# whose run fails, or whose vctrl does not start at its level, runs again from
-# the next start, and every failed log is kept.
-STARTS = [("rshunt=1e11", False), ("rshunt=1e10", True), ("rshunt=1e11 noopiter", True),
-          ("rshunt=1e11 noopiter", False)]
+# Starts of the operating point, tried in this order: the options, then
+# whether the bias block's and the dividers' states are guessed. Which one
+# converges is a matter of the draw: a typ sample's deck at 0.75 V ends in a
+# NaN in the bias block's bipolar under the first and runs under the second,
+# with the bias block's guess some fast decks fall through gmin and source
+# stepping to a transient operating point that leaves vctrl far from its .ic,
+# and the dividers' guess is needed at ss and -40 C but stops a deck of a typ
+# and of a fast sample. So a deck whose run fails, or whose vctrl does not
+# start at its level, runs again from the next start, and every failed log is
+# kept.
+STARTS = [("rshunt=1e11", False, False), ("rshunt=1e10", True, False),
+          ("rshunt=1e11 noopiter", True, False), ("rshunt=1e11 noopiter", False, False),
+          ("rshunt=1e11", False, True), ("rshunt=1e10", True, True),
+          ("rshunt=1e11 noopiter", True, True), ("rshunt=1e11 noopiter", False, True)]
 START_TOLERANCE = 1e-3
 
 
@@ -162,12 +167,12 @@ def divider_clock(cycles, start, delay, vdd):
     return points
 
 
-def deck(corner, cycles, code, begin=STARTS[0], delay=0.0):
+def deck(corner, cycles, code, begin=STARTS[0], delay=0.0, edges=False):
     """A deck of the detector, pump and filter over the given cycles. delay is
     the time by which fb's rising edge at the detector trails the div8 edge
     that makes it, less the time by which ref at the detector trails its
     source's edge, from timing_delay."""
-    options, bias = begin
+    options, bias, guess = begin
     start = 1e-9
     lead = 0.6e-9
     vdd = corner.vdd
@@ -188,6 +193,12 @@ def deck(corner, cycles, code, begin=STARTS[0], delay=0.0):
                                 % (cycle.tag, name, net, vdd / 2, window))
             measures += ["let %s_skew = %s_fb - %s_ref" % ((cycle.tag,) * 3),
                          "print %s_skew" % cycle.tag]
+            if edges:
+                for name, net in (("ref_pin", "ref"), ("ref", REF_PIN), ("fb", FB_PIN)):
+                    label = "%s_%s_rise" % (cycle.tag, name)
+                    measures += ["meas tran %s trig v(%s) val=%g rise=1 targ v(%s) val=%g "
+                                 "rise=1 %s" % (label, net, 0.2 * vdd, net, 0.8 * vdd, window),
+                                 "print %s" % label]
         if cycle.tag and cycle.tag.startswith("r"):
             for name, at in (("start", edge - lead), ("end", edge - lead + PERIOD)):
                 measures += ["meas tran %s_%s find v(vctrl) at=%s" % (cycle.tag, name, ns(at)),
@@ -198,7 +209,7 @@ def deck(corner, cycles, code, begin=STARTS[0], delay=0.0):
     instances = INSTANCES.format(pfd_outputs="up upb dn dnb", lpf_return="ret", fast="0")
     outputs = ["up", "upb", "dn", "dnb"]
     text = BODY.format(nodeset=reset_nodeset(vdd, outputs, corner.vcc if bias else None),
-                       divider=divider_start(vdd), options=options,
+                       divider=divider_start(vdd, guess), options=options,
                        rst=" ".join(rst), bits=bits, start=ns(start), edge=ns(EDGE),
                        width=ns(PERIOD / 2 - EDGE), period=ns(PERIOD),
                        fb=" ".join(divider_clock(cycles, start, delay, vdd)),
@@ -207,14 +218,14 @@ def deck(corner, cycles, code, begin=STARTS[0], delay=0.0):
     return "* pfdcp code %d\n%s%s" % (code, corner.preamble(), text)
 
 
-def run_started(corner, cycles, code, name, delay=0.0):
+def run_started(corner, cycles, code, name, delay=0.0, edges=False):
     """The deck's log from the first start whose run ends and whose vctrl
     starts at the deck's level."""
     failures = []
     for index, begin in enumerate(STARTS):
         tag = name if index == 0 else "%s_start%d" % (name, index)
         try:
-            log = run(deck(corner, cycles, code, begin, delay), tag, corner.dir)
+            log = run(deck(corner, cycles, code, begin, delay, edges), tag, corner.dir)
         except SimulationError as exc:
             failures.append(str(exc))
             continue
@@ -252,18 +263,35 @@ def timing_delay(corner):
     """The delay that deck takes, from a point deck at the loop's code and
     level run with none: the skew that it reads at the detector's pins."""
     cycles = point(START_V)
-    log = run_started(corner, cycles, LOOP_CODE, "timing")
+    log = run_started(corner, cycles, LOOP_CODE, "timing", edges=True)
     skews = pin_skews(log, tags(cycles, "z"))
     print("fb_delay_ps = %.3f" % (sum(skews) / len(skews)))
+
+    # 20 to 80% rise times at the ref pin and at the detector's pins
+    found = figures(log)
+    for name in ("ref_pin", "ref", "fb"):
+        rises = require(found, ["%s_%s_rise" % (tag, name) for tag in tags(cycles, "z")])
+        print("rise_%s_ps = %.2f" % (name, 1e12 * sum(rises) / len(rises)))
     return 1e-12 * sum(skews) / len(skews)
 
 
-def main():
-    corner = Corner()
-    begin = os.times()
-    wall = time.time()
+def static_errors(corner, delay, currents):
+    """Static error in ps at each point of the window, each from a deck of its
+    own: the net charge near zero skew, its skew and the pump current."""
+    measured = ["z%d" % n for n in range(MEASURE)]
+    errors = {}
+    for code, level in [(LOOP_CODE, START_V)] + POINTS:
+        held = point(level)
+        log = run_started(corner, held, code, "point_c%02d_%03d" % (code, level * 1000), delay)
+        errors[code, level] = static_error(charges(log, measured), sum(currents[code]) / 2,
+                                           held_skews(log, held, measured))
+    for code, level in sorted(errors):
+        print("spe_c%02d_%03dmv_ps = %.3f" % (code, round(level * 1000), errors[code, level]))
+    return errors
 
-    delay = timing_delay(corner)
+
+def sweep_and_slew(corner, delay, load):
+    """Dead-zone figures from the skew sweep and the slew error from the ramps."""
     cycles = schedule()
     text = run_started(corner, cycles, LOOP_CODE, "sweep", delay)
 
@@ -280,25 +308,11 @@ def main():
     print("charge_step_min_fc = %.4f" % least_step(sweep))
     print("slope_ratio_pct = %.2f" % slope_ratio(skews, sweep, zero, far=FAR))
 
-    # static error, from the net charge near zero skew, its skew and the pump current
-    currents, load = pump_run(corner, START_V, sorted({code for code, _ in POINTS}))
-    measured = ["z%d" % n for n in range(MEASURE)]
-    still = charges(text, measured)
-    errors = {(LOOP_CODE, START_V): static_error(still, sum(currents[LOOP_CODE]) / 2,
-                                                 held_skews(text, cycles, measured))}
-    for code, level in POINTS:
-        held = point(level)
-        log = run_started(corner, held, code, "point_c%02d_%03d" % (code, level * 1000), delay)
-        errors[code, level] = static_error(charges(log, measured), sum(currents[code]) / 2,
-                                           held_skews(log, held, measured))
-    for code, level in sorted(errors):
-        print("spe_c%02d_%03dmv_ps = %.3f" % (code, round(level * 1000), errors[code, level]))
-
     # slew
     # The pump's own capacitance takes its load times vctrl's measured change
     # over each ramp cycle, never the nominal step, which vctrl does not follow
     # exactly and which would count part of that capacitance as pump charge.
-    still = sum(still) / MEASURE
+    still = sum(charges(text, tags(cycles, "z"))) / MEASURE
     moved = {}
     for prefix in ("ru", "rd"):
         steps = cycle_steps(text, tags(cycles, prefix))
@@ -310,6 +324,22 @@ def main():
     print("ramp_slew_fall_mv_ns = %.3f" % (1e-6 * moved["rd"] / PERIOD))
     print("slew_rise_error_fc = %.4f" % rising)
     print("slew_fall_error_fc = %.4f" % falling)
+    print("slew_error_fc = %.4f" % abs(worst([rising, falling])))
+
+
+def main():
+    corner = Corner()
+    begin = os.times()
+    wall = time.time()
+
+    delay = timing_delay(corner)
+    currents, load = pump_run(corner, START_V, sorted({LOOP_CODE} | {c for c, _ in POINTS}))
+    errors = static_errors(corner, delay, currents)
+
+    # A mismatch sample is judged on the static error alone, since the dead-zone
+    # and slew rows read the nominal run, so only that run sweeps and ramps.
+    if not corner.seed:
+        sweep_and_slew(corner, delay, load)
 
     # currents
     up, down = currents[LOOP_CODE]
@@ -318,7 +348,6 @@ def main():
     print("icp_mismatch_pct = %.3f" % (100 * (up - down) / ((up + down) / 2)))
 
     print("spe_ps = %.3f" % abs(worst(errors.values())))
-    print("slew_error_fc = %.4f" % abs(worst([rising, falling])))
     end = os.times()
     print("cpu_s = %.1f" % (end.children_user + end.children_system
                             - begin.children_user - begin.children_system))

@@ -556,8 +556,14 @@ def pfd_deck(cells, code, nodeset=None):
         "VREF   refs   0  %s" % pulse,
         "RREF   refs   ref  50",
         "VFB    fbs    0  %s" % pulse,
-        "RFB    fbs    fb   50",
+        "RFB    fbs    fbin 50",
         "VRST   rst    0  pwl(0 %g 0.5n %g 0.55n 0)" % (corner.vdd, corner.vdd),
+        # both inputs through the divider's output driver, as in the loop, so
+        # that they reach the detector together
+        cells.place("XREFDRV", "tspc_div4_driver", **{"in": "ref"}, out="refd", vdd="vdd",
+                    vss="0"),
+        cells.place("XFBDRV", "tspc_div4_driver", **{"in": "fbin"}, out="fb", vdd="vdd",
+                    vss="0"),
         "VFORCE force  0  0",
         "VSEL0  sel0   0  0",
         "VSEL1  sel1   0  %g" % corner.vdd,
@@ -565,7 +571,7 @@ def pfd_deck(cells, code, nodeset=None):
         "VHOLD  hold   0  0.6",
         "VM     hold   vctrl  0",
         cells.bias(icp="ibcp", ivtune="ibvt" if "iref" in vtune_ports else "vdd"),
-        cells.place("XPFD", "pfd", ref="ref", fb="fb", rst="rst", up="up", upb="upb",
+        cells.place("XPFD", "pfd", ref="refd", fb="fb", rst="rst", up="up", upb="upb",
                     dn="dn", dnb="dnb", vdd="vdd", vss="0"),
         cells.place("XCP", "cp", up="up", upb="upb", dn="dn", dnb="dnb", vctrl="vctrl",
                     icp0="icp0", icp1="icp1", icp2="icp2", icp3="icp3", fast="0", ibias="ibcp",
@@ -576,7 +582,7 @@ def pfd_deck(cells, code, nodeset=None):
     ]
     if nodeset:
         lines += [".nodeset v(%s)=%.9g" % item for item in sorted(nodeset.items())
-                  if item[0] not in ("up", "upb", "dn", "dnb")]
+                  if item[0] not in ("up", "upb", "dn", "dnb", "fb")]
     control = ["tran %g %g" % (PFD_STEP, stop),
                "meas tran charge integ i(VM) from=%g to=%g" % (stop - period, stop),
                "print charge",
@@ -756,8 +762,9 @@ EDGE_STAGES = (
     ("div2 to 1/8",   ("d8p", "d8n"), ("d4p", "d4n")),
     ("cml2cmos",      ("div8",),      ("d8p", "d8n")),
     ("tspc_div4",     ("fb",),        ("div8",)),
-    ("pfd up",        ("up",),        ("ref", "fb", "rst")),
-    ("pfd down",      ("dn",),        ("ref", "fb", "rst")),
+    ("ref driver",    ("refd",),      ("ref",)),
+    ("pfd up",        ("up",),        ("refd", "fb", "rst")),
+    ("pfd down",      ("dn",),        ("refd", "fb", "rst")),
 )
 DIVIDER_STAGES = EDGE_STAGES[:5]
 DETECTOR_STAGES = EDGE_STAGES[5:]
@@ -773,7 +780,8 @@ LANE_LOAD     = 150e-15
 CHAIN_STOP    = 7e-9
 CHAIN_START   = 1e-9
 CHAIN_NETS    = ("tankp", "tankn", "ip", "in", "qp", "qn", "d4p", "d4n", "d8p", "d8n", "div8",
-                 "fb", "gray0", "gray1", "ref", "rst", "up", "upb", "dn", "dnb", "outip", "outin",
+                 "fb", "gray0", "gray1", "ref", "refd", "rst", "up", "upb", "dn", "dnb", "outip",
+                 "outin",
                  "outqp", "outqn", "ibiq", "ibdiv4", "ibdiv8", "ibcmos", "ibdummy", "ibbufi",
                  "ibbufq", "ibcp")
 # chain instance and cell of each held block
@@ -783,13 +791,14 @@ HELD_CELLS    = {"div2_iq":     ("xiq", "div2_iq"),
                  "div2 to 1/8": ("xdiv8", "div2"),
                  "cml2cmos":    ("xcmos", "cml2cmos"),
                  "tspc_div4":   ("xfbdiv", "tspc_div4"),
+                 "ref driver":  ("xrefdrv", "tspc_div4_driver"),
                  "pfd up":      ("xpfd", "pfd"),
                  "pfd down":    ("xpfd", "pfd"),
                  "cml_buf I":   ("xbufi", "cml_buf"),
                  "cml_buf Q":   ("xbufq", "cml_buf")}
 CHAIN_CELLS   = (("xbias", "bias"), ("xiq", "div2_iq"), ("xdiv4", "div2"), ("xdiv8", "div2"),
-                 ("xcmos", "cml2cmos"), ("xfbdiv", "tspc_div4"), ("xpfd", "pfd"), ("xcp", "cp"),
-                 ("xbufi", "cml_buf"), ("xbufq", "cml_buf"))
+                 ("xcmos", "cml2cmos"), ("xfbdiv", "tspc_div4"), ("xrefdrv", "tspc_div4_driver"),
+                 ("xpfd", "pfd"), ("xcp", "cp"), ("xbufi", "cml_buf"), ("xbufq", "cml_buf"))
 # With both clocks high the detector's reset path is an odd ring of seven
 # inverting stages and the precharged node of each sampler has no DC path, so
 # a held detector has no settled operating point. Its nets off the edge's own
@@ -877,7 +886,9 @@ def chain_deck(cells, band, vctrl, code):
                     ibias="ibbufi", vcc="vcc", vdd="vdd", vss="0", **zero),
         cells.place("XBUFQ", "cml_buf", inp="qp", inn="qn", outp="outqp", outn="outqn",
                     ibias="ibbufq", vcc="vcc", vdd="vdd", vss="0", **zero),
-        cells.place("XPFD", "pfd", ref="ref", fb="fb", rst="rst", up="up", upb="upb",
+        cells.place("XREFDRV", "tspc_div4_driver", **{"in": "ref"}, out="refd", vdd="vdd",
+                    vss="0"),
+        cells.place("XPFD", "pfd", ref="refd", fb="fb", rst="rst", up="up", upb="upb",
                     dn="dn", dnb="dnb", vdd="vdd", vss="0"),
         cells.place("XCP", "cp", up="up", upb="upb", dn="dn", dnb="dnb", vctrl="vctrl",
                     icp0="icp0", icp1="icp1", icp2="icp2", icp3="icp3", fast="0", ibias="ibcp",
@@ -1071,10 +1082,20 @@ def hold_lines(cells, index, name, found, vctrl):
                         vdd="vdd", vss="0"),
             "VLS%d  %s 0  0" % (index, net("lrst")),
         ]
+    elif name == "ref driver":
+        lines += [
+            cells.place("XS" + k, "tspc_div4_driver", **{"in": net("ref")}, out=net("refd"),
+                        vdd="vdd", vss="0"),
+            "VLF%d  %s 0  0" % (index, net("lfb")),
+            cells.place("XL" + k, "pfd", ref=net("refd"), fb=net("lfb"), rst=net("lrst"),
+                        up=net("lup"), upb=net("lupb"), dn=net("ldn"), dnb=net("ldnb"),
+                        vdd="vdd", vss="0"),
+            "VLS%d  %s 0  0" % (index, net("lrst")),
+        ]
     else:
         lines += [
             cells.bias("XBIAS" + k, icp=net("ibcp")),
-            cells.place("XS" + k, "pfd", ref=net("ref"), fb=net("fb"), rst=net("rst"),
+            cells.place("XS" + k, "pfd", ref=net("refd"), fb=net("fb"), rst=net("rst"),
                         up=net("up"), upb=net("upb"), dn=net("dn"), dnb=net("dnb"),
                         vdd="vdd", vss="0"),
             "VCT%d  %s 0  %g" % (index, net("vctrl"), vctrl),

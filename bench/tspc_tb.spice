@@ -37,7 +37,7 @@ XDIV5  in5   out5  gx5   gy5   vdd   0     tspc_div4
 * every node of both flops at mid-rail
 .ic v(xdiv4.xgray0.a)={vdd/2} v(xdiv4.xgray0.b)={vdd/2} v(xdiv4.x)={vdd/2} v(xdiv4.xb)={vdd/2}
 .ic v(xdiv4.xgray1.a)={vdd/2} v(xdiv4.xgray1.b)={vdd/2} v(xdiv4.y)={vdd/2} v(xdiv4.yb)={vdd/2}
-.ic v(xdiv4.outb)={vdd/2} v(out4)={vdd/2} v(gx4)={vdd/2} v(gy4)={vdd/2}
+.ic v(xdiv4.xdrv.outb)={vdd/2} v(out4)={vdd/2} v(gx4)={vdd/2} v(gy4)={vdd/2}
 
 * every stage of both flops against its own input
 .ic v(xdiv5.xgray0.a)=0 v(xdiv5.xgray0.b)=0 v(xdiv5.x)={vdd} v(xdiv5.xb)={vdd}

@@ -11,7 +11,11 @@
 * ----------------------------------------------------------------------------
 * detector, pump and filter
 * ----------------------------------------------------------------------------
-Xpfd    ref fb rst up upb dn dnb vdd vss  pfd
+* ref reaches the detector through a copy of the feedback divider's output
+* driver with fb's load, so both inputs switch on the same edge whatever the
+* reference's own edge. lock_det and the reference divider stay on the pin.
+Xrefdrv ref refd vdd vss  tspc_div4_driver
+Xpfd    refd fb rst up upb dn dnb vdd vss  pfd
 Xlockdet up dnb ref flag vdd vss  lock_det
 Xcp     up upb dn dnb vctrl icp0 icp1 icp2 icp3 fast ib_cp vcc vdd vss  cp
 Xlpf    vctrl fast vdd vss  lpf

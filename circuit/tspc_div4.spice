@@ -38,6 +38,20 @@ XWQ    q     vss   cparasitic c=2f
 .ends tspc_div4_flop
 
 * ----------------------------------------------------------------------------
+* output driver, also the reference's way to the PFD
+* ----------------------------------------------------------------------------
+* The detector's input stages trip early on a slow edge, so ref and fb must
+* reach it with the same edge. pll.spice places a copy of this driver on ref
+* with the same load as fb.
+.subckt tspc_div4_driver in out vdd vss
+XMP1   outb  in    vdd   vdd  sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1 $ as before the Gray state, so fb keeps its edge
+XMN1   outb  in    vss   vss  sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1 $ half the pmos for equal edges
+XMP2   out   outb  vdd   vdd  sg13_lv_pmos w=3e-6 l=0.13e-6 ng=2 m=1 $ drives the PFD, the logic and their wires
+XMN2   out   outb  vss   vss  sg13_lv_nmos w=1.5e-6 l=0.13e-6 ng=1 m=1 $ half the pmos for equal edges
+XWO    out   vss   cparasitic c=5f
+.ends tspc_div4_driver
+
+* ----------------------------------------------------------------------------
 * divider
 * ----------------------------------------------------------------------------
 * A twisted ring of two flops on the same clock: x takes the inverse of y and
@@ -52,12 +66,7 @@ XWQ    q     vss   cparasitic c=2f
 
 XGRAY0   in    y     xb    x     vdd  vss  tspc_div4_flop
 XGRAY1   in    xb    yb    y     vdd  vss  tspc_div4_flop
-
-* output driver for the PFD, the logic and their wires
-XMP1   outb  yb    vdd   vdd  sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1 $ as before the Gray state, so fb keeps its edge
-XMN1   outb  yb    vss   vss  sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1 $ half the pmos for equal edges
-XMP2   out   outb  vdd   vdd  sg13_lv_pmos w=3e-6 l=0.13e-6 ng=2 m=1 $ drives the PFD, the logic and their wires
-XMN2   out   outb  vss   vss  sg13_lv_nmos w=1.5e-6 l=0.13e-6 ng=1 m=1 $ half the pmos for equal edges
+XDRV     yb    out   vdd   vss   tspc_div4_driver
 
 * gray drivers for the logic's input pins
 XMP3   gray0 xb    vdd   vdd  sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1 $ 5 fF of pin and route, edge near that of the flop buffer
@@ -67,7 +76,6 @@ XMN4   gray1 yb    vss   vss  sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1 $ half th
 
 * wire loads
 XWIN   in    vss   cparasitic c=3f $ route to both flops
-XWO    out   vss   cparasitic c=5f
 XWG0   gray0 vss   cparasitic c=5f $ logic pin and route
 XWG1   gray1 vss   cparasitic c=5f $ logic pin and route
 .ends tspc_div4

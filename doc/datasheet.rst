@@ -53,15 +53,15 @@ at every code, and a switch across half of R1 halves it, which holds the damping
 loop's time constants. The varactor has six sections on gate taps 0.2 V apart above a
 threshold replica, which hold Kvco within 12% of its lowest value across the 0.3 V to 0.9 V window
 at every corner. The table gives the operating point that the loop bench found at each corner in
-the CI run named in README. The band comes from the presets of `make
-tables`, and the lock point and Kvco from the bench's own transistor oscillator runs.
+the runs named in section 4. The band comes from the presets of `make tables`, and the lock point
+and Kvco from the bench's own transistor oscillator runs.
 
 ======  =========  =========  ==========  ===============  =======================
 Corner  Reference  Band       Lock point  Kvco there       Pump code (Icp)
 ======  =========  =========  ==========  ===============  =======================
-typ     400.0 MHz  18         0.6215 V    392.5 MHz/V      3 (118.75 uA)
+typ     400.0 MHz  18         0.6217 V    392.5 MHz/V      3 (118.75 uA)
 slow    390.6 MHz  21         0.6623 V    389.8 MHz/V      3 (118.75 uA)
-fast    409.4 MHz  14         0.5784 V    390.4 MHz/V      3 (118.75 uA)
+fast    409.4 MHz  14         0.5786 V    390.5 MHz/V      3 (118.75 uA)
 ======  =========  =========  ==========  ===============  =======================
 
 4 Loop performance
@@ -73,10 +73,13 @@ that corner. Jitter is taken at the lane clocks, the worse of the two buffer out
 a phase, integrated from 10 kHz to 100 MHz with the reference noise left out, and is an
 estimate. The lock figures and power come from the loop bench, one run of the whole transistor
 loop at each corner (every block in transistors, div2_iq extracted, both buffers loaded with
-150 fF a phase) from its start state to 200 ns past the first reference edge. The model's cycle
-run is compared with the same run from the same start state.
+150 fF a phase) from its start state to 200 ns past the first reference edge. Its skews are
+timed at the detector's pins, after ref's driver. The model's cycle run is compared with the same
+run from the same start state.
 
-The figures below come from the CI run named in README.
+The figures below come from runs of the model and loop benches of this revision at each corner,
+outside CI (`signoff sim signoff/azote.toml model --corner typ`, and likewise for loop and at
+slow and fast, schematic, div2_iq extracted).
 
 =================================  ==========  ==========  ==========  ===============
 Figure                             typ         slow        fast        Limit
@@ -84,13 +87,13 @@ Figure                             typ         slow        fast        Limit
 Bandwidth, lowest over the bands   6.47 MHz    6.15 MHz    6.53 MHz    at least 5 MHz
 Bandwidth, highest over the bands  7.77 MHz    7.58 MHz    7.88 MHz    at most 10 MHz
 Peaking                            0.81 dB     1.11 dB     0.77 dB     at most 1.5 dB
-Jitter at the lanes, an estimate   0.32 ps     0.46 ps     0.40 ps     at most 1.5 ps
+Jitter at the lanes, an estimate   0.33 ps     0.47 ps     0.41 ps     at most 1.5 ps
 Reference spur                     -88.9 dBc   -87.5 dBc   -84.7 dBc   at most -45 dBc
 Lock time from reset               2.40 us     2.40 us     2.40 us     at most 1.5 us
-Start skew                         +108.8 ps   -111.2 ps   +108.8 ps   at least 100 ps
-Lock skew, last 16 cycles          13.54 ps    17.53 ps    10.95 ps    at most 25 ps
-C1 change, last 16 cycles          0.37 mV     0.35 mV     0.85 mV     at most 1 mV
-Model against transistors          9.4%        19.2%       5.0%        at most 20%
+Start skew                         +109.1 ps   -110.9 ps   +109.1 ps   at least 100 ps
+Lock skew, last 16 cycles          4.09 ps     2.66 ps     7.18 ps     at most 25 ps
+C1 change, last 16 cycles          0.32 mV     0.44 mV     0.82 mV     at most 1 mV
+Model against transistors          3.1%        4.3%        6.7%        at most 20%
 Power, buffers included            47.4 mW     41.5 mW     54.0 mW     60 mW at typ
 =================================  ==========  ==========  ==========  ===============
 
@@ -107,7 +110,7 @@ on each corner's tank-run table. It meets the design's own 2.5 us and misses the
 because the walk windows that resolve 0.3 band step take 0.85 us of it and the bias 0.41 us.
 
 The table gives each source's share of the jitter at the worst lock point of each corner, from
-the model bench of the CI run named in README.
+the same model bench runs. The detector's share includes ref's driver.
 
 ==============================  ==========  ==========  ==========
 Source (ps rms)                 typ         slow        fast
@@ -117,10 +120,10 @@ Pump                            0.083       0.111       0.058
 Filter resistor                 0.051       0.065       0.038
 vtune, varactors, idle pump     0.010       0.015       0.008
 Feedback dividers               0.272       0.411       0.375
-Detector                        0.058       0.095       0.036
-div2_iq at the lane             0.078       0.062       0.075
+Detector                        0.074       0.122       0.047
+div2_iq at the lane             0.078       0.063       0.075
 cml_buf at the lane             0.027       0.054       0.018
-Total, worse lane               0.325       0.464       0.404
+Total, worse lane               0.328       0.470       0.406
 ==============================  ==========  ==========  ==========
 
 doc/phase_noise.png gives the lane clock's phase noise by source at the typical corner (model
@@ -158,16 +161,21 @@ tspc_div4    divides by 4 at 1.8 GHz and at 409.4 MHz at every corner,        ts
              Gray count with no wrong step after two edges from any start,
              in to fb rising 206.8, 292.3 and 151.8 ps, schematic (design
              note on the Gray-coded state)
-pfd, cp      static phase error 2.78, 2.26 and 2.70 ps nominal, 10.10 and      pfdcp,
-             11.57 ps worst of 10 samples at typ and slow, 7.44 ps worst of     model
-             9 samples at fast (design note on pfdcp's first step), least
-             charge step 0.56 fC, slope ratio 110% at least, charge change
-             under slew 0.32 fC at most with vctrl slewing at 12 mV/ns,
-             lock_det's load included, pump and filter resistor -113.0,
-             -110.2 and -115.4 dBc/Hz at 1 MHz from the oscillator (model,
-             not met at slow)
-lock_det     width 78.8, 116.3 and 57.5 ps, no miss, flag setup at least      lockdet
+pfd, cp      static phase error 2.64, 2.75 and 2.22 ps nominal, 7.59,         pfdcp,
+             11.16 and 6.91 ps worst of 10 samples (sample 3 at each          model
+             corner; mean 4.83, 7.41 and 3.74 ps and sigma 1.90, 3.10 and
+             1.86 ps of the ten samples' largest magnitudes), least charge
+             step 0.50 fC, slope ratio 112% at least, charge change under
+             slew 0.25 fC at most with vctrl slewing at 12 mV/ns,
+             lock_det's load included, fb from tspc_div4 and ref through
+             its driver, pump and filter resistor -113.0, -110.2 and
+             -115.4 dBc/Hz at 1 MHz from the oscillator (model, not met
+             at slow)
+lock_det     width 77.5, 115.0 and 58.8 ps, no miss, flag setup at least      lockdet
              854 ps and hold at least 1373 ps at the ref pin
+ref driver   tspc_div4_driver on ref, 80, 112 and 61 ps from the ref pin to   loop,
+             the detector, edges at the detector 37.2 and 38.8 ps (ref,       pfdcp
+             fb), 51.7 and 54.1 ps, 26.9 and 28.2 ps from 20 to 80%
 cp, lpf      with fast high, pump current up 4.00 times its value with        fastcp
              fast low at every corner, down 3.83 to 3.94, 3.66 to 3.86 and
              3.99 to 4.05 times over codes 0, 6, 15 and 0.3 to 0.9 V, up
@@ -190,12 +198,19 @@ duty_det     decides 0, 0, 1 on 49%, 50% and 51% duty in both chopper         du
              1 mV in 10.9, 12.7 and 9.7 ns
 ===========  ===============================================================  ==============
 
-The range, divchain, iqdiv, pfdcp and buffer figures come from the CI run named in README, except
+The range, divchain, iqdiv and buffer figures come from the CI run named in README, except
 the converter's power, which is from a divchain run at typ on the same schematic (run
-build/cmos/divchain_typ of the note on the converter's edge jitter). The tspc, vtune_tb, bias,
-fastcp and dutydet figures come from runs of each bench at the three corners
-(`signoff sim signoff/azote.toml BENCH --corner typ,slow,fast -j 1`) on this revision's
-schematics, since no CI row reads tspc, bias or dutydet, and fastcp is new in this revision.
+build/cmos/divchain_typ of the note on the converter's edge jitter). The pfdcp, lockdet, fastcp
+and model figures and the driver's come from runs of each bench at the three corners
+(`signoff sim signoff/azote.toml BENCH --corner typ,slow,fast`, pfdcp with 10 samples) on this
+revision's schematics, outside CI, and so do the tspc, vtune_tb, bias and dutydet figures, since
+no CI row reads tspc, bias or dutydet. The driver's delay is the loop bench's, and its edges are
+pfdcp's.
+
+The detector was also run once at two crossings of the specification's ranges (pfdcp, nominal,
+schematic, outside CI). At ss and -40 C with 1.14 V and 2.375 V the static phase error reads
+5.19 ps, the least charge step 0.50 fC and the slope ratio 114%. At ff and -40 C with the same
+low supplies they read 2.46 ps, 0.71 fC and 117%.
 
 5.1 Drawn I/Q divider
 ---------------------

@@ -526,3 +526,8 @@ its severity, the fix and the test or run that covers it.
        tearing across 4095 to 4096, tables, calibration, reset in flight) and the flow's
        bus_clk constraints: 0 violations, 0.050 ns setup (slow) and 0.094 ns hold (fast) in
        the flow run build/int/flow.
+   * - F7
+     - serious
+     - fb from tspc_div4 (54 ps edge) against ref's 24 ps: 18.0 ps static error at slow.
+     - ref reaches the detector through a copy of tspc_div4's output driver.
+     - pfdcp, fb from tspc_div4, skews at the detector's pins (static_phase_error).

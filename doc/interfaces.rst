@@ -23,7 +23,9 @@ outp, outn        div2, cml2cmos              as ip and in
 buffer outputs    cml_buf, duty_det, lanes    CML into 150 fF a phase, common mode near vcc - 0.12 V,
                                               at least 0.4 V peak-to-peak differential
 out               cml2cmos, tspc_div4         rail-to-rail 1.2 V CMOS
-ref               bench, pfd, tspc_div4       1.2 V CMOS through 50 ohm, 390.6 to 409.4 MHz
+ref               bench, tspc_div4_driver,    1.2 V CMOS through 50 ohm, 390.6 to 409.4 MHz
+                  lock_det, tspc_div4
+refd              tspc_div4_driver, pfd       rail-to-rail 1.2 V CMOS, the edge of fb
 fb                tspc_div4, pfd              rail-to-rail 1.2 V CMOS
 gray0, gray1      tspc_div4, logic            rail-to-rail 1.2 V CMOS, Gray count of the rising edges
                                               of in, one bit changing an edge
@@ -97,26 +99,28 @@ dout           duty_det  1 when inp is above inn for more than half the period, 
 ============
 
 Every leaf block is one subcircuit in its own file under circuit/, with its ports in the order
-below. Ports carry the same names at every level.
+below. Ports carry the same names at every level. tspc_div4_driver, the feedback divider's output
+driver, is in tspc_div4.spice, and pll.spice places a copy of it on ref ahead of the detector.
 
-==========  ================================================================================
-Cell        Ports
-==========  ================================================================================
-pfd         ref fb rst up upb dn dnb vdd vss
-cp          up upb dn dnb vctrl icp0 icp1 icp2 icp3 fast ibias vcc vdd vss
-lpf         vctrl fast vdd vss
-vtune       vctrl force sel0 sel1 sel2 high low iref vdd vss
-vco         tankp tankn vctrl en ibias vcc vdd vss
-bank        tankp tankn band0 band1 band2 band3 band4 vdd vss
-div2_iq     clkp clkn ip in qp qn ibias vcc vss
-div2        clkp clkn outp outn ibias vcc vss
-cml2cmos    inp inn out ibias vcc vdd vss
-tspc_div4   in out gray0 gray1 vdd vss
-bias        en ivco iiq idiv4 idiv8 idummy icmos ibufi ibufq icp ivtune vcc vdd vss
-cml_buf     inp inn outp outn trim0 trim1 trim2 trim3 trim4 trim5 ibias vcc vdd vss
-duty_det    inp inn chop clk dout vcc vdd vss
-lock_det    up dnb ref flag vdd vss
-coil        tankp tankn ct
-==========  ================================================================================
+================  ================================================================================
+Cell              Ports
+================  ================================================================================
+pfd               ref fb rst up upb dn dnb vdd vss
+cp                up upb dn dnb vctrl icp0 icp1 icp2 icp3 fast ibias vcc vdd vss
+lpf               vctrl fast vdd vss
+vtune             vctrl force sel0 sel1 sel2 high low iref vdd vss
+vco               tankp tankn vctrl en ibias vcc vdd vss
+bank              tankp tankn band0 band1 band2 band3 band4 vdd vss
+div2_iq           clkp clkn ip in qp qn ibias vcc vss
+div2              clkp clkn outp outn ibias vcc vss
+cml2cmos          inp inn out ibias vcc vdd vss
+tspc_div4         in out gray0 gray1 vdd vss
+tspc_div4_driver  in out vdd vss
+bias              en ivco iiq idiv4 idiv8 idummy icmos ibufi ibufq icp ivtune vcc vdd vss
+cml_buf           inp inn outp outn trim0 trim1 trim2 trim3 trim4 trim5 ibias vcc vdd vss
+duty_det          inp inn chop clk dout vcc vdd vss
+lock_det          up dnb ref flag vdd vss
+coil              tankp tankn ct
+================  ================================================================================
 
 Where a block leaves a supply port unused, its file says so beside the port list.

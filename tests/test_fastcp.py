@@ -63,7 +63,8 @@ def test_filter_deck_holds_the_zero_node_below_vctrl_at_each_level():
 # ---- held decks ------------------------------------------------------------
 def test_held_decks_place_the_instances_as_pfdcp_does():
     bench = load_bench()
-    order = ["XBIAS", "XPFD", "XCP", "XLPF", "XVT", "XOSC", "XLD", "XFBDIV", "XREFDIV", "XWREF"]
+    order = ["XBIAS", "XPFD", "XCP", "XLPF", "XVT", "XOSC", "XLD", "XFBDIV", "XREFDIV", "XWREF",
+             "XREFDRV"]
     assert instances(bench.idle_deck(FakeCorner())) == order
     assert instances(bench.step_deck(FakeCorner(), "up")) == order
     assert instances(currents_deck(FakeCorner(), 0.6)) == order

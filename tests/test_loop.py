@@ -33,7 +33,7 @@ def lock_raw(start_skew, tail_skew, c1_slope, cycles=40):
     ref = waves.train(time, rises, np.full(cycles, PERIOD / 2))
     fb = waves.train(time, rises + decay, np.full(cycles, PERIOD / 2))
     c1 = 0.6 + c1_slope * time
-    names = ["time", "v(ref)", "v(fb)", "v(xpll.xlpf.nz)"]
+    names = ["time", "v(xpll.refd)", "v(fb)", "v(xpll.xlpf.nz)"]
     return Raw("synthetic.raw", "transient", names, np.column_stack([time, ref, fb, c1])), decay
 
 
@@ -42,7 +42,7 @@ class Corner:
     vcc = 2.5
 
 
-SETUP = {"corner": Corner(), "period": PERIOD, "c1_probe": "v(xpll.xlpf.nz)"}
+SETUP = {"corner": Corner(), "period": PERIOD, "c1_probe": "v(xpll.xlpf.nz)", "ref_delay": 60 * PS}
 
 
 @pytest.mark.parametrize("start, tail", [(130 * PS, 6 * PS), (-130 * PS, -6 * PS)])
@@ -334,3 +334,33 @@ def test_netlist_kind_names_the_extracted_divider(tmp_path):
     assert loop.netlist_kind(corner) == "schematic, div2_iq extracted"
     netlist.write_text("* vco\n.subckt vco tankp tankn\n.ends vco\n")
     assert loop.netlist_kind(corner) == "schematic"
+
+
+# ----------------------------------------------------------------------------
+# Reference driver
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("skew", [-110 * PS, 110 * PS])
+def test_reference_source_leads_by_the_driver_delay(skew):
+    early = dict(SETUP, ref_delay=40 * PS)
+    late = dict(SETUP, ref_delay=70 * PS)
+    source_early, first_early, release_early = loop.reference_timing(early, FB_EDGES, skew)
+    source_late, first_late, release_late = loop.reference_timing(late, FB_EDGES, skew)
+    assert first_early == pytest.approx(first_late)
+    assert release_early == pytest.approx(release_late)
+    assert source_early - source_late == pytest.approx(30 * PS)
+    assert first_early - source_early == pytest.approx(
+        40 * PS + loop.EDGE / 2 + loop.REF_LEAD_CYCLES * PERIOD)
+
+
+def test_driver_delay_reads_pin_to_detector():
+    time = waves.jittered_time(8 * PERIOD, 1 * PS)
+    rises = PERIOD * np.arange(1, 7)
+    pin = waves.train(time, rises, np.full(6, PERIOD / 2))
+    detector = waves.train(time, rises + 55 * PS, np.full(6, PERIOD / 2))
+    assert loop.driver_delay(time, pin, detector, LEVEL) == pytest.approx(55 * PS, abs=1 * PS)
+    # swapped, the detector edge comes a period less 55 ps after the pin's
+    with pytest.raises(spice.SimulationError):
+        loop.driver_delay(time, detector, pin, LEVEL)
+    with pytest.raises(spice.SimulationError):
+        loop.driver_delay(time, pin, np.zeros_like(time), LEVEL)

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from azote.pump import (balance, charges, currents_deck, cycle_steps, least_step, read_currents,
-                        read_load, reset_nodeset, slew_error, slope_ratio, static_error, worst)
+from azote.pump import (balance, charges, currents_deck, cycle_steps, least_step, pin_skews,
+                        read_currents, read_load, reset_nodeset, slew_error, slope_ratio,
+                        static_error, worst)
 from azote.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -248,7 +249,7 @@ def test_every_deck_keeps_the_sweep_instance_order():
     bench = load_bench()
     sweep = bench.deck(FakeCorner(), bench.schedule(), bench.LOOP_CODE)
     assert instances(sweep) == ["XBIAS", "XPFD", "XCP", "XLPF", "XVT", "XOSC", "XLD", "XFBDIV",
-                                "XREFDIV", "XWREF"]
+                                "XREFDIV", "XWREF", "XREFDRV"]
     assert instances(bench.deck(FakeCorner(), bench.point(0.3), 15)) == instances(sweep)
     assert instances(currents_deck(FakeCorner(), 0.6)) == instances(sweep)
 
@@ -348,3 +349,89 @@ def test_every_start_keeps_the_deck_but_its_options():
     assert all("print start_level" in text for text in decks)
     assert ".option chgtol=1e-16 rshunt=1e10\n" in decks[1]
     assert "xbias" not in decks[0] and "xbias" in decks[1]
+
+
+# ---- skews at the detector's pins -------------------------------------------
+def test_static_error_takes_the_held_skew():
+    # 1.375 fC at 137.5 uA held at +4 ps balances with ref 6 ps late
+    assert static_error([1.375, 1.375], 137.5, [4.0, 4.0]) == pytest.approx(-6.0)
+    assert static_error([-1.375], 137.5, [-4.0]) == pytest.approx(6.0)
+    assert static_error([0.0, 0.0], 100.0, [3.0, -1.0]) == pytest.approx(1.0)
+
+
+def test_static_error_refuses_skews_that_do_not_pair():
+    with pytest.raises(SimulationError):
+        static_error([1.0, 1.0], 100.0, [2.0])
+    with pytest.raises(SimulationError):
+        static_error([1.0], 100.0, [math.nan])
+
+
+def test_pin_skews_read_in_ps():
+    assert pin_skews("z0_skew = -2.5e-12\nz1_skew = 3e-13\n", ["z0", "z1"]) == \
+        pytest.approx([-2.5, 0.3])
+
+
+@pytest.mark.parametrize("text", ["z0_skew = -2.5e-12\n", "z0_skew = 1e-12\nz1_skew = nan\n",
+                                  "z0_skew = 1e-12\nz1_skew = 2e-1 2\n",
+                                  "z0_skew = 1e-12\nz1_skew = 2e-12\nmeas: no such command\n"])
+def test_pin_skews_refuse_a_damaged_log(text):
+    with pytest.raises(SimulationError):
+        pin_skews(text, ["z0", "z1"])
+
+
+def test_held_skews_refuse_fb_from_the_wrong_edge():
+    bench = load_bench()
+    cycles = bench.point(0.6)
+    good = "z0_skew = 0.4e-12\nz1_skew = -0.6e-12\n"
+    assert bench.held_skews(good, cycles, ["z0", "z1"]) == pytest.approx([0.4, -0.6])
+    # one div8 period early or a sign swapped far from zero
+    for text in ("z0_skew = 0.4e-12\nz1_skew = -625e-12\n", "z0_skew = 8e-12\nz1_skew = 0\n"):
+        with pytest.raises(SimulationError):
+            bench.held_skews(text, cycles, ["z0", "z1"])
+
+
+def edges(points, vdd):
+    """Times of the rising edges of a div8 PWL, in ns."""
+    values = [(float(t.rstrip("n")), float(v)) for t, v in (p.split() for p in points[1:])]
+    return [t for (t, v), (_, w) in zip(values, values[1:]) if v == 0 and w == vdd]
+
+
+def test_divider_clock_leads_each_reference_edge_by_the_delay_less_the_skew():
+    bench = load_bench()
+    cycles = [bench.Cycle(0.6, skew) for skew in (0, 0, -40, 30)]
+    rises = edges(bench.divider_clock(cycles, 1e-9, 0.2e-9, 1.2), 1.2)
+    period = bench.PERIOD * 1e9
+    triggers = [1 + n * period + skew / 1000 - 0.2 for n, skew in enumerate((0, 0, -40, 30))]
+    assert len(rises) == 4 * len(cycles)
+    assert rises[::4] == pytest.approx(triggers, abs=1e-4)
+    # four div8 cycles a reference cycle, evenly spaced between the triggers
+    for first, last, inner in zip(triggers, triggers[1:], range(0, 12, 4)):
+        assert rises[inner:inner + 4] == pytest.approx(
+            [first + k * (last - first) / 4 for k in range(4)], abs=1e-4)
+
+
+def test_decks_time_the_skew_at_the_detector_pins():
+    bench = load_bench()
+    text = bench.deck(FakeCorner(), bench.point(0.6), 6, delay=0.2e-9)
+    assert "XPFD   refd fb" in text
+    assert "when v(refd)=0.6 rise=1" in text and "when v(fb)=0.6 rise=1" in text
+    assert "RFB    fbs    div8   50" in text
+    assert ".ic v(xfbdiv.x)=0 v(xfbdiv.y)=1.2\n" in text
+    assert "xrefdrv" not in text
+
+
+def test_later_starts_guess_the_dividers_state():
+    bench = load_bench()
+    guessed = [begin for begin in bench.STARTS if begin[2]]
+    assert guessed and bench.STARTS.index(guessed[0]) == len(bench.STARTS) - len(guessed)
+    text = bench.deck(FakeCorner(), bench.point(0.6), 6, guessed[0], delay=0.2e-9)
+    assert ".ic v(xfbdiv.x)=0 v(xfbdiv.y)=1.2 v(xrefdiv.x)=0 v(xrefdiv.y)=0" in text
+    assert "v(xrefdrv.outb)=1.2 v(refd)=0" in text
+
+
+def test_the_timing_deck_alone_reads_rise_times():
+    bench = load_bench()
+    timed = bench.deck(FakeCorner(), bench.point(0.6), 6, edges=True)
+    assert "meas tran z0_fb_rise trig v(fb) val=0.24 rise=1 targ v(fb) val=0.96" in timed
+    assert "meas tran z1_ref_pin_rise trig v(ref) val=0.24" in timed
+    assert "_rise trig" not in bench.deck(FakeCorner(), bench.point(0.6), 6)

@@ -27,7 +27,11 @@ mismatch samples that signoff ran, from the spec stage of the whole CI run `bash
 clone of commit 0c51083 (24 December 2026). Every figure of signoff/azote.toml comes from an ngspice simulation,
 or from the phase-domain model fed by such simulations, in which the I/Q divider is its extracted
 layout and every other block its schematic. The lock rows, power and the model's agreement come
-from one run of the whole transistor loop at each corner. signoff/div2_iq.toml signs the divider
+from one run of the whole transistor loop at each corner. The detector's rows, the jitter, the lock
+rows and the model's agreement come instead from runs of pfdcp, model and loop of this revision,
+outside CI, with the same corners and samples (`signoff sim signoff/azote.toml pfdcp --corner
+typ,slow,fast --samples 10`, and likewise for model and loop), because ref now reaches the
+detector through a copy of the feedback divider's output driver. signoff/div2_iq.toml signs the divider
 off on its extracted netlist. Rows that are not met, and parts not built yet, are listed with
 their reasons in `signoff/pending`, which CI prints.
 
@@ -39,18 +43,18 @@ their reasons in `signoff/pending`, which CI prints.
 | Loop bandwidth, lowest | at least 5 MHz | 6.150 MHz (slow) | model, typ slow fast, every band |
 | Loop bandwidth, highest | at most 10 MHz | 7.876 MHz (fast) | model, typ slow fast, every band |
 | Peaking | at most 1.5 dB | 1.107 dB (slow) | model, typ slow fast, every band |
-| Jitter at the lane clocks, 10 kHz to 100 MHz | at most 1.5 ps | 0.464 ps (slow), an estimate | model, typ slow fast |
+| Jitter at the lane clocks, 10 kHz to 100 MHz | at most 1.5 ps | 0.470 ps (slow), an estimate | model, typ slow fast |
 | Power, buffers included | at most 60 mW | 47.4 mW | loop, typ, whole transistor loop |
-| Static phase error | at most 15 ps | 11.57 ps (slow, sample 3); fast from a rerun, 7.44 ps (design note on pfdcp's first step) | pfdcp, typ slow fast, 10 samples each |
-| Dead zone, least charge step | above 0 fC | 0.561 fC (typ, sample 10) | pfdcp, typ slow fast |
-| Dead zone, slope ratio | at least 70% | 109.9% (typ, sample 10) | pfdcp, typ slow fast |
+| Static phase error | at most 15 ps | 11.16 ps (slow, sample 3); mean 7.41 ps and sigma 3.10 ps of the ten samples at slow | pfdcp, typ slow fast, 10 samples each, fb from tspc_div4 |
+| Dead zone, least charge step | above 0 fC | 0.497 fC (typ) | pfdcp, typ slow fast |
+| Dead zone, slope ratio | at least 70% | 112.5% (slow) | pfdcp, typ slow fast |
 | Quadrature, untrimmed | 90 +- 2 degrees | 1.865 degrees (slow, sample 6), 0.091 degrees without mismatch | iqdiv, typ slow fast, 10 samples each, extracted layout |
 | Duty cycle after trim | 50 +- 1% | 0.708% (slow, sample 9) | buffer, typ slow fast, 10 samples each |
 | Reference spur (stretch) | at most -45 dBc | -84.7 dBc (fast) | model, typ slow fast |
 | Lock time from reset (stretch) | at most 1.5 us | 2.399 us, not met (the design's own 2.5 us is met) | model, typ slow fast, the RTL's start under the plant |
-| Lock, start skew | at least 100 ps | 108.8 ps (typ) | loop, typ slow fast, whole transistor loop |
-| Lock, residual skew | at most 25 ps | 17.5 ps (slow) over the last 16 cycles | loop, typ slow fast, whole transistor loop |
-| Model agreement | at most 20% | 19.2% (slow) | loop, typ slow fast, whole transistor loop |
+| Lock, start skew | at least 100 ps | 109.1 ps (typ) | loop, typ slow fast, whole transistor loop |
+| Lock, residual skew | at most 25 ps | 7.18 ps (fast) over the last 16 cycles | loop, typ slow fast, whole transistor loop |
+| Model agreement | at most 20% | 6.7% (fast) | loop, typ slow fast, whole transistor loop |
 | Logic bench | 0 failures | 0 | logic, Icarus and cocotb |
 | Logic reset | 0 unknown outputs | 0 | logic, Icarus |
 | Logic routing | no violation | 0 violations | flow, stock OpenROAD flow |
@@ -91,7 +95,7 @@ run on 0c51083, with each time-out as committed after it.
 | loop | 3 corners | 4160 s of ngspice CPU (fast), 3621 s of it the whole-loop transient, over its 40 min budget | 100 min |
 | model | 3 corners | 846 s of ngspice CPU (fast), 19 minutes of wall time, over its 10 min budget | 30 min |
 | flow | 1, on 2 cores | 3585 s of CPU and 2190 s of wall time in a run beside this one (build/int/flow) | 60 min |
-| pfdcp | 3 corners, 30 samples | 282 s (fast), over its 90 s budget | 12 min |
+| pfdcp | 3 corners, 30 samples | 450 s nominal (fast) and 625 s for a fast sample whose decks ran again from later starts, in the runs outside CI named in section 1 with other runs beside them; a sample runs the static error points only | 30 min |
 | buffer | 30 samples | 212 s, over its 120 s budget | 12 min |
 | fastcp | 3 corners | 151 s | 10 min |
 | logic | 1 | 106 s | 15 min |
