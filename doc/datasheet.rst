@@ -31,11 +31,18 @@ Parameter           Value                Note
 vdd                 1.2 V +- 5%          sg13_lv CMOS blocks
 vcc                 2.5 V +- 5%          npn13G2 and sg13_hv blocks
 Temperature         -40 to 125 C
-Reference           390.6 to 409.4 MHz   1.2 V CMOS
+Reference           390.6 to 409.4 MHz   1.2 V CMOS, a 40 ps ramp (0 to 100%)
+                                         through 50 ohm
 Oscillator          12.4992 to 13.1008   32 times the reference
                     GHz
 Lane load           150 fF a phase
 ==================  ===================  ==========================================
+
+Every detector and loop figure below is shown with that reference edge, which gives 24 ps from 20
+to 80% at the pin. ref reaches the detector through a copy of the feedback divider's output
+driver, so the pin's own edge matters little: a 200 ps ramp (120 ps from 20 to 80% at the pin)
+moved the static phase error at slow from 2.74 ps to 2.81 ps (pfdcp, nominal, schematic, runs
+outside CI).
 
 3 Loop parameters
 =================

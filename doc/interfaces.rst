@@ -23,8 +23,8 @@ outp, outn        div2, cml2cmos              as ip and in
 buffer outputs    cml_buf, duty_det, lanes    CML into 150 fF a phase, common mode near vcc - 0.12 V,
                                               at least 0.4 V peak-to-peak differential
 out               cml2cmos, tspc_div4         rail-to-rail 1.2 V CMOS
-ref               bench, tspc_div4_driver,    1.2 V CMOS through 50 ohm, 390.6 to 409.4 MHz
-                  lock_det, tspc_div4
+ref               bench, tspc_div4_driver,    1.2 V CMOS, a 40 ps ramp (0 to 100%) through 50 ohm,
+                  lock_det, tspc_div4         390.6 to 409.4 MHz
 refd              tspc_div4_driver, pfd       rail-to-rail 1.2 V CMOS, the edge of fb
 fb                tspc_div4, pfd              rail-to-rail 1.2 V CMOS
 gray0, gray1      tspc_div4, logic            rail-to-rail 1.2 V CMOS, Gray count of the rising edges
