@@ -31,7 +31,8 @@ from one run of the whole transistor loop at each corner. The detector's rows, t
 rows and the model's agreement come instead from runs of pfdcp, model and loop of this revision,
 outside CI, with the same corners and samples (`signoff sim signoff/azote.toml pfdcp --corner
 typ,slow,fast --samples 10`, and likewise for model and loop), because ref now reaches the
-detector through a copy of the feedback divider's output driver. signoff/div2_iq.toml signs the divider
+detector through a copy of the feedback divider's output driver. The whole CI run on a clean clone
+of dcfc334 gave the same figures for those rows. signoff/div2_iq.toml signs the divider
 off on its extracted netlist. Rows that are not met, and parts not built yet, are listed with
 their reasons in `signoff/pending`, which CI prints.
 
@@ -87,15 +88,18 @@ run` on each configuration in `signoff/` and runs the tests, as continuous integ
 run on c36b017 took 72 minutes 29 seconds on 8 cores and ended with exit 0. The run on 0c51083,
 with lock_det, the fast setting, the Gray-coded divider and the larger logic, is longer: its three
 loop runs alone took 63 to 73 minutes of wall time, so the whole run exceeds the 75 minutes that the
-project aims at (signoff/pending, budget-ci). The table gives the longest run of each bench in the
-run on 0c51083, with each time-out as committed after it.
+project aims at (signoff/pending, budget-ci). The run on dcfc334, with ref through its driver and
+pfdcp's samples on the static error points alone, took 100 minutes 45 seconds and ended with exit
+0 (SIGNOFF OPEN on the two pending rows, 4687 s for the spec stage and 1192 s for the faults).
+The table gives the longest run of each bench in the run on 0c51083, with each time-out as
+committed after it, and pfdcp's in the run on dcfc334.
 
 | Bench | Runs | Longest run | Time-out |
 |---|---|---|---|
 | loop | 3 corners | 4160 s of ngspice CPU (fast), 3621 s of it the whole-loop transient, over its 40 min budget | 100 min |
 | model | 3 corners | 846 s of ngspice CPU (fast), 19 minutes of wall time, over its 10 min budget | 30 min |
 | flow | 1, on 2 cores | 3585 s of CPU and 2190 s of wall time in a run beside this one (build/int/flow) | 60 min |
-| pfdcp | 3 corners, 30 samples | 450 s nominal (fast) and 625 s for a fast sample whose decks ran again from later starts, in the runs outside CI named in section 1 with other runs beside them; a sample runs the static error points only | 30 min |
+| pfdcp | 3 corners, 30 samples | 527 s nominal (fast) and 669 s for a fast sample whose decks ran again from later starts; a sample runs the static error points only | 30 min |
 | buffer | 30 samples | 212 s, over its 120 s budget | 12 min |
 | fastcp | 3 corners | 151 s | 10 min |
 | logic | 1 | 106 s | 15 min |
