@@ -59,3 +59,7 @@ A nominal pfdcp run costs about 40% more CPU than before, nearly all of it in th
 where the feedback divider switches at 1.6 GHz. A mismatch sample now runs only the static error
 points (the dead-zone and slew rows read the nominal run), which brings a sample down to 136 to
 201 s of CPU from 230 to 344 s.
+
+With the 12-minute time-out of before, three fast samples ran past it beside other runs, because
+their decks ran again from later starts. The time-out is now 30 minutes, and the longest run in
+the whole CI run on dcfc334 took 669 s of CPU.
