@@ -68,7 +68,7 @@ DIVIDER_STATE = {"xfbdiv.xgray0.a": 0, "xfbdiv.xgray0.b": 1, "xfbdiv.xb": 1,
 # beside the bias block (a NaN in a bipolar's self-heating node).
 RESET_STATE = {"refb": 1, "clkr": 0, "fbb": 1, "clkf": 0, "xu": 0, "ua": 0, "yu": 1, "ub": 0,
                "ui": 0, "xd": 0, "da": 0, "yd": 1, "db": 0, "di": 0, "u1": 1, "u2": 0, "un": 1,
-               "um": 0, "d1": 1, "dm": 0, "both": 1, "na": 0, "t1": 0, "t2": 1, "rstb": 0,
+               "um": 0, "d1": 1, "dm": 0, "both": 1, "na": 0, "rstb": 0,
                "reset": 1, "nr": 0.6}
 OUTPUT_STATE = (0, 1, 0, 1)
 

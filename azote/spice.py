@@ -5,6 +5,8 @@ import math
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -108,3 +110,22 @@ def require(found, names):
     if missing:
         raise SimulationError("missing figures: %s" % ", ".join(missing))
     return [found[name] for name in names]
+
+
+def print_times(begin, wall):
+    """Print the CPU of the ngspice runs since os.times() gave begin, and the
+    wall time since time.time() gave wall."""
+    end = os.times()
+    print("cpu_s = %.1f" % (end.children_user + end.children_system
+                            - begin.children_user - begin.children_system))
+    print("wall_s = %.1f" % (time.time() - wall))
+
+
+def bench_main(name, main):
+    """Run a command bench's main; a failed simulation or a missing figure
+    ends it with exit 1, so that signoff reads no figure from it."""
+    try:
+        main()
+    except (SimulationError, KeyError, ValueError) as exc:
+        print("%s: %s" % (name, exc), file=sys.stderr)
+        sys.exit(1)

@@ -57,8 +57,8 @@ XLD    up dnb ref flag vdd 0 lock_det
 .nodeset v(xpfd.refb)={vdd} v(xpfd.clkr)=0 v(xpfd.fbb)={vdd} v(xpfd.clkf)=0 v(xpfd.xu)=0
 + v(xpfd.ua)=0 v(xpfd.yu)={vdd} v(xpfd.ub)=0 v(xpfd.ui)=0 v(xpfd.xd)=0 v(xpfd.da)=0
 + v(xpfd.yd)={vdd} v(xpfd.db)=0 v(xpfd.di)=0 v(xpfd.u1)={vdd} v(xpfd.u2)=0 v(xpfd.un)={vdd}
-+ v(xpfd.um)=0 v(xpfd.d1)={vdd} v(xpfd.dm)=0 v(xpfd.both)={vdd} v(xpfd.na)=0 v(xpfd.t1)=0
-+ v(xpfd.t2)={vdd} v(xpfd.rstb)=0 v(xpfd.reset)={vdd} v(xpfd.nr)={0.6*vdd}
++ v(xpfd.um)=0 v(xpfd.d1)={vdd} v(xpfd.dm)=0 v(xpfd.both)={vdd} v(xpfd.na)=0
++ v(xpfd.rstb)=0 v(xpfd.reset)={vdd} v(xpfd.nr)={0.6*vdd}
 + v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd} v(xld.caught)=0 v(xld.caughtb)={vdd}
 .option chgtol=1e-16
 

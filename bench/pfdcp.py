@@ -10,8 +10,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from azote.pump import (EDGE, INSTANCES, PERIOD, balance, charges, code_bits, cycle_steps,  # noqa: E402
                         divider_start, least_step, pin_skews, pump_run, reset_nodeset,
-                        slew_error, slope, slope_ratio, static_error, worst)
-from azote.spice import Corner, SimulationError, figures, require, run  # noqa: E402
+                        slew_error, slope, slope_ratio, worst)
+from azote.spice import (Corner, SimulationError, bench_main, figures,  # noqa: E402
+                         print_times, require, run)
 
 LOOP_CODE = 6
 START_V = 0.6
@@ -39,6 +40,13 @@ RETURN_GAIN = 2.5
 SETTLE = 1
 MEASURE = 2
 REPEAT = 2
+
+# A static error point holds the skew at each of these for REPEAT cycles and
+# measures the last: the error is the skew at which the line through them
+# crosses zero charge. The slope is the pump's charge a ps at that point, which
+# at the bottom of the window is 20 to 30% below the current measured at
+# START_V, so the current can't stand in for it.
+BRACKET_PS = (-20, 20)
 POINTS = [(LOOP_CODE, 0.3), (LOOP_CODE, 0.45), (LOOP_CODE, 0.75), (LOOP_CODE, 0.9),
           (0, 0.3), (0, 0.9), (15, 0.3), (15, 0.9)]
 
@@ -58,6 +66,16 @@ def point(level):
     """Cycles at zero skew, the last MEASURE of them tagged."""
     return ([Cycle(level) for _ in range(SETTLE)]
             + [Cycle(level, tag="z%d" % n) for n in range(MEASURE)])
+
+
+def bracket(level):
+    """Cycles that hold each skew of BRACKET_PS for REPEAT cycles, the last
+    of them tagged."""
+    cycles = []
+    for index, skew in enumerate(BRACKET_PS):
+        cycles += [Cycle(level, skew) for _ in range(REPEAT - 1)]
+        cycles.append(Cycle(level, skew, tag="b%d" % index))
+    return cycles
 
 
 def ramp(start, stop, tag=None):
@@ -167,11 +185,12 @@ def divider_clock(cycles, start, delay, vdd):
     return points
 
 
-def deck(corner, cycles, code, begin=STARTS[0], delay=0.0, edges=False):
+def deck(corner, cycles, code, begin=STARTS[0], delay=0.0, edges=False, extra=()):
     """A deck of the detector, pump and filter over the given cycles. delay is
     the time by which fb's rising edge at the detector trails the div8 edge
     that makes it, less the time by which ref at the detector trails its
-    source's edge, from timing_delay."""
+    source's edge, from timing_delay. Each of extra makes more measure lines
+    from the first reference edge's time and vdd."""
     options, bias, guess = begin
     start = 1e-9
     lead = 0.6e-9
@@ -204,6 +223,7 @@ def deck(corner, cycles, code, begin=STARTS[0], delay=0.0, edges=False):
                 measures += ["meas tran %s_%s find v(vctrl) at=%s" % (cycle.tag, name, ns(at)),
                              "print %s_%s" % (cycle.tag, name)]
     measures += ["let start_level = v(vctrl)[0]", "print start_level"]
+    measures += [line for make in extra for line in make(start, vdd)]
     bits = "\n".join("VI%d    icp%d   0      %g" % (bit, bit, level * vdd)
                       for bit, level in enumerate(code_bits(code)))
     instances = INSTANCES.format(pfd_outputs="up upb dn dnb", lpf_return="ret", fast="0")
@@ -218,14 +238,14 @@ def deck(corner, cycles, code, begin=STARTS[0], delay=0.0, edges=False):
     return "* pfdcp code %d\n%s%s" % (code, corner.preamble(), text)
 
 
-def run_started(corner, cycles, code, name, delay=0.0, edges=False):
+def run_started(corner, cycles, code, name, delay=0.0, edges=False, extra=()):
     """The deck's log from the first start whose run ends and whose vctrl
     starts at the deck's level."""
     failures = []
     for index, begin in enumerate(STARTS):
         tag = name if index == 0 else "%s_start%d" % (name, index)
         try:
-            log = run(deck(corner, cycles, code, begin, delay, edges), tag, corner.dir)
+            log = run(deck(corner, cycles, code, begin, delay, edges, extra), tag, corner.dir)
         except SimulationError as exc:
             failures.append(str(exc))
             continue
@@ -275,16 +295,21 @@ def timing_delay(corner):
     return 1e-12 * sum(skews) / len(skews)
 
 
-def static_errors(corner, delay, currents):
+def static_errors(corner, delay):
     """Static error in ps at each point of the window, each from a deck of its
-    own: the net charge near zero skew, its skew and the pump current."""
-    measured = ["z%d" % n for n in range(MEASURE)]
+    own: the skew at which the net charge of the skews held either side of
+    zero crosses zero."""
     errors = {}
     for code, level in [(LOOP_CODE, START_V)] + POINTS:
-        held = point(level)
+        held = bracket(level)
+        measured = tags(held, "b")
         log = run_started(corner, held, code, "point_c%02d_%03d" % (code, level * 1000), delay)
-        errors[code, level] = static_error(charges(log, measured), sum(currents[code]) / 2,
-                                           held_skews(log, held, measured))
+        skews = held_skews(log, held, measured)
+        charge = charges(log, measured)
+        errors[code, level] = balance(skews, charge, max(abs(s) for s in BRACKET_PS)
+                                      + SKEW_TOLERANCE)
+        print("gain_c%02d_%03dmv_fc_per_ps = %.5f"
+              % (code, round(level * 1000), (charge[-1] - charge[0]) / (skews[-1] - skews[0])))
     for code, level in sorted(errors):
         print("spe_c%02d_%03dmv_ps = %.3f" % (code, round(level * 1000), errors[code, level]))
     return errors
@@ -334,7 +359,7 @@ def main():
 
     delay = timing_delay(corner)
     currents, load = pump_run(corner, START_V, sorted({LOOP_CODE} | {c for c, _ in POINTS}))
-    errors = static_errors(corner, delay, currents)
+    errors = static_errors(corner, delay)
 
     # A mismatch sample is judged on the static error alone, since the dead-zone
     # and slew rows read the nominal run, so only that run sweeps and ramps.
@@ -348,15 +373,8 @@ def main():
     print("icp_mismatch_pct = %.3f" % (100 * (up - down) / ((up + down) / 2)))
 
     print("spe_ps = %.3f" % abs(worst(errors.values())))
-    end = os.times()
-    print("cpu_s = %.1f" % (end.children_user + end.children_system
-                            - begin.children_user - begin.children_system))
-    print("wall_s = %.1f" % (time.time() - wall))
+    print_times(begin, wall)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, KeyError, ValueError) as exc:
-        print("pfdcp: %s" % exc, file=sys.stderr)
-        sys.exit(1)
+    bench_main("pfdcp", main)

@@ -87,17 +87,20 @@ XA1H   a1z   idle  cap_cmim w=26u l=26u m=1                          $ 1 pF, bot
 * Two stages, so the idle node stays within a few millivolts of vctrl with the
 * mismatch of the steered-off currents flowing into it. The output source
 * carries more than the largest Icp, because one idle switch stays on alone
-* for the length of a skew pulse.
+* for the length of a skew pulse. Each millivolt between idle and vctrl moves
+* about 0.14 fC a cycle into vctrl at 0.3 V, where the sink's mirror leaves
+* saturation, so the first stage carries four times the current and area of a
+* stage fast enough for slew: its offset halves, and its speed stays.
 XMB4   bl    ibias vss   vss  sg13_lv_nmos w=8u    l=4u    ng=16 m=1 $ 25 uA
 XMB5   bl    bl    vdd   vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2 m=1
-XMB6   b1t   pb    vcc   vcc  sg13_hv_pmos w=80u   l=1u    ng=8 m=1  $ 100 uA tail
-XB1P   b1d   idle  b1t   vcc  sg13_hv_pmos w=40u   l=0.75u ng=8 m=1  $ 0.75 um: less length spread, still fast enough for slew
-XB1N   b1o   vctrl b1t   vcc  sg13_hv_pmos w=40u   l=0.75u ng=8 m=1
-XB1L   b1d   b1d   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=4 m=1  $ 8 um2, sets most of the offset
-XB1M   b1o   b1d   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=4 m=1
-XB2N   idle  b1o   vss   vss  sg13_lv_nmos w=40u   l=1u    ng=20 m=1 $ five times the load, so both first-stage drains match
+XMB6   b1t   pb    vcc   vcc  sg13_hv_pmos w=320u  l=1u    ng=32 m=1 $ 400 uA tail
+XB1P   b1d   idle  b1t   vcc  sg13_hv_pmos w=160u  l=0.75u ng=32 m=1 $ 120 um2; 0.75 um for less length spread
+XB1N   b1o   vctrl b1t   vcc  sg13_hv_pmos w=160u  l=0.75u ng=32 m=1
+XB1L   b1d   b1d   vss   vss  sg13_lv_nmos w=32u   l=1u    ng=16 m=1 $ 32 um2, the offset's largest share
+XB1M   b1o   b1d   vss   vss  sg13_lv_nmos w=32u   l=1u    ng=16 m=1
+XB2N   idle  b1o   vss   vss  sg13_lv_nmos w=40u   l=1u    ng=20 m=1 $ the loads' current density, so both first-stage drains match
 XB2P   idle  bl    vdd   vdd  sg13_lv_pmos w=80u   l=0.5u  ng=20 m=1 $ 250 uA
-XB2C   b1o   b2z   cap_cmim w=6u l=6u m=1                            $ 60 fF Miller capacitor
+XB2C   b1o   b2z   cap_cmim w=12u l=12u m=1                          $ 0.23 pF Miller capacitor, four times for four times gm
 XB2R   b2z   idle  vss   rppd w=1e-6 l=2e-6 b=0 m=1                   $ zero resistor
 
 * ---- fast setting, level shift ---------------------------------------------

@@ -21,7 +21,7 @@ XC1C   nz    vss   cap_cmim w=63.2e-6 l=63.2e-6 m=1
 XC1D   nz    vss   cap_cmim w=63.2e-6 l=63.2e-6 m=1
 
 * ---- ripple pole -----------------------------------------------------------
-XC2    vctrl vss   cap_cmim w=14.4e-6 l=14.4e-6 m=1     $ 0.31 pF drawn, 0.8 pF with the net's own load
+XC2    vctrl vss   cap_cmim w=10.7e-6 l=10.7e-6 m=1     $ 0.17 pF drawn, 0.8 pF with the net's own load, the pump's 0.24 pF included
 
 * ---- fast setting ----------------------------------------------------------
 * A transmission gate, because nm and nz sit anywhere in 0.3 to 0.9 V. Its

@@ -12,17 +12,11 @@
 * ---- input buffers ---------------------------------------------------------
 XMRI1  refb  ref   vdd   vdd  sg13_lv_pmos w=1.0u  l=0.26u ng=1 m=1  $ weak: the rising input edge is pulled down
 XMRI2  refb  ref   vss   vss  sg13_lv_nmos w=3.0u  l=0.13u ng=1 m=1  $ times the edge: 6x area for its threshold spread
-XMRI3A clkr  refb  vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1  $ times the edge: four instances average the length spread
-XMRI3B clkr  refb  vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
-XMRI3C clkr  refb  vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
-XMRI3D clkr  refb  vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
+XMRI3  clkr  refb  vdd   vdd  sg13_lv_pmos w=8.0u  l=0.13u ng=4 m=1  $ times the edge: drives both clock gates of the sampler
 XMRI4  clkr  refb  vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1  $ falling edge only re-arms the sampler
 XMFI1  fbb   fb    vdd   vdd  sg13_lv_pmos w=1.0u  l=0.26u ng=1 m=1  $ same as ref path
 XMFI2  fbb   fb    vss   vss  sg13_lv_nmos w=3.0u  l=0.13u ng=1 m=1
-XMFI3A clkf  fbb   vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
-XMFI3B clkf  fbb   vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
-XMFI3C clkf  fbb   vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
-XMFI3D clkf  fbb   vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
+XMFI3  clkf  fbb   vdd   vdd  sg13_lv_pmos w=8.0u  l=0.13u ng=4 m=1
 XMFI4  clkf  fbb   vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1
 
 * ---- ref sampler -----------------------------------------------------------
@@ -31,32 +25,20 @@ XMFI4  clkf  fbb   vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1
 XMU1   ua    reset vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1  $ series pair, precharges xu
 XMU2   xu    clkr  ua    vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
 XMU3   xu    reset vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1  $ fast discharge sets reset time
-XMU4A  yu    xu    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1  $ restores yu on reset; four instances average the length spread
-XMU4B  yu    xu    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
-XMU4C  yu    xu    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
-XMU4D  yu    xu    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
+XMU4   yu    xu    vdd   vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=4 m=1  $ restores yu on reset
 XMU5   yu    xu    ub    vss  sg13_lv_nmos w=3.0u  l=0.13u ng=1 m=1  $ series pair, evaluates on the edge
 XMU6   ub    clkr  vss   vss  sg13_lv_nmos w=3.0u  l=0.13u ng=1 m=1
-XMU7A  ui    yu    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1  $ drives the output chain and reset gate; four instances for the length spread
-XMU7B  ui    yu    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1
-XMU7C  ui    yu    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1
-XMU7D  ui    yu    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1
+XMU7   ui    yu    vdd   vdd  sg13_lv_pmos w=4.0u  l=0.13u ng=4 m=1  $ drives the output chain and reset gate
 XMU8   ui    yu    vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1
 
 * ---- fb sampler ------------------------------------------------------------
 XMD1   da    reset vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1  $ same as ref sampler
 XMD2   xd    clkf  da    vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
 XMD3   xd    reset vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1
-XMD4A  yd    xd    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1  $ same as ref sampler
-XMD4B  yd    xd    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
-XMD4C  yd    xd    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
-XMD4D  yd    xd    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
+XMD4   yd    xd    vdd   vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=4 m=1  $ same as ref sampler
 XMD5   yd    xd    db    vss  sg13_lv_nmos w=3.0u  l=0.13u ng=1 m=1
 XMD6   db    clkf  vss   vss  sg13_lv_nmos w=3.0u  l=0.13u ng=1 m=1
-XMD7A  di    yd    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1
-XMD7B  di    yd    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1
-XMD7C  di    yd    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1
-XMD7D  di    yd    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u ng=1 m=1
+XMD7   di    yd    vdd   vdd  sg13_lv_pmos w=4.0u  l=0.13u ng=4 m=1
 XMD8   di    yd    vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1
 
 * ---- switch drivers --------------------------------------------------------
@@ -66,10 +48,7 @@ XMD8   di    yd    vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1
 * the pump source never sees an open circuit.
 XMUA1  u1    ui    vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1  $ up delay pair
 XMUA2  u1    ui    vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1  $ times the edge: twice the area for its threshold spread
-XMUA3A u2    u1    vdd   vdd  sg13_lv_pmos w=0.50u  l=0.13u ng=1 m=1  $ times the edge: four instances for the length spread
-XMUA3B u2    u1    vdd   vdd  sg13_lv_pmos w=0.50u  l=0.13u ng=1 m=1
-XMUA3C u2    u1    vdd   vdd  sg13_lv_pmos w=0.50u  l=0.13u ng=1 m=1
-XMUA3D u2    u1    vdd   vdd  sg13_lv_pmos w=0.50u  l=0.13u ng=1 m=1
+XMUA3  u2    u1    vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=4 m=1  $ times the edge
 XMUA4  u2    u1    vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1
 XMUA5  upb   u2    vdd   vdd  sg13_lv_pmos w=5.0u  l=0.13u ng=1 m=1  $ output switch, pull-up sized for zero net charge
 XMUA6  upb   u2    vss   vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1 m=1
@@ -81,10 +60,7 @@ XMUA11 up    un    vdd   vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=1 m=1  $ idle swit
 XMUA12 up    un    vss   vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1 m=1
 XMDA1  d1    di    vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1  $ dn delay pair, second drives the switch
 XMDA2  d1    di    vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1  $ times the edge: twice the area for its threshold spread
-XMDA3A dn    d1    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1  $ drives the dn switch; four instances for the length spread
-XMDA3B dn    d1    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
-XMDA3C dn    d1    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
-XMDA3D dn    d1    vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u ng=1 m=1
+XMDA3  dn    d1    vdd   vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=4 m=1  $ drives the dn switch
 XMDA4  dn    d1    vss   vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1 m=1
 XMDA5  dnb   di    vdd   vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=1 m=1  $ nand of di and dn, idle switch
 XMDA6  dnb   dn    vdd   vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=1 m=1
@@ -92,22 +68,20 @@ XMDA7  dnb   di    dm    vss  sg13_lv_nmos w=3.0u  l=0.13u ng=1 m=1
 XMDA8  dm    dn    vss   vss  sg13_lv_nmos w=3.0u  l=0.13u ng=1 m=1
 
 * ---- reset path ------------------------------------------------------------
-* The AND of up and dn is delayed by two inverters before it resets both
-* samplers. The delay keeps the narrowest pulse long enough to turn the pump
-* switches fully on, which removes the dead zone.
+* The NAND of up and dn resets both samplers through a second NAND with the
+* external reset, and the path has no delay of its own: the samplers' own
+* reset, restore and output stages keep the narrowest pulse long enough to
+* turn the pump switches fully on, and every ps of added pulse multiplies the
+* pump's current mismatch into static error and adds pump noise.
 XMA1   both  ui    vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1  $ nand of ui and di
 XMA2   both  di    vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
 XMA3   both  ui    na    vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1
 XMA4   na    di    vss   vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1
-XMT1   t1    both  vdd   vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1  $ deliberate reset delay
-XMT2   t1    both  vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
-XMT3   t2    t1    vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1 m=1
-XMT4   t2    t1    vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1
 XMR1   rstb  rst   vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1 m=1  $ external reset, static
 XMR2   rstb  rst   vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
-XMR3   reset t2    vdd   vdd  sg13_lv_pmos w=4.0u  l=0.13u ng=1 m=1  $ nand of delayed pulse and rstb
+XMR3   reset both  vdd   vdd  sg13_lv_pmos w=4.0u  l=0.13u ng=1 m=1  $ nand of both and rstb
 XMR4   reset rstb  vdd   vdd  sg13_lv_pmos w=4.0u  l=0.13u ng=1 m=1
-XMR5   reset t2    nr    vss  sg13_lv_nmos w=4.0u  l=0.13u ng=1 m=1
+XMR5   reset both  nr    vss  sg13_lv_nmos w=4.0u  l=0.13u ng=1 m=1
 XMR6   nr    rstb  vss   vss  sg13_lv_nmos w=4.0u  l=0.13u ng=1 m=1
 
 * ---- wire loads ------------------------------------------------------------

@@ -48,8 +48,8 @@ outside CI).
 =================
 
 The loop is sized from the oscillator gain measured on the transistor oscillator. The filter is R1
-of 22 kOhm of rppd, C1 of 24 pF of cap_cmim and C2 of 0.31 pF drawn, to which the pump, the
-released vtune and the varactors add about 0.5 pF (.ac runs of each block at typ, schematic). The
+of 22 kOhm of rppd, C1 of 24 pF of cap_cmim and C2 of 0.17 pF drawn, to which the pump (0.24 pF),
+the released vtune and the varactors add about 0.6 pF (.ac runs of each block at typ, schematic). The
 pump current is 6.25 uA x (16 + code), and the logic's gain calibration picks the code from the fb
 counts at 0.45 V and 0.75 V. The pump's source is an sg13_hv_pmos on vcc with a cascode, which
 stays saturated up to 1.1 V on vctrl, and its replica runs at four times the output's scale, so

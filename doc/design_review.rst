@@ -204,7 +204,8 @@ figures of each row, with the run that made them.
      - vtune's Miller capacitor stayed on vctrl when released, and the vctrl capacitance that the
        loop design counted was estimated.
      - A transmission gate frees the Miller capacitor when vtune is released. The model takes the
-       vctrl node from an .ac run at 0.3 V and 0.9 V at each corner. C2 was re-drawn as 0.31 pF.
+       vctrl node from an .ac run at 0.3 V and 0.9 V at each corner. C2 is drawn so that vctrl
+       carries about 0.8 pF with its own load.
      - bandwidth_low, bandwidth_high and peaking over every band at every corner (model).
    * - L5
      - major
@@ -344,9 +345,8 @@ named as such.
      - The pump was reworked: its source moved to vcc with a cascode, so it stays saturated up
        to 1.1 V and sp carries little charge, the dn switches went to 0.26 um and the idle
        buffer's loads to four times their area. The detector's timed edges were then sized for
-       matching (input NMOS at six times the area, each PMOS on a timed edge in four instances
-       so that four draws of length spread average), and the idle buffer's input pair went to
-       0.75 um, since its offset set the error at 0.3 V. The reset path is unchanged. The
+       matching (input NMOS at six times the area), and the idle buffer's input pair went to
+       0.75 um, since its offset set the error at 0.3 V (row F2 for what followed). The
        pfddevices bench gives each device's error at its 1 sigma, and pfddeviceslow the pump's
        at code 0 and 0.3 V.
      - static_phase_error (pfdcp, every corner, 10 samples) gives 12.27, 12.69 and 9.11 ps in
@@ -531,3 +531,9 @@ its severity, the fix and the test or run that covers it.
      - fb from tspc_div4 (54 ps edge) against ref's 24 ps: 18.0 ps static error at slow.
      - ref reaches the detector through a copy of tspc_div4's output driver.
      - pfdcp, fb from tspc_div4, skews at the detector's pins (static_phase_error).
+   * - F2
+     - serious
+     - Split groups averaged length spreads that extraction keeps; fresh draws read 21.2 ps
+       at slow.
+     - One ng=4 instance a group, idle buffer's first stage at four times, no reset delay.
+     - static_phase_error_draws (30 draws, slow, ff 125 C).

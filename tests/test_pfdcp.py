@@ -435,3 +435,33 @@ def test_the_timing_deck_alone_reads_rise_times():
     assert "meas tran z0_fb_rise trig v(fb) val=0.24 rise=1 targ v(fb) val=0.96" in timed
     assert "meas tran z1_ref_pin_rise trig v(ref) val=0.24" in timed
     assert "_rise trig" not in bench.deck(FakeCorner(), bench.point(0.6), 6)
+
+
+# ---- static error points ---------------------------------------------------
+def test_a_static_error_point_holds_each_bracket_skew_and_measures_the_last_cycle():
+    bench = load_bench()
+    cycles = bench.bracket(0.3)
+    assert [c.skew for c in cycles] == [s for s in bench.BRACKET_PS for _ in range(bench.REPEAT)]
+    assert [c.tag for c in cycles if c.tag] == ["b0", "b1"]
+    assert all(c.tag for c in cycles[bench.REPEAT - 1::bench.REPEAT])
+    assert {c.level for c in cycles} == {0.3}
+    assert min(bench.BRACKET_PS) < 0 < max(bench.BRACKET_PS)
+
+
+def test_a_static_error_point_is_the_crossing_of_its_own_slope():
+    # a pump whose charge a ps at this point is 0.064 fC, well below the
+    # current measured elsewhere in the window, still balances where it does
+    skews = [-19.7, 20.2]
+    charge = [0.064 * (s - 6.0) for s in skews]
+    assert balance(skews, charge, 23) == pytest.approx(6.0)
+
+
+def test_the_draws_bench_reads_the_bracket_and_the_idle_offset():
+    spec = importlib.util.spec_from_file_location("pfddraws", ROOT / "bench" / "pfddraws.py")
+    draws = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(draws)
+    bench = load_bench()
+    cycles = bench.bracket(draws.LEVEL)
+    text = bench.deck(FakeCorner(), cycles, draws.CODE, extra=[draws.idle_offset(len(cycles) - 1)])
+    assert "meas tran b1 integ i(VM)" in text and "print idle_offset" in text
+    assert (draws.CODE, draws.LEVEL) in bench.POINTS

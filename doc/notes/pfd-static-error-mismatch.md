@@ -277,9 +277,92 @@ show. The ten samples of pfdcp, which draw every device at once, are the measure
 the table above stands as the run gave it. The pump's devices at code 0 and 0.3 V, slow, are in
 the note on the idle buffer at the bottom of the window.
 
+## Fresh draws at the bottom of the window
+
+### Failure
+
+Twenty mismatch draws beyond the ten that static_phase_error runs read up to 21.8 ps at slow and
+25.7 ps at ff, 1.26 V, 125 C, at pump code 0 and 0.3 V, against 15 ps, while the ten samples of the
+row passed. The row static_phase_error_draws now holds that point to 15 ps on thirty draws, the
+first ten of them the row's own, at slow and at ff, 1.26 V, 2.625 V and 125 C (pfddraws, one draw
+a run). On the design before this change it read 21.24 ps at slow (draw 27, mean 2.6 ps, sigma
+9.4 ps, 5 of 30 over 15 ps) and 19.17 ps at ff and 125 C (draw 7, mean -2.5 ps, sigma 7.6 ps, 2 of
+30 over), with a fit of five held skews from -40 to +40 ps (schematic, runs outside the tree).
+
+### Cause
+
+Three things, each measured on the thirty draws at slow, code 0 and 0.3 V (schematic, runs outside
+the tree).
+
+1. The bench. pfdcp turned each point's net charge at zero skew into ps with the pump current
+   measured at 0.6 V. The charge a ps of skew is lower than that current, and lowest at the
+   bottom of the window: 0.064 fC/ps at code 0 and 0.3 V at slow against a current of 90 uA
+   at 0.6 V, and 0.081 fC/ps at 0.6 V (held-skew decks, slow, nominal). A point's error was
+   read about 30% small at 0.3 V. Sample 3 at slow, the worst of the CI run on dcfc334 at
+   11.16 ps over the whole window, reads 20.35 ps at code 0 and 0.3 V from held skews. Each
+   static error point now holds the skew at -20 and +20 ps and takes the skew at which the
+   line through their charges crosses zero, so no current stands in for the slope.
+2. The idle buffer. At 0.3 V the sink's mirror leaves saturation (83 uA at 0.3 V against
+   90 uA at 0.6 V at slow, DC) and its drain carries a large share of its gate capacitance, so
+   each millivolt between idle and vctrl moves about 0.14 fC a cycle into vctrl. Across the
+   draws the error fell 2.2 ps for each millivolt of idle above vctrl (correlation -0.75,
+   sigma of the offset 3.2 mV), about 7 ps of the 9.4 ps sigma. With idle an ideal copy of
+   vctrl the sigma fell to 6.6 ps, and at 0.6 V, where the sink stays saturated, the same
+   draws spread by 5.0 ps with no correlation to the offset.
+3. The rest, about 6 ps at 1 sigma, is the detector and the pump's current mismatch during the
+   overlap of the up and dn pulses, about 400 ps at the switch gates at slow.
+
+The split groups of the detector (four instances of each timed PMOS) drew four length spreads
+where the drawn block will have one, so the figures above are also a little low.
+
+### Attempt 6: the idle buffer's first stage at four times
+
+The first stage got four times its current (400 uA tail) and four times the width of its input
+pair and loads at the same lengths, so its offset halves and its speed stays; the Miller
+capacitor went to four times (0.23 pF). The second stage's device (40 um by 1 um) now runs at
+the loads' current density. With the detector as before, the row read 13.62 ps at slow (mean
+2.7 ps, sigma 6.7 ps, offset sigma 2.0 mV) and 15.43 ps at ff and 125 C (draw 28, mean -3.8 ps,
+sigma 5.4 ps, 1 of 30 over). pfdcp's nominal runs kept every dead-zone and slew row (least
+charge step 0.53, 0.65 and 0.79 fC, slope ratio 119.6%, 116.8% and 142.3%, slew error 0.25,
+0.21 and 0.41 fC at typ, slow and fast).
+
+### Attempt 7: the detector netlisted as it will be extracted
+
+Each group of four parallel PMOS instances became one instance of four fingers with the same
+width, as an extraction that merges the fingers will give it, so the kit draws one length
+spread a device. With the buffer of attempt 6 the row read 18.55 ps at slow (draw 17, mean
+6.0 ps, sigma 7.5 ps, 1 of 30 over) and 14.69 ps at ff and 125 C. The instance count changed, so
+these are other draws than attempt 6's. Two detector sizings were tried on top and not kept
+(slow, thirty draws each): every PMOS on a timed edge at 0.26 um, twice as wide, gave 20.86 ps
+(sigma 9.1 ps), since the slower edges weigh every threshold spread more; every device twice as
+wide gave 19.38 ps (mean 9.2 ps, sigma 6.5 ps). On this design the DC gap between up and dn
+current at code 0 and 0.3 V spreads by 0.33% and explains about 2 ps of the sigma (about
+6.8 ps a percent), and the idle offset, at a sigma of 1.4 mV, about 4 ps; 5.6 ps remain.
+
+### Attempt 8: no delay in the reset path
+
+The two inverters that delayed the AND of up and dn before the reset NAND were removed, so the
+reset path has no delay of its own and the pulses overlap for less time. The row then read
+12.92 ps at slow (draw 25, mean 1.7 ps, sigma 5.5 ps) and 8.74 ps at ff and 125 C (draw 30, mean
+-1.1 ps, sigma 4.9 ps), met at both. pfdcp's nominal runs keep the dead-zone rows with the
+shorter pulse: least charge step 0.64, 0.64 and 0.84 fC, slope ratio 123.0%, 117.2% and 148.6%,
+slew error 0.33, 0.35 and 0.52 fC at typ, slow and fast.
+
+The larger input pair of attempt 6 put 0.14 pF more of the pump on vctrl (0.24 pF against
+0.10 pF at 10 MHz, typ), and the model's peaking at slow rose from 1.11 dB to 1.49 dB against
+1.5 dB (model, three corners, schematic, run outside the tree). lpf's C2 was then drawn 0.14 pF
+smaller (0.17 pF), so vctrl carries the same 0.8 pF, and the model gave 1.08 dB at slow. The pump
+and filter resistor noise at slow rose from -110.2 dBc/Hz to -111.6 dBc/Hz with the shorter
+pulses, still short of -112 dBc/Hz.
+
 ## Status
 
-static_phase_error is met at every corner with the design of attempt 5, with 2.3 ps of margin
-at the worst corner, and it left signoff/pending. The 5 ps that the design aimed at is not
-reached: the worst samples lie at 0.3 V, where the idle buffer's first stage still gives most of
-the error, and the nominal error at fast reads 9.1 ps at code 0 and 0.9 V.
+With the design of attempt 8 and C2 redrawn, static_phase_error and static_phase_error_draws are
+met at every corner that they run; the figures of record are those of the CI run named in README.
+In pfdcp runs of this revision outside CI (before C2 was redrawn) the worst of ten samples read
+9.63, 10.87 and 13.26 ps at typ, slow and fast (sample 6 at each; mean 5.18, 5.72 and 6.88 ps,
+sigma 2.32, 2.56 and 3.50 ps), with the dead-zone and slew rows met. The fast corner keeps the
+least margin. The detector is still the larger part of the spread, and its timed PMOS at 0.13 um
+keep their length spread, which the design review's rule of 0.26 um for timed edges (G4) would
+halve; at 0.26 um with the present stage sizes the slower edges cost more than the length
+spread gave back (attempt 7).
