@@ -84,24 +84,23 @@ loop at each corner (every block in transistors, div2_iq extracted, both buffers
 timed at the detector's pins, after ref's driver. The model's cycle run is compared with the same
 run from the same start state.
 
-The figures below come from runs of the model and loop benches of this revision at each corner,
-outside CI (`signoff sim signoff/azote.toml model --corner typ`, and likewise for loop and at
-slow and fast, schematic, div2_iq extracted).
+The figures below come from the model and loop benches at each corner in the whole CI run on
+2ddc7e3 named in README (schematic, div2_iq extracted).
 
 =================================  ==========  ==========  ==========  ===============
 Figure                             typ         slow        fast        Limit
 =================================  ==========  ==========  ==========  ===============
-Bandwidth, lowest over the bands   6.47 MHz    6.15 MHz    6.53 MHz    at least 5 MHz
-Bandwidth, highest over the bands  7.77 MHz    7.58 MHz    7.88 MHz    at most 10 MHz
-Peaking                            0.81 dB     1.11 dB     0.77 dB     at most 1.5 dB
-Jitter at the lanes, an estimate   0.33 ps     0.47 ps     0.41 ps     at most 1.5 ps
-Reference spur                     -88.9 dBc   -87.5 dBc   -84.7 dBc   at most -45 dBc
+Bandwidth, lowest over the bands   6.48 MHz    6.18 MHz    6.53 MHz    at least 5 MHz
+Bandwidth, highest over the bands  7.75 MHz    7.61 MHz    7.84 MHz    at most 10 MHz
+Peaking                            0.80 dB     1.08 dB     0.78 dB     at most 1.5 dB
+Jitter at the lanes, an estimate   0.32 ps     0.46 ps     0.40 ps     at most 1.5 ps
+Reference spur                     -88.9 dBc   -81.6 dBc   -85.1 dBc   at most -45 dBc
 Lock time from reset               2.40 us     2.40 us     2.40 us     at most 1.5 us
 Start skew                         +109.1 ps   -110.9 ps   +109.1 ps   at least 100 ps
-Lock skew, last 16 cycles          4.09 ps     2.66 ps     7.18 ps     at most 25 ps
-C1 change, last 16 cycles          0.32 mV     0.44 mV     0.82 mV     at most 1 mV
-Model against transistors          3.1%        4.3%        6.7%        at most 20%
-Power, buffers included            47.4 mW     41.5 mW     54.0 mW     60 mW at typ
+Lock skew, last 16 cycles          4.18 ps     3.05 ps     3.24 ps     at most 25 ps
+C1 change, last 16 cycles          0.32 mV     0.36 mV     0.60 mV     at most 1 mV
+Model against transistors          2.7%        6.4%        4.4%        at most 20%
+Power, buffers included            48.1 mW     42.1 mW     54.9 mW     60 mW at typ
 =================================  ==========  ==========  ==========  ===============
 
 A positive start skew means that fb lags the reference. The lock run starts with C1 at the lock
@@ -122,15 +121,15 @@ the same model bench runs. The detector's share includes ref's driver.
 ==============================  ==========  ==========  ==========
 Source (ps rms)                 typ         slow        fast
 ==============================  ==========  ==========  ==========
-Oscillator                      0.107       0.117       0.105
-Pump                            0.083       0.111       0.058
-Filter resistor                 0.051       0.065       0.038
-vtune, varactors, idle pump     0.010       0.015       0.008
-Feedback dividers               0.272       0.411       0.375
-Detector                        0.074       0.122       0.047
-div2_iq at the lane             0.078       0.063       0.075
+Oscillator                      0.107       0.123       0.105
+Pump                            0.066       0.086       0.047
+Filter resistor                 0.051       0.063       0.038
+vtune, varactors, idle pump     0.012       0.017       0.010
+Feedback dividers               0.271       0.410       0.374
+Detector                        0.073       0.120       0.047
+div2_iq at the lane             0.076       0.063       0.075
 cml_buf at the lane             0.027       0.054       0.018
-Total, worse lane               0.328       0.470       0.406
+Total, worse lane               0.323       0.465       0.404
 ==============================  ==========  ==========  ==========
 
 doc/phase_noise.png gives the lane clock's phase noise by source at the typical corner (model
@@ -168,21 +167,25 @@ tspc_div4    divides by 4 at 1.8 GHz and at 409.4 MHz at every corner,        ts
              Gray count with no wrong step after two edges from any start,
              in to fb rising 206.8, 292.3 and 151.8 ps, schematic (design
              note on the Gray-coded state)
-pfd, cp      static phase error 2.64, 2.75 and 2.22 ps nominal, 7.59,         pfdcp,
-             11.16 and 6.91 ps worst of 10 samples (sample 3 at each          model
-             corner; mean 4.83, 7.41 and 3.74 ps and sigma 1.90, 3.10 and
-             1.86 ps of the ten samples' largest magnitudes), least charge
-             step 0.50 fC, slope ratio 112% at least, charge change under
-             slew 0.25 fC at most with vctrl slewing at 12 mV/ns,
-             lock_det's load included, fb from tspc_div4 and ref through
-             its driver, pump and filter resistor -113.0, -110.2 and
-             -115.4 dBc/Hz at 1 MHz from the oscillator (model, not met
-             at slow)
-lock_det     width 77.5, 115.0 and 58.8 ps, no miss, flag setup at least      lockdet
+pfd, cp      static phase error 4.04, 3.53 and 7.53 ps nominal, 10.52,        pfdcp,
+             11.54 and 14.46 ps worst of 10 samples (sample 6 at each         pfddraws,
+             corner; mean 5.35, 5.86 and 7.82 ps and sigma 2.71, 2.66 and     model
+             3.77 ps of the ten samples' largest magnitudes), each point
+             the skew of zero net charge between skews held at -20 and
+             +20 ps; at code 0 and 0.3 V over 30 draws 13.51 ps at slow
+             (draw 25, mean 2.22 ps, sigma 5.64 ps) and 8.39 ps at ff,
+             1.26 V, 125 C (draw 30, mean -0.31 ps, sigma 5.05 ps); least
+             charge step 0.66 fC, slope ratio 125% at least, charge change
+             under slew 0.57 fC at most with vctrl slewing at 9 to 11
+             mV/ns, lock_det's load included, fb from tspc_div4 and ref
+             through its driver, pump and filter resistor -114.4, -111.6
+             and -116.7 dBc/Hz at 1 MHz from the oscillator (model, not
+             met at slow)
+lock_det     width 68.1, 100.6 and 45.6 ps, no miss, flag setup at least      lockdet
              854 ps and hold at least 1373 ps at the ref pin
 ref driver   tspc_div4_driver on ref, 80, 112 and 61 ps from the ref pin to   loop,
-             the detector, edges at the detector 37.2 and 38.8 ps (ref,       pfdcp
-             fb), 51.7 and 54.1 ps, 26.9 and 28.2 ps from 20 to 80%
+             the detector, edges at the detector 37.3 and 39.0 ps (ref,       pfdcp
+             fb), 52.3 and 54.7 ps, 27.4 and 28.5 ps from 20 to 80%
 cp, lpf      with fast high, pump current up 4.00 times its value with        fastcp
              fast low at every corner, down 3.83 to 3.94, 3.66 to 3.86 and
              3.99 to 4.05 times over codes 0, 6, 15 and 0.3 to 0.9 V, up
@@ -190,7 +193,7 @@ cp, lpf      with fast high, pump current up 4.00 times its value with        fa
              to 0.512 and 0.501 to 0.506 of its value with fast low, and
              with fast low the R1 switch leaks 0.02, 2.90 and 0.04 nA into
              C1 at most
-vtune        forced levels within 8.0, 15.5 and 17.4 mV with the pump         vtune_tb
+vtune        forced levels within 8.0, 15.7 and 17.4 mV with the pump         vtune_tb
              fighting at 194 uA, thresholds within 3.9, 10.1 and 14.5 mV
              of 0.3 V and 0.9 V, released leakage 0.9, 5.6 and 0.12 nA at
              0.6 V
@@ -205,19 +208,21 @@ duty_det     decides 0, 0, 1 on 49%, 50% and 51% duty in both chopper         du
              1 mV in 10.9, 12.7 and 9.7 ns
 ===========  ===============================================================  ==============
 
-The range, divchain, iqdiv and buffer figures come from the CI run named in README, except
-the converter's power, which is from a divchain run at typ on the same schematic (run
-build/cmos/divchain_typ of the note on the converter's edge jitter). The pfdcp, lockdet, fastcp
-and model figures and the driver's come from runs of each bench at the three corners
-(`signoff sim signoff/azote.toml BENCH --corner typ,slow,fast`, pfdcp with 10 samples) on this
-revision's schematics, outside CI, and so do the tspc, vtune_tb, bias and dutydet figures, since
-no CI row reads tspc, bias or dutydet. The driver's delay is the loop bench's, and its edges are
-pfdcp's.
+The range, divchain, iqdiv, buffer, pfdcp, pfddraws, lockdet, fastcp, vtune_tb and model
+figures and the driver's come from the CI run named in README, except the converter's power,
+which is from a divchain run at typ on the same schematic (run build/cmos/divchain_typ of the note
+on the converter's edge jitter). The tspc, bias and dutydet figures come from runs of each bench
+at the three corners (`signoff sim signoff/azote.toml BENCH --corner typ,slow,fast`) on the same
+schematics of those blocks, outside CI, since no CI row reads them. The driver's delay is the
+loop bench's, and its edges are pfdcp's.
 
 The detector was also run once at two crossings of the specification's ranges (pfdcp, nominal,
-schematic, outside CI). At ss and -40 C with 1.14 V and 2.375 V the static phase error reads
-5.19 ps, the least charge step 0.50 fC and the slope ratio 114%. At ff and -40 C with the same
-low supplies they read 2.46 ps, 0.71 fC and 117%.
+schematic, outside CI, before C2 was redrawn 0.14 pF smaller). At ss and -40 C with 1.14 V and
+2.375 V the static phase error reads 3.37 ps, the least charge step 0.49 fC, the slope ratio 121%
+and the charge change under slew 0.18 fC. At ff and -40 C with the same low supplies no start
+reaches the bench's operating point: every start ends in a NaN of the bias block's bipolar, and
+the transient's own operating point leaves vctrl at 0.35 V, so that crossing is not judged
+(signoff/pending, corners-crossings).
 
 5.1 Drawn I/Q divider
 ---------------------

@@ -24,42 +24,37 @@ unity-gain replica amplifier, drives a second-order rppd and cap_cmim filter.
 
 The table gives the figures of the specification's rows. Each is the worst over the corners and
 mismatch samples that signoff ran, from the spec stage of the whole CI run `bash .ci/run` on a clean
-clone of commit 0c51083 (24 December 2026). Every figure of signoff/azote.toml comes from an ngspice simulation,
-or from the phase-domain model fed by such simulations, in which the I/Q divider is its extracted
-layout and every other block its schematic. The lock rows, power and the model's agreement come
-from one run of the whole transistor loop at each corner. The detector's rows, the jitter, the lock
-rows and the model's agreement come instead from runs of pfdcp, model and loop of this revision,
-outside CI, with the same corners and samples (`signoff sim signoff/azote.toml pfdcp --corner
-typ,slow,fast --samples 10`, and likewise for model and loop), because ref now reaches the
-detector through a copy of the feedback divider's output driver. The whole CI run on a clean clone
-of dcfc334 gave the same figures for those rows. signoff/div2_iq.toml signs the divider
-off on its extracted netlist. Rows that are not met, and parts not built yet, are listed with
-their reasons in `signoff/pending`, which CI prints.
+clone of commit 2ddc7e3 (25 December 2026). Every figure of signoff/azote.toml comes from an ngspice
+simulation, or from the phase-domain model fed by such simulations, in which the I/Q divider is its
+extracted layout and every other block its schematic. The lock rows, power and the model's
+agreement come from one run of the whole transistor loop at each corner. signoff/div2_iq.toml
+signs the divider off on its extracted netlist. Rows that are not met, and parts not built yet,
+are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Bench, corners, source |
 |---|---|---|---|
 | Range, lowest frequency | at most 12.4992 GHz | 12.198 GHz (fast), 2.41% margin | range, typ slow fast |
 | Range, highest frequency | at least 13.1008 GHz | 13.415 GHz (slow), 2.40% margin | range, typ slow fast |
 | Band overlap | at least 20% of a step | 181.5% (slow) | range, typ slow fast |
-| Loop bandwidth, lowest | at least 5 MHz | 6.150 MHz (slow) | model, typ slow fast, every band |
-| Loop bandwidth, highest | at most 10 MHz | 7.876 MHz (fast) | model, typ slow fast, every band |
-| Peaking | at most 1.5 dB | 1.107 dB (slow) | model, typ slow fast, every band |
-| Jitter at the lane clocks, 10 kHz to 100 MHz | at most 1.5 ps | 0.470 ps (slow), an estimate | model, typ slow fast |
-| Power, buffers included | at most 60 mW | 47.4 mW | loop, typ, whole transistor loop |
-| Static phase error | at most 15 ps | 11.16 ps (slow, sample 3); mean 7.41 ps and sigma 3.10 ps of the ten samples at slow | pfdcp, typ slow fast, 10 samples each, fb from tspc_div4 |
-| Dead zone, least charge step | above 0 fC | 0.497 fC (typ) | pfdcp, typ slow fast |
-| Dead zone, slope ratio | at least 70% | 112.5% (slow) | pfdcp, typ slow fast |
+| Loop bandwidth, lowest | at least 5 MHz | 6.176 MHz (slow) | model, typ slow fast, every band |
+| Loop bandwidth, highest | at most 10 MHz | 7.842 MHz (fast) | model, typ slow fast, every band |
+| Peaking | at most 1.5 dB | 1.077 dB (slow) | model, typ slow fast, every band |
+| Jitter at the lane clocks, 10 kHz to 100 MHz | at most 1.5 ps | 0.465 ps (slow), an estimate | model, typ slow fast |
+| Power, buffers included | at most 60 mW | 48.1 mW | loop, typ, whole transistor loop |
+| Static phase error | at most 15 ps | 14.46 ps (fast, sample 6), mean 7.82 ps and sigma 3.77 ps of the ten samples at fast; 13.51 ps at code 0 and 0.3 V over 30 draws (slow, draw 25) | pfdcp, typ slow fast, 10 samples each; pfddraws, slow and ff at 125 C, 30 draws each |
+| Dead zone, least charge step | above 0 fC | 0.658 fC (slow) | pfdcp, typ slow fast |
+| Dead zone, slope ratio | at least 70% | 125.3% (slow) | pfdcp, typ slow fast |
 | Quadrature, untrimmed | 90 +- 2 degrees | 1.865 degrees (slow, sample 6), 0.091 degrees without mismatch | iqdiv, typ slow fast, 10 samples each, extracted layout |
 | Duty cycle after trim | 50 +- 1% | 0.708% (slow, sample 9) | buffer, typ slow fast, 10 samples each |
-| Reference spur (stretch) | at most -45 dBc | -84.7 dBc (fast) | model, typ slow fast |
+| Reference spur (stretch) | at most -45 dBc | -81.6 dBc (slow) | model, typ slow fast |
 | Lock time from reset (stretch) | at most 1.5 us | 2.399 us, not met (the design's own 2.5 us is met) | model, typ slow fast, the RTL's start under the plant |
 | Lock, start skew | at least 100 ps | 109.1 ps (typ) | loop, typ slow fast, whole transistor loop |
-| Lock, residual skew | at most 25 ps | 7.18 ps (fast) over the last 16 cycles | loop, typ slow fast, whole transistor loop |
-| Model agreement | at most 20% | 6.7% (fast) | loop, typ slow fast, whole transistor loop |
+| Lock, residual skew | at most 25 ps | 4.18 ps (typ) over the last 16 cycles | loop, typ slow fast, whole transistor loop |
+| Model agreement | at most 20% | 6.4% (slow) | loop, typ slow fast, whole transistor loop |
 | Logic bench | 0 failures | 0 | logic, Icarus and cocotb |
 | Logic reset | 0 unknown outputs | 0 | logic, Icarus |
 | Logic routing | no violation | 0 violations | flow, stock OpenROAD flow |
-| Logic setup and hold slack | no negative slack, 5% derate | 0.074 ns setup (slow), 0.072 ns hold (fast) | flow, slow and fast Liberty corners |
+| Logic setup and hold slack | no negative slack, 5% derate | 0.050 ns setup (slow), 0.094 ns hold (fast) | flow, slow and fast Liberty corners |
 
 The loop's own rows (the project's, not the specification's) are in `signoff/benches/*.toml`, and
 CI prints each with its figure. doc/datasheet.rst gives the blocks' own figures, the operating
@@ -90,16 +85,20 @@ with lock_det, the fast setting, the Gray-coded divider and the larger logic, is
 loop runs alone took 63 to 73 minutes of wall time, so the whole run exceeds the 75 minutes that the
 project aims at (signoff/pending, budget-ci). The run on dcfc334, with ref through its driver and
 pfdcp's samples on the static error points alone, took 100 minutes 45 seconds and ended with exit
-0 (SIGNOFF OPEN on the two pending rows, 4687 s for the spec stage and 1192 s for the faults).
+0. The run on 2ddc7e3, with each static error point held at two skews and the 60 runs of
+pfddraws, took 98 minutes 5 seconds and ended with exit 0 (SIGNOFF OPEN on the two pending rows,
+4590 s for the spec stage and 1132 s for the faults; signoff/div2_iq.toml SIGNOFF PASS; 557
+tests passed).
 The table gives the longest run of each bench in the run on 0c51083, with each time-out as
-committed after it, and pfdcp's in the run on dcfc334.
+committed after it, and pfdcp's and pfddraws' in the run on 2ddc7e3.
 
 | Bench | Runs | Longest run | Time-out |
 |---|---|---|---|
 | loop | 3 corners | 4160 s of ngspice CPU (fast), 3621 s of it the whole-loop transient, over its 40 min budget | 100 min |
 | model | 3 corners | 846 s of ngspice CPU (fast), 19 minutes of wall time, over its 10 min budget | 30 min |
 | flow | 1, on 2 cores | 3585 s of CPU and 2190 s of wall time in a run beside this one (build/int/flow) | 60 min |
-| pfdcp | 3 corners, 30 samples | 527 s nominal (fast) and 669 s for a fast sample whose decks ran again from later starts; a sample runs the static error points only | 30 min |
+| pfdcp | 3 corners, 30 samples | 1242 s nominal (fast), whose decks mostly ran again from later starts, and 374 s for a sample (fast); a sample runs the static error points only | 45 min |
+| pfddraws | slow and ff at 125 C, 30 draws each | 34 s (ff at 125 C) | 10 min |
 | buffer | 30 samples | 212 s, over its 120 s budget | 12 min |
 | fastcp | 3 corners | 151 s | 10 min |
 | logic | 1 | 106 s | 15 min |

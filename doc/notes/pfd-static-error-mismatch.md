@@ -358,11 +358,14 @@ pulses, still short of -112 dBc/Hz.
 ## Status
 
 With the design of attempt 8 and C2 redrawn, static_phase_error and static_phase_error_draws are
-met at every corner that they run; the figures of record are those of the CI run named in README.
-In pfdcp runs of this revision outside CI (before C2 was redrawn) the worst of ten samples read
-9.63, 10.87 and 13.26 ps at typ, slow and fast (sample 6 at each; mean 5.18, 5.72 and 6.88 ps,
-sigma 2.32, 2.56 and 3.50 ps), with the dead-zone and slew rows met. The fast corner keeps the
-least margin. The detector is still the larger part of the spread, and its timed PMOS at 0.13 um
-keep their length spread, which the design review's rule of 0.26 um for timed edges (G4) would
-halve; at 0.26 um with the present stage sizes the slower edges cost more than the length
-spread gave back (attempt 7).
+met at every corner that they run. The whole CI run on 2ddc7e3 gives 10.52, 11.54 and 14.46 ps
+for the worst of ten samples at typ, slow and fast (sample 6 at each; mean 5.35, 5.86 and
+7.82 ps, sigma 2.71, 2.66 and 3.77 ps), and at code 0 and 0.3 V over thirty draws 13.51 ps at
+slow (draw 25, mean 2.22 ps, sigma 5.64 ps) and 8.39 ps at ff and 125 C (draw 30), with the
+dead-zone and slew rows met (pfdcp and pfddraws, schematic). Redrawing C2 moved fast sample 6
+from 13.26 ps to 14.46 ps, so the fast corner keeps only 0.54 ps of margin, and its nominal
+error (7.53 ps, the largest over the window) sets most of it: re-centring the fast corner is
+the next step. The detector is still the larger part of the spread, and its timed PMOS at
+0.13 um keep their length spread, which the design review's rule of 0.26 um for timed edges
+(G4) would halve; at 0.26 um with the present stage sizes the slower edges cost more than the
+length spread gave back (attempt 7).
